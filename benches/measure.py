@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Figures of the ticstart benches, from the waveforms that each deck writes with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# READY counts as high only above both of these, so that a leakage ratio at a low rail never passes
+READY_FLOOR_V = 0.225
+READY_RAIL_SHARE = 0.5
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waveforms(path, needed):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    names = [name.lower() for name in lines[0]]
+    if names[0] != "time":
+        raise MeasureError(f"{path} does not start with a time column")
+    if any(len(line) != len(names) for line in lines[1:]):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not a number")
+    columns = dict(zip(names, data.T))
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    missing = [name for name in needed if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return columns
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level in one direction, by linear interpolation."""
+    above = signal > level if np.isscalar(level) else signal > np.asarray(level)
+    offset = signal - level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = offset[steps] / (offset[steps] - offset[steps + 1])
+    return time[steps] + share * (time[steps + 1] - time[steps])
+
+
+def ready_high(ready, rail):
+    return (ready > READY_FLOOR_V) & (ready > READY_RAIL_SHARE * rail)
+
+
+def first_ready(time, ready, rail, start=0.0):
+    """First time from start at which READY counts as high, or None."""
+    high = ready_high(ready, rail) & (time >= start)
+    return float(time[np.argmax(high)]) if high.any() else None
+
+
+def step_time(time, vin, level):
+    """When the input first passes half of its final level."""
+    rising = np.nonzero(vin > level / 2)[0]
+    if not len(rising):
+        raise MeasureError("the input never reaches half of its level")
+    return float(time[rising[0]])
+
+
+def ring_edges(time, node, supply):
+    """Rising edges of a ring node through half of its own supply."""
+    return crossings(time, node, supply / 2, rising=True)
+
+
+def mean_over(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or stop <= start:
+        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# Benches
+
+def measure_ready(columns, vin_level, settle_periods=3):
+    """Start-up from an input step: whether and when READY rises, and whether it holds while the ring stops."""
+    time, rail, ready, osc, vddr = (columns[name] for name in ("time", "v(rail)", "v(ready)", "v(osc)", "v(vddr)"))
+    start = step_time(time, columns["v(vin)"], vin_level)
+    edges = ring_edges(time, osc, vddr)
+    edges = edges[edges >= start]
+    found = {}
+    moment = first_ready(time, ready, rail, start)
+    found["ready"] = int(moment is not None)
+    stop = moment if moment is not None else float(time[-1])
+    found["ready_periods"] = int(np.sum(edges <= stop))
+    power = columns["v(vin)"] * columns["i(vteg)"]
+    found["pin_uw"] = abs(mean_over(time, power, start, stop)) * 1e6
+    found["g_peak_mv"] = float(np.max(columns["v(g)"][(time >= start) & (time < stop)])) * 1e3
+    if moment is None:
+        found["rail_at_ready_v"] = float(rail[-1])
+        found["ready_held"] = 0
+        found["stop_periods"] = 0
+        return found
+    found["rail_at_ready_v"] = float(np.interp(moment, time, rail))
+
+    # After READY the ring must stop while READY stays high
+    later, before = edges[edges > moment], edges[edges <= moment]
+    period = float(np.mean(np.diff(before[-6:]))) if len(before) >= 2 else math.inf
+    last = float(later[-1]) if len(later) else moment
+    found["stop_periods"] = int(len(later))
+    quiet_until = last + settle_periods * period
+    if quiet_until > time[-1]:
+        found["ready_held"] = 0
+        return found
+    span = (time >= moment) & (time <= quiet_until)
+    found["ready_held"] = int(bool(np.all(ready_high(ready[span], rail[span]))))
+    return found
+
+
+def measure_swing(columns, vin_level, node="v(osc)", last=5, least=30):
+    """Peak-to-peak swing of a ring node over its last periods, as a share of the input."""
+    time, signal, vddr = columns["time"], columns[node], columns["v(vddr)"]
+    edges = ring_edges(time, signal, vddr)
+    found = {"periods": max(len(edges) - 1, 0)}
+    if len(edges) >= last + 1:
+        start, stop = edges[-last - 1], edges[-1]
+        found["period_us"] = float(stop - start) / last * 1e6
+    else:
+        # The ring is not running: report what is left of its swing at the end of the record
+        start, stop = time[-1] - 0.2 * (time[-1] - time[0]), time[-1]
+    inside = (time >= start) & (time <= stop)
+    found["swing_pct"] = float(np.ptp(signal[inside])) / vin_level * 100
+    # A ring that has not run for the least number of periods has no sustained swing to report
+    if found["periods"] < least:
+        found["swing_pct"] = 0.0
+    return found
+
+
+def measure_settle(columns, share=0.1):
+    """Settled rail over the last share of the record, and the largest forward bias of the pump's p-wells."""
+    time, rail = columns["time"], columns["v(rail)"]
+    start = time[-1] - share * (time[-1] - time[0])
+    found = {"rail_v": mean_over(time, rail, start, time[-1])}
+    wells = sorted(name for name in columns if name.startswith("v(pw"))
+    if not wells:
+        raise MeasureError("no p-well bias columns (v(pw...)) in the record")
+    found["pw2dn_fwd_mv"] = max(0.0, max(float(np.max(columns[name])) for name in wells)) * 1e3
+    return found
+
+
+def measure_quiet(columns, share=0.2):
+    """Idle input currents over the last share of the record, as magnitudes in nA."""
+    time = columns["time"]
+    start = time[-1] - share * (time[-1] - time[0])
+    return {"iin_ready_na": abs(mean_over(time, columns["i(vteg_ready)"], start, time[-1])) * 1e9,
+            "iin_disabled_na": abs(mean_over(time, columns["i(vteg_disabled)"], start, time[-1])) * 1e9}
+
+
+def measure_minvin(columns, least_periods=3, least_pct=60.0):
+    """Lowest input level of a falling staircase at which the ring still swings least_pct of it."""
+    time, vin, osc, vddr = columns["time"], columns["v(vin)"], columns["v(osc)"], columns["v(vddr)"]
+    levels = sorted({round(float(level), 4) for level in columns["v(level)"]}, reverse=True)
+    lowest = None
+    for level in levels:
+        hold = np.abs(columns["v(level)"] - level) < 1e-6
+        span = time[hold]
+        if len(span) < 3:
+            continue
+        # Judge the second half of each hold, once the ring has followed the step
+        middle = span[0] + 0.5 * (span[-1] - span[0])
+        inside = hold & (time >= middle)
+        edges = ring_edges(time[inside], osc[inside], vddr[inside])
+        swing = float(np.ptp(osc[inside])) / level * 100
+        if len(edges) >= least_periods + 1 and swing >= least_pct:
+            lowest = level
+        else:
+            break
+    if lowest is None:
+        raise MeasureError("the ring does not oscillate even at the first level")
+    return {"vin_min_mv": lowest * 1e3}
+
+
+BENCHES = {
+    "ready": (lambda columns, vin: measure_ready(columns, vin),
+              ("v(vin)", "i(vteg)", "v(rail)", "v(ready)", "v(osc)", "v(vddr)", "v(g)")),
+    "ramp": (lambda columns, vin: measure_ready(columns, vin),
+             ("v(vin)", "i(vteg)", "v(rail)", "v(ready)", "v(osc)", "v(vddr)", "v(g)")),
+    "ring80": (lambda columns, vin: measure_swing(columns, vin) | {"g_peak_mv": float(np.max(columns["v(g)"])) * 1e3},
+               ("v(osc)", "v(vddr)", "v(g)")),
+    "settle": (lambda columns, vin: measure_settle(columns), ("v(rail)",)),
+    "quiet": (lambda columns, vin: measure_quiet(columns), ("i(vteg_ready)", "i(vteg_disabled)")),
+    "minvin": (lambda columns, vin: measure_minvin(columns), ("v(vin)", "v(level)", "v(osc)", "v(vddr)")),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--data", help="wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vin", type=float, help="input level in V (default: $SIGNOFF_VDD)")
+    args = parser.parse_args(argv)
+    data = args.data or Path(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
+    vin = args.vin if args.vin is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vin) or vin <= 0:
+        raise MeasureError("the input level is unknown: give --vin or set SIGNOFF_VDD")
+    function, needed = BENCHES[args.bench]
+    found = function(read_waveforms(data, needed), vin)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"measure: {error}")

@@ -1,0 +1,229 @@
+"""Known answers for the bench measurements, on synthetic waveforms."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def start_up(period=10e-6, vin=0.2, step=100e-6, ready_at=600e-6, rail_stall=None, ready_share=1.0,
+             stop_after=3, length=1e-3, samples=20001, ready_falls=None, rise=500e-6):
+    """A chain that starts at the step, pumps RAIL, and raises READY at ready_at, after which the ring runs
+    stop_after more periods."""
+    time = np.linspace(0, length, samples)
+    vin_wave = np.where(time >= step, vin, 0.0)
+    current = np.where(time >= step, -10e-6, 0.0)
+    running = (time >= step) & (time <= ready_at + stop_after * period)
+    osc = np.where(running, vin / 2 * (1 + np.sin(2 * np.pi * (time - step) / period - np.pi / 2)), 0.0)
+    rail = np.clip((time - step) / rise * 0.55, 0, None)
+    if rail_stall is not None:
+        rail = np.minimum(rail, rail_stall)
+    ready = np.where(time >= ready_at, rail, rail * ready_share if rail_stall is not None else 0.01 * rail)
+    if ready_falls is not None:
+        ready = np.where(time >= ready_falls, 0.0, ready)
+    return {"time": time, "v(vin)": vin_wave, "i(vteg)": current, "v(rail)": rail, "v(ready)": ready,
+            "v(osc)": osc, "v(vddr)": vin_wave, "v(g)": np.where(time >= ready_at, rail, 0.004)}
+
+
+# Reading
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.read_waveforms(tmp_path / "none.txt", ["v(rail)"])
+
+
+def test_garbled_number_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveforms(CASES / "garbled.txt", ["v(rail)"])
+
+
+def test_short_row_fails():
+    with pytest.raises(measure.MeasureError, match="rows do not match"):
+        measure.read_waveforms(CASES / "short_row.txt", ["v(rail)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "a.txt", {"time": np.array([0, 1, 2.0]), "v(rail)": np.zeros(3)})
+    with pytest.raises(measure.MeasureError, match="lacks v\\(ready\\)"):
+        measure.read_waveforms(path, ["v(rail)", "v(ready)"])
+
+
+def test_time_must_increase(tmp_path):
+    path = write(tmp_path / "a.txt", {"time": np.array([0, 2, 1.0]), "v(rail)": np.zeros(3)})
+    with pytest.raises(measure.MeasureError, match="time"):
+        measure.read_waveforms(path, ["v(rail)"])
+
+
+# Edges
+
+def test_crossings_give_the_period_and_the_edge():
+    time = np.linspace(0, 1e-3, 100001)
+    phase = 0.3
+    signal = np.sin(2 * np.pi * time / 100e-6 + phase)
+    rising = measure.crossings(time, signal, 0.0, rising=True)
+    falling = measure.crossings(time, signal, 0.0, rising=False)
+    assert np.mean(np.diff(rising)) == pytest.approx(100e-6, rel=1e-4)
+    assert rising[0] == pytest.approx(100e-6 * (1 - phase / (2 * np.pi)), rel=1e-4)
+    assert falling[0] == pytest.approx(100e-6 * (0.5 - phase / (2 * np.pi)), rel=1e-4)
+
+
+# READY
+
+def test_ready_known_answer(tmp_path):
+    found = measure.measure_ready(start_up(), 0.2)
+    assert found["ready"] == 1
+    # 500 us from the step at 10 us a period
+    assert found["ready_periods"] == 50
+    assert found["rail_at_ready_v"] == pytest.approx(0.55, abs=0.002)
+    assert found["pin_uw"] == pytest.approx(2.0, rel=1e-3)
+    assert found["g_peak_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert found["stop_periods"] == 3
+    assert found["ready_held"] == 1
+
+
+def test_ready_periods_follow_the_period():
+    assert measure.measure_ready(start_up(period=20e-6), 0.2)["ready_periods"] == 25
+
+
+def test_ready_that_falls_while_the_ring_runs_is_not_held():
+    found = measure.measure_ready(start_up(ready_falls=620e-6), 0.2)
+    assert found["ready"] == 1
+    assert found["ready_held"] == 0
+
+
+def test_ring_that_never_stops_is_not_held():
+    found = measure.measure_ready(start_up(stop_after=100), 0.2)
+    assert found["ready_held"] == 0
+
+
+def test_ready_floor_at_a_low_rail():
+    # RAIL stalls at 0.35 V and READY sits at 0.6 of it (0.21 V): above RAIL/2, under the 0.225 V floor
+    found = measure.measure_ready(start_up(rail_stall=0.35, ready_share=0.6, ready_at=2e-3, rise=300e-6), 0.2)
+    assert found["ready"] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: READY at 0.6 of a 0.4 V rail is 0.24 V, above both the "
+                   "0.225 V floor and RAIL/2, so the READY rule counts it as high")
+def test_ready_floor_review_case():
+    found = measure.measure_ready(start_up(rail_stall=0.4, ready_share=0.6, ready_at=2e-3, rise=300e-6), 0.2)
+    assert found["ready"] == 0
+
+
+def test_ready_counts_only_above_half_the_rail():
+    rail = np.array([0.6, 0.6, 0.6])
+    ready = np.array([0.29, 0.31, 0.6])
+    assert list(measure.ready_high(ready, rail)) == [False, True, True]
+
+
+# Ring swing
+
+def ring(amplitudes, period=1e-3, vin=0.08, per_period=200):
+    count = len(amplitudes)
+    time = np.linspace(0, count * period, count * per_period + 1)
+    envelope = np.repeat(amplitudes, per_period)
+    envelope = np.append(envelope, amplitudes[-1])
+    osc = vin / 2 + envelope / 2 * np.sin(2 * np.pi * time / period)
+    return {"time": time, "v(osc)": osc, "v(vddr)": np.full_like(time, vin), "v(g)": np.zeros_like(time)}
+
+
+def test_swing_over_the_last_periods():
+    # 30 small periods, then 6 large ones: only the last five count
+    found = measure.measure_swing(ring([0.02] * 30 + [0.06] * 6), 0.08)
+    assert found["swing_pct"] == pytest.approx(75, rel=0.01)
+    assert found["period_us"] == pytest.approx(1000, rel=1e-3)
+    found = measure.measure_swing(ring([0.06] * 30 + [0.02] * 6), 0.08)
+    assert found["swing_pct"] == pytest.approx(25, rel=0.01)
+
+
+def test_swing_needs_thirty_periods():
+    found = measure.measure_swing(ring([0.06] * 20), 0.08)
+    assert found["periods"] < 30
+    assert found["swing_pct"] == 0.0
+
+
+def test_swing_of_a_stopped_ring_is_small():
+    columns = ring([0.06] * 40)
+    columns["v(osc)"] = np.full_like(columns["time"], 0.04)
+    assert measure.measure_swing(columns, 0.08)["swing_pct"] == 0.0
+
+
+# Settling and idle current
+
+def test_settle_takes_the_end_and_the_worst_well():
+    time = np.linspace(0, 1, 1001)
+    rail = 0.8 * (1 - np.exp(-time / 0.05))
+    for first, second in ((0.12, -0.3), (-0.3, 0.12)):
+        found = measure.measure_settle({"time": time, "v(rail)": rail, "v(pw1)": np.full_like(time, first),
+                                        "v(pw2)": np.full_like(time, second)})
+        assert found["rail_v"] == pytest.approx(0.8, rel=1e-3)
+        assert found["pw2dn_fwd_mv"] == pytest.approx(120)
+
+
+def test_settle_without_wells_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(measure.MeasureError, match="p-well"):
+        measure.measure_settle({"time": time, "v(rail)": time})
+
+
+def test_quiet_magnitudes():
+    time = np.linspace(0, 1, 101)
+    found = measure.measure_quiet({"time": time, "i(vteg_ready)": np.full_like(time, -40e-9),
+                                   "i(vteg_disabled)": np.full_like(time, 7e-9)})
+    assert found["iin_ready_na"] == pytest.approx(40)
+    assert found["iin_disabled_na"] == pytest.approx(7)
+
+
+# Lowest input
+
+def staircase(levels, dies_below, period=1e-3, hold=20):
+    time = np.linspace(0, len(levels) * hold * period, len(levels) * hold * 100 + 1)
+    index = np.minimum((time / (hold * period)).astype(int), len(levels) - 1)
+    level = np.array(levels)[index]
+    amplitude = np.where(level >= dies_below, level * 0.9, 0.0)
+    osc = level / 2 + amplitude / 2 * np.sin(2 * np.pi * time / period)
+    return {"time": time, "v(vin)": level, "v(level)": level, "v(osc)": osc, "v(vddr)": level}
+
+
+def test_minvin_finds_the_last_running_level():
+    levels = [0.08, 0.07, 0.06, 0.05, 0.04]
+    assert measure.measure_minvin(staircase(levels, 0.055))["vin_min_mv"] == pytest.approx(60)
+    assert measure.measure_minvin(staircase(levels, 0.045))["vin_min_mv"] == pytest.approx(50)
+
+
+def test_minvin_fails_when_nothing_runs():
+    with pytest.raises(measure.MeasureError):
+        measure.measure_minvin(staircase([0.08, 0.07], 0.1))
+
+
+# Command line
+
+def test_command_line_prints_figures(tmp_path):
+    write(tmp_path / "ready.txt", start_up())
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ready", "--data", str(tmp_path / "ready.txt"),
+                           "--vin", "0.2"], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "ready = 1" in done.stdout
+    assert "ready_periods = 50" in done.stdout
+
+
+def test_command_line_fails_on_a_garbled_file():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ready", "--data", str(CASES / "garbled.txt"),
+                           "--vin", "0.2"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "measure:" in done.stderr

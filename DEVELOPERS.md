@@ -1,0 +1,22 @@
+# Working on ticstart
+
+## Registries
+
+- Ask a registry only for packages that the project imports, never for another project's source or test data.
+- What was refused is not asked for again by another name, route or site.
+
+## Simulation
+
+- One ngspice thread a run (`set num_threads=1`), fixed seeds, one run folder a worker.
+- While designing, run one bench at one corner: `signoff sim signoff/ticstart.toml BENCH --corner tt`.
+  A private configuration for block work can live under `build/dev/`, which is never committed.
+- Limits are counts of periods or steps, never seconds of CPU.
+
+## Files
+
+- One subcircuit a file in `circuits/`, hand-written, with the reason for each size beside the device.
+- Plain ngspice decks in `benches/`. Every figure is printed as `name = number`.
+- Test inputs that we write go in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
+- Never commit GDS, waveforms or extraction output.
+- Each design failure gets a short entry in `doc/failures.md`, with its cause and fix.
+- A figure that is not met stays on `signoff/pending` with its best value and the reason.
