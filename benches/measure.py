@@ -94,8 +94,8 @@ def mean_over(time, values, start, stop):
 
 def measure_ready(columns, vin_level, settle_periods=3):
     """Start-up from an input step: whether and when READY rises, and whether it holds while the ring stops."""
-    time, rail, ready, osc, vddr = (columns[name] for name in ("time", "v(rail)", "v(ready)", "v(osc)", "v(vddr)"))
-    start = step_time(time, columns["v(vin)"], vin_level)
+    time, rail, ready, osc, vddr = (columns[name] for name in ("time", "rail", "ready", "osc", "vddr"))
+    start = step_time(time, columns["vin"], vin_level)
     edges = ring_edges(time, osc, vddr)
     edges = edges[edges >= start]
     found = {}
@@ -103,9 +103,9 @@ def measure_ready(columns, vin_level, settle_periods=3):
     found["ready"] = int(moment is not None)
     stop = moment if moment is not None else float(time[-1])
     found["ready_periods"] = int(np.sum(edges <= stop))
-    power = columns["v(vin)"] * columns["i(vteg)"]
+    power = columns["vin"] * columns["iteg"]
     found["pin_uw"] = abs(mean_over(time, power, start, stop)) * 1e6
-    found["g_peak_mv"] = float(np.max(columns["v(g)"][(time >= start) & (time < stop)])) * 1e3
+    found["g_peak_mv"] = float(np.max(columns["g"][(time >= start) & (time < stop)])) * 1e3
     if moment is None:
         found["rail_at_ready_v"] = float(rail[-1])
         found["ready_held"] = 0
@@ -127,9 +127,9 @@ def measure_ready(columns, vin_level, settle_periods=3):
     return found
 
 
-def measure_swing(columns, vin_level, node="v(osc)", last=5, least=30):
+def measure_swing(columns, vin_level, node="osc", last=5, least=30):
     """Peak-to-peak swing of a ring node over its last periods, as a share of the input."""
-    time, signal, vddr = columns["time"], columns[node], columns["v(vddr)"]
+    time, signal, vddr = columns["time"], columns[node], columns["vddr"]
     edges = ring_edges(time, signal, vddr)
     found = {"periods": max(len(edges) - 1, 0)}
     if len(edges) >= last + 1:
@@ -148,12 +148,12 @@ def measure_swing(columns, vin_level, node="v(osc)", last=5, least=30):
 
 def measure_settle(columns, share=0.1):
     """Settled rail over the last share of the record, and the largest forward bias of the pump's p-wells."""
-    time, rail = columns["time"], columns["v(rail)"]
+    time, rail = columns["time"], columns["rail"]
     start = time[-1] - share * (time[-1] - time[0])
     found = {"rail_v": mean_over(time, rail, start, time[-1])}
-    wells = sorted(name for name in columns if name.startswith("v(pw"))
+    wells = sorted(name for name in columns if name.startswith("pw"))
     if not wells:
-        raise MeasureError("no p-well bias columns (v(pw...)) in the record")
+        raise MeasureError("no p-well bias columns (pw...) in the record")
     found["pw2dn_fwd_mv"] = max(0.0, max(float(np.max(columns[name])) for name in wells)) * 1e3
     return found
 
@@ -162,19 +162,19 @@ def measure_quiet(columns, share=0.2):
     """Idle input currents over the last share of the record, as magnitudes in nA."""
     time = columns["time"]
     start = time[-1] - share * (time[-1] - time[0])
-    return {"iin_ready_na": abs(mean_over(time, columns["i(vteg_ready)"], start, time[-1])) * 1e9,
-            "iin_disabled_na": abs(mean_over(time, columns["i(vteg_disabled)"], start, time[-1])) * 1e9}
+    return {"iin_ready_na": abs(mean_over(time, columns["iteg_ready"], start, time[-1])) * 1e9,
+            "iin_disabled_na": abs(mean_over(time, columns["iteg_disabled"], start, time[-1])) * 1e9}
 
 
 def measure_minvin(columns, least_periods=3, least_pct=60.0):
     """Lowest input level of a falling staircase at which the ring still swings least_pct of it."""
-    time, vin, osc, vddr = columns["time"], columns["v(vin)"], columns["v(osc)"], columns["v(vddr)"]
-    levels = sorted({round(float(level), 4) for level in columns["v(level)"]}, reverse=True)
+    time, vin, osc, vddr = columns["time"], columns["vin"], columns["osc"], columns["vddr"]
+    levels = sorted({round(float(level), 4) for level in columns["level"]}, reverse=True)
     lowest = None
     for level in levels:
-        hold = np.abs(columns["v(level)"] - level) < 1e-6
+        hold = np.abs(columns["level"] - level) < 1e-6
         span = time[hold]
-        if len(span) < 3:
+        if len(span) < 20:
             continue
         # Judge the second half of each hold, once the ring has followed the step
         middle = span[0] + 0.5 * (span[-1] - span[0])
@@ -192,14 +192,14 @@ def measure_minvin(columns, least_periods=3, least_pct=60.0):
 
 BENCHES = {
     "ready": (lambda columns, vin: measure_ready(columns, vin),
-              ("v(vin)", "i(vteg)", "v(rail)", "v(ready)", "v(osc)", "v(vddr)", "v(g)")),
+              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
     "ramp": (lambda columns, vin: measure_ready(columns, vin),
-             ("v(vin)", "i(vteg)", "v(rail)", "v(ready)", "v(osc)", "v(vddr)", "v(g)")),
-    "ring80": (lambda columns, vin: measure_swing(columns, vin) | {"g_peak_mv": float(np.max(columns["v(g)"])) * 1e3},
-               ("v(osc)", "v(vddr)", "v(g)")),
-    "settle": (lambda columns, vin: measure_settle(columns), ("v(rail)",)),
-    "quiet": (lambda columns, vin: measure_quiet(columns), ("i(vteg_ready)", "i(vteg_disabled)")),
-    "minvin": (lambda columns, vin: measure_minvin(columns), ("v(vin)", "v(level)", "v(osc)", "v(vddr)")),
+             ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
+    "ring80": (lambda columns, vin: measure_swing(columns, vin) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
+               ("osc", "vddr", "g")),
+    "settle": (lambda columns, vin: measure_settle(columns), ("rail",)),
+    "quiet": (lambda columns, vin: measure_quiet(columns), ("iteg_ready", "iteg_disabled")),
+    "minvin": (lambda columns, vin: measure_minvin(columns), ("vin", "level", "osc", "vddr")),
 }
 
 

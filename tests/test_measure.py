@@ -37,37 +37,37 @@ def start_up(period=10e-6, vin=0.2, step=100e-6, ready_at=600e-6, rail_stall=Non
     ready = np.where(time >= ready_at, rail, rail * ready_share if rail_stall is not None else 0.01 * rail)
     if ready_falls is not None:
         ready = np.where(time >= ready_falls, 0.0, ready)
-    return {"time": time, "v(vin)": vin_wave, "i(vteg)": current, "v(rail)": rail, "v(ready)": ready,
-            "v(osc)": osc, "v(vddr)": vin_wave, "v(g)": np.where(time >= ready_at, rail, 0.004)}
+    return {"time": time, "vin": vin_wave, "iteg": current, "rail": rail, "ready": ready,
+            "osc": osc, "vddr": vin_wave, "g": np.where(time >= ready_at, rail, 0.004)}
 
 
 # Reading
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
-        measure.read_waveforms(tmp_path / "none.txt", ["v(rail)"])
+        measure.read_waveforms(tmp_path / "none.txt", ["rail"])
 
 
 def test_garbled_number_fails():
     with pytest.raises(measure.MeasureError):
-        measure.read_waveforms(CASES / "garbled.txt", ["v(rail)"])
+        measure.read_waveforms(CASES / "garbled.txt", ["rail"])
 
 
 def test_short_row_fails():
     with pytest.raises(measure.MeasureError, match="rows do not match"):
-        measure.read_waveforms(CASES / "short_row.txt", ["v(rail)"])
+        measure.read_waveforms(CASES / "short_row.txt", ["rail"])
 
 
 def test_missing_column_fails(tmp_path):
-    path = write(tmp_path / "a.txt", {"time": np.array([0, 1, 2.0]), "v(rail)": np.zeros(3)})
-    with pytest.raises(measure.MeasureError, match="lacks v\\(ready\\)"):
-        measure.read_waveforms(path, ["v(rail)", "v(ready)"])
+    path = write(tmp_path / "a.txt", {"time": np.array([0, 1, 2.0]), "rail": np.zeros(3)})
+    with pytest.raises(measure.MeasureError, match="lacks ready"):
+        measure.read_waveforms(path, ["rail", "ready"])
 
 
 def test_time_must_increase(tmp_path):
-    path = write(tmp_path / "a.txt", {"time": np.array([0, 2, 1.0]), "v(rail)": np.zeros(3)})
+    path = write(tmp_path / "a.txt", {"time": np.array([0, 2, 1.0]), "rail": np.zeros(3)})
     with pytest.raises(measure.MeasureError, match="time"):
-        measure.read_waveforms(path, ["v(rail)"])
+        measure.read_waveforms(path, ["rail"])
 
 
 # Edges
@@ -139,7 +139,7 @@ def ring(amplitudes, period=1e-3, vin=0.08, per_period=200):
     envelope = np.repeat(amplitudes, per_period)
     envelope = np.append(envelope, amplitudes[-1])
     osc = vin / 2 + envelope / 2 * np.sin(2 * np.pi * time / period)
-    return {"time": time, "v(osc)": osc, "v(vddr)": np.full_like(time, vin), "v(g)": np.zeros_like(time)}
+    return {"time": time, "osc": osc, "vddr": np.full_like(time, vin), "g": np.zeros_like(time)}
 
 
 def test_swing_over_the_last_periods():
@@ -159,7 +159,7 @@ def test_swing_needs_thirty_periods():
 
 def test_swing_of_a_stopped_ring_is_small():
     columns = ring([0.06] * 40)
-    columns["v(osc)"] = np.full_like(columns["time"], 0.04)
+    columns["osc"] = np.full_like(columns["time"], 0.04)
     assert measure.measure_swing(columns, 0.08)["swing_pct"] == 0.0
 
 
@@ -169,8 +169,8 @@ def test_settle_takes_the_end_and_the_worst_well():
     time = np.linspace(0, 1, 1001)
     rail = 0.8 * (1 - np.exp(-time / 0.05))
     for first, second in ((0.12, -0.3), (-0.3, 0.12)):
-        found = measure.measure_settle({"time": time, "v(rail)": rail, "v(pw1)": np.full_like(time, first),
-                                        "v(pw2)": np.full_like(time, second)})
+        found = measure.measure_settle({"time": time, "rail": rail, "pw1": np.full_like(time, first),
+                                        "pw2": np.full_like(time, second)})
         assert found["rail_v"] == pytest.approx(0.8, rel=1e-3)
         assert found["pw2dn_fwd_mv"] == pytest.approx(120)
 
@@ -178,13 +178,13 @@ def test_settle_takes_the_end_and_the_worst_well():
 def test_settle_without_wells_fails():
     time = np.linspace(0, 1, 11)
     with pytest.raises(measure.MeasureError, match="p-well"):
-        measure.measure_settle({"time": time, "v(rail)": time})
+        measure.measure_settle({"time": time, "rail": time})
 
 
 def test_quiet_magnitudes():
     time = np.linspace(0, 1, 101)
-    found = measure.measure_quiet({"time": time, "i(vteg_ready)": np.full_like(time, -40e-9),
-                                   "i(vteg_disabled)": np.full_like(time, 7e-9)})
+    found = measure.measure_quiet({"time": time, "iteg_ready": np.full_like(time, -40e-9),
+                                   "iteg_disabled": np.full_like(time, 7e-9)})
     assert found["iin_ready_na"] == pytest.approx(40)
     assert found["iin_disabled_na"] == pytest.approx(7)
 
@@ -197,7 +197,7 @@ def staircase(levels, dies_below, period=1e-3, hold=20):
     level = np.array(levels)[index]
     amplitude = np.where(level >= dies_below, level * 0.9, 0.0)
     osc = level / 2 + amplitude / 2 * np.sin(2 * np.pi * time / period)
-    return {"time": time, "v(vin)": level, "v(level)": level, "v(osc)": osc, "v(vddr)": level}
+    return {"time": time, "vin": level, "level": level, "osc": osc, "vddr": level}
 
 
 def test_minvin_finds_the_last_running_level():

@@ -1,0 +1,43 @@
+# ticstart: tables, benches and sign-off
+
+PYTHON ?= python3
+JOBS ?= 8
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup tables tables-check unit sim signoff pending test clean
+
+all: test
+
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# Device tables for sizing; the digest in doc/ is committed
+tables: setup
+	$(PYTHON) tools/tables.py -j $(JOBS) --out build/tables --summary doc/device_tables.md
+
+tables-check: setup
+	$(PYTHON) tools/tables.py -j $(JOBS) --out build/tables --summary build/tables/device_tables.md
+	diff -u doc/device_tables.md build/tables/device_tables.md
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# Main job: start-up from a 200 mV step at the typical corner
+sim: setup
+	signoff sim signoff/ticstart.toml ready --corner tt
+
+signoff: setup
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit tables-check signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+* Stop-open chain: READYB of the stop gate held at RAIL, so that only EN can cut the header
+* The deck includes ../circuits/ticstart.spice first, which brings in the leaf cells
+
+.subckt open_chain vin rail ready en vss
+xheader vin g vddr vss header
+xring osc oscb vddr vss sbi_ring
+xbuffer osc oscb clk clkb vddr vss clock_buffer
+xpump vddr rail clk clkb vss pump
+xdetector rail ready readyb vss detector
+xstop rail rail en vin g vss stop_gate
+
+cw_vddr vddr vss 20f
+cw_g g vss 3f
+cw_readyb readyb vss 2f
+cw_ready ready vss 2f
+.ends

@@ -1,0 +1,72 @@
+* ramp: whole chain while VIN ramps from 0 to 200 mV over 1000 periods of the 200 mV ring
+.include ../circuits/ticstart.spice
+
+* The probe runs the ramp as a 1 us step, then the ramp is set to 1000 of the periods it finds
+.param ramp_time = 1u
+vteg teg 0 pwl(0 0 10u 0 {10u + ramp_time} {vdd})
+rteg teg vin 10
+xchip vin rail ready en 0 ticstart
+crail rail 0 5p
+ren rail en 100k
+cready ready 0 20f
+
+* Seeded device noise at one ring node, so that a slow ramp cannot leave the ring at its metastable point
+.param noise_step = 1u
+.param noise_amps = 1p
+inoise 0 xchip.osc trrandom(2 {noise_step} 0 {noise_amps} 0)
+
+.control
+save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
+
+* Ring period from a short run, lengthened until its second half holds four rising edges
+let window = 200e-6
+let edges = 0
+let tries = 0
+while edges < 4
+  let tries = tries + 1
+  if tries > 10
+    break
+  end
+  let probe_step = window / 2000
+  tran $&probe_step $&window
+  let high = v(xchip.osc) gt (v(xchip.vddr) / 2)
+  let count = length(high)
+  let middle = floor(count / 2)
+  let ups = high[middle+1,count-1] - high[middle,count-2]
+  let edges = mean(ups gt 0) * (count - 1 - middle)
+  let span = window - time[middle]
+  let window = window * 4
+end
+let period = span / max(edges, 1)
+echo probe_period_s = $&period
+
+
+* Noise current from the shot noise of the node's stage at its DC point (2 q I over the Nyquist band of the step)
+op
+let stage_current = abs(i(vteg))
+let noise_step = period / 100
+let noise_amps = sqrt(2 * 1.602e-19 * stage_current / (2 * noise_step))
+echo noise_amps_a = $&noise_amps
+let ramp = 1000 * period
+alterparam ramp_time = $&ramp
+alterparam noise_step = $&noise_step
+alterparam noise_amps = $&noise_amps
+reset
+
+* Main run: the ramp and up to 330 ring periods at 200 mV, stopped once READY is up
+let stop = 10e-6 + ramp + 330 * period
+let step = period / 100
+stop when v(ready) > 0.4
+tran $&step $&stop 0 $&step
+let osc = v(xchip.osc)
+let vddr = v(xchip.vddr)
+let g = v(xchip.g)
+let iteg = i(vteg)
+let vin = v(vin)
+let rail = v(rail)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt vin iteg rail ready osc vddr g
+.endc
+.end

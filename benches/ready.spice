@@ -1,0 +1,60 @@
+* ready: start-up from a 200 mV input step, 5 pF on RAIL, EN tied to RAIL through 100 kohm
+.include ../circuits/ticstart.spice
+
+* TEG and load
+vteg teg 0 pwl(0 0 10u 0 11u {vdd})
+rteg teg vin 10
+xchip vin rail ready en 0 ticstart
+crail rail 0 5p
+ren rail en 100k
+cready ready 0 20f
+
+.control
+save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
+
+* Ring period from a short run, lengthened until its second half holds four rising edges
+let window = 200e-6
+let edges = 0
+let tries = 0
+while edges < 4
+  let tries = tries + 1
+  if tries > 10
+    break
+  end
+  let probe_step = window / 2000
+  tran $&probe_step $&window
+  let high = v(xchip.osc) gt (v(xchip.vddr) / 2)
+  let count = length(high)
+  let middle = floor(count / 2)
+  let ups = high[middle+1,count-1] - high[middle,count-2]
+  let edges = mean(ups gt 0) * (count - 1 - middle)
+  let span = window - time[middle]
+  let window = window * 4
+end
+let period = span / max(edges, 1)
+echo probe_period_s = $&period
+
+* Main run: up to 330 ring periods after the step, and 30 more once READY is up
+let stop = 10e-6 + 330 * period
+let step = period / 200
+stop when v(ready) > 0.4
+tran $&step $&stop 0 $&step
+let last = time[length(time) - 1]
+if last < stop
+  delete all
+  let later = last + 30 * period
+  stop when time > $&later
+  resume
+end
+let osc = v(xchip.osc)
+let vddr = v(xchip.vddr)
+let g = v(xchip.g)
+let iteg = i(vteg)
+let vin = v(vin)
+let rail = v(rail)
+let ready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata ready.txt vin iteg rail ready osc vddr g
+.endc
+.end
