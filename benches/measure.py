@@ -92,8 +92,8 @@ def mean_over(time, values, start, stop):
 
 # Benches
 
-def measure_ready(columns, vin_level, settle_periods=3):
-    """Start-up from an input step: whether and when READY rises, and whether it holds while the ring stops."""
+def measure_ready(columns, vin_level, settle_periods=3, after=True):
+    """Start-up from an input step: whether and when READY rises, and (after) whether it holds while the ring stops."""
     time, rail, ready, osc, vddr = (columns[name] for name in ("time", "rail", "ready", "osc", "vddr"))
     start = step_time(time, columns["vin"], vin_level)
     edges = ring_edges(time, osc, vddr)
@@ -108,10 +108,13 @@ def measure_ready(columns, vin_level, settle_periods=3):
     found["g_peak_mv"] = float(np.max(columns["g"][(time >= start) & (time < stop)])) * 1e3
     if moment is None:
         found["rail_at_ready_v"] = float(rail[-1])
-        found["ready_held"] = 0
-        found["stop_periods"] = 0
+        if after:
+            found["ready_held"] = 0
+            found["stop_periods"] = 0
         return found
     found["rail_at_ready_v"] = float(np.interp(moment, time, rail))
+    if not after:
+        return found
 
     # After READY the ring must stop while READY stays high
     later, before = edges[edges > moment], edges[edges <= moment]
@@ -151,6 +154,8 @@ def measure_settle(columns, share=0.1):
     time, rail = columns["time"], columns["rail"]
     start = time[-1] - share * (time[-1] - time[0])
     found = {"rail_v": mean_over(time, rail, start, time[-1])}
+    # Drift against the slice before, to show that the rail has settled
+    found["rail_drift_mv"] = (found["rail_v"] - mean_over(time, rail, 2 * start - time[-1], start)) * 1e3
     wells = sorted(name for name in columns if name.startswith("pw"))
     if not wells:
         raise MeasureError("no p-well bias columns (pw...) in the record")
@@ -193,7 +198,7 @@ def measure_minvin(columns, least_periods=3, least_pct=60.0):
 BENCHES = {
     "ready": (lambda columns, vin: measure_ready(columns, vin),
               ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
-    "ramp": (lambda columns, vin: measure_ready(columns, vin),
+    "ramp": (lambda columns, vin: measure_ready(columns, vin, after=False),
              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
     "ring80": (lambda columns, vin: measure_swing(columns, vin) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
                ("osc", "vddr", "g")),

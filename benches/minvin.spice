@@ -14,6 +14,13 @@ cready ready 0 20f
 save v(teg) v(vin) v(xchip.osc) v(xchip.vddr)
 
 * Ring period from a short run, lengthened until its second half holds four rising edges
+* Control values are made before the first analysis, so that they live in the constant plot
+let span = 0
+let period = 0
+let stop = 0
+let step = 0
+let last = 0
+let later = 0
 let window = 2e-3
 let edges = 0
 let tries = 0

@@ -19,6 +19,13 @@ inoise 0 xchip.osc trrandom(2 {noise_step} 0 {noise_amps} 0)
 save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
 
 * Ring period from a short run, lengthened until its second half holds four rising edges
+* Control values are made before the first analysis, so that they live in the constant plot
+let span = 0
+let period = 0
+let stop = 0
+let step = 0
+let last = 0
+let later = 0
 let window = 200e-6
 let edges = 0
 let tries = 0
@@ -44,7 +51,7 @@ echo probe_period_s = $&period
 * Noise current from the shot noise of the node's stage at its DC point (2 q I over the Nyquist band of the step)
 op
 let stage_current = abs(i(vteg))
-let noise_step = period / 100
+let noise_step = period / 50
 let noise_amps = sqrt(2 * 1.602e-19 * stage_current / (2 * noise_step))
 echo noise_amps_a = $&noise_amps
 let ramp = 1000 * period
@@ -55,7 +62,7 @@ reset
 
 * Main run: the ramp and up to 330 ring periods at 200 mV, stopped once READY is up
 let stop = 10e-6 + ramp + 330 * period
-let step = period / 100
+let step = period / 50
 stop when v(ready) > 0.4
 tran $&step $&stop 0 $&step
 let osc = v(xchip.osc)

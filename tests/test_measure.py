@@ -97,6 +97,12 @@ def test_ready_known_answer(tmp_path):
     assert found["ready_held"] == 1
 
 
+def test_ramp_reports_no_hold():
+    found = measure.measure_ready(start_up(), 0.2, after=False)
+    assert found["ready"] == 1
+    assert "ready_held" not in found
+
+
 def test_ready_periods_follow_the_period():
     assert measure.measure_ready(start_up(period=20e-6), 0.2)["ready_periods"] == 25
 
@@ -172,7 +178,15 @@ def test_settle_takes_the_end_and_the_worst_well():
         found = measure.measure_settle({"time": time, "rail": rail, "pw1": np.full_like(time, first),
                                         "pw2": np.full_like(time, second)})
         assert found["rail_v"] == pytest.approx(0.8, rel=1e-3)
+        assert abs(found["rail_drift_mv"]) < 0.1
         assert found["pw2dn_fwd_mv"] == pytest.approx(120)
+
+
+def test_settle_drift_of_a_rising_rail():
+    time = np.linspace(0, 1, 1001)
+    found = measure.measure_settle({"time": time, "rail": 0.5 + 0.1 * time, "pw1": np.zeros_like(time)})
+    # The last tenth averages 0.595 V and the tenth before it 0.585 V
+    assert found["rail_drift_mv"] == pytest.approx(10, rel=1e-3)
 
 
 def test_settle_without_wells_fails():
