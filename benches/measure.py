@@ -143,6 +143,7 @@ def measure_swing(columns, vin_level, node="osc", last=5, least=30):
         start, stop = time[-1] - 0.2 * (time[-1] - time[0]), time[-1]
     inside = (time >= start) & (time <= stop)
     found["swing_pct"] = float(np.ptp(signal[inside])) / vin_level * 100
+    found["vddr_drop_pct"] = (1 - mean_over(time, vddr, start, stop) / vin_level) * 100
     # A ring that has not run for the least number of periods has no sustained swing to report
     if found["periods"] < least:
         found["swing_pct"] = 0.0

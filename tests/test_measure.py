@@ -157,6 +157,12 @@ def test_swing_over_the_last_periods():
     assert found["swing_pct"] == pytest.approx(25, rel=0.01)
 
 
+def test_supply_drop_of_the_ring():
+    columns = ring([0.06] * 36)
+    columns["vddr"] = np.full_like(columns["time"], 0.078)
+    assert measure.measure_swing(columns, 0.08)["vddr_drop_pct"] == pytest.approx(2.5, rel=1e-6)
+
+
 def test_swing_needs_thirty_periods():
     found = measure.measure_swing(ring([0.06] * 20), 0.08)
     assert found["periods"] < 30

@@ -1,0 +1,108 @@
+# ticstart
+
+ticstart is a cold-start IP on SKY130 for a body-heat sensor chip. A ring of gain-enhanced self-bias inverters runs from a thermoelectric generator (TEG) at 80 mV. From 200 mV an inverter buffer clocks a five-stage cross-coupled charge pump, which lifts the start-up rail RAIL past a MOS-only detector. The detector flags READY, and READY (or EN low) turns off the header that feeds the ring, so that the chip's main boost converter can take over.
+
+The technique is in the ring stage. In each stage a small feedback inverter drives the wells of the main inverter, whose nfet sits in an isolated p-well over deep n-well and whose pfet sits in its own n-well. The stage's threshold difference therefore swings with its output, which lifts the subthreshold gain above a plain inverter's by the factor (1 - 0.5 d(dVth)/dVin) of equation (2) in "A 42-mV Startup Ring Oscillator Using Self-Bias Inverters for Extremely Low Voltage Energy Harvesting" (Section 2). At 80 mV and tt the stage's gain at its switching point is 150 against 2.4 for the same stage with plain wells, and at the corners the wells pull the switching point back toward the middle.
+
+Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um or more), kit MIM capacitors and the kit's well diodes. There is no synthesised logic.
+
+## Block diagram
+
+```
+ TEG 10 ohm       VIN                 VDDR (gated, 20 pF store)
+ ---/\/\/---+-------[ header ]---+-----------------+-------------------+
+            |           | G      |                 |                   |
+            |     [ stop_gate ]  [ sbi_ring ]-OSC->[ clock_buffer ]    |
+            |      | EN  | READYB     11 stages    | CLK   | CLKB     |
+            |      |     |                          v       v          |
+           VSS     |     +--[ detector ]<--+    [ pump, 5 stages ]     |
+                   |            | READY    |            | out
+                  EN           READY      RAIL <--------+---- 5 pF, main converter
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | in | TEG output, 80 to 300 mV through the TEG's own 10 ohm. Feeds the header and the gate of the stop gate's hold device |
+| RAIL | out | Start-up rail, 5 pF, held at 0.8 V by the main converter once it runs |
+| READY | out | High once RAIL has passed the rising trip. Counts as high only above both 0.225 V and RAIL/2 |
+| EN | in | High enables start-up. Tie it to RAIL for an autonomous start, pull it low to park |
+| VSS | | Ground and substrate |
+
+| Cell | File | Contents |
+|---|---|---|
+| `sbi_stage` | `circuits/sbi_stage.spice` | Main inverter 14/0.35 and 5/2, feedback inverter 2/0.35 and 0.42/2 on both wells |
+| `sbi_ring` | `circuits/sbi_ring.spice` | Eleven stages; OSC and OSCB are adjacent nodes |
+| `clock_buffer` | `circuits/clock_buffer.spice` | Two chains of four inverters, nfets in a p-well on VDDR for forward body bias |
+| `pump_stage`, `pump` | `circuits/pump_stage.spice`, `circuits/pump.spice` | Cross-coupled doubler with 2 pF flying capacitors; five stages |
+| `detector` | `circuits/detector.spice` | Ratio of identical nfet units against a pfet mirror, with switched pull-up for hysteresis |
+| `header` | `circuits/header.spice` | pfet 50/0.35 from VIN to VDDR and a 20 pF store |
+| `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
+| `ticstart` | `circuits/ticstart.spice` | Top level |
+
+The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the ring runs at about 9 kHz at tt, 0.6 kHz at ss 0 C and 140 kHz at ff 70 C. Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/design_review.rst` has the review of the plan and what each finding became, and `doc/failures.md` the design failures met on the way.
+
+## Results
+
+All figures come from the schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. No block is drawn yet. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at tt. The table was printed by `tools/results_table.py` from the `values.csv` of a whole `signoff run signoff/ticstart.toml` on this landing.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 92.51 at 0 C, 83.37 at 70 C | 65.72 at 0 C, 70.59 at 70 C | 92.42 at 0 C, 70.1 at 70 C | schematic |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 80.53 to 93.06 (60 samples) |  |  | schematic |
+| Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 60 |  |  | schematic |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.013 | 0.8769 | 0.9718 | schematic |
+| READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | schematic |
+| READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | schematic |
+| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 54 | 75 | 92 | schematic |
+| READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | schematic |
+| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.003626 |  |  | schematic |
+| Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4778 at 0 C, 0.6053 at 70 C | 0.4787 at 0 C, 0.6003 at 70 C | 0.4823 at 0 C, 0.6171 at 70 C | schematic |
+| Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 101.4 at 0 C, 117.5 at 70 C | 110.6 at 0 C, 118.9 at 70 C | 89.73 at 0 C, 103.8 at 70 C | schematic |
+| Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.4879 to 0.5509 (30 samples) |  |  | schematic |
+| Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 90.41 to 116.3 (30 samples) |  |  | schematic |
+| Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 0.01816 | schematic |
+| Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 0.01815 | schematic |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % |  |  |  | not measured |
+| READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | schematic |
+
+An empty cell is a corner at which the specification does not ask for the row. The model row is not measured because the averaged model is not built yet. The ring rows name the extracted ring, and they hold here on the schematic only, since the ring is not drawn yet. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step; the ring still runs at smaller swing down to about 48 mV. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`. The ring benches first run a short transient to find the ring's period, then size their run and their largest step from it, so a bench takes about as many time steps at every corner. `benches/measure.py` reads the waveforms that a deck writes and prints the figures; `tests/test_measure.py` holds its known-answer tests.
+
+| Bench | Circuit and stimulus | Figures | CPU at tt (s) |
+|---|---|---|---|
+| `ring80` | Whole chain, VIN step to 80 mV, 36 ring periods | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `g_peak_mv` | 19.9 (0 and 70 C) |
+| `settle` | Stop-open chain (`benches/open_chain.spice`), 200 mV, 300 periods | `rail_v`, `rail_drift_mv`, `pw2dn_fwd_mv` | 39.9 |
+| `ready` | Whole chain, 200 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` | 19.7 |
+| `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` | 134 |
+| `detector` | Detector alone, RAIL ramped 0 to 0.8 V and back through 100 kohm | `trip_rise_v`, `hyst_mv`, `idd_na` | 2.3 (0 and 70 C) |
+| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm | `iin_ready_na`, `iin_disabled_na` | 2.5 |
+| `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` | 21.9 |
+
+The CPU times are user time of `signoff sim signoff/ticstart.toml BENCH --corner tt --samples 0 -j 1` on this machine. The whole `signoff run` took 278 s of wall time on 8 cores for its spec check (from `report.json`).
+
+## Use
+
+The project needs these tools on the machine: ngspice (45), the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11 with pip, GNU make and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows on `signoff/pending` are open.
+
+```
+make sim     # the ready bench at typical, printing its figures
+make test    # what CI runs: unit tests, device tables, signoff run, pending list
+make tables  # device tables into build/tables and doc/device_tables.md
+```
+
+Both `make sim` and `make test` install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | One hand-written subcircuit a file |
+| `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
+| `models/wells.spice` | The kit's well-diode cards with their corner multipliers |
+| `signoff/` | The configuration, the project's copy of the locked limits and the pending list |
+| `tools/` | Device tables (`tables.py`, `kit.py`) and the results table |
+| `tests/` | Measurement tests, their cases and the planted faults |
+| `doc/` | Device tables, design review, design failures |
