@@ -25,14 +25,29 @@ rhold_disabled hold_disabled rail_disabled 10k
 .control
 save i(vteg_ready) i(vteg_disabled) v(xready.vddr) v(xdisabled.vddr) v(xready.g) v(xdisabled.g)
 
-* Leakage settles through the supply decoupling, so the run is long against its time constant
+* A chain that is still powered after 1 ms would oscillate for the rest of the run, so the run
+* ends there with its current on record. Otherwise leakage settles through the supply store,
+* and the run goes on for long against that time constant.
+stop when time > 1m
 tran 10u 0.5 0 10m
+let last = length(time) - 1
+let powered_ready = v(xready.vddr)[last]
+let powered_disabled = v(xdisabled.vddr)[last]
+if powered_ready < 0.1
+  if powered_disabled < 0.1
+    delete all
+    resume
+  end
+end
 let iteg_ready = i(vteg_ready)
 let iteg_disabled = i(vteg_disabled)
 set wr_singlescale
 set wr_vecnames
 wrdata quiet.txt iteg_ready iteg_disabled
-meas tran vddr_ready_v find v(xready.vddr) at=0.5
-meas tran vddr_disabled_v find v(xdisabled.vddr) at=0.5
+let last = length(time) - 1
+let vddr_ready_v = v(xready.vddr)[last]
+let vddr_disabled_v = v(xdisabled.vddr)[last]
+echo vddr_ready_v = $&vddr_ready_v
+echo vddr_disabled_v = $&vddr_disabled_v
 .endc
 .end

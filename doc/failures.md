@@ -11,3 +11,35 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **Swing of 43 % at ss 0 C, 80 mV.** ngspice's default gmin of 1e-12 S across every junction passes about 80 fA at 80 mV, which is as large as the main pfet's current at ss 0 C and about a hundred times the kit's junction leakage there. Fix: `gmin=1e-15` for every simulation of the project. Same bench, 79.7 %.
 
 **A wider feedback pfet slowed the 200 mV ring from 9.3 to 6.4 kHz at tt.** A stronger pull-up on the well node makes each edge regenerate later. Fix: the feedback pfet stays at the smallest width (0.42/2).
+
+## Clock buffer and pump
+
+**Buffer nfets without forward body bias.** With the same sizes on plain bodies, CLK stuck between 0.155 and 0.2 V at ss_cold and its rise took 51 % of the period at tt. Fix: every buffer nfet sits in one isolated p-well on VDDR, which raises its 200 mV current about four times (0.40 against 0.10 nA/um at tt). Buffer block bench with square-wave ring stand-ins.
+
+**First buffer pfet at 0.42/1.** Its rise at ss_cold took half the period, and CLK and CLKB sat at the same level 45 % of the time. Fix: L = 0.42, which leaves the 9 % of overlap that the ring's own stage delay sets between two adjacent nodes.
+
+**Pump pfets of 0.42/0.5 and 0.42/0.35.** At 0.42/0.5 the rail reached only 0.52 V after 150 periods at ss_cold, because the pfets are too weak there. At 0.42/0.35 their leakage cut the open-circuit rail at ff_hot to 0.78 V. A stopped pump at ff_hot with 1.2/0.5 pfets also passed 10 nA from RAIL back into VDDR. Fix: 2.4/1, which gives 1.048 V open-circuit at ff_hot, 2.3 nA of back-leak, and 51 periods to 0.55 V at ss_cold. Pump block bench.
+
+**Pump transient stopped on a time step.** With the combined models' pw2dn the pump's p-well node lost every conductance to rounding. Fix: the kit's own well cards (see the ring entry above).
+
+## Detector, header and stop gate
+
+**Trip at 0.66 V at ss_cold.** The default gmin of 1e-12 S on every junction is larger than the detector's branch currents there. Fix: `gmin=1e-15`. `detector` at ss_cold, 0 C.
+
+**Trip spread of 50 mV over corners.** nfets of 0.42 and 2 um width set against each other carry different narrow-width corner terms. Fix: every nfet that sets the trip is the same 1/7 unit (the corners now agree within 15 mV).
+
+**Trip raised at ff_hot by the pfet mirror.** A 2/8 mirror passes 250 pA at 50 mV of gate drive at ff_hot, so a pA reference sat near zero Vsg. Fix: 0.42/20 mirror devices.
+
+**Hysteresis of 38 mV at ff_hot.** One 0.42/8 switch in the pull-up leaked 35 pA when off. Fix: two 0.42/20 switches in series.
+
+**READY at 0.41 V on a 0.3 s ramp at ss_cold.** The mirror gate followed RAIL through its gate capacitance and starved the pull-up, so the detector tripped early. Fix: a 206 fF MIM from the mirror gate to VSS, after which a fast ramp can only trip late.
+
+**G rose to 27 mV at tt and 58 to 130 mV at ff_hot, 80 mV, during early pumping.** READYB sat at mid-rail while RAIL was low, and at ff_hot the NAND pfet leakage beat its nfets. Fix: skewed output inverters in the detector, NAND pfets of 0.42/8 and nfets of 8/0.35.
+
+**G rose to 34 mV at ff_hot on a 1 us step to 200 mV** with a 227 fF clamp. Fix: 320 fF, with the detector's hysteresis raised to about 100 mV so that the rail drop from charging G at READY (27 to 45 mV) stays under half of it.
+
+**Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
+
+## Whole chain
+
+**The ring ran on for more than 30 periods after READY at tt.** A 200 pF store on VDDR, sized for a 2 pC clock edge, kept the ring and the pump running from its charge after the header opened. The buffer's real edge charge is about 0.4 pC. Fix: a 20 pF store, after which the ring stops within one to three periods of READY at every corner and `ready_holds` is met. `ready` at tt.
