@@ -78,10 +78,10 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `ready` | Whole chain, 200 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` | 19.7 |
 | `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` | 134 |
 | `detector` | Detector alone, RAIL ramped 0 to 0.8 V and back through 100 kohm | `trip_rise_v`, `hyst_mv`, `idd_na` | 2.3 (0 and 70 C) |
-| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm | `iin_ready_na`, `iin_disabled_na` | 2.5 |
+| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` | 2.0 |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` | 21.9 |
 
-The CPU times are user time of `signoff sim signoff/ticstart.toml BENCH --corner tt --samples 0 -j 1` on this machine. The whole `signoff run` took 278 s of wall time on 8 cores for its spec check (from `report.json`).
+The CPU times are user time of `signoff sim signoff/ticstart.toml BENCH --corner tt --samples 0 -j 1` on this machine. On a clean clone, `.ci/run` took 4 min 26 s of wall time on 8 cores; in it, `signoff run` spent 152 s on its spec check and 72 s on the planted fault (from `report.json`).
 
 ## Use
 
