@@ -13,34 +13,15 @@ cready ready 0 20f
 .control
 save v(teg) v(vin) v(xchip.osc) v(xchip.vddr)
 
-* Ring period from a short run, lengthened until its second half holds four rising edges
 * Control values are made before the first analysis, so that they live in the constant plot
-let span = 0
-let period = 0
 let stop = 0
 let step = 0
-let last = 0
-let later = 0
 let window = 2e-3
-let edges = 0
-let tries = 0
-while edges < 4
-  let tries = tries + 1
-  if tries > 10
-    break
-  end
-  let probe_step = window / 2000
-  tran $&probe_step $&window
-  let high = v(xchip.osc) gt (v(xchip.vddr) / 2)
-  let count = length(high)
-  let middle = floor(count / 2)
-  let ups = high[middle+1,count-1] - high[middle,count-2]
-  let edges = mean(ups gt 0) * (count - 1 - middle)
-  let span = window - time[middle]
-  let window = window * 4
-end
-let period = span / max(edges, 1)
-echo probe_period_s = $&period
+set probe_osc = xchip.osc
+set probe_vddr = xchip.vddr
+.endc
+.include period_probe.spice
+.control
 
 
 let hold = 20 * period

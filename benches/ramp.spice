@@ -18,34 +18,15 @@ inoise 0 xchip.osc trrandom(2 {noise_step} 0 {noise_amps} 0)
 .control
 save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
 
-* Ring period from a short run, lengthened until its second half holds four rising edges
 * Control values are made before the first analysis, so that they live in the constant plot
-let span = 0
-let period = 0
 let stop = 0
 let step = 0
-let last = 0
-let later = 0
 let window = 200e-6
-let edges = 0
-let tries = 0
-while edges < 4
-  let tries = tries + 1
-  if tries > 10
-    break
-  end
-  let probe_step = window / 2000
-  tran $&probe_step $&window
-  let high = v(xchip.osc) gt (v(xchip.vddr) / 2)
-  let count = length(high)
-  let middle = floor(count / 2)
-  let ups = high[middle+1,count-1] - high[middle,count-2]
-  let edges = mean(ups gt 0) * (count - 1 - middle)
-  let span = window - time[middle]
-  let window = window * 4
-end
-let period = span / max(edges, 1)
-echo probe_period_s = $&period
+set probe_osc = xchip.osc
+set probe_vddr = xchip.vddr
+.endc
+.include period_probe.spice
+.control
 
 
 * Noise current from the shot noise of the node's stage at its DC point (2 q I over the Nyquist band of the step)

@@ -14,32 +14,14 @@ cready ready 0 20f
 save v(rail) v(xchain.osc) v(xchain.vddr) v(xchain.xpump.n1) v(xchain.xpump.n2) v(xchain.xpump.n3) v(xchain.xpump.n4)
 
 * Control values are made before the first analysis, so that they live in the constant plot
-let span = 0
-let period = 0
 let stop = 0
 let step = 0
-let last = 0
-let later = 0
 let window = 200e-6
-let edges = 0
-let tries = 0
-while edges < 4
-  let tries = tries + 1
-  if tries > 10
-    break
-  end
-  let probe_step = window / 2000
-  tran $&probe_step $&window
-  let high = v(xchain.osc) gt (v(xchain.vddr) / 2)
-  let count = length(high)
-  let middle = floor(count / 2)
-  let ups = high[middle+1,count-1] - high[middle,count-2]
-  let edges = mean(ups gt 0) * (count - 1 - middle)
-  let span = window - time[middle]
-  let window = window * 4
-end
-let period = span / max(edges, 1)
-echo probe_period_s = $&period
+set probe_osc = xchain.osc
+set probe_vddr = xchain.vddr
+.endc
+.include period_probe.spice
+.control
 
 * Main run: 300 ring periods, several times the pump's settling time
 let stop = 10e-6 + 300 * period

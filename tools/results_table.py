@@ -25,7 +25,7 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def cell_text(values, row):
+def cell_text(values):
     if not values:
         return ""
     if len(values) == 1:
@@ -58,7 +58,7 @@ def table(config, values_csv):
     lines = ["| Row | Limit | tt | ss_cold | ff_hot | From |", "|---|---|---|---|---|---|"]
     for row in rows_of(config):
         name = row["name"]
-        cells = [cell_text(seen.get((name, corner), []), row) for corner in CORNERS]
+        cells = [cell_text(seen.get((name, corner), [])) for corner in CORNERS]
         source = ", ".join(sorted(filter(None, sources.get(name, set())))) or "not measured"
         label = f"{row.get('about', name)} (`{name}`{', stretch' if row.get('stretch') else ''})"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")

@@ -69,7 +69,7 @@ An empty cell is a corner at which the specification does not ask for the row. T
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. The ring benches first run a short transient to find the ring's period, then size their run and their largest step from it, so a bench takes about as many time steps at every corner. `benches/measure.py` reads the waveforms that a deck writes and prints the figures; `tests/test_measure.py` holds its known-answer tests.
+Each bench is a plain ngspice deck in `benches/`. The ring benches first run a short transient to find the ring's period (`benches/period_probe.spice`, which they include), then size their run and their largest step from it, so a bench takes about as many time steps at every corner. `benches/measure.py` reads the waveforms that a deck writes and prints the figures; `tests/test_measure.py` holds its known-answer tests.
 
 | Bench | Circuit and stimulus | Figures | CPU at tt (s) |
 |---|---|---|---|
