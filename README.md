@@ -81,7 +81,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` | 2.0 |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` | 21.9 |
 
-The CPU times are user time of `signoff sim signoff/ticstart.toml BENCH --corner tt --samples 0 -j 1` on this machine. On a clean clone, `.ci/run` took 4 min 26 s of wall time on 8 cores; in it, `signoff run` spent 152 s on its spec check and 72 s on the planted fault (from `report.json`).
+The CPU times are user time of `signoff sim signoff/ticstart.toml BENCH --corner tt --samples 0 -j 1` on this machine. On a clean clone of this landing, `.ci/run` took 5 min 14 s of wall time on 8 cores; in it, `signoff run` spent 190 s on its spec check and 80 s on the planted fault (from `report.json`).
 
 ## Use
 
