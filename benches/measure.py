@@ -151,16 +151,11 @@ def measure_swing(columns, vin_level, node="osc", last=5, least=30):
 
 
 def measure_settle(columns, share=0.1):
-    """Settled rail over the last share of the record, and the largest forward bias of the pump's p-wells."""
+    """Settled rail over the last share of the record, and its drift against the share before."""
     time, rail = columns["time"], columns["rail"]
     start = time[-1] - share * (time[-1] - time[0])
     found = {"rail_v": mean_over(time, rail, start, time[-1])}
-    # Drift against the slice before, to show that the rail has settled
     found["rail_drift_mv"] = (found["rail_v"] - mean_over(time, rail, 2 * start - time[-1], start)) * 1e3
-    wells = sorted(name for name in columns if name.startswith("pw"))
-    if not wells:
-        raise MeasureError("no p-well bias columns (pw...) in the record")
-    found["pw2dn_fwd_mv"] = max(0.0, max(float(np.max(columns[name])) for name in wells)) * 1e3
     return found
 
 

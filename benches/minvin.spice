@@ -16,6 +16,8 @@ save v(teg) v(vin) v(xchip.osc) v(xchip.vddr)
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
 let step = 0
+let goal = 0
+let fired = 0
 let window = 2e-3
 set probe_osc = xchip.osc
 set probe_vddr = xchip.vddr
@@ -32,6 +34,10 @@ reset
 let stop = 10e-6 + 10 * hold
 let step = period / 100
 tran $&step $&stop 0 $&step
+let goal = stop
+.endc
+.include run_check.spice
+.control
 let level = v(teg)
 let vin = v(vin)
 let osc = v(xchip.osc)

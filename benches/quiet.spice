@@ -28,17 +28,25 @@ save i(vteg_ready) i(vteg_disabled) v(xready.vddr) v(xdisabled.vddr) v(xready.g)
 * A chain that is still powered after 1 ms would oscillate for the rest of the run, so the run
 * ends there with its current on record. Otherwise leakage settles through the supply store,
 * and the run goes on for long against that time constant.
+let goal = 1m
+let fired = 0
 stop when time > 1m
 tran 10u 0.5 0 10m
+.endc
+.include run_check.spice
+.control
 let last = length(time) - 1
 let powered_ready = v(xready.vddr)[last]
 let powered_disabled = v(xdisabled.vddr)[last]
-if powered_ready < 0.1
-  if powered_disabled < 0.1
-    delete all
-    resume
-  end
+let goal = 0.5
+let fired = (powered_ready gt 0.1) + (powered_disabled gt 0.1)
+if fired < 0.5
+  delete all
+  resume
 end
+.endc
+.include run_check.spice
+.control
 let iteg_ready = i(vteg_ready)
 let iteg_disabled = i(vteg_disabled)
 set wr_singlescale

@@ -21,6 +21,8 @@ save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
 let step = 0
+let goal = 0
+let fired = 0
 let window = 200e-6
 set probe_osc = xchip.osc
 set probe_vddr = xchip.vddr
@@ -46,6 +48,11 @@ let stop = 10e-6 + ramp + 330 * period
 let step = period / 50
 stop when v(ready) > 0.4
 tran $&step $&stop 0 $&step
+let goal = stop
+let fired = v(ready)[length(time) - 1] gt 0.4
+.endc
+.include run_check.spice
+.control
 let osc = v(xchip.osc)
 let vddr = v(xchip.vddr)
 let g = v(xchip.g)

@@ -15,7 +15,8 @@ save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
 let step = 0
-let last = 0
+let goal = 0
+let fired = 0
 let later = 0
 let window = 200e-6
 set probe_osc = xchip.osc
@@ -29,13 +30,22 @@ let stop = 10e-6 + 330 * period
 let step = period / 200
 stop when v(ready) > 0.4
 tran $&step $&stop 0 $&step
-let last = time[length(time) - 1]
-if last < stop
+let goal = stop
+let fired = v(ready)[length(time) - 1] gt 0.4
+.endc
+.include run_check.spice
+.control
+if fired > 0.5
   delete all
-  let later = last + 30 * period
+  let later = time[length(time) - 1] + 30 * period
   stop when time > $&later
   resume
+  let goal = later
+  let fired = 0
 end
+.endc
+.include run_check.spice
+.control
 let osc = v(xchip.osc)
 let vddr = v(xchip.vddr)
 let g = v(xchip.g)

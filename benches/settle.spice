@@ -11,11 +11,13 @@ ren rail en 100k
 cready ready 0 20f
 
 .control
-save v(rail) v(xchain.osc) v(xchain.vddr) v(xchain.xpump.n1) v(xchain.xpump.n2) v(xchain.xpump.n3) v(xchain.xpump.n4)
+save v(rail) v(xchain.osc) v(xchain.vddr)
 
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
 let step = 0
+let goal = 0
+let fired = 0
 let window = 200e-6
 set probe_osc = xchain.osc
 set probe_vddr = xchain.vddr
@@ -27,16 +29,13 @@ set probe_vddr = xchain.vddr
 let stop = 10e-6 + 300 * period
 let step = period / 100
 tran $&step $&stop 0 $&step
-
-* Each pump stage's p-well sits on its input and its deep n-well on its output
-let pw1 = v(xchain.vddr) - v(xchain.xpump.n1)
-let pw2 = v(xchain.xpump.n1) - v(xchain.xpump.n2)
-let pw3 = v(xchain.xpump.n2) - v(xchain.xpump.n3)
-let pw4 = v(xchain.xpump.n3) - v(xchain.xpump.n4)
-let pw5 = v(xchain.xpump.n4) - v(rail)
+let goal = stop
+.endc
+.include run_check.spice
+.control
 let rail = v(rail)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.txt rail pw1 pw2 pw3 pw4 pw5
+wrdata settle.txt rail
 .endc
 .end

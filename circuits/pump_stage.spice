@@ -22,10 +22,13 @@ cplate_a clk vss 17.4f
 cplate_b clkb vss 17.4f
 
 * wells
-* p-well 24 x 5 um around both NMOS, deep n-well 30 x 15 um under it and the PMOS
-xpw in out sky130_fd_pr__model__parasitic__diode_pw2dn_card area=120 perim=58
-xdn vss out sky130_fd_pr__model__parasitic__diode_ps2dn_card area=450 perim=90
-xnw vss out sky130_fd_pr__model__parasitic__diode_ps2nw_card area=20 perim=18
+* The deep n-well sits on in with the p-well, so their junction is never biased. On out it was
+* forward biased by nearly VDDR at start-up, when out still lags in, and at 300 mV ss_cold the
+* transient stopped on the kit card's sidewall charge past about 0.27 V of forward bias.
+* p-well 24 x 5 um around both NMOS, deep n-well 30 x 11 um under it only
+xdn vss in sky130_fd_pr__model__parasitic__diode_ps2dn_card area=330 perim=82
+* n-well of both PMOS on out, 8 x 5 um, 4.5 um clear of the deep n-well
+xnw vss out sky130_fd_pr__model__parasitic__diode_ps2nw_card area=40 perim=26
 
 * local wires, 30 um from each plate to its four gates and drains
 cwire_a a vss 3f

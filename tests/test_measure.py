@@ -177,28 +177,25 @@ def test_swing_of_a_stopped_ring_is_small():
 
 # Settling and idle current
 
-def test_settle_takes_the_end_and_the_worst_well():
+def test_settle_takes_the_end():
     time = np.linspace(0, 1, 1001)
     rail = 0.8 * (1 - np.exp(-time / 0.05))
-    for first, second in ((0.12, -0.3), (-0.3, 0.12)):
-        found = measure.measure_settle({"time": time, "rail": rail, "pw1": np.full_like(time, first),
-                                        "pw2": np.full_like(time, second)})
-        assert found["rail_v"] == pytest.approx(0.8, rel=1e-3)
-        assert abs(found["rail_drift_mv"]) < 0.1
-        assert found["pw2dn_fwd_mv"] == pytest.approx(120)
+    found = measure.measure_settle({"time": time, "rail": rail})
+    assert found["rail_v"] == pytest.approx(0.8, rel=1e-3)
+    assert abs(found["rail_drift_mv"]) < 0.1
 
 
 def test_settle_drift_of_a_rising_rail():
     time = np.linspace(0, 1, 1001)
-    found = measure.measure_settle({"time": time, "rail": 0.5 + 0.1 * time, "pw1": np.zeros_like(time)})
+    found = measure.measure_settle({"time": time, "rail": 0.5 + 0.1 * time})
     # The last tenth averages 0.595 V and the tenth before it 0.585 V
     assert found["rail_drift_mv"] == pytest.approx(10, rel=1e-3)
 
 
-def test_settle_without_wells_fails():
-    time = np.linspace(0, 1, 11)
-    with pytest.raises(measure.MeasureError, match="p-well"):
-        measure.measure_settle({"time": time, "rail": time})
+def test_settle_of_a_falling_rail_drifts_down():
+    time = np.linspace(0, 1, 1001)
+    found = measure.measure_settle({"time": time, "rail": 0.9 - 0.1 * time})
+    assert found["rail_drift_mv"] == pytest.approx(-10, rel=1e-3)
 
 
 def test_quiet_magnitudes():
