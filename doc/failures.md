@@ -22,6 +22,10 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Pump transient stopped on a time step.** With the combined models' pw2dn the pump's p-well node lost every conductance to rounding. Fix: the kit's own well cards (see the ring entry above).
 
+**Chain stopped at 150 us at 300 mV, ss_cold.** Each pump stage's deep n-well sat on its output, which lags its input by up to VDDR while the pump starts. At 300 mV the first stage's p-well junction came within reach of 0.3 V of forward bias, and ngspice stopped with "Timestep too small" on that diode's internal node. A lone kit pw2dn card ramped past about 0.27 V of forward bias stops the same way (at 0, 27 and 70 C), and only with a perimeter given, so the kit card's sidewall charge is at fault. Fix: each stage's deep n-well sits on its input with the p-well, so that junction is never biased, and the PMOS keep their own n-well on the output. `settle` at ss_cold, 300 mV, now gives 1.286 V, and the 200 mV figures moved by under 1 mV (`settle` at every corner).
+
+**The period probe retried an aborted run.** The probe took a transient that had stopped on an error as a short record and lengthened it fourfold, ten times over. Fix: the probe and every main run check that the transient reached its stop time, or met its own stop condition, and the bench ends with an error otherwise (`tests/test_benches.py`).
+
 ## Detector, header and stop gate
 
 **Trip at 0.66 V at ss_cold.** The default gmin of 1e-12 S on every junction is larger than the detector's branch currents there. Fix: `gmin=1e-15`. `detector` at ss_cold, 0 C.
