@@ -1,5 +1,5 @@
 * Gain-enhanced self-bias inverter stage
-.subckt sbi_stage in out vddr vss
+.subckt sbi_stage in out fb vddr vss
 
 * main inverter
 * L = 0.35 gives the most nfet current per gate area (1.2 pA/um at 40 mV, tt). W*L = 4.9 um2
@@ -13,17 +13,4 @@ xp out in vddr fb sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 p
 xfn fb out vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * smallest width, because a stronger pull-up on fb slows the 200 mV ring (0.6 um: 9.3 to 6.4 kHz, tt)
 xfp fb out vddr vddr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wells
-* p-well 15 x 2.65 um (nfet and tap row), deep n-well 3 um beyond it on each side with its n-well
-* ring, which also holds the feedback pfet
-xpw fb vddr sky130_fd_pr__model__parasitic__diode_pw2dn_card area=40 perim=35
-xdn vss vddr sky130_fd_pr__model__parasitic__diode_ps2dn_card area=182 perim=59
-* n-well of the main pfet, 5.8 x 4.1 um with its tap
-xnw vss fb sky130_fd_pr__model__parasitic__diode_ps2nw_card area=24 perim=20
-
-* local wires
-* fb runs 20 um to both taps, out 10 um to the feedback gates
-cfb fb vss 2f
-cout out vss 1f
 .ends sbi_stage

@@ -2,6 +2,7 @@
 .include sbi_ring.spice
 .include pump.spice
 .include sbi_stage.spice
+.include sbi_ring_wells.spice
 .include clock_buffer.spice
 .include pump_stage.spice
 .include detector.spice
@@ -10,7 +11,8 @@
 
 .subckt ticstart vin rail ready en vss
 xheader vin g vddr vss header
-xring osc oscb vddr vss sbi_ring
+xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr vss sbi_ring
+xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr vss sbi_ring_wells
 xbuffer osc oscb clk clkb vddr vss clock_buffer
 xpump vddr rail clk clkb vss pump
 xdetector rail ready readyb vss detector
