@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables tables-check unit sim signoff pending test clean
+.PHONY: all setup tables tables-check layout layout-check picture unit sim signoff pending test clean
 
 all: test
 
@@ -23,6 +23,17 @@ tables-check: setup
 	$(PYTHON) tools/tables.py -j $(JOBS) --out build/tables --summary build/tables/device_tables.md
 	diff -u doc/device_tables.md build/tables/device_tables.md
 
+# Drawn ring: GDS into build/, its well-diode cell and picture are committed
+layout: setup
+	$(PYTHON) layout/sbi_ring.py --gds build/layout/sbi_ring.gds --wells circuits/sbi_ring_wells.spice
+
+layout-check: setup
+	$(PYTHON) layout/sbi_ring.py --gds build/layout/sbi_ring.gds --wells build/layout/sbi_ring_wells.spice
+	diff -u circuits/sbi_ring_wells.spice build/layout/sbi_ring_wells.spice
+
+picture: setup
+	$(PYTHON) layout/sbi_ring.py --png doc/sbi_ring.png
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -30,7 +41,7 @@ unit: setup
 sim: setup
 	signoff sim signoff/ticstart.toml ready --corner tt
 
-signoff: setup
+signoff: setup layout-check
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 pending:
