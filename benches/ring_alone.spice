@@ -33,8 +33,9 @@ set probe_vddr = vddr
 .include period_probe.spice
 .control
 
-* Main run: 36 ring periods, 200 points a period at most, written for the ring80 measurement
-let stop = 10e-6 + 36 * period
+* Main run: 45 ring periods, 200 points a period at most, written for the ring80 measurement.
+* The probe can read the period short at ss_cold, and the measurement needs 30 whole periods
+let stop = 10e-6 + 45 * period
 let step = period / 200
 tran $&step $&stop 0 $&step
 let osc = v(osc)

@@ -44,7 +44,9 @@ LVT_ENCLOSURE = 0.18
 TRACK = 0.30          # met1
 RAIL = 0.40           # met2
 VIA_PAD = 0.32
-WELL_EDGE = 0.40      # n-diffusion or p-tap to an n-well edge, and p-diffusion or n-tap inside one
+NDIFF_TO_NWELL = 0.35
+PTAP_TO_NWELL = 0.15
+NWELL_ENCLOSURE = 0.20  # of p-diffusion and n-taps
 DNWELL_INSIDE = 1.03  # n-well ring over the deep n-well
 DNWELL_OUTSIDE = 0.40
 DNWELL_SPACE = 6.30
@@ -96,11 +98,11 @@ class Drawing:
 
     def licon_column(self, x, y0, y1):
         """Licons at pitch along a diffusion or tap column, and li over them."""
-        count = max(1, int((y1 - y0 - 2 * 0.06 + CUT_SPACE) // (CUT + CUT_SPACE) + 1e-9))
+        count = max(1, math.floor((y1 - y0 - 2 * 0.06 + CUT_SPACE) / (CUT + CUT_SPACE) + 1e-9))
         span = count * CUT + (count - 1) * CUT_SPACE
-        first = (y0 + y1) / 2 - span / 2
+        first = snap((y0 + y1) / 2 - span / 2)
         for n in range(count):
-            bottom = first + n * (CUT + CUT_SPACE)
+            bottom = snap(first + n * (CUT + CUT_SPACE))
             self.box(LICON, x - CUT / 2, bottom, x + CUT / 2, bottom + CUT)
         self.box(LI, x - CUT / 2, min(first - 0.08, y0), x + CUT / 2, max(first + span + 0.08, y1))
 
@@ -210,7 +212,8 @@ class Ring:
         main_n_x0 = self.x_out + SOURCE_DRAIN / 2 - self.main_n_length
         self.feedback_p_source = snap(self.x_fb - lfp - SOURCE_DRAIN)
         self.main_p_x0 = snap(self.x_out + SOURCE_DRAIN / 2 - main_p_length)
-        self.x_in = snap(min(main_n_x0 + SOURCE_DRAIN / 2, self.feedback_p_source - 0.7,
+        self.ring_tap_x = snap(self.feedback_p_source - SOURCE_DRAIN / 2 - 0.27 - TAP_WIDTH / 2)
+        self.x_in = snap(min(main_n_x0 + SOURCE_DRAIN / 2, self.ring_tap_x - 0.6,
                              self.main_p_x0 + SOURCE_DRAIN / 2 - 0.7))
         self.main_n_x0 = snap(main_n_x0)
 
@@ -218,12 +221,11 @@ class Ring:
         self.main_n_width = snap(wn / self.main_n_fingers)
         self.y_middle = snap(self.main_n_width / 2)
         self.y_vss = -0.45
-        hole_top = self.main_n_width + STRAP_GAP + PAD + 0.3
-        self.hole = (snap(min(self.main_n_x0, self.x_in - PAD / 2) - WELL_EDGE), -WELL_EDGE,
-                     snap(self.x_fb + TAP_WIDTH / 2 + 0.2), snap(hole_top))
-        self.feedback_p_y0 = snap(hole_top + 0.3)
-        self.ring_tap_x = snap(self.feedback_p_source - SOURCE_DRAIN / 2 - 0.27 - TAP_WIDTH / 2)
-        left = min(self.hole[0], self.ring_tap_x - TAP_WIDTH / 2 - WELL_EDGE) - DNWELL_INSIDE
+        hole_top = self.main_n_width + STRAP_GAP + PAD + 0.15
+        self.hole = (snap(min(self.main_n_x0, self.x_in - PAD / 2) - NDIFF_TO_NWELL), -NDIFF_TO_NWELL,
+                     snap(self.x_fb + TAP_WIDTH / 2 + PTAP_TO_NWELL), snap(hole_top))
+        self.feedback_p_y0 = snap(hole_top + 0.25)
+        left = min(self.hole[0], self.ring_tap_x - TAP_WIDTH / 2 - NWELL_ENCLOSURE) - DNWELL_INSIDE
         top = max(hole_top + DNWELL_INSIDE, self.feedback_p_y0 + wfp + 0.3)
         self.dnwell = (snap(left), snap(self.hole[1] - DNWELL_INSIDE), snap(self.hole[2] + DNWELL_INSIDE), snap(top))
         self.pitch = snap(math.ceil((self.dnwell[2] - self.dnwell[0] + DNWELL_SPACE) / 0.05) * 0.05)
@@ -233,7 +235,7 @@ class Ring:
         self.y_link = snap(self.y_vddr + 1.0)
         self.y_return = snap(self.y_link + 1.0)
         self.main_p_well_y0 = snap(self.dnwell[3] + NWELL_TO_DNWELL + 0.05)
-        self.main_p_y0 = snap(self.main_p_well_y0 + WELL_EDGE)
+        self.main_p_y0 = snap(self.main_p_well_y0 + NWELL_ENCLOSURE)
 
         # Feedback nfet on the substrate, right of the ring
         self.feedback_n_x0 = snap(self.dnwell[2] + DNWELL_OUTSIDE + 0.45)
@@ -272,17 +274,18 @@ class Ring:
 
         # Feedback pfet and the ring's tap in the top band of the ring
         feedback_p = Transistor(d, "p", self.feedback_p_source - SOURCE_DRAIN / 2 + dx, self.feedback_p_y0, wfp, lfp, 1)
-        gate_y = feedback_p.y1 + 0.385
+        gate_y = feedback_p.y1 + 0.45
         feedback_p.single_gate(1, x_out, gate_y)
         d.mcon(x_out, gate_y)
+
+        # VDDR reaches the source through the ring's tap, which leaves the gate contact room over a short pfet
         ring_tap_x = self.ring_tap_x + dx
+        tap_y = (feedback_p.y0 + feedback_p.y1) / 2
         d.tap("n", ring_tap_x, feedback_p.y0, feedback_p.y1)
         d.box(LI, ring_tap_x, feedback_p.y0, feedback_p.sources[0], feedback_p.y1)
-        source_top = feedback_p.y1 + 0.4
-        feedback_p.extend_column(feedback_p.sources[0], source_top + 0.1)
-        d.mcon(feedback_p.sources[0], source_top)
-        d.box(MET1, feedback_p.sources[0] - 0.115, source_top, feedback_p.sources[0] + 0.115, self.y_vddr)
-        d.via(feedback_p.sources[0], self.y_vddr)
+        d.mcon(ring_tap_x, tap_y)
+        d.box(MET1, ring_tap_x - 0.145, tap_y, ring_tap_x + 0.145, self.y_vddr)
+        d.via(ring_tap_x, self.y_vddr)
 
         # fb: p-well tap, feedback pfet drain and up to the main pfet's n-well
         drain_top = gate_y + 0.5
@@ -299,6 +302,7 @@ class Ring:
         drain, source = feedback_n.columns
         fb_y = (feedback_n.y0 + feedback_n.y1) / 2
         d.box(LI, x_fb - CUT / 2, fb_y - CUT / 2, drain + CUT / 2, fb_y + CUT / 2)
+        d.box(LI, x_fb - CUT / 2, fb_y - CUT / 2, x_fb + CUT / 2, 0.1)
         substrate_x = feedback_n.x1 + 0.27 + TAP_WIDTH / 2
         d.tap("p", substrate_x, feedback_n.y0, feedback_n.y1)
         d.box(LI, source - CUT / 2, feedback_n.y0, substrate_x, feedback_n.y1)
@@ -314,17 +318,20 @@ class Ring:
                 d.mcon(x, y)
         d.box(MET1, main_p.drains[0] - 0.145, main_p.y0 + 0.2, x_out + 0.145, main_p.y0 + 0.5)
         if len(main_p.sources) > 1:
-            top = main_p.y1 + 0.3
+            top = main_p.y1 + 0.45
             for x in main_p.sources:
                 main_p.extend_column(x, top + 0.165)
             d.box(LI, main_p.sources[0] - CUT / 2, top - 0.165, main_p.sources[-1] + CUT / 2, top + 0.165)
         source = main_p.sources[0]
         d.mcon(source, main_p.y0 + 0.2)
+        # one via on the rail serves both VDDR stubs, which may nearly line up
         d.box(MET1, source - 0.145, self.y_vddr, source + 0.145, main_p.y0 + 0.345)
-        d.via(source, self.y_vddr)
+        d.box(MET1, min(source, ring_tap_x) - 0.145, self.y_vddr - VIA_PAD / 2, max(source, ring_tap_x) + 0.145,
+              self.y_vddr + VIA_PAD / 2)
         d.tap("n", x_fb, main_p.y0, main_p.y1)
         d.mcon(x_fb, main_p.y0 + 0.2)
-        well = (main_p.x0 - WELL_EDGE, self.main_p_well_y0, x_fb + TAP_WIDTH / 2 + WELL_EDGE, main_p.y1 + WELL_EDGE)
+        well = (main_p.x0 - NWELL_ENCLOSURE, self.main_p_well_y0, x_fb + TAP_WIDTH / 2 + NWELL_ENCLOSURE,
+                main_p.y1 + NWELL_ENCLOSURE)
         d.box(NWELL, *well)
 
         # Vertical tracks

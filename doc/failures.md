@@ -43,3 +43,11 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 ## Whole chain
 
 **The ring ran on for more than 30 periods after READY at tt.** A 200 pF store on VDDR, sized for a 2 pC clock edge, kept the ring and the pump running from its charge after the header opened. The buffer's real edge charge is about 0.4 pC. Fix: a 20 pF store, after which the ring stops within one to three periods of READY at every corner and `ready_holds` is met. `ready` at tt.
+
+## Layout
+
+**Every fb port shorted to the substrate.** The first extraction of the drawn ring (`signoff extract signoff/sbi_ring.toml sbi_ring`) joined all eleven well nets to VSS. The li from the p-well tap ran to the second column of the feedback nfet, which the layout script names a source, so it crossed onto the VSS column beside the substrate tap. Fix: the feedback nfet's columns swap roles, with its drain facing the p-well tap. LVS then matched.
+
+**mcon not covered by li (KLayout ct.4).** 33 contacts of the main pfet sat 0.2 um above the edge of the diffusion, where the li of a licon column, which stopped 0.08 um past its first licon, did not reach. Fix: the li of every licon column spans at least the whole diffusion or tap. `signoff run signoff/sbi_ring.toml --only drc,lvs,pex`.
+
+**Other device sizes broke the drawing.** The script reads W and L from `circuits/sbi_stage.spice`, so we drew the ring with four other size sets (main nfet 4 to 20 um, main pfet 3/4 to 12/3, feedback pfet L of 0.5 to 4) and ran DRC and LVS on each. They showed licons spaced 0.165 um where the column's first licon was off the 5 nm grid (licon.2), the pfet source bar 0.135 um from the drain columns with three fingers (li.3), the feedback pfet's gate contact merged with its source contact at L = 0.5 (osc, oscb and VDDR shorted), the fb li missing the p-well tap under a 3 um feedback nfet, and two VDDR vias overlapping (via.1a). Fix: licons placed on the grid, the bar 0.45 um above the diffusion, VDDR taken to the feedback pfet through the ring's tap, the tap's li carried down to the fb li, and one via joining both VDDR stubs. All five size sets then passed both DRC decks and LVS.
