@@ -13,6 +13,10 @@ import numpy as np
 READY_FLOOR_V = 0.225
 READY_RAIL_SHARE = 0.5
 
+# READY must never count as high while RAIL is under this level: the lowest falling trip of the
+# detector bench over the corners (0.368 V, ss_cold 0 C) less a tolerance of about 70 mV
+READY_FALL_FLOOR_V = 0.30
+
 
 class MeasureError(Exception):
     pass
@@ -68,6 +72,22 @@ def first_ready(time, ready, rail, start=0.0):
     """First time from start at which READY counts as high, or None."""
     high = ready_high(ready, rail) & (time >= start)
     return float(time[np.argmax(high)]) if high.any() else None
+
+
+def ready_spans(time, ready, rail, start=0.0):
+    """Start and end times of each stretch in which READY counts as high, from start on. A stretch
+    still open at the end of the record ends at None."""
+    high = ready_high(ready, rail) & (time >= start)
+    change = np.diff(high.astype(int))
+    rises = list(time[1:][change > 0])
+    falls = list(time[1:][change < 0])
+    if high[0]:
+        rises.insert(0, float(time[0]))
+    spans = []
+    for rise in rises:
+        after = [fall for fall in falls if fall > rise]
+        spans.append((float(rise), float(after[0]) if after else None))
+    return spans
 
 
 def step_time(time, vin, level):
@@ -128,6 +148,70 @@ def measure_ready(columns, vin_level, settle_periods=3, after=True):
     span = (time >= moment) & (time <= quiet_until)
     found["ready_held"] = int(bool(np.all(ready_high(ready[span], rail[span]))))
     return found
+
+
+def ring_period(edges, before):
+    """Mean ring period over the last five periods before a time."""
+    earlier = edges[edges <= before]
+    if len(earlier) < 2:
+        raise MeasureError("fewer than two ring edges before READY")
+    return float(np.mean(np.diff(earlier[-6:])))
+
+
+def measure_hiccup(columns, vin_level):
+    """READY cycles with no main converter: the rail dip when G charges, the hold, the rail at
+    READY's fall, READY under the falling window, and the periods from the fall to the ring's restart."""
+    time, rail, ready, osc, vddr, g = (columns[name] for name in ("time", "rail", "ready", "osc", "vddr", "g"))
+    start = step_time(time, columns["vin"], vin_level)
+    edges = ring_edges(time, osc, vddr)
+    edges = edges[edges >= start]
+    spans = ready_spans(time, ready, rail, start)
+    after = time >= start
+    low = after & ready_high(ready, rail) & (rail < READY_FALL_FLOOR_V)
+    found = {"ready_cycles": len(spans), "ready_low_rail": int(bool(low.any()))}
+    if not spans:
+        return found
+    rise, fall = spans[0]
+    period = ring_period(edges, rise)
+    rail_at_rise = float(np.interp(rise, time, rail))
+    found["rail_at_ready_v"] = rail_at_rise
+
+    # The dip ends once G has reached 90 % of RAIL, or after three periods
+    charged = np.nonzero((time > rise) & (g >= 0.9 * rail))[0]
+    until = min(float(time[charged[0]]) if len(charged) else math.inf, rise + 3 * period)
+    if fall is not None:
+        until = min(until, fall)
+    window = (time >= rise) & (time <= until)
+    found["dip_mv"] = (rail_at_rise - float(np.min(rail[window]))) * 1e3
+    end = fall if fall is not None else float(time[-1])
+    found["ready_hold_periods"] = (end - rise) / period
+    if fall is None:
+        return found
+    rail_at_fall = float(np.interp(fall, time, rail))
+    found["rail_at_fall_v"] = rail_at_fall
+    found["hyst_margin_mv"] = (rail_at_rise - rail_at_fall) * 1e3 - found["dip_mv"]
+    restart = edges[edges > fall]
+    if len(restart):
+        found["restart_periods"] = (float(restart[0]) - fall) / period
+    return found
+
+
+def measure_park(columns, vin_level, later=50, span=5):
+    """Input current a number of ring periods after EN is pulled low, as a magnitude in nA."""
+    time, osc, vddr = columns["time"], columns["osc"], columns["vddr"]
+    parked = np.nonzero(columns["park"] > 0.5)[0]
+    if not len(parked):
+        raise MeasureError("EN is never pulled low in the record")
+    moment = float(time[parked[0]])
+    start = step_time(time, columns["vin"], vin_level)
+    edges = ring_edges(time, osc, vddr)
+    period = ring_period(edges[edges >= start], moment)
+    stop = moment + later * period
+    if stop > time[-1]:
+        raise MeasureError(f"the record ends before {later} periods after EN falls")
+    return {"rail_at_park_v": float(np.interp(moment, time, columns["rail"])),
+            "iin_park_na": abs(mean_over(time, columns["iteg"], stop - span * period, stop)) * 1e9,
+            "rail_parked_v": float(np.interp(stop, time, columns["rail"]))}
 
 
 def measure_swing(columns, vin_level, node="osc", last=5, least=30):
@@ -206,6 +290,8 @@ BENCHES = {
     "settle": (lambda columns, vin: measure_settle(columns), ("rail",)),
     "quiet": (lambda columns, vin: measure_quiet(columns), ("iteg_ready", "iteg_disabled")),
     "minvin": (lambda columns, vin: measure_minvin(columns), ("vin", "level", "osc", "vddr")),
+    "hiccup": (lambda columns, vin: measure_hiccup(columns, vin), ("vin", "rail", "ready", "osc", "vddr", "g")),
+    "park": (lambda columns, vin: measure_park(columns, vin), ("vin", "iteg", "rail", "park", "osc", "vddr")),
 }
 
 

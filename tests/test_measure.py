@@ -247,3 +247,121 @@ def test_command_line_fails_on_a_garbled_file():
                            "--vin", "0.2"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "measure:" in done.stderr
+
+
+# Hiccup with no main converter
+
+def hiccup(period=10e-6, step=100e-6, rise1=600e-6, fall1=1600e-6, restart=3, rise2=2100e-6, length=2600e-6,
+           dip=0.04, top=0.55, fall_rail=0.40, samples=52001, second_dip=None):
+    """Two READY cycles: RAIL pumps to top, dips when G charges, decays to fall_rail, and the ring
+    restarts a whole number of periods after READY falls."""
+    time = np.linspace(0, length, samples)
+    vin = np.where(time >= step, 0.2, 0.0)
+    restart_at = fall1 + restart * period
+    running = ((time >= step) & (time < rise1 + 2 * period)) | ((time >= restart_at) & (time < rise2 + 2 * period))
+    osc = np.where(running, 0.1 * (1 + np.sin(2 * np.pi * (time - step) / period - np.pi / 2)), 0.0)
+    # The restarted ring starts at the bottom of its swing, so its first rising edge is a quarter period on
+    osc = np.where(time >= restart_at, np.where(running, 0.1 * (1 - np.cos(2 * np.pi * (time - restart_at) / period)),
+                                                0.0), osc)
+    low = top - (second_dip if second_dip is not None else dip)
+    rail = np.interp(time, [step, rise1, rise1 + 1e-6, fall1, restart_at, rise2, rise2 + 1e-6, max(length, rise2 + 2e-6)],
+                     [0, top, top - dip, fall_rail, fall_rail, top, low, low - 0.05])
+    high = ((time >= rise1) & (time < fall1)) | (time >= rise2)
+    ready = np.where(high, rail, 0.01 * rail)
+    g = np.where(high, np.minimum(rail, (time - np.where(time >= rise2, rise2, rise1)) / 2e-6 * rail), 0.003)
+    return {"time": time, "vin": vin, "iteg": np.where(time >= step, -1e-9, 0.0), "rail": rail, "ready": ready,
+            "osc": osc, "vddr": vin, "g": g}
+
+
+def test_hiccup_known_answer():
+    found = measure.measure_hiccup(hiccup(), 0.2)
+    assert found["ready_cycles"] == 2
+    assert found["ready_low_rail"] == 0
+    assert found["rail_at_ready_v"] == pytest.approx(0.55, abs=1e-3)
+    assert found["dip_mv"] == pytest.approx(40, abs=0.5)
+    assert found["rail_at_fall_v"] == pytest.approx(0.40, abs=1e-3)
+    # 150 mV of rail hysteresis less the 40 mV dip
+    assert found["hyst_margin_mv"] == pytest.approx(110, abs=1)
+    assert found["ready_hold_periods"] == pytest.approx(100, abs=0.5)
+    assert found["restart_periods"] == pytest.approx(3.25, abs=0.05)
+
+
+def test_hiccup_dip_is_the_deepest_point_in_both_orders():
+    columns = hiccup()
+    time, rail = columns["time"], columns["rail"].copy()
+    for first, second in ((0.03, 0.045), (0.045, 0.03)):
+        shaped = rail.copy()
+        # two undershoots while G charges
+        shaped[(time >= 600.4e-6) & (time < 600.8e-6)] = 0.55 - first
+        shaped[(time >= 601.0e-6) & (time < 601.4e-6)] = 0.55 - second
+        columns["rail"] = shaped
+        columns["ready"] = np.where(columns["ready"] > 0.1, shaped, columns["ready"])
+        assert measure.measure_hiccup(columns, 0.2)["dip_mv"] == pytest.approx(45, abs=0.5)
+
+
+def test_hiccup_ready_under_the_falling_window_counts():
+    found = measure.measure_hiccup(hiccup(fall_rail=0.25), 0.2)
+    assert found["ready_low_rail"] == 1
+    assert found["rail_at_fall_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_hiccup_with_one_cycle_reports_no_restart():
+    found = measure.measure_hiccup(hiccup(fall1=3000e-6, rise2=3500e-6, length=2600e-6), 0.2)
+    assert found["ready_cycles"] == 1
+    assert "rail_at_fall_v" not in found
+    assert "restart_periods" not in found
+
+
+def test_hiccup_lacking_a_column_fails(tmp_path):
+    columns = hiccup(samples=5201)
+    del columns["g"]
+    path = write(tmp_path / "hiccup.txt", columns)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "hiccup", "--data", str(path),
+                           "--vin", "0.2"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "lacks g" in done.stderr
+
+
+def test_hiccup_garbled_file_fails():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "hiccup", "--data", str(CASES / "garbled.txt"),
+                           "--vin", "0.2"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "measure:" in done.stderr
+
+
+# EN park
+
+def park(period=10e-6, step=100e-6, park_at=500e-6, length=1200e-6, samples=24001):
+    time = np.linspace(0, length, samples)
+    vin = np.where(time >= step, 0.2, 0.0)
+    osc = np.where(time >= step, 0.1 * (1 + np.sin(2 * np.pi * (time - step) / period - np.pi / 2)), 0.0)
+    # 20 nA while pumping and for 45 periods after EN falls, then 5 nA
+    current = np.where(time >= park_at + 45 * period, -5e-9, -20e-9)
+    return {"time": time, "vin": vin, "iteg": current, "rail": np.clip((time - step) / 1e-3, 0, None),
+            "park": np.where(time >= park_at, 1.0, 0.0), "osc": osc, "vddr": vin}
+
+
+def test_park_known_answer():
+    found = measure.measure_park(park(), 0.2)
+    assert found["iin_park_na"] == pytest.approx(5, rel=1e-3)
+    assert found["rail_at_park_v"] == pytest.approx(0.4, abs=1e-3)
+    assert found["rail_parked_v"] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_park_window_follows_the_period():
+    # At twice the period the last five of 50 periods start 90 periods after EN falls
+    columns = park(period=20e-6, length=1700e-6, samples=34001)
+    columns["iteg"] = np.where(columns["time"] >= 500e-6 + 90 * 20e-6 / 2, -5e-9, -20e-9)
+    assert measure.measure_park(columns, 0.2)["iin_park_na"] == pytest.approx(5, rel=1e-3)
+
+
+def test_park_record_too_short_fails():
+    with pytest.raises(measure.MeasureError, match="ends before"):
+        measure.measure_park(park(length=900e-6, samples=18001), 0.2)
+
+
+def test_park_without_en_falling_fails():
+    columns = park()
+    columns["park"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError, match="never pulled low"):
+        measure.measure_park(columns, 0.2)
