@@ -15,13 +15,16 @@ cload load 0 5f
 * Pump slopes
 * Two more copies see RAIL rise and fall at a fixed slope into 5 pF: 0.1 V/ms is the pump at
 * 200 mV, tt, and 25 V/ms the fastest pump of all, ff_hot at 300 mV. Each ramp lasts 0.8 V over
-* its slope, holds for a fifth of that, and falls. The source resistances keep the rail's lag
-* behind its source under a tenth of the ramp.
+* its slope, holds, and falls at the same slope. The hold is a fifth of the ramp, or 5 ms where that
+* is longer, so that a detector that lags the ramp still trips on record at 0.8 V rather than not at
+* all. The source resistances keep the rail's lag behind its source under a tenth of the ramp.
 .param slope_pump = 100
 .param slope_fast = 25e3
 .param up_pump = {0.8 / slope_pump}
 .param up_fast = {0.8 / slope_fast}
-vpump source_pump 0 pwl(0 0 {up_pump} 0.8 {1.2 * up_pump} 0.8 {2.2 * up_pump} 0)
+.param hold_pump = {max(0.2 * up_pump, 5m)}
+.param hold_fast = {max(0.2 * up_fast, 5m)}
+vpump source_pump 0 pwl(0 0 {up_pump} 0.8 {up_pump + hold_pump} 0.8 {2 * up_pump + hold_pump} 0)
 rpump source_pump rail_pump 20meg
 crail_pump rail_pump 0 5p
 xdetector_pump rail_pump ready_pump readyb_pump 0 detector
@@ -30,7 +33,7 @@ xloadp_pump load_pump readyb_pump rail_pump rail_pump sky130_fd_pr__pfet_01v8_lv
 xloadn_pump load_pump readyb_pump 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cload_pump load_pump 0 5f
 
-vfast source_fast 0 pwl(0 0 {up_fast} 0.8 {1.2 * up_fast} 0.8 {2.2 * up_fast} 0)
+vfast source_fast 0 pwl(0 0 {up_fast} 0.8 {up_fast + hold_fast} 0.8 {2 * up_fast + hold_fast} 0)
 rfast source_fast rail_fast 500k
 crail_fast rail_fast 0 5p
 xdetector_fast rail_fast ready_fast readyb_fast 0 detector
@@ -54,9 +57,9 @@ bhigh_fast high_fast 0 v=min(v(ready_fast)-0.225, v(ready_fast)-0.5*v(rail_fast)
 .meas tran idd_na param='abs(idd)*1e9'
 
 .meas tran trip_rise_pump_v find v(rail_pump) when v(high_pump)=0 rise=1
-.meas tran trip_fall_pump_v find v(rail_pump) when v(high_pump)=0 fall=1 td=up_pump
+.meas tran trip_fall_pump_v find v(rail_pump) when v(high_pump)=0 fall=1 td='up_pump+hold_pump'
 .meas tran hyst_pump_mv param='(trip_rise_pump_v-trip_fall_pump_v)*1000'
 .meas tran trip_rise_fast_v find v(rail_fast) when v(high_fast)=0 rise=1
-.meas tran trip_fall_fast_v find v(rail_fast) when v(high_fast)=0 fall=1 td=up_fast
+.meas tran trip_fall_fast_v find v(rail_fast) when v(high_fast)=0 fall=1 td='up_fast+hold_fast'
 .meas tran hyst_fast_mv param='(trip_rise_fast_v-trip_fall_fast_v)*1000'
 .end

@@ -38,6 +38,16 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **G rose to 34 mV at ff_hot on a 1 us step to 200 mV** with a 227 fF clamp. Fix: 320 fF, with the detector's hysteresis raised to about 100 mV so that the rail drop from charging G at READY (27 to 45 mV) stays under half of it.
 
+**Trip lags the pump's slope (review L1).** The present detector trips at 0.478 to 0.617 V on the slow ramp, but at 0.1 V/ms it reads 0.784 V (tt, 0 C) and 0.703 V (tt, 70 C), and at 25 V/ms it only trips on the 0.8 V hold. In the `ready` chain RAIL is at 0.674 V (tt, 0 C), 0.746 V (tt, 70 C), 0.601 V (ss_cold, 0 C), 0.699 V (ss_cold, 70 C), 0.704 V (ff_hot, 0 C) and 0.746 V (ff_hot, 70 C) when READY rises. Three redesigns were tried on a private block bench (a 20 s ramp and ramps at the pump's slopes, every corner at 0, 27 and 70 C) and none was kept, so the present detector stays and `detector_trip_rise_chain` stays open. `detector` and `ready` at every corner.
+
+**Redesign 1: two divider taps and a narrow against a wide nfet.** A stack of eight identical diode nfets, each in its own p-well, sets taps at 1/8 and 2/8 of RAIL. A 1/0.35 eight-device stack on the upper tap pulls against a mirrored 0.42/4 on the lower tap, and the narrow-width threshold term cancels the PTAT ratio (the comparison alone spreads 25 mV over the corners with ideal taps). Three failures showed. The p-well diodes to the deep n-well leak 0.45 pA each at 70 C, which moved the lower tap from 0.125 to 0.139 of RAIL at ss 70 C with 4/16 diodes (8/4 diodes keep it within 0.7 %). Without capacitors the well junctions pulled the taps to 1.7 to 2.3 times their DC ratio at the pump's slope, so READY rose at 0.29 V. With 600 fF MIMs across each leg and trimmed MIMs to VSS the taps held within 5 %, but the trip still came at 0.30 V, because the pfet mirror's gate has to move with the tap-biased reference and its gate capacitance starves at pA. Slow-ramp trips were 0.576 to 0.665 V.
+
+**Redesign 2: one tap against an nfet at zero gate drive.** With the reference's gate on VSS its current does not change with RAIL, so the mirror's gate only follows RAIL. A 4/0.35 reference against four-stacks of 1/2 on a 1/9 tap gave 0.537 to 0.638 V on the slow ramp. At ff_hot the mirror diode sat at 30 mV of source-gate voltage, inside its triode region, so the mirror gave 1.45 times its ratio and the trip rose by about 100 mV (eight stacked 0.42/20 pfets fixed it). The long pfets added 2.7 pF to the mirror's gate, which cannot bias up within a pump-slope ramp at pA, so READY never rose on those ramps.
+
+**Redesign 3: a small mirror and a pull-down enabled by it.** A 0.42/10 mirror and a 0.42/4 cascode on the pull-down whose gate is the mirror node (so that a starved mirror at low RAIL also turns the pull-down off) gave 0.509 to 0.649 V and 79 to 140 mV of hysteresis on the slow ramp, READY under 0.07 of RAIL below the trip, and 3.3 pA (ss_cold), 40 pA (tt) and 1.0 nA (ff_hot) at 0.75 V. At the pump's 200 mV slopes it tripped at 0.62 to 0.80 V, and in `ready` at tt at 0.709 V (0 C) and 0.733 V (70 C). The comparison's current ratio changes by only a factor e for every 0.29 V of RAIL, so at pA the sense node's own capacitance, and above all the first inverter's 8 um2 pfet gate to RAIL, hold the decision back by 0.1 to 0.2 V. A 0.42/1 first pfet brought tt to 0.579 V at 0.12 V/ms but lifted READY to 0.9 of RAIL before the trip at ff_hot. A mirror small enough to bias up in time matches to only about 3 mV per device, which is about 36 mV of trip for one sigma.
+
+**READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail, and it stays open with the trip. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot.
+
 **Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
 
 ## Whole chain
