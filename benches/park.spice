@@ -10,8 +10,10 @@ cready ready 0 20f
 
 * EN drive
 * A bench source copies RAIL onto EN through 10 kohm until RAIL first passes 0.35 V. A latch
-* capacitor then charges in about 1 us and takes the source to 0, where it stays.
-bset 0 park i = 1u * (v(rail) > 0.35) * (v(park) < 1)
+* capacitor then settles at 1 V with a 1 us time constant and takes the source to 0, where it
+* stays. The charging current tapers to zero at 1 V rather than switching off there, because a
+* hard switch at the top chatters and stalls the time step.
+bset 0 park i = 1u * (v(rail) > 0.35) * max(1 - v(park), 0)
 cpark park 0 1p
 ben drive 0 v = v(rail) * (1 - min(max(v(park), 0), 1))
 ren drive en 10k
