@@ -136,11 +136,16 @@ def measure_ready(columns, vin_level, settle_periods=3, after=True):
     if not after:
         return found
 
-    # After READY the ring must stop while READY stays high
+    # After READY the ring must stop while READY stays high. The ring has stopped at the first edge
+    # that no other follows within settle_periods periods; a restart after READY falls again, with no
+    # main converter on the rail, is the next hiccup cycle and is not judged here.
     later, before = edges[edges > moment], edges[edges <= moment]
     period = float(np.mean(np.diff(before[-6:]))) if len(before) >= 2 else math.inf
-    last = float(later[-1]) if len(later) else moment
-    found["stop_periods"] = int(len(later))
+    following = np.append(later, math.inf)
+    gaps = np.diff(np.insert(following, 0, moment))
+    stopped = int(np.argmax(gaps > settle_periods * period))
+    last = float(later[stopped - 1]) if stopped else moment
+    found["stop_periods"] = stopped
     quiet_until = last + settle_periods * period
     if quiet_until > time[-1]:
         found["ready_held"] = 0

@@ -1,71 +1,120 @@
 * Rail detector with Schmitt hysteresis, powered from rail
 .subckt detector rail ready readyb vss
 
-* Every NMOS that sets the trip is 1 um wide and about 7 um long, so the corner shifts of the
-* width and length terms are equal and the trip is a ratio of like subthreshold devices. It
-* therefore follows absolute temperature, 0.48 V at 0 C to 0.62 V at 70 C, with the corners
-* within 15 mV of each other. Branch currents are a few pA at ss_cold, so simulate with gmin
-* of 1e-14 or less (the default 1e-12 S across every junction lifts the trip past 0.65 V there).
+* The trip is the rail at which an nfet on a 3/8 tap of RAIL sinks more than three copies of a
+* reference current, the leakage of nfets at zero gate drive. The 1/2 sink against 4/0.5
+* references carries part of the short-channel threshold difference, so the trip rises 1.4 mV/K
+* (0.48 V at 0 C, 0.58 V at 70 C) instead of the 2 mV/K of a ratio of like devices, and the
+* corners agree within 10 mV. Every node that follows RAIL carries capacitance in the ratio of its
+* DC level, so the trip holds at the pump's slopes as well as on a slow ramp.
 
 * divider
-xtop1 rail rail tap3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four in parallel: 30 pA at 0.75 V, tt
-xtop2 rail rail tap3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtop3 rail rail tap3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtop4 rail rail tap3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupper1 tap3 tap3 tap2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupper2 tap3 tap3 tap2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupper3 tap3 tap3 tap2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupper4 tap3 tap3 tap2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlower1 tap2 tap2 tap1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlower2 tap2 tap2 tap1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlower3 tap2 tap2 tap1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlower4 tap2 tap2 tap1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbottom1 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tap1 is 0.18 of rail with the body effect above it
-xbottom2 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbottom3 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbottom4 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Eight identical diode nfets, each in its own p-well on its source, so that the taps are exactly
+* k/8 of RAIL. 1/8 units keep the divider under 1 pA at ss_cold with RAIL at 0.8 V.
+xdiv1 tap1 tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv2 tap2 tap2 tap1 tap1 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv3 tap3 tap3 tap2 tap2 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv4 tap4 tap4 tap3 tap3 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv5 tap5 tap5 tap4 tap4 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv6 tap6 tap6 tap5 tap5 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv7 tap7 tap7 tap6 tap6 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiv8 rail rail tap7 tap7 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* divider capacitors
+* 300 fF across every leg hold the 1/8 steps at any slope. Each tap's p-well junction (about
+* 16 fF to RAIL) would lift the tap at speed, so tap k also gets 10 fF (8 - k)/k to VSS; taps 6
+* and 7 carry too little of it to matter. The bottom plates sit on the lower node.
+xleg1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg3 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg4 tap4 tap3 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg5 tap5 tap4 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg6 tap6 tap5 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg7 tap7 tap6 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xleg8 rail tap7 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+cplate1 tap1 vss 4.35f
+cplate2 tap2 vss 4.35f
+cplate3 tap3 vss 4.35f
+cplate4 tap4 vss 4.35f
+cplate5 tap5 vss 4.35f
+cplate6 tap6 vss 4.35f
+cplate7 tap7 vss 4.35f
+xtrim1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92 $ 70 fF
+xtrim2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
+xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89 $ 16.7 fF
+xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF
+xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF
 
 * reference
-xref1 bias tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 17 pA at 0.75 V, tt, a little over half the divider current
-xref2 bias tap1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Eleven 4/0.5 nfets at zero gate drive, 26 pA at tt, 1.6 pA at ss_cold. Their drains load the
+* mirror gate, so more of them would lag a fast ramp only by a little more
+xref1 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref2 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref3 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref4 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref5 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref6 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref7 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref8 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref9 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref10 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref11 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror
-xmirror bias bias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so Vsg is 80 mV at the trip at ff_hot (a 2/8 passes 250 pA at 50 mV there)
-xsource1 sense bias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as xmirror
-xsource2 sense bias rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xextra1 sense bias extra rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ half the pull-up drops out at READY: 100 mV hysteresis, tt
-xextra2 sense bias extra rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Three copies pull sense up while READY is low, one once it is high, so the rail must fall by
+* ln 3 of the sink's gate drive over the tap ratio before READY falls: 70 to 110 mV
+xmirror bias bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull1 sense bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull2 cut2 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull3 cut3 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull4 cut4 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut2 sense x cut2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: a 0.42/1 leaked enough at ff_hot to leave 19 mV of hysteresis
+xcut3 sense x cut3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcut4 sense x cut4 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* A fast ramp leaves bias low, so the pull-up is strong and the trip comes late, never early.
-* Without this capacitor ss_cold flagged READY at 0.41 V on a 0.3 s ramp.
-xhold vss bias sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF
-chold_plate bias vss 2.9f
+* sink on tap 3
+xsink1 sense tap3 sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink2 sink tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hysteresis switch
-xcut1 middle ready rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two in series: one 0.42/8 leaked 35 pA at ff_hot and left 38 mV of hysteresis
-xcut2 extra ready middle rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* comparator pull-down
-xpull1 sense tap2 stack1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the rising trip: 0.52 V tt 27 C, 0.48 V tt 0 C, 0.62 V ff 70 C
-xpull2 stack1 tap2 stack2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpull3 stack2 tap2 stack3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpull4 stack3 tap2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=7.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* second stage
+* The pfet copies the mirror, so x rises once sense falls to about the mirror gate, well before
+* mid-rail. Its load is eight references, less than the mirror's eleven.
+xsecond x sense rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload3 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload4 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload5 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload6 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload7 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload8 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * outputs
-xfirstp ready sense rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so READY stays low while RAIL is too low to decide
-xfirstn ready sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong, as above
-xsecondp readyb ready rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ strong, so READYB follows RAIL and the stop gate keeps G low
-xsecondn readyb ready vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, as above
+* Short pfets, so READYB follows RAIL at 25 V/ms and the stop gate keeps G low while pumping
+xbarp readyb x rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbarn readyb x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp ready readyb rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn ready readyb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* n-well of every PMOS, 20 x 24 um
-xwell vss rail sky130_fd_pr__model__parasitic__diode_ps2nw_card area=480 perim=88
+* wells
+* p-well of each divider unit 2 x 10 um, all eight in one deep n-well of 30 x 14 um on RAIL
+xpw0 vss rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw1 tap1 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw2 tap2 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw3 tap3 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw4 tap4 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw5 tap5 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw6 tap6 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xpw7 tap7 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
+xdn vss rail sky130_fd_pr__model__parasitic__diode_ps2dn_card area=420 perim=88
+* n-well of every pfet, 15 x 10 um
+xnw vss rail sky130_fd_pr__model__parasitic__diode_ps2nw_card area=150 perim=50
 
 * wires
-ctap1 tap1 vss 1.5f
-ctap2 tap2 vss 2f
-ctap3 tap3 vss 1.5f
-cbias bias vss 4f
-csense sense vss 3f
+csense sense vss 1f
+cx x vss 1f
+cbias bias vss 1f
+ctap3 tap3 vss 1f
 cready ready vss 1f
-creadyb readyb vss 2f
+creadyb readyb vss 1f
 .ends

@@ -23,13 +23,15 @@ def write(path, columns):
 
 
 def start_up(period=10e-6, vin=0.2, step=100e-6, ready_at=600e-6, rail_stall=None, ready_share=1.0,
-             stop_after=3, length=1e-3, samples=20001, ready_falls=None, rise=500e-6):
+             stop_after=3, length=1e-3, samples=20001, ready_falls=None, rise=500e-6, restart_at=None):
     """A chain that starts at the step, pumps RAIL, and raises READY at ready_at, after which the ring runs
-    stop_after more periods."""
+    stop_after more periods, and from restart_at runs again."""
     time = np.linspace(0, length, samples)
     vin_wave = np.where(time >= step, vin, 0.0)
     current = np.where(time >= step, -10e-6, 0.0)
     running = (time >= step) & (time <= ready_at + stop_after * period)
+    if restart_at is not None:
+        running |= time >= restart_at
     osc = np.where(running, vin / 2 * (1 + np.sin(2 * np.pi * (time - step) / period - np.pi / 2)), 0.0)
     rail = np.clip((time - step) / rise * 0.55, 0, None)
     if rail_stall is not None:
@@ -110,6 +112,20 @@ def test_ready_periods_follow_the_period():
 def test_ready_that_falls_while_the_ring_runs_is_not_held():
     found = measure.measure_ready(start_up(ready_falls=620e-6), 0.2)
     assert found["ready"] == 1
+    assert found["ready_held"] == 0
+
+
+def test_hiccup_after_the_ring_has_stopped_is_held():
+    # The ring stops three periods after READY, READY falls 17 periods later and the ring restarts
+    found = measure.measure_ready(start_up(ready_falls=800e-6, restart_at=810e-6), 0.2)
+    assert found["stop_periods"] == 3
+    assert found["ready_held"] == 1
+
+
+def test_ready_that_falls_before_the_ring_is_quiet_is_not_held():
+    # Three periods of quiet are needed after the last edge: READY falls two periods after it
+    found = measure.measure_ready(start_up(ready_falls=650e-6, restart_at=700e-6), 0.2)
+    assert found["stop_periods"] == 3
     assert found["ready_held"] == 0
 
 
