@@ -134,6 +134,8 @@ def measure_swing(columns, vin_level, node="osc", last=5, least=30):
     """Peak-to-peak swing of a ring node over its last periods, as a share of the input."""
     time, signal, vddr = columns["time"], columns[node], columns["vddr"]
     edges = ring_edges(time, signal, vddr)
+    # Before the step both nodes sit at a few aV, where rounding alone crosses half of VDDR
+    edges = edges[np.interp(edges, time, vddr) > vin_level / 2]
     found = {"periods": max(len(edges) - 1, 0)}
     if len(edges) >= last + 1:
         start, stop = edges[-last - 1], edges[-1]

@@ -1,26 +1,32 @@
 * Gain-enhanced self-bias inverter stage
 .subckt sbi_stage in out vddr vss
 
+* Every device is three fingers of the first cut's size. The stage's N/P mismatch sets the spread of
+* the ring's swing at ss 0 C (sigma 4.7 % of VIN with one finger, 2.3 % with three), and fingers keep
+* each device in the model bin that the sizes below were balanced in. Diffusions: 0.29 um at the
+* ends, 0.5 um shared between fingers.
+
 * main inverter
-* L = 0.35 gives the most nfet current per gate area (1.2 pA/um at 40 mV, tt). W*L = 4.9 um2
-xn out in vss fb sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* W*L = 10 um2 for mismatch. With 14/0.35 against 5/2 the switching point sits 20 mV above ground
-* at ss 0 C and 26 mV below VIN at ff 70 C (80 mV), which balances the ring's swing at the two
-xp out in vddr fb sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 14/0.35 fingers: L = 0.35 gives the most nfet current per gate area and tracks the pfet's
+* corner shift best. 42 against 15 puts the swing at ss 0 C and ff 70 C level (80 mV)
+xn out in vss fb sky130_fd_pr__nfet_01v8_lvt w=42 l=0.35 nf=3 ad=11.06 as=11.06 pd=57.58 ps=57.58
+* 5/2 fingers: wider fingers fall into the next bin, which carries less current at ss 0 C
+xp out in vddr fb sky130_fd_pr__pfet_01v8_lvt w=15 l=2 nf=3 ad=3.95 as=3.95 pd=21.58 ps=21.58
 
 * feedback inverter to both wells
-* W = 2 rather than 1 lifts the ring's swing at ss 0 C from 76 to 80 % (80 mV)
-xfn fb out vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* smallest width, because a stronger pull-up on fb slows the 200 mV ring (0.6 um: 9.3 to 6.4 kHz, tt)
-xfp fb out vddr vddr sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* At the corners fb sits near one rail and biases the weak device forward, which pulls the
+* switching point back toward the middle. Three fingers keep its drive in step with the wells
+xfn fb out vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.35 nf=3 ad=1.58 as=1.58 pd=9.58 ps=9.58
+* smallest fingers, because a stronger pull-up on fb slows the 200 mV ring
+xfp fb out vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2 nf=3 ad=0.3318 as=0.3318 pd=3.26 ps=3.26
 
 * wells
-* p-well 15 x 2.65 um (nfet and tap row), deep n-well 3 um beyond it on each side with its n-well
+* p-well 15 x 4.35 um (nfet and tap row), deep n-well 3 um beyond it on each side with its n-well
 * ring, which also holds the feedback pfet
-xpw fb vddr sky130_fd_pr__model__parasitic__diode_pw2dn_card area=40 perim=35
-xdn vss vddr sky130_fd_pr__model__parasitic__diode_ps2dn_card area=182 perim=59
-* n-well of the main pfet, 5.8 x 4.1 um with its tap
-xnw vss fb sky130_fd_pr__model__parasitic__diode_ps2nw_card area=24 perim=20
+xpw fb vddr sky130_fd_pr__model__parasitic__diode_pw2dn_card area=65 perim=39
+xdn vss vddr sky130_fd_pr__model__parasitic__diode_ps2dn_card area=217 perim=63
+* n-well of the main pfet, 5.8 x 9.1 um with its tap
+xnw vss fb sky130_fd_pr__model__parasitic__diode_ps2nw_card area=53 perim=30
 
 * local wires
 * fb runs 20 um to both taps, out 10 um to the feedback gates

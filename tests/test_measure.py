@@ -169,6 +169,31 @@ def test_swing_needs_thirty_periods():
     assert found["swing_pct"] == 0.0
 
 
+def test_swing_of_a_ring_that_starts_late():
+    # Twelve idle periods, then 36 running ones: the record is longer, and the swing is reported
+    found = measure.measure_swing(ring([0.0] * 12 + [0.06] * 36), 0.08)
+    assert found["periods"] == 35
+    assert found["swing_pct"] == pytest.approx(75, rel=0.01)
+
+
+def test_ring_that_never_runs_has_no_swing():
+    found = measure.measure_swing(ring([0.0] * 48), 0.08)
+    assert found["periods"] == 0
+    assert found["swing_pct"] == 0.0
+
+
+def test_edges_before_the_step_do_not_count():
+    # 20 periods of a running ring after 20 periods of an unpowered record whose nodes flicker at aV
+    columns = ring([0.0] * 20 + [0.06] * 20)
+    unpowered = columns["time"] < 20e-3
+    flicker = 1e-18 * np.sin(2 * np.pi * columns["time"] / 1e-3)
+    columns["vddr"] = np.where(unpowered, 2e-18, columns["vddr"])
+    columns["osc"] = np.where(unpowered, 1e-18 + flicker, columns["osc"])
+    found = measure.measure_swing(columns, 0.08)
+    assert found["periods"] == 19
+    assert found["swing_pct"] == 0.0
+
+
 def test_swing_of_a_stopped_ring_is_small():
     columns = ring([0.06] * 40)
     columns["osc"] = np.full_like(columns["time"], 0.04)
