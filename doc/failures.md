@@ -10,6 +10,12 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Swing of 43 % at ss 0 C, 80 mV.** ngspice's default gmin of 1e-12 S across every junction passes about 80 fA at 80 mV, which is as large as the main pfet's current at ss 0 C and about a hundred times the kit's junction leakage there. Fix: `gmin=1e-15` for every simulation of the project. Same bench, 79.7 %.
 
+**Three of 30 mismatch samples under 60 % at ss 0 C, 80 mV.** With the first-cut stage (14/0.35 against 5/2, one finger each) and the 50 um header, 30 samples at ss_cold 0 C gave 55.0 % and 58.7 %, and a third read as 0 (see the next entry). The nominal 65.7 % had little margin, and the stage's own N/P mismatch spread it. In ten samples with a 120 um header the swing had a sigma of 4.7 % of VIN, against 0.55 % with the four stage devices held free of mismatch. Half of the missing nominal margin was the header's drop (see the header entries). Fix: every stage device is three fingers of its old size, which gave a sigma of 2.3 % in the same ten samples, and the main nfet was set at 42 against 15 so that the least sample is about equal at ss 0 C and ff 70 C. `ring80` with 30 samples: 72.3 to 78.8 % at ss_cold 0 C and 69.0 to 73.7 % at ff_hot 70 C.
+
+**A ring that started late read as 0 %.** One of those samples held 29 rising edges in its fixed 36-period record, under the 30 periods that `measure_swing` asks for, so a running ring was reported as stopped. Fix: `ring80` pauses at 36 periods, counts the edges after the step and resumes for the missing ones, at most four times. A transient that ends short of its pause point stops the bench with an error. `ring80` at ss_cold 0 C now takes one extension and records 38 edges.
+
+**A wider main pfet lowered the swing at ss 0 C.** Widening the pfet from 5/2 to 6/2 to lift the slow end dropped the swing at ss_cold 0 C from 65 to 51 %. Above 5 um the kit selects its next pfet_01v8_lvt bin, which gives 0.108 against 0.167 pA/um at L = 2 and 80 mV there. Fix: the stage grows by fingers of 5/2, since the bins are chosen by the width of one finger.
+
 **A wider feedback pfet slowed the 200 mV ring from 9.3 to 6.4 kHz at tt.** A stronger pull-up on the well node makes each edge regenerate later. Fix: the feedback pfet stays at the smallest width (0.42/2).
 
 ## Clock buffer and pump
@@ -39,6 +45,10 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **G rose to 34 mV at ff_hot on a 1 us step to 200 mV** with a 227 fF clamp. Fix: 320 fF, with the detector's hysteresis raised to about 100 mV so that the rail drop from charging G at READY (27 to 45 mV) stays under half of it.
 
 **Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
+
+**Header drop of 6.4 % of VIN at ss 0 C, 80 mV.** The load there is the clock buffer's leakage (31 of 36 pA, mostly its L = 0.35 pfets), and the 50/0.35 header passes only about 7 pA for each mV of drop at ss 0 C. With a 150 um header in a private run the ring's swing at ss_cold 0 C rose from 65 to 75 %, so the drop cost about 10 % of swing. `ring80` at ss_cold, 0 C.
+
+**A 140 um header coupled the VIN step onto G.** With its well on VIN, 140/0.35 dropped 2.8 % at ss 0 C, but in `ready` G rose to 49 mV at tt and 60 mV at ff_hot (21 and 28 mV before), over the stop gate's 30 mV budget, because the gate-to-well charge ties G to VIN. A clamp to match would have taken G past 0.6 pF. Fix: the header's n-well sits on VSS and the pfet is 90/0.35 in two fingers. The forward well bias doubles its on-current at 80 mV, ss 0 C, and the gate-to-well charge now lands on VSS. It drops 2.3 % at ss_cold 0 C and 2.8 % at 70 C. G peaks at 2.5 to 23 mV in `ready` (tt, ss_cold, ff_hot), and the idle input current at ff_hot, 300 mV, is 2.2 nA, mostly the source junction into the well.
 
 ## Whole chain
 
