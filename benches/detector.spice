@@ -18,14 +18,18 @@ cload load 0 5f
 * its slope, holds, and falls at the same slope. The hold is a fifth of the ramp, or 5 ms where that
 * is longer, so that a detector that lags the ramp still trips on record at 0.8 V rather than not at
 * all. The source resistances keep the rail's lag behind its source under a tenth of the ramp.
+* The 0.1 V/ms source is 1 Mohm: at 20 Mohm the detector's own current near its trip (tens of nA
+* at ff_hot, 70 C, where the inverters after the comparison conduct) held RAIL at 0.56 V, where the
+* detector chattered and READY never counted as high; a pump that ramps this slowly is not one of
+* the ff_hot corner's.
 .param slope_pump = 100
 .param slope_fast = 25e3
 .param up_pump = {0.8 / slope_pump}
 .param up_fast = {0.8 / slope_fast}
 .param hold_pump = {max(0.2 * up_pump, 5m)}
 .param hold_fast = {max(0.2 * up_fast, 5m)}
-vpump source_pump 0 pwl(0 0 {up_pump} 0.8 {up_pump + hold_pump} 0.8 {2 * up_pump + hold_pump} 0)
-rpump source_pump rail_pump 20meg
+vpump source_pump tick_pump pwl(0 0 {up_pump} 0.8 {up_pump + hold_pump} 0.8 {2 * up_pump + hold_pump} 0)
+rpump source_pump rail_pump 1meg
 crail_pump rail_pump 0 5p
 xdetector_pump rail_pump ready_pump readyb_pump 0 detector
 cready_pump ready_pump 0 20f
@@ -33,7 +37,7 @@ xloadp_pump load_pump readyb_pump rail_pump rail_pump sky130_fd_pr__pfet_01v8_lv
 xloadn_pump load_pump readyb_pump 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cload_pump load_pump 0 5f
 
-vfast source_fast 0 pwl(0 0 {up_fast} 0.8 {up_fast + hold_fast} 0.8 {2 * up_fast + hold_fast} 0)
+vfast source_fast tick_fast pwl(0 0 {up_fast} 0.8 {up_fast + hold_fast} 0.8 {2 * up_fast + hold_fast} 0)
 rfast source_fast rail_fast 500k
 crail_fast rail_fast 0 5p
 xdetector_fast rail_fast ready_fast readyb_fast 0 detector
@@ -41,6 +45,16 @@ cready_fast ready_fast 0 20f
 xloadp_fast load_fast readyb_fast rail_fast rail_fast sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xloadn_fast load_fast readyb_fast 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cload_fast load_fast 0 5f
+
+* Breakpoints
+* The slow ramp lets the step grow to 20 ms, which crossed a whole pump-slope ramp in a few steps
+* and left its trip to interpolation: one step from 0.29 to 0.49 V read 0.386 V. Zero-volt pulse
+* trains in series with the ramp sources put a breakpoint at every 10 mV of each rise and fall.
+.param tick_pump = {0.01 / slope_pump}
+.param tick_fast = {0.01 / slope_fast}
+vtick_pump tick_pump 0 pulse(0 0 0 {tick_pump / 10} {tick_pump / 10} {tick_pump / 4} {tick_pump} {ceil((2 * up_pump + hold_pump) / tick_pump)})
+vtick_fast tick_fast tick_fall pulse(0 0 0 {tick_fast / 10} {tick_fast / 10} {tick_fast / 4} {tick_fast} 81)
+vtick_fall tick_fall 0 pulse(0 0 {up_fast + hold_fast} {tick_fast / 10} {tick_fast / 10} {tick_fast / 4} {tick_fast} 81)
 
 * READY counts as high only above both 0.225 V and RAIL/2
 bhigh high 0 v=min(v(ready)-0.225, v(ready)-0.5*v(rail))

@@ -11,9 +11,10 @@ cready ready 0 20f
 * EN drive
 * A bench source copies RAIL onto EN through 10 kohm until RAIL first passes 0.35 V. A latch
 * capacitor then settles at 1 V with a 1 us time constant and takes the source to 0, where it
-* stays. The charging current tapers to zero at 1 V rather than switching off there, because a
-* hard switch at the top chatters and stalls the time step.
-bset 0 park i = 1u * (v(rail) > 0.35) * max(1 - v(park), 0)
+* stays. The charging current tapers to zero at 1 V rather than switching off there, and turns on
+* over a few mV of RAIL around 0.35 V, because a hard switch at either end stalls the time step
+* (at tt a hard turn-on held the run for more than 20 min at the crossing).
+bset 0 park i = 1u * 0.5 * (1 + tanh((v(rail) - 0.35) / 2m)) * max(1 - v(park), 0)
 cpark park 0 1p
 ben drive 0 v = v(rail) * (1 - min(max(v(park), 0), 1))
 ren drive en 10k

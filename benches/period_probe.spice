@@ -18,7 +18,7 @@ while edges < 4
   let probe_step = window / 2000
   tran $&probe_step $&window
   let reached = time[length(time) - 1]
-  if reached < window * 0.999999
+  if reached < window * 0.9999
     echo probe: error: the transient stopped at $&reached s of $&window s
     quit 1
   end

@@ -1,12 +1,13 @@
 * Rail detector with Schmitt hysteresis, powered from rail
 .subckt detector rail ready readyb vss
 
-* The trip is the rail at which an nfet on a 3/8 tap of RAIL sinks more than three copies of a
-* reference current, the leakage of nfets at zero gate drive. The 1/2 sink against 4/0.5
-* references carries part of the short-channel threshold difference, so the trip rises 1.4 mV/K
-* (0.48 V at 0 C, 0.58 V at 70 C) instead of the 2 mV/K of a ratio of like devices, and the
-* corners agree within 10 mV. Every node that follows RAIL carries capacitance in the ratio of its
-* DC level, so the trip holds at the pump's slopes as well as on a slow ramp.
+* The trip is the rail at which a stacked nfet on a 3/8 tap of RAIL sinks more than four copies of
+* a reference current, the leakage of nfets at zero gate drive. The 2/4 sink against 4/0.5
+* references carries part of the short-channel threshold difference, so the trip rises 1.5 mV/K
+* (0.47 V at 0 C, 0.58 V at 70 C, tt, on the slow ramp of the detector bench) instead of the
+* 2 mV/K of a ratio of like devices, and the three corners agree within 10 mV at 0 C and 14 mV at
+* 70 C. Every node that follows RAIL carries capacitance in the ratio of its DC level, so the trip
+* holds at the pump's 0.1 V/ms (0.55 to 0.61 V); at 25 V/ms the reference cannot bias up in time.
 
 * divider
 * Eight identical diode nfets, each in its own p-well on its source, so that the taps are exactly
@@ -46,8 +47,9 @@ xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF
 xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF
 
 * reference
-* Eleven 4/0.5 nfets at zero gate drive, 26 pA at tt, 1.6 pA at ss_cold. Their drains load the
-* mirror gate, so more of them would lag a fast ramp only by a little more
+* Nine 4/0.5 nfets at zero gate drive. With them the whole detector draws 5.5 pA (ss_cold, 0 C),
+* 84 pA (tt, 27 C) and 2.6 nA (ff_hot, 70 C) at 0.75 V, inside the pump's load budget at each.
+* Their drains load the mirror gate, so more of them would lag a fast ramp more
 xref1 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref2 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref3 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,12 +59,11 @@ xref6 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 xref7 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref8 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref9 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref10 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xref11 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror
-* Three copies pull sense up while READY is low, one once it is high, so the rail must fall by
-* ln 3 of the sink's gate drive over the tap ratio before READY falls: 70 to 110 mV
+* Four copies pull sense up while READY is low, one once it is high, so the rail must fall by
+* ln 4 of the sink's gate drive over the tap ratio before READY falls: 77 to 147 mV over the
+* corners at 0 and 70 C on the slow ramp
 xmirror bias bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpull1 sense bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpull2 cut2 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -73,13 +74,20 @@ xcut3 sense x cut3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.12
 xcut4 sense x cut4 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sink on tap 3
+* Two 2/2 in series, one 2/4 in effect
 xsink1 sense tap3 sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2 sink tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* sense rides RAIL while READY is low, so its capacitance must sit on RAIL too. Without this
+* 20 fF the sink's drain and wires held it back on a 0.1 V/ms ramp, and READY rose at 0.40 V at
+* tt 0 C (0.39 V at ss_cold with 10 fF)
+xride rail sense sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+cride_plate sense vss 0.3f
+
 * second stage
 * The pfet copies the mirror, so x rises once sense falls to about the mirror gate, well before
-* mid-rail. Its load is eight references, less than the mirror's eleven.
-xsecond x sense rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mid-rail. Its load is eight references, less than the mirror's nine.
+xsecond x sense rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload1 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload3 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
