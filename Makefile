@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables tables-check layout layout-check picture unit sim signoff pending test clean
+.PHONY: all setup tables tables-check layout layout-check picture unit sim signoff pending test crossings clean
 
 all: test
 
@@ -43,6 +43,28 @@ sim: setup
 
 signoff: setup layout-check
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
+
+# Crossings of the ranges, outside CI: each block's shortest bench at the corners that
+# crossings/crossings.toml adds (ss with low R and C, ff with high R and C), and the detector's
+# mismatch at the slow and fast corners at both temperatures. Logs and values go to build/crossings/;
+# doc/crossings.md records the figures.
+CROSSINGS := crossings/crossings.toml
+CROSS_NOMINAL := ring80 settle quiet
+CROSS_CORNERS := ss_lowrc ff_highrc
+
+crossings: setup layout-check
+	@mkdir -p build/crossings; failed=""; \
+	for run in $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_NOMINAL),$(b):$(c):0)) \
+	           $(foreach c,ss_cold ff_hot $(CROSS_CORNERS),detector:$(c):30); do \
+	  bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
+	  out=build/crossings/$$bench-$$corner; \
+	  echo "== $$bench at $$corner, $$samples mismatch samples"; \
+	  if [ $$samples = 0 ]; then more="--samples 0"; else more=""; fi; \
+	  signoff sim $(CROSSINGS) $$bench --corner $$corner $$more -j $(JOBS) --out $$out > $$out.log 2>&1 \
+	    || failed="$$failed $$bench-$$corner"; \
+	  grep -E '^row|mismatch:|exit code|error' $$out.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: runs with a missed row or a failure:$$failed"; exit 1; fi
 
 pending:
 	@echo "== signoff/pending"
