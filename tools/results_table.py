@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Markdown table of every row's figure at each corner, from a signoff run's values.csv."""
+"""Markdown table of every row's figure at each corner, from a signoff run's values.csv.
+
+The last column names the netlist: a row whose bench deck includes, at any depth, a cell that the
+configuration lists with a layout was simulated with that cell extracted."""
 
 import argparse
 import collections
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -11,13 +15,53 @@ from pathlib import Path
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
+def _load(config):
+    """A configuration and the files that it includes, outermost last."""
+    data = tomllib.loads(Path(config).read_text())
+    found = []
+    for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += _load(included)
+    return found + [data]
+
+
 def rows_of(config):
     """The [[spec]] rows of a configuration and of the files that it includes, in order."""
-    found = []
-    data = tomllib.loads(Path(config).read_text())
-    for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        found += rows_of(included)
-    return found + data.get("spec", [])
+    return [row for data in _load(config) for row in data.get("spec", [])]
+
+
+def drawn_cells(config):
+    """Cell name to layout, for the cells that the configuration simulates from their layout."""
+    return {cell["name"]: cell["layout"] for data in _load(config) for cell in data.get("cell", []) if "layout" in cell}
+
+
+def bench_decks(config):
+    return {bench["name"]: bench.get("deck") for data in _load(config) for bench in data.get("bench", [])}
+
+
+def included_files(deck, seen=None):
+    """Every file that a deck includes, at any depth, as resolved paths."""
+    seen = set() if seen is None else seen
+    path = Path(deck).resolve()
+    if path in seen:
+        return seen
+    if not path.is_file():
+        raise SystemExit(f"results_table: {deck} is missing")
+    seen.add(path)
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\s\"]+)", line, re.I)
+        if match and "$" not in match[1]:
+            included_files(path.parent / match[1], seen)
+    return seen
+
+
+def netlist_of(bench, decks, drawn):
+    """'extracted CELL' when the bench's deck includes a drawn cell's schematic, else 'schematic'."""
+    deck = decks.get(bench)
+    if not deck:
+        return "schematic"
+    names = {path.stem for path in included_files(deck)}
+    found = sorted(cell for cell in drawn if cell in names)
+    return f"extracted {', '.join(found)}, schematic of the rest" if found else "schematic"
 
 
 def limit_text(row):
@@ -43,23 +87,25 @@ def _temperature(where):
     return where
 
 
-def table(config, values_csv):
+def table(config, values_csv, corners=CORNERS):
+    decks, drawn = bench_decks(config), drawn_cells(config)
     seen = collections.defaultdict(list)
-    sources = collections.defaultdict(set)
     with open(values_csv, newline="") as handle:
         for line in csv.DictReader(handle):
             try:
                 value = float(line["value"])
-            except ValueError:
-                continue
+            except (TypeError, ValueError):
+                raise SystemExit(f"results_table: {values_csv}: no number in {line}")
             corner = line["where"].split(" ")[0]
             seen[(line["row"], corner)].append((line["where"], value))
-            sources[line["row"]].add(line.get("netlist") or "")
-    lines = ["| Row | Limit | tt | ss_cold | ff_hot | From |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | From |", "|---|---|" + "---|" * len(corners) + "---|"]
     for row in rows_of(config):
         name = row["name"]
-        cells = [cell_text(seen.get((name, corner), [])) for corner in CORNERS]
-        source = ", ".join(sorted(filter(None, sources.get(name, set())))) or "not measured"
+        cells = [cell_text(seen.get((name, corner), [])) for corner in corners]
+        if not any(cells):
+            source = "not measured"
+        else:
+            source = netlist_of(row["figure"].split(".")[0], decks, drawn)
         label = f"{row.get('about', name)} (`{name}`{', stretch' if row.get('stretch') else ''})"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines) + "\n"
@@ -69,11 +115,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/ticstart.toml")
     parser.add_argument("--values", default="build/signoff/ticstart/spec/values.csv")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="columns, comma-separated")
     args = parser.parse_args(argv)
     for path in (args.config, args.values):
         if not Path(path).is_file():
             sys.exit(f"results_table: {path} is missing")
-    sys.stdout.write(table(args.config, args.values))
+    sys.stdout.write(table(args.config, args.values, tuple(args.corners.split(","))))
 
 
 if __name__ == "__main__":

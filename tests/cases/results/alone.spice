@@ -1,0 +1,3 @@
+* alone case
+.include detector.spice
+.end

@@ -1,0 +1,3 @@
+* chain case
+.include top.spice
+.end

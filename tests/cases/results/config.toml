@@ -1,0 +1,33 @@
+# Case for tests/test_results_table.py: one drawn cell, one bench that includes it and one that doesn't
+[[cell]]
+name = "ring"
+layout = "build/ring.gds"
+
+[[bench]]
+name = "chain"
+deck = "tests/cases/results/chain.spice"
+
+[[bench]]
+name = "alone"
+deck = "tests/cases/results/alone.spice"
+
+[[spec]]
+name = "swing"
+about = "Swing"
+figure = "chain.swing_pct"
+min = 60
+unit = "%"
+
+[[spec]]
+name = "trip"
+about = "Trip"
+figure = "alone.trip_v"
+min = 0.45
+max = 0.65
+unit = "V"
+
+[[spec]]
+name = "unrun"
+about = "Not run"
+figure = "alone.other"
+max = 1

@@ -1,0 +1,2 @@
+* top case
+.include ring.spice
