@@ -3,8 +3,11 @@ Design review
 
 This table keeps every fault that the reviews of the plan found, the faults that the first
 simulations found in the plan itself, and what became of each. A case marked *open* is on
-``signoff/pending``. Figures are from ``signoff sim signoff/ticstart.toml BENCH`` on the
-schematics, at the corner named, unless the entry says otherwise.
+``signoff/pending``. Figures are from ``signoff sim signoff/ticstart.toml BENCH`` at the corner
+named, unless the entry says otherwise. Since the ring was drawn, every bench that holds the ring
+simulates it extracted from ``build/layout/sbi_ring.gds`` with its well diodes from the drawn
+areas, and every other block from its schematic; ``detector`` is schematic only. Figures in the
+first two tables that predate the drawn ring say so.
 
 Plan review
 -----------
@@ -28,8 +31,9 @@ Plan review
        the self-bias wells pull the point back toward the middle at both ends. Attempt 3
        (adaptive well bias) was not needed.
      - ``ring80`` at tt, ss_cold and ff_hot, each at 0 and 70 C: worst swing 65.7 % at ss_cold
-       0 C. The switching point against corner and temperature is in ``doc/device_tables.md``.
-       The extracted ring is open (``sbi_ring_layout``).
+       0 C with the first-cut stage on the schematic. With the three-finger stage of L3 and the
+       extracted ring, see L3. The switching point against corner and temperature is in
+       ``doc/device_tables.md``.
    * - 2
      - A detector threshold that balances an nfet against a pfet moves with the pfet and leaves
        0.45 to 0.65 V at ss 0 C and ff 70 C.
@@ -39,8 +43,8 @@ Plan review
        devices cancel and the trip is a ratio of identical 1/7 units. It follows absolute
        temperature (0.48 V at 0 C, 0.62 V at 70 C) and the corners agree within 15 mV.
        pfets only mirror and switch.
-     - ``detector`` at every corner at 0 and 70 C: 0.478 to 0.617 V, hysteresis 90 to 119 mV.
-       Mismatch row at tt (30 samples).
+     - First cut: ``detector`` at every corner at 0 and 70 C, 0.478 to 0.617 V. That detector
+       lagged the pump (L1) and was replaced; the present one is under L1 and L4.
    * - 3
      - At the VIN step, with RAIL at 0, the stop gate cannot drive G, and the header's gate
        couples up with VIN and starves the header.
@@ -88,7 +92,12 @@ Plan review
      - serious
      - LVS without well diodes, and the kit's well diodes added back from the drawn areas
        for the ring rows.
-     - Open: the ring is not drawn yet (``sbi_ring_layout``).
+     - The drawn ring: ``signoff run signoff/sbi_ring.toml`` (Magic and KLayout DRC, LVS
+       against ``sbi_stage`` without diodes), and ``circuits/sbi_ring_wells.spice``, which
+       ``layout/sbi_ring.py`` writes from the drawn well areas and which every bench places
+       beside the extracted ring. Magic's own area capacitance of the wells stays in the
+       extracted netlist too, which counts about a third of the p-well junction twice and only
+       slows the ring.
    * - 9
      - A fast floor at ss_cold forces 3.5 to 6.6 MHz at tt, where the pump and buffer take
        10 to 20 uW.
@@ -100,8 +109,9 @@ Plan review
    * - 10
      - The buffer's leakage and edge charge load the header, so VDDR and the clock sag.
      - serious
-     - Header pfet 50/0.35 and a 20 pF store on VDDR. The buffer draws 1.75 nA at 80 mV, tt,
-       and about 0.4 pC an edge at 200 mV.
+     - Header pfet 50/0.35 and a 20 pF store on VDDR; since L3 the header is 90/0.35 in two
+       fingers with its n-well on VSS. The buffer draws 1.75 nA at 80 mV, tt, and about 0.4 pC
+       an edge at 200 mV.
      - ``vddr_drop_pct`` in ``ring80`` at every corner.
    * - 11
      - Fixed stop times cannot serve a ring whose period spreads over three decades, so CI
@@ -184,3 +194,146 @@ Found in simulation
      - serious
      - ``gmin=1e-15`` in ``[spice] options``.
      - ``ring80`` and ``detector`` at ss_cold, 0 C.
+
+Review of the whole chain
+-------------------------
+
+The whole chain was read and run on the schematics, with the project's benches also run at the
+crossings of the ranges. Two binding rows failed in ordinary operation though every locked row
+printed met (L1, L2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Run or test that covers it
+   * - L1
+     - RAIL at READY in ``ready`` was 0.600 to 0.746 V over the corners at 0 and 70 C, five of
+       six points above 0.65 V, while ``detector`` read 0.478 to 0.617 V on a ramp about 3000
+       times slower than the pump's. The detector's pA branches and its 206 fF bias hold lagged
+       a rising RAIL.
+     - serious
+     - A new detector (``doc/failures.md``, redesign 4): eight 1/8 diode nfets with 300 fF across
+       every leg and trimmed MIMs to VSS hold each tap at k/8 of RAIL at any slope; a 2/4 sink on
+       tap 3 against four mirrored copies of nine zero-drive 4/0.5 nfets. ``detector`` runs a slow
+       ramp and ramps at 0.1 and 25 V/ms. At 25 V/ms (ff_hot at 300 mV only) READY still rises
+       late, at 0.77 V, and in ``ready`` at 300 mV, ff_hot, RAIL is 0.745 V at READY: both
+       *open*, with the reason on the pending list.
+     - Locked row ``detector_trip_rise_chain`` (``ready``): 0.513 and 0.606 V (ss_cold, 0 and
+       70 C), 0.542 and 0.638 V (tt), 0.556 and 0.636 V (ff_hot). ``detector_trip_rise_pump_slope``:
+       0.568 to 0.609 V. ``detector_trip_rise_chain_300mv``: 0.566 V (ss_cold), 0.633 V (tt),
+       0.745 V (ff_hot, open). ``detector_trip_rise_fast``: 0.768 V (ff_hot, 70 C, open).
+   * - L2
+     - With no main converter, READY stayed high while RAIL sagged to 0.25 V (tt) and 0.29 V
+       (ss_cold); at ss_cold the chain sat for about 270 ms with READY high at a 0.3 V rail.
+     - serious
+     - The same detector: its divider and the switched mirror copies hold the falling trip on
+       the chain's own decay.
+     - ``hiccup`` (200 mV, 5 pF, two READY cycles) at every corner: READY falls at 0.306 V
+       (ss_cold), 0.362 V (tt) and 0.426 V (ff_hot) and never counts as high under 0.30 V
+       (``hiccup_ready_low_rail`` = 0); the ring restarts within 0.55 to 0.90 periods of the
+       fall; READY first stays high for 29 to 61 periods.
+   * - L3
+     - ``ring80`` at ss_cold 0 C, 30 samples: three under 60 % (55.0 %, 58.7 %, and one read as
+       0 because its record held 29 edges). ff_hot 70 C: least 63.4 %. The header dropped
+       6.4 % of VIN at ss_cold.
+     - serious
+     - Every stage device in three fingers of its old size, the main nfet at 42 against a 15 um
+       pfet, and a 90/0.35 header in two fingers with its n-well on VSS (2.3 % drop at ss_cold
+       0 C). ``ring80`` counts the edges after the ring starts and extends its record, at most
+       four times, until it holds 36. The RAIL dip when G charges at READY is 38 to 44 mV,
+       164 mV or more under the hysteresis.
+     - Rows ``ring_swing_80mv_mismatch_ss_cold`` and ``ring_swing_80mv_mismatch_ff_hot`` (30
+       samples each, extracted ring); ``hiccup_dip_margin`` at every corner. Figures in the
+       README's table.
+   * - L4
+     - ``detector`` with 30 samples at tt 0 C: rising trip down to 0.442 V; at ff_hot 70 C up
+       to 0.642 V. The trip moved about +2 mV/K.
+     - serious
+     - The sink's short-channel threshold share against the 4/0.5 references brings the drift to
+       1.5 mV/K (0.472 to 0.579 V at tt from 0 to 70 C), and the corners agree within 10 mV at
+       0 C. The trip's spread is still mostly temperature, so the window's low edge is held by
+       about 0.7 mV at tt 0 C.
+     - Rows ``detector_trip_rise_mismatch_cold`` (tt 0 C: 0.4507 to 0.497 V) and
+       ``detector_trip_rise_mismatch_hot`` (ff_hot 70 C: 0.531 to 0.596 V), with their
+       hysteresis rows. At ss_cold 0 C and ff_hot 0 C, which no row asks for, three of 30 samples
+       fall under 0.45 V (``doc/crossings.md``, listed).
+   * - L5
+     - EN low while pumping, RAIL at 0.35 V and no main converter: the stopped pump leaks RAIL
+       into VDDR, G follows RAIL down, the header conducts again and the ring runs on; VIN drew
+       212 nA at ff_hot.
+     - moderate
+     - None, as the revised plan asks (P3): EN low parks the chain while RAIL is held at 0.45 V or
+       more, which the quiet rows judge; below that the chain hiccups, the README says so, and
+       no attempt is spent on parking at any RAIL.
+     - ``park`` (EN low through 10 kohm from a copy of RAIL once RAIL passes 0.35 V, VIN current
+       50 periods later) at every corner: the stretch row ``park_current`` stays open at ff_hot
+       with its figure.
+   * - L6
+     - At 300 mV, ss_cold, ``ready`` and ``settle`` stopped at 150 us with "Timestep too small" on
+       the first pump stage's p-well diode, and ``ready``'s period probe retried the aborted run
+       with ever longer windows instead of failing.
+     - serious
+     - Each pump stage's deep n-well sits on its input with the p-well, so that junction is never
+       biased; the kit card's sidewall charge stops ngspice past about 0.27 V of forward bias.
+       The probe and every main run check that the transient reached its stop time or its own
+       stop condition, and end with an error otherwise.
+     - Rows ``startup_300mv``, ``ready_within_300_periods_300mv``, ``pump_settle_300mv`` and
+       ``detector_trip_rise_chain_300mv`` at every corner; ``tests/test_benches.py`` runs a deck
+       whose transient aborts and expects the error.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Run or test that covers it
+   * - P1
+     - A detector at the old 20 nA budget drops 0.36 V across the pump's 17.9 Mohm at ff_hot,
+       and at tt its current grew far less than the pump's slope.
+     - serious
+     - The detector's RAIL load is at most 0.1 V f Cfly / N at each corner.
+     - ``detector`` at 0.75 V: 5.5 pA (ss_cold, 0 C), 84 pA (tt, 27 C), 2.6 nA (ff_hot, 70 C),
+       against 10 pA, 0.37 nA and 5.6 nA.
+   * - P2
+     - At 300 mV RAIL rises 15 to 25 times faster than at 200 mV, so a detector that lags by
+       speed trips near 0.9 V there.
+     - serious
+     - A divider whose ratio holds at any slope (capacitors across its legs in the DC ratio,
+       trimmed for the well junctions), and the 300 mV chain as the project's rows.
+     - ``ready`` at 300 mV at every corner (L1, L6). At ff_hot the reference's bias still lags:
+       0.745 V, open.
+   * - P3
+     - EN low cannot park the chain at any RAIL: the NAND lifts G only to RAIL, and a parked
+       5 pF rail at ff_hot loses about 4 nA.
+     - serious
+     - EN low parks with RAIL held at 0.45 V or more; below that the current is printed and
+       stated in the README.
+     - ``quiet_current_disabled`` (RAIL held at 0.8 V); ``park`` at every corner.
+   * - P4
+     - A wider header doubles G's capacitance, so charging G at READY could cost more RAIL than
+       the hysteresis and READY would chatter.
+     - serious
+     - The header grew to 90 um with its well on VSS, and the hysteresis is 77 to 147 mV; the
+       dip is printed and judged at every corner.
+     - ``hiccup_dip_margin`` (at least 20 mV): 164.8 (ff_hot), 167.2 (ss_cold), 174.6 mV (tt);
+       ``hiccup_ready_hold``.
+   * - P5
+     - A near-zero temperature coefficient from nfet thresholds alone carries the nfet's ss-to-ff
+       shift, 24 to 39 mV of corner spread against a 15 mV share.
+     - serious
+     - The budget as re-shared: corners 40 mV, temperature 10 mV, mismatch 90 mV, slope 20 mV.
+       The present detector keeps corners within 14 mV but spends about 105 mV on temperature
+       (1.5 mV/K) and, on the pump's 0.1 V/ms, 18 to 107 mV on slope, so it holds the window
+       with little margin at tt 0 C (mismatch) and ff_hot 70 C (chain).
+     - The detector rows above; ``doc/crossings.md`` for the corners that no row asks for.

@@ -2,7 +2,7 @@
 
 ticstart is a cold-start IP on SKY130 for a body-heat sensor chip. A ring of gain-enhanced self-bias inverters runs from a thermoelectric generator (TEG) at 80 mV. From 200 mV an inverter buffer clocks a five-stage cross-coupled charge pump, which lifts the start-up rail RAIL past a MOS-only detector. The detector flags READY, and READY (or EN low) turns off the header that feeds the ring, so that the chip's main boost converter can take over.
 
-The technique is in the ring stage. In each stage a small feedback inverter drives the wells of the main inverter, whose nfet sits in an isolated p-well over deep n-well and whose pfet sits in its own n-well. The stage's threshold difference therefore swings with its output, which lifts the subthreshold gain above a plain inverter's by the factor (1 - 0.5 d(dVth)/dVin) of equation (2) in "A 42-mV Startup Ring Oscillator Using Self-Bias Inverters for Extremely Low Voltage Energy Harvesting" (Section 2). At 80 mV and tt the stage's gain at its switching point is 150 against 2.4 for the same stage with plain wells, and at the corners the wells pull the switching point back toward the middle.
+The technique is in the ring stage. In each stage a small feedback inverter drives the wells of the main inverter, whose nfet sits in an isolated p-well over deep n-well and whose pfet sits in its own n-well. The stage's threshold difference therefore swings with its output, which lifts the subthreshold gain above a plain inverter's by the factor (1 - 0.5 d(dVth)/dVin) of equation (2) in "A 42-mV Startup Ring Oscillator Using Self-Bias Inverters for Extremely Low Voltage Energy Harvesting" (Section 2). At 80 mV and tt the stage's gain at its switching point is 150 against 2.4 for the same stage with plain wells (first-cut stage, `doc/device_tables.md`), and at the corners the wells pull the switching point back toward the middle.
 
 Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um or more), kit MIM capacitors and the kit's well diodes. There is no synthesised logic.
 
@@ -30,16 +30,19 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 
 | Cell | File | Contents |
 |---|---|---|
-| `sbi_stage` | `circuits/sbi_stage.spice` | Main inverter 14/0.35 and 5/2, feedback inverter 2/0.35 and 0.42/2 on both wells |
-| `sbi_ring` | `circuits/sbi_ring.spice` | Eleven stages; OSC and OSCB are adjacent nodes |
+| `sbi_stage` | `circuits/sbi_stage.spice` | Main inverter 42/0.35 and 15/2, feedback inverter 6/0.35 and 1.26/2 on both wells, each device in three fingers; port `fb` is the well net |
+| `sbi_ring` | `circuits/sbi_ring.spice`, `layout/sbi_ring.py` | Eleven stages; OSC and OSCB are adjacent nodes, `fb1` to `fb11` the stages' well nets. Drawn: one pitch of 17.6 um, each stage in its own deep n-well with an n-well ring, the main pfet in its own n-well, a tap in every well, the return wire past every stage (`doc/sbi_ring.png`) |
+| `sbi_ring_wells` | `circuits/sbi_ring_wells.spice` | The ring's well diodes from the drawn areas and perimeters, written by `layout/sbi_ring.py` |
 | `clock_buffer` | `circuits/clock_buffer.spice` | Two chains of four inverters, nfets in a p-well on VDDR for forward body bias |
 | `pump_stage`, `pump` | `circuits/pump_stage.spice`, `circuits/pump.spice` | Cross-coupled doubler with 2 pF flying capacitors; five stages |
-| `detector` | `circuits/detector.spice` | Ratio of identical nfet units against a pfet mirror, with switched pull-up for hysteresis |
-| `header` | `circuits/header.spice` | pfet 50/0.35 from VIN to VDDR and a 20 pF store |
+| `detector` | `circuits/detector.spice` | Eight 1/8 diode nfets, each in its own p-well, with 300 fF across every leg, set taps at k/8 of RAIL at any slope; a 2/4 sink on the 3/8 tap pulls against four mirrored copies of the leakage of nine zero-drive nfets, three of them switched off once READY is high |
+| `header` | `circuits/header.spice` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 20 pF store |
 | `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
 | `ticstart` | `circuits/ticstart.spice` | Top level |
 
-The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the ring runs at about 9 kHz at tt, 0.6 kHz at ss 0 C and 140 kHz at ff 70 C. Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/design_review.rst` has the review of the plan and what each finding became, and `doc/failures.md` the design failures met on the way.
+The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
+
+**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 0.018 nA at ff_hot, 300 mV (`quiet_current_disabled`). Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.27 nA at ss_cold, 5.1 nA at tt and 372 nA at ff_hot (`park` at each corner in `signoff sim`, extracted ring), where RAIL has fallen to 0.27 to 0.31 V. No limit of the specification covers it, and it is printed as a stretch row.
 
 ## Results
 
@@ -71,38 +74,48 @@ An empty cell is a corner at which the specification does not ask for the row. T
 
 Each bench is a plain ngspice deck in `benches/`. The ring benches first run a short transient to find the ring's period (`benches/period_probe.spice`, which they include), then size their run and their largest step from it, so a bench takes about as many time steps at every corner. `benches/measure.py` reads the waveforms that a deck writes and prints the figures; `tests/test_measure.py` holds its known-answer tests.
 
-| Bench | Circuit and stimulus | Figures | CPU at tt (s) |
-|---|---|---|---|
-| `ring80` | Whole chain, VIN step to 80 mV, 36 ring periods | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `g_peak_mv` | 19.9 (0 and 70 C) |
-| `settle` | Stop-open chain (`benches/open_chain.spice`), 200 mV, 300 periods | `rail_v`, `rail_drift_mv`, `pw2dn_fwd_mv` | 39.9 |
-| `ready` | Whole chain, 200 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` | 19.7 |
-| `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` | 134 |
-| `detector` | Detector alone, RAIL ramped 0 to 0.8 V and back through 100 kohm | `trip_rise_v`, `hyst_mv`, `idd_na` | 2.3 (0 and 70 C) |
-| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` | 2.0 |
-| `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` | 21.9 |
+| Bench | Circuit and stimulus | Figures |
+|---|---|---|
+| `ring80` | Whole chain, VIN step to 80 mV; the record is sized by the edges counted after the ring starts, 36 periods, extended at most four times | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `g_peak_mv` |
+| `settle` | Stop-open chain (`benches/open_chain.spice`), 200 or 300 mV, 300 periods | `rail_v`, `rail_drift_mv` |
+| `ready` | Whole chain, 200 or 300 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` |
+| `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` |
+| `detector` | Detector alone: RAIL ramped 0 to 0.8 V and back through 100 kohm over 25 s, and two more copies ramped at 0.1 V/ms and 25 V/ms into 5 pF, with a breakpoint every 10 mV of those ramps | `trip_rise_v`, `hyst_mv`, `idd_na`, `trip_rise_pump_v`, `trip_rise_fast_v` |
+| `hiccup` | Whole chain, 200 mV step, 5 pF, no main converter, two READY cycles | `ready_cycles`, `dip_mv`, `ready_hold_periods`, `rail_at_fall_v`, `ready_low_rail`, `hyst_margin_mv`, `restart_periods` |
+| `park` | Whole chain, 200 mV step, 5 pF, no main converter; EN pulled low through 10 kohm from a copy of RAIL once RAIL passes 0.35 V | `iin_park_na` 50 periods later, `rail_parked_v` |
+| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
+| `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
+| `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
 
-The CPU times are user time of `signoff sim signoff/ticstart.toml BENCH --corner tt --samples 0 -j 1` on this machine. On a clean clone of this landing, `.ci/run` took 5 min 14 s of wall time on 8 cores; in it, `signoff run` spent 190 s on its spec check and 80 s on the planted fault (from `report.json`).
+Every bench that holds the ring simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
+
+CI_TIMES
 
 ## Use
 
 The project needs these tools on the machine: ngspice (45), the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11 with pip, GNU make and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows on `signoff/pending` are open.
 
 ```
-make sim     # the ready bench at typical, printing its figures
-make test    # what CI runs: unit tests, device tables, signoff run, pending list
-make tables  # device tables into build/tables and doc/device_tables.md
+make sim        # the ready bench at typical, printing its figures
+make test       # what CI runs: unit tests, device tables, layout check, both signoff runs, pending list
+make tables     # device tables into build/tables and doc/device_tables.md
+make layout     # the drawn ring into build/layout/sbi_ring.gds, and circuits/sbi_ring_wells.spice
+make picture    # doc/sbi_ring.png
+make crossings  # benches at the crossings of the ranges, outside CI (crossings/crossings.toml, doc/crossings.md)
 ```
 
-Both `make sim` and `make test` install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
+The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One hand-written subcircuit a file |
+| `circuits/` | One hand-written subcircuit a file, and `sbi_ring_wells.spice`, which `layout/sbi_ring.py` writes |
 | `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
 | `models/wells.spice` | The kit's well-diode cards with their corner multipliers |
-| `signoff/` | The configuration, the project's copy of the locked limits and the pending list |
+| `signoff/` | The two configurations, the project's copy of the locked limits and the pending list |
+| `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk) |
+| `crossings/` | The configuration for the crossings of the ranges |
 | `tools/` | Device tables (`tables.py`, `kit.py`) and the results table |
 | `tests/` | Measurement tests, their cases and the planted faults |
-| `doc/` | Device tables, design review, design failures |
+| `doc/` | Device tables, design review, design failures, crossings, the layout picture |

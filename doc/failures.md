@@ -48,7 +48,7 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **G rose to 34 mV at ff_hot on a 1 us step to 200 mV** with a 227 fF clamp. Fix: 320 fF, with the detector's hysteresis raised to about 100 mV so that the rail drop from charging G at READY (27 to 45 mV) stays under half of it.
 
-**Trip lags the pump's slope (review L1).** The present detector trips at 0.478 to 0.617 V on the slow ramp, but at 0.1 V/ms it reads 0.784 V (tt, 0 C) and 0.703 V (tt, 70 C), and at 25 V/ms it only trips on the 0.8 V hold. In the `ready` chain RAIL is at 0.674 V (tt, 0 C), 0.746 V (tt, 70 C), 0.601 V (ss_cold, 0 C), 0.699 V (ss_cold, 70 C), 0.704 V (ff_hot, 0 C) and 0.746 V (ff_hot, 70 C) when READY rises. Three redesigns were tried on a private block bench (a 20 s ramp and ramps at the pump's slopes, every corner at 0, 27 and 70 C) and none was kept, so the present detector stays and `detector_trip_rise_chain` stays open. `detector` and `ready` at every corner.
+**Trip lags the pump's slope (review L1).** The present detector trips at 0.478 to 0.617 V on the slow ramp, but at 0.1 V/ms it reads 0.784 V (tt, 0 C) and 0.703 V (tt, 70 C), and at 25 V/ms it only trips on the 0.8 V hold. In the `ready` chain RAIL is at 0.674 V (tt, 0 C), 0.746 V (tt, 70 C), 0.601 V (ss_cold, 0 C), 0.699 V (ss_cold, 70 C), 0.704 V (ff_hot, 0 C) and 0.746 V (ff_hot, 70 C) when READY rises. Three redesigns were tried on a private block bench (a 20 s ramp and ramps at the pump's slopes, every corner at 0, 27 and 70 C) and none was kept; the fourth (below) was. `detector` and `ready` at every corner.
 
 **Redesign 1: two divider taps and a narrow against a wide nfet.** A stack of eight identical diode nfets, each in its own p-well, sets taps at 1/8 and 2/8 of RAIL. A 1/0.35 eight-device stack on the upper tap pulls against a mirrored 0.42/4 on the lower tap, and the narrow-width threshold term cancels the PTAT ratio (the comparison alone spreads 25 mV over the corners with ideal taps). Three failures showed. The p-well diodes to the deep n-well leak 0.45 pA each at 70 C, which moved the lower tap from 0.125 to 0.139 of RAIL at ss 70 C with 4/16 diodes (8/4 diodes keep it within 0.7 %). Without capacitors the well junctions pulled the taps to 1.7 to 2.3 times their DC ratio at the pump's slope, so READY rose at 0.29 V. With 600 fF MIMs across each leg and trimmed MIMs to VSS the taps held within 5 %, but the trip still came at 0.30 V, because the pfet mirror's gate has to move with the tap-biased reference and its gate capacitance starves at pA. Slow-ramp trips were 0.576 to 0.665 V.
 
@@ -56,7 +56,13 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Redesign 3: a small mirror and a pull-down enabled by it.** A 0.42/10 mirror and a 0.42/4 cascode on the pull-down whose gate is the mirror node (so that a starved mirror at low RAIL also turns the pull-down off) gave 0.509 to 0.649 V and 79 to 140 mV of hysteresis on the slow ramp, READY under 0.07 of RAIL below the trip, and 3.3 pA (ss_cold), 40 pA (tt) and 1.0 nA (ff_hot) at 0.75 V. At the pump's 200 mV slopes it tripped at 0.62 to 0.80 V, and in `ready` at tt at 0.709 V (0 C) and 0.733 V (70 C). The comparison's current ratio changes by only a factor e for every 0.29 V of RAIL, so at pA the sense node's own capacitance, and above all the first inverter's 8 um2 pfet gate to RAIL, hold the decision back by 0.1 to 0.2 V. A 0.42/1 first pfet brought tt to 0.579 V at 0.12 V/ms but lifted READY to 0.9 of RAIL before the trip at ff_hot. A mirror small enough to bias up in time matches to only about 3 mV per device, which is about 36 mV of trip for one sigma.
 
-**READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail, and it stays open with the trip. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot.
+**Redesign 4, kept: a compensated 1/8 divider against a leakage reference.** Eight 1/8 diode nfets, each in its own p-well, set the taps; 300 fF MIMs across every leg and trimmed MIMs to VSS (70 fF on tap 1 down to 6 fF on tap 5) hold each tap at k/8 of RAIL at any slope, against the p-well junctions' pull toward RAIL. A 2/4 sink on tap 3 pulls against four pfet-mirror copies of the leakage of nine 4/0.5 nfets at zero gate drive; three copies are switched off once READY is high (ln 4 of hysteresis). The sink's short-channel threshold share brings the trip's drift to 1.5 mV/K. A 20 fF MIM from RAIL to the sense node keeps that node on RAIL while READY is low. The kept version's figures are in the README, with their runs. Two misses stay: at 25 V/ms the nine references cannot bias the mirror's gate up in time, and READY rises only at 0.77 to 0.80 V (`detector_trip_rise_fast`, ff_hot); in `ready` at 300 mV, ff_hot, RAIL is at 0.745 V at READY (`detector_trip_rise_chain_300mv`). Both stay on the pending list with these figures; a faster reference costs the ss_cold rail budget of 10 pA. `detector` and `ready` at every corner.
+
+**A pump-slope trip read from interpolation.** `detector` let the step grow to 20 ms for its slow ramp, and the 8 ms pump-slope ramp was crossed in a few steps: one step from 0.29 to 0.49 V of RAIL put the trip of two mismatch samples at 0.386 and 0.391 V (tt, 0 C), by interpolation. Fix: zero-volt pulse trains in series with the ramp sources put a breakpoint at every 10 mV of each ramp. The same samples then read 0.551 to 0.583 V. `detector` at tt with mismatch.
+
+**A pump-slope source that the detector pulled down.** The 0.1 V/ms ramp came through 20 Mohm. At ff_hot, 70 C, the detector's own current near its trip (tens of nA through the inverters after the comparison) held RAIL at 0.56 V, the detector chattered there, and READY never counted as high, so the row had no value. A pump that ramps this slowly is not one of the ff_hot corner's, whose pump delivers far more. Fix: 1 Mohm, which keeps the rail's lag at 0.5 mV. `detector` at ff_hot: 0.583 V at 70 C.
+
+**READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot. Fixed by redesign 4: READY falls at 0.306 V (ss_cold), 0.362 V (tt) and 0.426 V (ff_hot) and never counts as high under 0.30 V of RAIL.
 
 **Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
 
@@ -65,6 +71,10 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **A 140 um header coupled the VIN step onto G.** With its well on VIN, 140/0.35 dropped 2.8 % at ss 0 C, but in `ready` G rose to 49 mV at tt and 60 mV at ff_hot (21 and 28 mV before), over the stop gate's 30 mV budget, because the gate-to-well charge ties G to VIN. A clamp to match would have taken G past 0.6 pF. Fix: the header's n-well sits on VSS and the pfet is 90/0.35 in two fingers. The forward well bias doubles its on-current at 80 mV, ss 0 C, and the gate-to-well charge now lands on VSS. It drops 2.3 % at ss_cold 0 C and 2.8 % at 70 C. G peaks at 2.5 to 23 mV in `ready` (tt, ss_cold, ff_hot), and the idle input current at ff_hot, 300 mV, is 2.2 nA, mostly the source junction into the well.
 
 ## Whole chain
+
+**The park bench ran past signoff's 30 min time-out at tt and ss_cold.** Its latch switched on hard at 0.35 V of RAIL, and the time step collapsed at the crossing: 16 periods of the 200 mV ring took 14 s, 20 periods did not finish in 400 s. Fix: the latch's current turns on over a few mV around 0.35 V (a tanh of 2 mV). `park` then took 31 s (tt), 40 s (ss_cold) and 29 s (ff_hot) of wall time.
+
+**A clean run read as aborted.** `settle` at ff with high R and C, 200 mV, ended with "the transient stopped at 0.00233038 s of 0.00233038 s": the last point fell a few ppm short of the stop time, outside the 1 ppm that `run_check` allowed. Fix: 0.01 % in `run_check` and in the period probe. `make crossings`.
 
 **The ring ran on for more than 30 periods after READY at tt.** A 200 pF store on VDDR, sized for a 2 pC clock edge, kept the ring and the pump running from its charge after the header opened. The buffer's real edge charge is about 0.4 pC. Fix: a 20 pF store, after which the ring stops within one to three periods of READY at every corner and `ready_holds` is met. `ready` at tt.
 
