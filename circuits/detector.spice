@@ -4,10 +4,10 @@
 * The trip is the rail at which a stacked nfet on a 3/8 tap of RAIL sinks more than four copies of
 * a reference current, the leakage of nfets at zero gate drive. The 2/4 sink against 4/0.5
 * references carries part of the short-channel threshold difference, so the trip rises 1.5 mV/K
-* (0.47 V at 0 C, 0.58 V at 70 C, tt, on the slow ramp of the detector bench) instead of the
-* 2 mV/K of a ratio of like devices, and the three corners agree within 10 mV at 0 C and 14 mV at
+* (0.478 V at 0 C, 0.587 V at 70 C, tt, on the slow ramp of the detector bench) instead of the
+* 2 mV/K of a ratio of like devices, and the three corners agree within 10 mV at 0 C and 15 mV at
 * 70 C. Every node that follows RAIL carries capacitance in the ratio of its DC level, so the trip
-* holds at the pump's 0.1 V/ms (0.55 to 0.61 V); at 25 V/ms the reference cannot bias up in time.
+* holds at the pump's 0.1 V/ms (0.58 to 0.62 V); at 25 V/ms the reference cannot bias up in time.
 
 * divider
 * Eight identical diode nfets, each in its own p-well on its source, so that the taps are exactly
@@ -47,8 +47,9 @@ xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF
 xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF
 
 * reference
-* Nine 4/0.5 nfets at zero gate drive. With them the whole detector draws 5.5 pA (ss_cold, 0 C),
-* 84 pA (tt, 27 C) and 2.6 nA (ff_hot, 70 C) at 0.75 V, inside the pump's load budget at each.
+* Nine 4/0.5 nfets at zero gate drive, and a tenth at the end of the cell. With them the whole
+* detector draws 5.7 pA (ss_cold, 0 C), 89 pA (tt, 27 C) and 2.7 nA (ff_hot, 70 C) at 0.75 V,
+* inside the pump's load budget at each.
 * Their drains load the mirror gate, so more of them would lag a fast ramp more
 xref1 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xref2 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -125,4 +126,9 @@ cbias bias vss 1f
 ctap3 tap3 vss 1f
 cready ready vss 1f
 creadyb readyb vss 1f
+
+* a tenth reference of 3/0.5 lifts the trip by 7 mV, which centres 30 samples at tt 0 C (least
+* 0.456 V) against the chain's top (0.641 V at tt 70 C); it sits last in the cell so that the
+* other devices keep the mismatch draws of the runs that sized them
+xref10 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends

@@ -58,6 +58,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Redesign 4, kept: a compensated 1/8 divider against a leakage reference.** Eight 1/8 diode nfets, each in its own p-well, set the taps; 300 fF MIMs across every leg and trimmed MIMs to VSS (70 fF on tap 1 down to 6 fF on tap 5) hold each tap at k/8 of RAIL at any slope, against the p-well junctions' pull toward RAIL. A 2/4 sink on tap 3 pulls against four pfet-mirror copies of the leakage of nine 4/0.5 nfets at zero gate drive; three copies are switched off once READY is high (ln 4 of hysteresis). The sink's short-channel threshold share brings the trip's drift to 1.5 mV/K. A 20 fF MIM from RAIL to the sense node keeps that node on RAIL while READY is low. The kept version's figures are in the README, with their runs. Two misses stay: at 25 V/ms the nine references cannot bias the mirror's gate up in time, and READY rises only at 0.77 to 0.80 V (`detector_trip_rise_fast`, ff_hot); in `ready` at 300 mV, ff_hot, RAIL is at 0.745 V at READY (`detector_trip_rise_chain_300mv`). Both stay on the pending list with these figures; a faster reference costs the ss_cold rail budget of 10 pA. `detector` and `ready` at every corner.
 
+**30 samples at tt 0 C held the window's floor by a hair.** The first whole sign-off run with redesign 4 put the least of 30 samples at 0.4498 V (sample 19), where `signoff sim` had read 0.4507 V; the sample sits where the mean less two sigma is expected, so the row was not robust either way. At the top the chain's RAIL at READY was 0.638 V (tt, 70 C). Fix: a tenth reference of 3/0.5 lifts the trip by about 7 mV, which leaves 0.456 V for the least sample and 0.641 V at the top. A half-size tenth (2/0.5) gave 0.454 and 0.641 V. `detector` and `ready` at tt and ff_hot, `signoff sim`.
+
 **A pump-slope trip read from interpolation.** `detector` let the step grow to 20 ms for its slow ramp, and the 8 ms pump-slope ramp was crossed in a few steps: one step from 0.29 to 0.49 V of RAIL put the trip of two mismatch samples at 0.386 and 0.391 V (tt, 0 C), by interpolation. Fix: zero-volt pulse trains in series with the ramp sources put a breakpoint at every 10 mV of each ramp. The same samples then read 0.551 to 0.583 V. `detector` at tt with mismatch.
 
 **A pump-slope source that the detector pulled down.** The 0.1 V/ms ramp came through 20 Mohm. At ff_hot, 70 C, the detector's own current near its trip (tens of nA through the inverters after the comparison) held RAIL at 0.56 V, the detector chattered there, and READY never counted as high, so the row had no value. A pump that ramps this slowly is not one of the ff_hot corner's, whose pump delivers far more. Fix: 1 Mohm, which keeps the rail's lag at 0.5 mV. `detector` at ff_hot: 0.583 V at 70 C.
