@@ -63,7 +63,7 @@ xref9 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 
 * mirror
 * Four copies pull sense up while READY is low, one once it is high, so the rail must fall by
-* ln 4 of the sink's gate drive over the tap ratio before READY falls: 77 to 147 mV over the
+* ln 4 of the sink's gate drive over the tap ratio before READY falls: 78 to 146 mV over the
 * corners at 0 and 70 C on the slow ramp
 xmirror bias bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpull1 sense bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

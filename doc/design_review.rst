@@ -221,22 +221,22 @@ printed met (L1, L2).
        every leg and trimmed MIMs to VSS hold each tap at k/8 of RAIL at any slope; a 2/4 sink on
        tap 3 against four mirrored copies of nine zero-drive 4/0.5 nfets. ``detector`` runs a slow
        ramp and ramps at 0.1 and 25 V/ms. At 25 V/ms (ff_hot at 300 mV only) READY still rises
-       late, at 0.77 V, and in ``ready`` at 300 mV, ff_hot, RAIL is 0.745 V at READY: both
+       late, at 0.77 V, and in ``ready`` at 300 mV, ff_hot, RAIL is 0.755 V at READY: both
        *open*, with the reason on the pending list.
-     - Locked row ``detector_trip_rise_chain`` (``ready``): 0.513 and 0.606 V (ss_cold, 0 and
-       70 C), 0.542 and 0.638 V (tt), 0.556 and 0.636 V (ff_hot). ``detector_trip_rise_pump_slope``:
-       0.568 to 0.609 V. ``detector_trip_rise_chain_300mv``: 0.566 V (ss_cold), 0.633 V (tt),
-       0.745 V (ff_hot, open). ``detector_trip_rise_fast``: 0.768 V (ff_hot, 70 C, open).
+     - Locked row ``detector_trip_rise_chain`` (``ready``): 0.517 and 0.613 V (ss_cold, 0 and
+       70 C), 0.548 and 0.641 V (tt), 0.561 and 0.639 V (ff_hot). ``detector_trip_rise_pump_slope``:
+       0.576 to 0.617 V. ``detector_trip_rise_chain_300mv``: 0.567 V (ss_cold), 0.640 V (tt),
+       0.755 V (ff_hot, open). ``detector_trip_rise_fast``: 0.767 V (ff_hot, 70 C, open).
    * - L2
      - With no main converter, READY stayed high while RAIL sagged to 0.25 V (tt) and 0.29 V
        (ss_cold); at ss_cold the chain sat for about 270 ms with READY high at a 0.3 V rail.
      - serious
      - The same detector: its divider and the switched mirror copies hold the falling trip on
        the chain's own decay.
-     - ``hiccup`` (200 mV, 5 pF, two READY cycles) at every corner: READY falls at 0.306 V
-       (ss_cold), 0.362 V (tt) and 0.426 V (ff_hot) and never counts as high under 0.30 V
-       (``hiccup_ready_low_rail`` = 0); the ring restarts within 0.55 to 0.90 periods of the
-       fall; READY first stays high for 29 to 61 periods.
+     - ``hiccup`` (200 mV, 5 pF, two READY cycles) at every corner: READY falls at 0.313 V
+       (ss_cold), 0.369 V (tt) and 0.431 V (ff_hot) and never counts as high under 0.30 V
+       (``hiccup_ready_low_rail`` = 0); the ring restarts within 0.38 to 0.75 periods of the
+       fall; READY first stays high for 27 to 59 periods.
    * - L3
      - ``ring80`` at ss_cold 0 C, 30 samples: three under 60 % (55.0 %, 58.7 %, and one read as
        0 because its record held 29 edges). ff_hot 70 C: least 63.4 %. The header dropped
@@ -255,13 +255,13 @@ printed met (L1, L2).
        to 0.642 V. The trip moved about +2 mV/K.
      - serious
      - The sink's short-channel threshold share against the 4/0.5 references brings the drift to
-       1.5 mV/K (0.472 to 0.579 V at tt from 0 to 70 C), and the corners agree within 10 mV at
-       0 C. The trip's spread is still mostly temperature, so the window's low edge is held by
-       about 0.7 mV at tt 0 C.
-     - Rows ``detector_trip_rise_mismatch_cold`` (tt 0 C: 0.4507 to 0.497 V) and
-       ``detector_trip_rise_mismatch_hot`` (ff_hot 70 C: 0.531 to 0.596 V), with their
-       hysteresis rows. At ss_cold 0 C and ff_hot 0 C, which no row asks for, three of 30 samples
-       fall under 0.45 V (``doc/crossings.md``, listed).
+       1.5 mV/K (0.478 to 0.587 V at tt from 0 to 70 C), and the corners agree within 8 mV at
+       0 C. The trip's spread is still mostly temperature: a tenth reference centres it between
+       30 samples at tt 0 C and the chain's top at tt 70 C, each about 6 to 9 mV inside.
+     - Rows ``detector_trip_rise_mismatch_cold`` (tt 0 C) and ``detector_trip_rise_mismatch_hot``
+       (ff_hot 70 C), with their hysteresis rows; figures in the README's table. At ff_hot 0 C,
+       which no row asks for, one of 30 samples falls under 0.45 V (``doc/crossings.md``,
+       listed).
    * - L5
      - EN low while pumping, RAIL at 0.35 V and no main converter: the stopped pump leaks RAIL
        into VDDR, G follows RAIL down, the header conducts again and the ring runs on; VIN drew
@@ -303,7 +303,7 @@ Review of the revised plan
        and at tt its current grew far less than the pump's slope.
      - serious
      - The detector's RAIL load is at most 0.1 V f Cfly / N at each corner.
-     - ``detector`` at 0.75 V: 5.5 pA (ss_cold, 0 C), 84 pA (tt, 27 C), 2.6 nA (ff_hot, 70 C),
+     - ``detector`` at 0.75 V: 5.8 pA (ss_cold, 0 C), 89 pA (tt, 27 C), 2.7 nA (ff_hot, 70 C),
        against 10 pA, 0.37 nA and 5.6 nA.
    * - P2
      - At 300 mV RAIL rises 15 to 25 times faster than at 200 mV, so a detector that lags by
@@ -312,7 +312,7 @@ Review of the revised plan
      - A divider whose ratio holds at any slope (capacitors across its legs in the DC ratio,
        trimmed for the well junctions), and the 300 mV chain as the project's rows.
      - ``ready`` at 300 mV at every corner (L1, L6). At ff_hot the reference's bias still lags:
-       0.745 V, open.
+       0.755 V, open.
    * - P3
      - EN low cannot park the chain at any RAIL: the NAND lifts G only to RAIL, and a parked
        5 pF rail at ff_hot loses about 4 nA.
@@ -324,16 +324,16 @@ Review of the revised plan
      - A wider header doubles G's capacitance, so charging G at READY could cost more RAIL than
        the hysteresis and READY would chatter.
      - serious
-     - The header grew to 90 um with its well on VSS, and the hysteresis is 77 to 147 mV; the
+     - The header grew to 90 um with its well on VSS, and the hysteresis is 78 to 146 mV; the
        dip is printed and judged at every corner.
-     - ``hiccup_dip_margin`` (at least 20 mV): 164.8 (ff_hot), 167.2 (ss_cold), 174.6 mV (tt);
+     - ``hiccup_dip_margin`` (at least 20 mV): 165.5 (ff_hot), 165.9 (ss_cold), 175.4 mV (tt);
        ``hiccup_ready_hold``.
    * - P5
      - A near-zero temperature coefficient from nfet thresholds alone carries the nfet's ss-to-ff
        shift, 24 to 39 mV of corner spread against a 15 mV share.
      - serious
      - The budget as re-shared: corners 40 mV, temperature 10 mV, mismatch 90 mV, slope 20 mV.
-       The present detector keeps corners within 14 mV but spends about 105 mV on temperature
-       (1.5 mV/K) and, on the pump's 0.1 V/ms, 18 to 107 mV on slope, so it holds the window
-       with little margin at tt 0 C (mismatch) and ff_hot 70 C (chain).
+       The present detector keeps corners within 14 mV but spends about 110 mV on temperature
+       (1.5 mV/K) and, on the pump's 0.1 V/ms, 10 to 106 mV on slope, so it holds the window
+       with little margin at tt 0 C (mismatch) and tt and ff_hot at 70 C (chain).
      - The detector rows above; ``doc/crossings.md`` for the corners that no row asks for.

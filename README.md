@@ -46,29 +46,13 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 ## Results
 
-All figures come from the schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. No block is drawn yet. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at tt. The table was printed by `tools/results_table.py` from the `values.csv` of a whole `signoff run signoff/ticstart.toml` on this landing.
+The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (CI_COMMIT), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
-| Row | Limit | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|---|
-| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 92.51 at 0 C, 83.37 at 70 C | 65.72 at 0 C, 70.59 at 70 C | 92.42 at 0 C, 70.1 at 70 C | schematic |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 80.53 to 93.06 (60 samples) |  |  | schematic |
-| Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 60 |  |  | schematic |
-| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.013 | 0.8769 | 0.9718 | schematic |
-| READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | schematic |
-| READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | schematic |
-| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 54 | 75 | 92 | schematic |
-| READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | schematic |
-| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.003626 |  |  | schematic |
-| Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4778 at 0 C, 0.6053 at 70 C | 0.4787 at 0 C, 0.6003 at 70 C | 0.4823 at 0 C, 0.6171 at 70 C | schematic |
-| Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 101.4 at 0 C, 117.5 at 70 C | 110.6 at 0 C, 118.9 at 70 C | 89.73 at 0 C, 103.8 at 70 C | schematic |
-| Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.4879 to 0.5509 (30 samples) |  |  | schematic |
-| Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 90.41 to 116.3 (30 samples) |  |  | schematic |
-| Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 0.01816 | schematic |
-| Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 0.01815 | schematic |
-| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % |  |  |  | not measured |
-| READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | schematic |
+RESULTS_TABLE
 
-An empty cell is a corner at which the specification does not ask for the row. The model row is not measured because the averaged model is not built yet. The ring rows name the extracted ring, and they hold here on the schematic only, since the ring is not drawn yet. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step; the ring still runs at smaller swing down to about 48 mV. Everything that is not met or not built is listed in `signoff/pending`, which CI prints.
+An empty cell is a corner at which the row is not asked for. The model row is not measured because the averaged model is not built yet. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss (`detector_trip_rise_fast`, `detector_trip_rise_chain_300mv`, the stretch row `park_current`) and everything not built yet are listed in `signoff/pending`, which CI prints; `doc/crossings.md` has the figures at the crossings of the ranges, one of which is listed too.
+
+The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): SBI_RING.
 
 ## Benches
 

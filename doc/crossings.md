@@ -13,7 +13,7 @@ A row that names 0 and 70 C runs both at each corner's process, so `ss_lowrc` an
 
 The other crossings are rows of the configuration and run in CI: slow and cold is ss_cold at 0 C; fast and hot at low supply is ff_hot at 70 C with VIN = 80 mV (`ring_swing_80mv`) and the pump at its lowest input, 200 mV (`pump_settle_200mv`, `ready`); the ring's mismatch at both ends is `ring_swing_80mv_mismatch_ss_cold` and `ring_swing_80mv_mismatch_ff_hot`. Their figures are in the README's table.
 
-The runs below were made on the landing that added this page, before its commit.
+The runs below were made on the landing that added this page, with the detector's tenth reference in place (`make crossings JOBS=8`, 8 min 38 s of wall time).
 
 ## Passives against transistors
 
@@ -21,31 +21,31 @@ The runs below were made on the landing that added this page, before its commit.
 |---|---|---|---|---|
 | Ring, buffer, pump at 80 mV | `ring80`, no mismatch | ss_lowrc | swing 77.61 % at 0 C, 80.83 % at 70 C; VDDR drop 2.30 % and 2.68 % | `ring_swing_80mv` met |
 | | | ff_highrc | swing 93.98 % at 0 C, 71.63 % at 70 C; VDDR drop 0.28 % and 0.71 % | met |
-| Pump | `settle`, no mismatch | ss_lowrc | RAIL 1.042 V (200 mV), 1.369 V (300 mV) | `pump_settle_200mv`, `pump_settle_300mv` met |
-| | | ff_highrc | RAIL 0.998 V (200 mV), 1.686 V (300 mV) | met |
+| Pump | `settle`, no mismatch | ss_lowrc | RAIL 1.038 V (200 mV), 1.369 V (300 mV) | `pump_settle_200mv`, `pump_settle_300mv` met |
+| | | ff_highrc | RAIL 0.996 V (200 mV), 1.686 V (300 mV) | met |
 | Header and stop gate | `quiet`, no mismatch, VIN = 300 mV | ss_lowrc | 0.0027 nA with READY high and with EN low | `quiet_current_ready`, `quiet_current_disabled` met |
 | | | ff_highrc | 2.24 nA with READY high and with EN low | met |
-| Detector | `detector`, nominal | ss_lowrc | slow-ramp trip 0.4666 V at 0 C, 0.5662 V at 70 C; hysteresis 111 and 147 mV; 0.1 V/ms trip 0.528 and 0.578 V | `detector_trip_rise`, `detector_hysteresis`, `detector_trip_rise_pump_slope` met |
-| | | ff_highrc | slow-ramp trip 0.4631 V at 0 C, 0.5653 V at 70 C; hysteresis 78 and 84 mV; 0.1 V/ms trip 0.605 and 0.589 V | met |
+| Detector | `detector`, nominal | ss_lowrc | slow-ramp trip 0.4739 V at 0 C, 0.5746 V at 70 C; hysteresis 112 and 146 mV; 0.1 V/ms trip 0.529 and 0.586 V | `detector_trip_rise`, `detector_hysteresis`, `detector_trip_rise_pump_slope` met |
+| | | ff_highrc | slow-ramp trip 0.4696 V at 0 C, 0.5730 V at 70 C; hysteresis 79 and 86 mV; 0.1 V/ms trip 0.609 and 0.608 V | met |
 
 `settle` at ff_highrc, 200 mV, first stopped with "run_check: error: the transient stopped at 0.00233038 s of 0.00233038 s": the run had reached its stop time, and its last point fell a few ppm short of it, inside the check's old tolerance of 1 ppm. The check (and the period probe's) now allows 0.01 %, which still catches the aborted runs that it is for (see `doc/failures.md`), and the figures above come from the rerun.
 
 ## Detector mismatch at the slow and fast corners
 
-30 fixed-seed samples, `detector` with mismatch (`make crossings` runs it at ss_cold, ff_hot, ss_lowrc and ff_highrc).
+30 fixed-seed samples, `detector` with mismatch, at ss_cold, ff_hot, ss_lowrc and ff_highrc.
 
 | Corner | Temperature | Slow-ramp trip | Hysteresis | 0.1 V/ms trip | 25 V/ms trip |
 |---|---|---|---|---|---|
-| ss_cold | 0 C | 0.4459 to 0.4925 V, 3 of 30 under 0.45 V | 103 to 124 mV | 0.563 to 0.583 V | 0.798 to 0.799 V |
-| ss_lowrc | 0 C | 0.4452 to 0.4922 V, 3 of 30 under 0.45 V | 101 to 122 mV | 0.518 to 0.536 V | 0.797 to 0.798 V |
-| ff_hot | 0 C | 0.4323 to 0.4906 V, 3 of 30 under 0.45 V | 67 to 88 mV | 0.557 to 0.585 V | 0.349 (sample 11) to 0.793 V |
-| ff_hot | 70 C | 0.5310 to 0.5954 V | 70 to 97 mV | 0.560 to 0.601 V | 0.761 to 0.774 V |
-| ff_highrc | 0 C | 0.4326 to 0.4907 V, 3 of 30 under 0.45 V | 67 to 88 mV | 0.591 to 0.618 V | 0.349 (sample 11) to 0.793 V |
-| ff_highrc | 70 C | 0.5310 to 0.5958 V | 70 to 98 mV | 0.573 to 0.607 V | 0.765 to 0.784 V |
+| ss_cold | 0 C | 0.4522 to 0.4994 V | 103 to 124 mV | 0.562 to 0.584 V | 0.797 to 0.799 V |
+| ss_lowrc | 0 C | 0.4513 to 0.4984 V | 101 to 122 mV | 0.516 to 0.536 V | 0.798 to 0.799 V |
+| ff_hot | 0 C | 0.4375 to 0.4969 V, 1 of 30 under 0.45 V | 68 to 89 mV | 0.555 to 0.585 V | 0.787 to 0.793 V |
+| ff_hot | 70 C | 0.5380 to 0.6015 V | 72 to 99 mV | 0.559 to 0.604 V | 0.762 to 0.779 V |
+| ff_highrc | 0 C | 0.4382 to 0.4959 V, 1 of 30 under 0.45 V | 69 to 89 mV | 0.588 to 0.619 V | 0.787 to 0.793 V |
+| ff_highrc | 70 C | 0.5378 to 0.6017 V | 72 to 99 mV | 0.568 to 0.613 V | 0.761 to 0.784 V |
 
-The rows ask for mismatch at tt 0 C (0.4507 to 0.497 V, met) and at ff_hot 70 C (met). At 0 C on the slow and fast corners the same three samples (19 lowest) fall under the window's floor: the trip still drifts 1.5 mV/K, so at 0 C it sits at 0.463 to 0.468 V on every corner with a sigma of 12.4 mV, and three sigma reach 0.43 V. Lifting the trip to clear them would push the chain's 0.636 V at ff_hot, 70 C, past 0.65 V; a smaller drift is the fix, and it is listed as `crossing_detector_mismatch_cold` on the pending list.
+The rows ask for mismatch at tt 0 C and at ff_hot 70 C (both met; the README has the figures). At ff 0 C one sample (19, the lowest at every corner) falls under the window's floor: the trip still drifts 1.5 mV/K, so at 0 C it sits at 0.470 to 0.478 V on every corner with a sigma of 12.5 mV, and ff sits lowest. Lifting the trip further to clear it would push the chain's 0.641 V at tt, 70 C, past 0.65 V; a smaller drift is the fix, and it is listed as `crossing_detector_mismatch_cold` on the pending list.
 
-At ff 0 C one sample (11) reads 0.349 V on the 25 V/ms ramp, where the others read about 0.79 V: READY rises early on a ramp that fast at that temperature. The pump reaches 25 V/ms only at ff_hot, 70 C and 300 mV; at 0 C the ff ring runs about 13 times slower. It is listed as `crossing_detector_fast_ff_cold`.
+Before the tenth reference, the same runs gave three of 30 under 0.45 V at 0 C on all four corners (least 0.4323 V at ff_hot), and at ff 0 C one sample (11) read 0.349 V on the 25 V/ms ramp; with the tenth reference that sample reads 0.79 V like the others.
 
 ## Not run here
 

@@ -64,7 +64,7 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **A pump-slope source that the detector pulled down.** The 0.1 V/ms ramp came through 20 Mohm. At ff_hot, 70 C, the detector's own current near its trip (tens of nA through the inverters after the comparison) held RAIL at 0.56 V, the detector chattered there, and READY never counted as high, so the row had no value. A pump that ramps this slowly is not one of the ff_hot corner's, whose pump delivers far more. Fix: 1 Mohm, which keeps the rail's lag at 0.5 mV. `detector` at ff_hot: 0.583 V at 70 C.
 
-**READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot. Fixed by redesign 4: READY falls at 0.306 V (ss_cold), 0.362 V (tt) and 0.426 V (ff_hot) and never counts as high under 0.30 V of RAIL.
+**READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot. Fixed by redesign 4: READY falls at 0.313 V (ss_cold), 0.369 V (tt) and 0.431 V (ff_hot) and never counts as high under 0.30 V of RAIL (with the tenth reference).
 
 **Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
 
