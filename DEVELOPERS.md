@@ -11,6 +11,7 @@
 - While designing, run one bench at one corner: `signoff sim signoff/ticstart.toml BENCH --corner tt`.
   A private configuration for block work can live under `build/dev/`, which is never committed.
 - Limits are counts of periods or steps, never seconds of CPU.
+- Before the corners count as closed, `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI; `doc/crossings.md` records its figures.
 
 ## Files
 
