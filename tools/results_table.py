@@ -7,6 +7,7 @@ configuration lists with a layout was simulated with that cell extracted."""
 import argparse
 import collections
 import csv
+import functools
 import re
 import sys
 import tomllib
@@ -24,18 +25,9 @@ def _load(config):
     return found + [data]
 
 
-def rows_of(config):
-    """The [[spec]] rows of a configuration and of the files that it includes, in order."""
-    return [row for data in _load(config) for row in data.get("spec", [])]
-
-
-def drawn_cells(config):
-    """Cell name to layout, for the cells that the configuration simulates from their layout."""
-    return {cell["name"]: cell["layout"] for data in _load(config) for cell in data.get("cell", []) if "layout" in cell}
-
-
-def bench_decks(config):
-    return {bench["name"]: bench.get("deck") for data in _load(config) for bench in data.get("bench", [])}
+def entries(files, key):
+    """The [[key]] tables of loaded configuration files, in order."""
+    return [entry for data in files for entry in data.get(key, [])]
 
 
 def included_files(deck, seen=None):
@@ -55,7 +47,8 @@ def included_files(deck, seen=None):
 
 
 def netlist_of(bench, decks, drawn):
-    """'extracted CELL' when the bench's deck includes a drawn cell's schematic, else 'schematic'."""
+    """'extracted CELL' when the bench's deck includes a drawn cell's schematic, else 'schematic'.
+    drawn holds the names of the cells that the configuration simulates from their layout."""
     deck = decks.get(bench)
     if not deck:
         return "schematic"
@@ -88,7 +81,11 @@ def _temperature(where):
 
 
 def table(config, values_csv, corners=CORNERS):
-    decks, drawn = bench_decks(config), drawn_cells(config)
+    files = _load(config)
+    decks = {bench["name"]: bench.get("deck") for bench in entries(files, "bench")}
+    drawn = {cell["name"] for cell in entries(files, "cell") if "layout" in cell}
+    # Rows share benches, and each bench's include tree is read once
+    source_of = functools.cache(lambda bench: netlist_of(bench, decks, drawn))
     seen = collections.defaultdict(list)
     with open(values_csv, newline="") as handle:
         for line in csv.DictReader(handle):
@@ -99,13 +96,13 @@ def table(config, values_csv, corners=CORNERS):
             corner = line["where"].split(" ")[0]
             seen[(line["row"], corner)].append((line["where"], value))
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |", "|---|---|" + "---|" * len(corners) + "---|"]
-    for row in rows_of(config):
+    for row in entries(files, "spec"):
         name = row["name"]
         cells = [cell_text(seen.get((name, corner), [])) for corner in corners]
         if not any(cells):
             source = "not measured"
         else:
-            source = netlist_of(row["figure"].split(".")[0], decks, drawn)
+            source = source_of(row["figure"].split(".")[0])
         label = f"{row.get('about', name)} (`{name}`{', stretch' if row.get('stretch') else ''})"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines) + "\n"
