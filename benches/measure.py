@@ -140,7 +140,7 @@ def measure_ready(columns, vin_level, settle_periods=3, after=True):
     # that no other follows within settle_periods periods; a restart after READY falls again, with no
     # main converter on the rail, is the next hiccup cycle and is not judged here.
     later, before = edges[edges > moment], edges[edges <= moment]
-    period = float(np.mean(np.diff(before[-6:]))) if len(before) >= 2 else math.inf
+    period = ring_period(edges, moment) if len(before) >= 2 else math.inf
     following = np.append(later, math.inf)
     gaps = np.diff(np.insert(following, 0, moment))
     stopped = int(np.argmax(gaps > settle_periods * period))

@@ -22,6 +22,12 @@ def write(path, columns):
     return path
 
 
+def run_measure(bench, data):
+    """measure.py's command line on a record, at a 200 mV input."""
+    return subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), bench, "--data", data, "--vin", "0.2"],
+                          capture_output=True, text=True)
+
+
 def start_up(period=10e-6, vin=0.2, step=100e-6, ready_at=600e-6, rail_stall=None, ready_share=1.0,
              stop_after=3, length=1e-3, samples=20001, ready_falls=None, rise=500e-6, restart_at=None):
     """A chain that starts at the step, pumps RAIL, and raises READY at ready_at, after which the ring runs
@@ -273,16 +279,14 @@ def test_minvin_fails_when_nothing_runs():
 
 def test_command_line_prints_figures(tmp_path):
     write(tmp_path / "ready.txt", start_up())
-    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ready", "--data", str(tmp_path / "ready.txt"),
-                           "--vin", "0.2"], capture_output=True, text=True)
+    done = run_measure("ready", str(tmp_path / "ready.txt"))
     assert done.returncode == 0
     assert "ready = 1" in done.stdout
     assert "ready_periods = 50" in done.stdout
 
 
 def test_command_line_fails_on_a_garbled_file():
-    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ready", "--data", str(CASES / "garbled.txt"),
-                           "--vin", "0.2"], capture_output=True, text=True)
+    done = run_measure("ready", str(CASES / "garbled.txt"))
     assert done.returncode != 0
     assert "measure:" in done.stderr
 
@@ -354,15 +358,13 @@ def test_hiccup_lacking_a_column_fails(tmp_path):
     columns = hiccup(samples=5201)
     del columns["g"]
     path = write(tmp_path / "hiccup.txt", columns)
-    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "hiccup", "--data", str(path),
-                           "--vin", "0.2"], capture_output=True, text=True)
+    done = run_measure("hiccup", str(path))
     assert done.returncode != 0
     assert "lacks g" in done.stderr
 
 
 def test_hiccup_garbled_file_fails():
-    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "hiccup", "--data", str(CASES / "garbled.txt"),
-                           "--vin", "0.2"], capture_output=True, text=True)
+    done = run_measure("hiccup", str(CASES / "garbled.txt"))
     assert done.returncode != 0
     assert "measure:" in done.stderr
 
