@@ -133,7 +133,7 @@ The layout needs Magic, netgen and KLayout on the machine for `signoff run signo
 |---|---|
 | `circuits/` | One hand-written subcircuit a file, and `sbi_ring_wells.spice`, which `layout/sbi_ring.py` writes |
 | `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
-| `models/wells.spice` | The kit's well-diode cards with their corner multipliers |
+| `models/` | `wells.spice`, the kit's well-diode cards with their corner multipliers, and `spice.toml`, the simulator settings that both configurations include |
 | `signoff/` | The two configurations, the project's copy of the locked limits and the pending list |
 | `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk) |
 | `crossings/` | The configuration for the crossings of the ranges |
