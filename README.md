@@ -46,7 +46,7 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 ## Results
 
-The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (commit 9d71b36; the commits after it change documents only), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
+The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (commit e696a72; the commit after it changes this README only), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 Every bench that holds the ring simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
-On a clean clone of commit 9d71b36 with an empty HOME, `.ci/run` took 21 min 2 s of wall time on 8 cores (115 min of CPU) and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 765 s on its spec check and 417 s on its two planted faults, and `signoff run signoff/sbi_ring.toml` 32 s on its checks (from the run's log).
+On a clean clone of commit e696a72 with an empty HOME, `.ci/run` took 22 min 17 s of wall time on 8 cores (121 min of CPU) and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 799 s on its spec check and 440 s on its two planted faults, and `signoff run signoff/sbi_ring.toml` 39 s on its checks (from the run's log).
 
 ## Use
 
