@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables tables-check layout layout-check picture unit sim signoff pending test crossings clean
+.PHONY: all setup tables tables-check layout layout-check picture models unit sim signoff pending test crossings record clean
 
 all: test
 
@@ -34,6 +34,15 @@ layout-check: setup
 picture: setup
 	$(PYTHON) layout/sbi_ring.py --png doc/sbi_ring.png
 
+# Averaged Verilog-A model, compiled by OpenVAF for ngspice
+MODEL_OSDI := build/models/ticstart_avg.osdi
+
+models: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/ticstart_avg.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -41,7 +50,7 @@ unit: setup
 sim: setup
 	signoff sim signoff/ticstart.toml ready --corner tt
 
-signoff: setup layout-check
+signoff: setup layout-check models
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -j $(JOBS) || exit 1; done
 
 # Crossings of the ranges, outside CI: each block's shortest bench at the corners that
@@ -65,6 +74,17 @@ crossings: setup layout-check
 	  grep -E '^row|mismatch:|exit code|error' $$out.log; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: runs with a missed row or a failure:$$failed"; exit 1; fi
+
+# The model's long record, outside CI: the model bench at each corner, then a table of its figures
+RECORD_CORNERS := tt ss_cold ff_hot
+
+record: setup layout-check models
+	@mkdir -p build/record; for corner in $(RECORD_CORNERS); do \
+	  echo "== model at $$corner"; \
+	  signoff sim signoff/ticstart.toml model --corner $$corner -j 3 --out build/record/$$corner \
+	    > build/record/$$corner.log 2>&1 || { tail -n 5 build/record/$$corner.log; exit 1; }; \
+	done
+	$(PYTHON) tools/record_table.py build/record $(RECORD_CORNERS)
 
 pending:
 	@echo "== signoff/pending"

@@ -1,0 +1,449 @@
+#!/usr/bin/env python3
+"""Averaged model bench: block runs, the model's fit, the model against the stop-open chain, and the 1 nF record."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_fit  # noqa: E402
+from measure import MeasureError, read_waveforms, ring_edges, step_time  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+# Block runs go to a fixed pool of three ngspice processes, one thread each
+WORKERS = 3
+
+LEVELS = [0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3]
+CHAIN_PERIODS = 200
+RECORD_CAP = 1e-9
+RECORD_LEVEL = 0.75
+DETECTOR_TOP = 1.4
+
+# Pump runs on a small output capacitance, long enough to fit the rail's exponential settling
+PUMP_PERIODS = 300
+PUMP_CAP = 0.5e-12
+# The loaded run's resistance is 4 N / (f Cfly), which holds the rail near 0.55 to 0.75 of the open one
+PUMP_LOAD_SHARE = 4
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+# Lines in an ngspice log that void a run
+FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector")
+
+
+class SimulationError(Exception):
+    pass
+
+
+def show(name, value, digits=6):
+    """Prints a figure as name = number, and fails on a value that is not a finite number."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise model_fit.FitError(f"{name} is {value}")
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+class Bench:
+    def __init__(self, work, header, netlist, osdi, vdd, temp):
+        self.work, self.header, self.netlist, self.osdi = work, header, netlist, osdi
+        self.vdd, self.temp = vdd, temp
+        self.cpu = {}
+
+    def includes(self, chain=True):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if chain:
+            lines += [f".include {ROOT}/circuits/pump.spice", f".include {ROOT}/circuits/sbi_ring_wells.spice"]
+        return "\n".join(lines)
+
+    def run(self, name, deck):
+        """Runs one deck in the bench folder, and returns its CPU time in seconds."""
+        path = self.work / f"{name}.spice"
+        path.write_text(deck)
+        log = self.work / f"{name}.log"
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.work, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        text = log.read_text(errors="replace").lower()
+        bad = [line for line in text.splitlines() if any(word in line for word in FATAL)]
+        if process.returncode != 0 or bad:
+            detail = bad[0].strip() if bad else f"exit code {process.returncode}"
+            raise SimulationError(f"{name}: {detail} (see {log})")
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        return self.cpu[name]
+
+    # Block runs
+
+    def ring_level(self, level, window):
+        name = f"ring_{round(level * 1000)}mv"
+        deck = f"""* Ring with its real loads at {level} V: header, buffer and pump, RAIL on 1 pF
+{self.includes()}
+vteg teg 0 pwl(0 0 10u 0 11u {level})
+rteg teg vin 10
+xheader vin g vddr 0 header
+vg g 0 0
+xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring
+xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring_wells
+xbuffer osc oscb clk clkb vddr 0 clock_buffer
+xpump vddr rail clk clkb 0 pump
+crail rail 0 1p
+cw_vddr vddr 0 20f
+
+.control
+save v(osc) v(vddr) v(vin) i(vteg)
+let window = {window:.6g}
+set probe_osc = osc
+set probe_vddr = vddr
+.endc
+.include {BENCHES}/period_probe.spice
+.control
+let osc = v(osc)
+let vddr = v(vddr)
+let vin = v(vin)
+let iteg = i(vteg)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt osc vddr vin iteg
+.endc
+.end
+"""
+        self.run(name, deck)
+        found = model_fit.ring_level(self.work / f"{name}.txt")
+        found["level"] = level
+        return found
+
+    def pump(self, name, freq, load):
+        """Pump at the corner's VIN, clocked through the buffer by a bench clock at freq, loaded by load ohms."""
+        period = 1 / freq
+        edge = period / 11
+        stop = 20e-6 + PUMP_PERIODS * period
+        load_line = f"rload rail 0 {load:.6g}" if load else "* open rail"
+        deck = f"""* Pump at {self.vdd} V, clocked through the buffer by a bench clock at {freq:.6g} Hz
+{self.includes()}
+vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
+rteg teg vin 10
+xheader vin g vddr 0 header
+vg g 0 0
+
+* bench clock
+* Two adjacent ring nodes: a swing of VIN, edges of two stage delays, the second node one stage
+* delay behind the first, each through 1 Mohm
+vosc source_osc 0 pulse(0 {self.vdd} 20u {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
+vposc source_oscb 0 pulse({self.vdd} 0 {20e-6 + period / 22:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
+rosc source_osc osc 1meg
+roscb source_oscb oscb 1meg
+cosc osc 0 10f
+coscb oscb 0 10f
+
+xbuffer osc oscb clk clkb vddr 0 clock_buffer
+xpump vddr rail clk clkb 0 pump
+crail rail 0 {PUMP_CAP}
+{load_line}
+cw_vddr vddr 0 20f
+
+.control
+save v(rail) v(vin) i(vteg)
+let goal = {stop:.6g}
+let fired = 0
+tran {period / 100:.6g} {stop:.6g} 0 {period / 100:.6g}
+.endc
+.include {BENCHES}/run_check.spice
+.control
+let rail = v(rail)
+let vin = v(vin)
+let iteg = i(vteg)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt rail vin iteg
+.endc
+.end
+"""
+        self.run(name, deck)
+        columns = read_waveforms(self.work / f"{name}.txt", ["rail", "vin", "iteg"])
+        time = columns["time"]
+        after = time >= 20e-6
+        rail, tau = model_fit.settle(time[after], columns["rail"][after], period)
+        return {"name": name, "vin": model_fit.tail_mean(time, columns["vin"]), "freq": freq, "rail": rail, "tau": tau,
+                "load": rail / load if load else 0.0, "iin": abs(model_fit.tail_mean(time, columns["iteg"]))}
+
+    def detector(self):
+        """Supply current of the rail's own loads against RAIL on a slow ramp."""
+        ramp = DETECTOR_TOP / 0.1
+        deck = f"""* Rail loads against RAIL: detector and stop gate as in the stop-open chain, ramp of 0.1 V/s
+{self.includes(chain=False)}
+* Gear integration, because under the trapezoidal rule the rail's current rings from step to step
+* by more than its pA mean at ss_cold. The current is read across the source resistance.
+.options method=gear
+vrail source 0 pwl(0 0 {ramp:.6g} {DETECTOR_TOP})
+rsource source rail 1meg
+xdetector rail ready readyb 0 detector
+cready ready 0 20f
+vvin vin 0 {self.vdd}
+xstop rail rail en vin g 0 stop_gate
+ren rail en 100k
+cg g 0 3f
+
+.control
+save v(rail) v(source)
+let goal = {ramp:.6g}
+let fired = 0
+tran 5m {ramp:.6g} 0 5m
+.endc
+.include {BENCHES}/run_check.spice
+.control
+let rail = v(rail)
+let idd = (v(source) - v(rail)) / 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata detector_ramp.txt rail idd
+.endc
+.end
+"""
+        self.run("detector_ramp", deck)
+        columns = read_waveforms(self.work / "detector_ramp.txt", ["rail", "idd"])
+        return columns["rail"], columns["idd"]
+
+    def chain(self):
+        """Stop-open chain on transistors, 200 mV step, 5 pF, a little over 200 ring periods."""
+        deck = f"""* Stop-open chain: {self.vdd} V step, 5 pF and the detector on RAIL, {CHAIN_PERIODS} ring periods
+{self.includes()}
+.include {BENCHES}/open_chain.spice
+vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
+rteg teg vin 10
+xchain vin rail ready en 0 open_chain
+crail rail 0 5p
+ren rail en 100k
+cready ready 0 20f
+
+.control
+save v(rail) v(xchain.osc) v(xchain.vddr) v(vin)
+let stop = 0
+let step = 0
+let goal = 0
+let fired = 0
+let window = 200e-6
+set probe_osc = xchain.osc
+set probe_vddr = xchain.vddr
+.endc
+.include {BENCHES}/period_probe.spice
+.control
+
+* a few periods past the 200th, since the probe's period is a coarse one
+let stop = 10e-6 + {CHAIN_PERIODS + 10} * period
+let step = period / 100
+tran $&step $&stop 0 $&step
+let goal = stop
+.endc
+.include {BENCHES}/run_check.spice
+.control
+let rail = v(rail)
+let osc = v(xchain.osc)
+let vddr = v(xchain.vddr)
+let vin = v(vin)
+set wr_singlescale
+set wr_vecnames
+wrdata chain_rail.txt rail osc vddr vin
+.endc
+.end
+"""
+        self.run("chain", deck)
+        columns = read_waveforms(self.work / "chain_rail.txt", ["rail", "osc", "vddr", "vin"])
+        time = columns["time"]
+        start = step_time(time, columns["vin"], self.vdd)
+        edges = ring_edges(time, columns["osc"], columns["vddr"])
+        edges = edges[edges > start]
+        if len(edges) < CHAIN_PERIODS // 2:
+            raise MeasureError(f"the chain's ring made only {len(edges)} periods")
+        # The period of the running ring, over the second half of its edges
+        late = edges[len(edges) // 2:]
+        period = float((late[-1] - late[0]) / (len(late) - 1))
+        moment = start + CHAIN_PERIODS * period
+        if moment > time[-1]:
+            raise MeasureError(f"the chain's record ends before {CHAIN_PERIODS} periods")
+        return {"period": period, "start": start, "moment": moment,
+                "rail": float(np.interp(moment, time, columns["rail"]))}
+
+    # Model runs
+
+    def model_deck(self, title, params, cap, stop, step, name, level=None):
+        level = self.vdd if level is None else level
+        values = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+        return f"""* {title}
+.include {self.header}
+.control
+pre_osdi {self.osdi}
+.endc
+vteg teg 0 pwl(0 0 10u 0 11u {level})
+rteg teg vin 10
+n1 vin rail 0 ticstart_avg_card
+.model ticstart_avg_card ticstart_avg {values}
+crail rail 0 {cap:.6g}
+
+.control
+let goal = {stop:.6g}
+let fired = 0
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+.endc
+.include {BENCHES}/run_check.spice
+.control
+let rail = v(rail)
+let vin = v(vin)
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt rail vin
+.endc
+.end
+"""
+
+    def model_run(self, name, title, params, cap, stop, step):
+        self.run(name, self.model_deck(title, params, cap, stop, step, name))
+        columns = read_waveforms(self.work / f"{name}.txt", ["rail", "vin"])
+        return columns
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--osdi", required=True, help="the compiled model, relative to the project's root")
+    arguments = parser.parse_args()
+    env = environment()
+    osdi = (ROOT / arguments.osdi).resolve()
+    if not osdi.is_file():
+        raise SimulationError(f"{osdi} is missing: build it with make models")
+    work = Path(env["SIGNOFF_DIR"])
+    (work / ".spiceinit").write_text(SPICEINIT)
+    vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    bench = Bench(work, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), osdi, vdd, temp)
+
+    # Block runs beside the chain
+    with ThreadPoolExecutor(WORKERS) as pool:
+        chain_job = pool.submit(bench.chain)
+        first = pool.submit(bench.ring_level, vdd, 200e-6)
+        detector_job = pool.submit(bench.detector)
+
+        # The other levels start from 12 periods of a guess from the first level, after the step
+        found = first.result()
+        freq = 1 / found["period"]
+        rout = model_fit.STAGES / (freq * model_fit.C_FLY)
+        pump_jobs = [pool.submit(bench.pump, "pump_open", freq, None),
+                     pool.submit(bench.pump, "pump_loaded", freq, PUMP_LOAD_SHARE * rout),
+                     pool.submit(bench.pump, "pump_open_slow", freq / 2, None)]
+        slope = 1 / (1.5 * model_fit.thermal_voltage(temp))
+        level_jobs = [pool.submit(bench.ring_level, level, 20e-6 + 12 / (freq * math.exp(slope * (level - vdd))))
+                      for level in LEVELS if abs(level - vdd) > 1e-6]
+        levels = [found] + [job.result() for job in level_jobs]
+        pumps = [job.result() for job in pump_jobs]
+        rail_ramp, idd_ramp = detector_job.result()
+        chain = chain_job.result()
+
+    # Ring fit
+    levels.sort(key=lambda item: item["level"])
+    vins = [item["vin"] for item in levels]
+    freqs = [1 / item["period"] for item in levels]
+    for item in levels:
+        show(f"ring_period_{round(item['level'] * 1000)}mv_us", item["period"] * 1e6)
+    params = model_fit.fit_ring(vins, freqs, temp, v_ref=vdd)
+    worst_ring = float(np.max(np.abs(model_fit.ring_frequency(params, vins, temp) / freqs - 1))) * 100
+    params["c_run"] = model_fit.fit_run_charge(vins, freqs, [item["iin"] for item in levels])
+
+    # Pump fit: the bench clock runs at the ring's own frequency at VIN, which the ring fit gives back
+    for item in pumps:
+        show(f"{item['name']}_rail_v", item["rail"])
+    pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"]) for item in pumps])
+    params.update(pump)
+    open_run = pumps[0]
+    params["c_pump"] = model_fit.fit_pump_charge(pump, open_run["freq"], open_run["tau"], PUMP_CAP)
+
+    # Rail loads
+    loads, worst_loads = model_fit.fit_detector(rail_ramp, idd_ramp)
+    params.update(loads)
+
+    for key, value in params.items():
+        show(key, value)
+    show("fit_ring_error_pct", worst_ring, 4)
+    show("fit_loads_error_pct", worst_loads * 100, 4)
+    freq = float(model_fit.ring_frequency(params, vdd, temp))
+    voc = float(model_fit.pump_voc(params, vdd, freq))
+    rout = float(model_fit.pump_rout(params, freq))
+    show("model_voc_v", voc)
+    show("model_rout_gohm", rout * 1e-9)
+
+    # Model against the chain, at the same moment after the same step
+    columns = bench.model_run("model_rail", "Averaged model, 5 pF, the chain's step", params, 5e-12,
+                              chain["moment"] + chain["period"], chain["period"] / 20)
+    rail_model = float(np.interp(chain["moment"], columns["time"], columns["rail"]))
+    error = model_fit.error_pct(rail_model, chain["rail"])
+    show("chain_period_us", chain["period"] * 1e6)
+    show("rail_model_v", rail_model)
+    show("rail_transistor_v", chain["rail"])
+    show("rail_error_pct", error, 4)
+    write_rails(work / "model_rails.txt", chain, columns)
+
+    # Model settled, 5 pF
+    tau = rout * (5e-12 + params["c_pump"])
+    columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, 5e-12, 30 * tau, tau / 50)
+    settled = float(columns["rail"][-1])
+    if abs(settled - model_fit.tail_mean(columns["time"], columns["rail"])) > 1e-3:
+        raise model_fit.FitError("the model's rail has not settled in 30 time constants")
+    show("rail_model_settled_v", settled)
+
+    # Record: a 1 nF store charged from the step
+    tau = rout * (RECORD_CAP + params["c_pump"])
+    columns = bench.model_run("model_record", "Averaged model, 1 nF store from the step", params, RECORD_CAP,
+                              30 * tau, tau / 50)
+    time, rail = columns["time"], columns["rail"]
+    start = step_time(time, columns["vin"], vdd)
+    reached = np.nonzero(rail >= RECORD_LEVEL)[0]
+    if len(reached):
+        index = reached[0]
+        moment = float(np.interp(RECORD_LEVEL, rail[index - 1:index + 1], time[index - 1:index + 1]))
+        show("record_t075_ms", (moment - start) * 1e3)
+    else:
+        print(f"model: the 1 nF record never reaches {RECORD_LEVEL} V", file=sys.stderr)
+    show("record_rail_v", rail[-1])
+    show("record_cpu_s", bench.cpu["model_record"], 4)
+    show("chain_cpu_s", bench.cpu["chain"], 4)
+    write_record(work / "model_record.txt", time, rail)
+    return 0
+
+
+def write_rails(path, chain, columns, points=401):
+    """The transistors' and the model's rails from the step to the compared moment, on one grid."""
+    data = read_waveforms(path.parent / "chain_rail.txt", ["rail"])
+    grid = np.linspace(0, chain["moment"], points)
+    table = np.column_stack([grid, np.interp(grid, data["time"], data["rail"]),
+                             np.interp(grid, columns["time"], columns["rail"])])
+    np.savetxt(path, table, fmt="%.6e", header="time rail_transistor rail_model", comments="")
+
+
+def write_record(path, time, rail, points=501):
+    grid = np.linspace(time[0], time[-1], points)
+    table = np.column_stack([grid, np.interp(grid, time, rail)])
+    np.savetxt(path, table, fmt="%.6e", header="time rail", comments="")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasureError, model_fit.FitError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        sys.exit(1)
