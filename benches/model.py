@@ -120,7 +120,7 @@ wrdata {name}.txt osc vddr vin iteg
 .end
 """
         self.run(name, deck)
-        found = model_fit.ring_level(self.work / f"{name}.txt")
+        found = model_fit.ring_level(self.work / f"{name}.txt", level)
         found["level"] = level
         return found
 

@@ -23,18 +23,19 @@ def thermal_voltage(temp_c):
 
 # Ring
 
-def ring_level(path, least_edges=4):
+def ring_level(path, level, least_edges=4):
     """Ring period, mean input and input current over the settled edges of one level's record.
 
     The record holds the last transient of the period probe, whose second half carries at least four
-    rising edges. Only edges in that half count, since the ring and VDDR are still starting before it.
+    rising edges. Only edges in that half count, since the ring and VDDR are still starting before it,
+    and only while VDDR is above half of the input level.
     """
     columns = read_waveforms(path, ["osc", "vddr", "vin", "iteg"])
     time = columns["time"]
     half = time[0] + 0.5 * (time[-1] - time[0])
     edges = ring_edges(time, columns["osc"], columns["vddr"])
     # Before the step both nodes sit at a few aV, where rounding alone crosses half of VDDR
-    powered = np.interp(edges, time, columns["vddr"]) > 0.5 * float(np.max(columns["vin"]))
+    powered = np.interp(edges, time, columns["vddr"]) > 0.5 * level
     edges = edges[(edges >= half) & powered]
     if len(edges) < least_edges:
         raise MeasureError(f"{path}: {len(edges)} ring edges in the record's second half, fewer than {least_edges}")

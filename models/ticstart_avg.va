@@ -24,6 +24,7 @@ module ticstart_avg(vin, rail, vss);
     // rail loads
     parameter real i_sat = 1e-12 from [0:inf);
     parameter real v_sat = 0.1 from (0:inf);
+    parameter real g_load = 0 from [0:inf);
     parameter real i_div = 0 from [0:inf);
     parameter real v_div = 0.3 from (0:inf);
 
@@ -53,8 +54,9 @@ module ticstart_avg(vin, rail, vss);
         // the charge held on the flying capacitors slows the rail like a capacitance at the output
         I(rail, vss) <+ ddt(c_pump * V(rail, vss));
 
-        // detector and stop gate: leakage that saturates within a few VT, and the stacked divider's exponential
-        I(rail, vss) <+ i_sat * (1 - limexp(-V(rail, vss) / v_sat)) + i_div * (limexp(V(rail, vss) / v_div) - 1);
+        // detector and stop gate: leakage that saturates within a few VT, a resistive part, and the stacked divider's exponential
+        I(rail, vss) <+ i_sat * (1 - limexp(-V(rail, vss) / v_sat)) + g_load * V(rail, vss)
+                        + i_div * (limexp(V(rail, vss) / v_div) - 1);
 
         // input: the ring and buffer switch their capacitance each period, and the pump draws N + 1 times its output
         I(vin, vss) <+ f * c_run * V(vin, vss) + (stages + 1) * ipump;

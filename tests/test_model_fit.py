@@ -1,0 +1,261 @@
+"""Known answers for the averaged model's fits, its Verilog-A source and its record table."""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import model_fit  # noqa: E402
+import record_table  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SOURCE = ROOT / "models" / "ticstart_avg.va"
+
+
+def close(found, expected, share):
+    return abs(found / expected - 1) <= share
+
+
+# Ring
+
+RING = {"f_ref": 9.6e3, "v_ref": 0.2, "n_ring": 1.6, "bend": 2.3}
+LEVELS = [0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3]
+
+
+def test_ring_fit_recovers_its_parameters():
+    freq = model_fit.ring_frequency(RING, LEVELS, 27)
+    found = model_fit.fit_ring(LEVELS, freq, 27)
+    assert close(found["f_ref"], RING["f_ref"], 0.01)
+    assert close(found["n_ring"], RING["n_ring"], 0.01)
+    assert close(found["bend"], RING["bend"], 0.02)
+
+
+def test_ring_fit_follows_temperature():
+    # The same frequencies read at 70 C need a smaller n, since VT is larger there
+    freq = model_fit.ring_frequency(RING, LEVELS, 27)
+    found = model_fit.fit_ring(LEVELS, freq, 70)
+    assert close(found["n_ring"], RING["n_ring"] * 300.15 / 343.15, 0.01)
+
+
+def test_ring_fit_rejects_a_falling_frequency_and_bad_data():
+    freq = model_fit.ring_frequency(RING, LEVELS, 27)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_ring(LEVELS, freq[::-1], 27)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_ring(LEVELS, np.append(freq[:-1], math.nan), 27)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_ring(LEVELS[:3], freq[:3], 27)
+
+
+def ring_record(path, period, vin=0.2, step=10e-6, length=2e-3, samples=40001, noise_before=True):
+    """A ring node that runs from the step with a known period, and rounding noise before it."""
+    time = np.linspace(0, length, samples)
+    on = time >= step
+    osc = np.where(on, vin * (np.sin(2 * math.pi * (time - step) / period) > 0), 0.0)
+    if noise_before:
+        osc = osc + np.where(on, 0.0, 1e-18 * np.sin(time * 7e7))
+    vddr = np.where(on, vin, 1e-19)
+    iteg = np.where(on, -20e-9, 0.0)
+    columns = {"time": time, "osc": osc, "vddr": vddr, "vin": np.where(on, vin, 0.0), "iteg": iteg}
+    lines = [" ".join(columns)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("period", [104e-6, 52e-6])
+def test_ring_level_reads_its_period(tmp_path, period):
+    found = model_fit.ring_level(ring_record(tmp_path / "ring.txt", period), 0.2)
+    assert close(found["period"], period, 0.005)
+    assert close(found["iin"], 20e-9, 0.01)
+    assert close(found["vin"], 0.2, 0.01)
+
+
+def test_ring_level_ignores_noise_before_the_step(tmp_path):
+    # A record that ends before the step holds only rounding noise, which crosses half of VDDR
+    path = ring_record(tmp_path / "ring.txt", 104e-6, step=3e-3, length=2e-3)
+    with pytest.raises(MeasureError, match="fewer than 4"):
+        model_fit.ring_level(path, 0.2)
+
+
+def test_ring_level_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model_fit.ring_level(tmp_path / "absent.txt", 0.2)
+    with pytest.raises(MeasureError):
+        model_fit.ring_level(CASES / "model_ring_garbled.txt", 0.2)
+
+
+# Pump
+
+PUMP = {"gain": 0.93, "i_leak": 20e-12, "k_rout": 1.6}
+
+
+def pump_points(params, vin=0.2, freq=9.6e3):
+    rout = model_fit.pump_rout(params, freq)
+    points = []
+    for clock, load in ((freq, None), (freq, 4 * model_fit.STAGES / (freq * model_fit.C_FLY)), (freq / 2, None)):
+        voc = model_fit.pump_voc(params, vin, clock)
+        rout = model_fit.pump_rout(params, clock)
+        rail = voc if load is None else voc * load / (load + rout)
+        points.append((vin, clock, rail, 0.0 if load is None else rail / load))
+    return points
+
+
+def test_pump_fit_recovers_its_parameters():
+    found = model_fit.fit_pump(pump_points(PUMP))
+    assert close(found["gain"], PUMP["gain"], 0.01)
+    assert close(found["i_leak"], PUMP["i_leak"], 0.02)
+    assert close(found["k_rout"], PUMP["k_rout"], 0.01)
+
+
+def test_pump_fit_holds_the_leakage_at_zero():
+    params = dict(PUMP, i_leak=0.0)
+    found = model_fit.fit_pump(pump_points(params))
+    assert found["i_leak"] < 1e-15
+    assert close(found["gain"], PUMP["gain"], 0.01)
+
+
+def test_pump_fit_needs_two_frequencies_and_two_loads():
+    points = pump_points(PUMP)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_pump([points[0], points[1], points[1]])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_pump([points[0], points[2], points[2]])
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_pump([points[0], points[1], (0.2, 4.8e3, math.nan, 0.0)])
+
+
+def test_pump_charge_from_the_open_rail_time_constant():
+    rout = model_fit.pump_rout(PUMP, 9.6e3)
+    assert close(model_fit.fit_pump_charge(PUMP, 9.6e3, rout * 6e-12, 0.5e-12), 5.5e-12, 1e-6)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_pump_charge(PUMP, 9.6e3, rout * 0.2e-12, 0.5e-12)
+
+
+def test_settle_finds_level_and_time_constant_under_ripple():
+    period, tau, level = 1e-4, 25e-4, 1.13
+    time = np.linspace(0, 300 * period, 300 * 100 + 1)
+    ripple = 2e-3 * np.sin(2 * math.pi * time / period)
+    rail = level - 1.1 * np.exp(-time / tau) + ripple
+    found_level, found_tau = model_fit.settle(time, rail, period)
+    assert abs(found_level - level) < 1e-4
+    assert close(found_tau, tau, 0.01)
+
+
+def test_settle_refuses_a_rail_far_from_settled():
+    period = 1e-4
+    time = np.linspace(0, 40 * period, 4001)
+    rail = 1.1 * (1 - np.exp(-time / (200 * period)))
+    with pytest.raises(model_fit.FitError):
+        model_fit.settle(time, rail, period)
+
+
+# Rail loads
+
+LOADS = {"i_sat": 60e-12, "v_sat": 0.15, "g_load": 30e-12, "i_div": 1e-13, "v_div": 0.25}
+
+
+def test_detector_fit_recovers_the_current():
+    rail = np.linspace(0, 1.4, 1401)
+    current = model_fit.detector_current(LOADS, rail)
+    found, worst = model_fit.fit_detector(rail, current)
+    assert worst < 0.01
+    assert close(found["i_sat"], LOADS["i_sat"], 0.03)
+    assert close(found["v_sat"], LOADS["v_sat"], 0.03)
+    assert close(found["v_div"], LOADS["v_div"], 0.03)
+    # Twice the current must read as twice the sink
+    doubled, _ = model_fit.fit_detector(rail, 2 * current)
+    assert close(doubled["i_sat"], 2 * LOADS["i_sat"], 0.03)
+
+
+def test_detector_fit_rejects_bad_data():
+    rail = np.linspace(0, 1.4, 101)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_detector(rail, np.append(model_fit.detector_current(LOADS, rail[:-1]), math.nan))
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_detector(rail, -model_fit.detector_current(LOADS, rail))
+
+
+# Comparison
+
+def test_error_figure_known_answer_in_both_orders():
+    assert model_fit.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert model_fit.error_pct(0.9, 1.0) == pytest.approx(10.0)
+    assert model_fit.error_pct(1.0, 1.1) == pytest.approx(100 / 11)
+    with pytest.raises(model_fit.FitError):
+        model_fit.error_pct(1.0, 0.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.error_pct(math.nan, 1.0)
+
+
+# Verilog-A source
+
+def test_model_source_has_no_events():
+    text = re.sub(r"//[^\n]*", "", SOURCE.read_text())
+    for word in ("cross", "above", "timer", "transition", "idtmod", "absdelay", "last_crossing"):
+        assert not re.search(rf"\b{word}\s*\(", text), word
+    assert "@" not in text
+
+
+def test_model_settles_where_its_equations_say(tmp_path):
+    """The compiled model's settled rail against the same equations solved in Python."""
+    openvaf, ngspice = shutil.which("openvaf"), shutil.which("ngspice")
+    assert openvaf and ngspice, "openvaf and ngspice must be on the PATH"
+    osdi = tmp_path / "ticstart_avg.osdi"
+    subprocess.run([openvaf, str(SOURCE), "-o", str(osdi)], check=True, capture_output=True)
+    params = dict(RING, **PUMP, **LOADS, c_pump=5e-12, c_run=10e-12)
+    values = " ".join(f"{key}={value:.9g}" for key, value in params.items())
+    deck = tmp_path / "model.spice"
+    deck.write_text(f"""* model known answer
+.control
+pre_osdi {osdi}
+.endc
+.temp 27
+vin vin 0 0.2
+n1 vin rail 0 card
+.model card ticstart_avg {values}
+crail rail 0 5p
+.control
+set num_threads=1
+tran 1m 2 0 1m
+print v(rail)[length(v(rail)) - 1]
+.endc
+.end
+""")
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
+    found = [line for line in result.stdout.splitlines() if "v(rail)" in line and "=" in line]
+    assert result.returncode == 0 and found, result.stdout + result.stderr
+    rail = float(found[-1].split("=")[1])
+
+    freq = model_fit.ring_frequency(params, 0.2, 27)
+    voc, rout = model_fit.pump_voc(params, 0.2, freq), model_fit.pump_rout(params, freq)
+    expected = voc
+    for _ in range(100):
+        expected = voc - rout * model_fit.detector_current(params, expected)
+    assert abs(rail - expected) < 1e-3
+
+
+# Record table
+
+def test_record_table_reads_a_log(tmp_path):
+    folder = tmp_path / "tt" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("record_t075_ms = 389.5\nrecord_rail_v = 1.098\nrail_error_pct = 0.297\n"
+                                        "record_cpu_s = 0.21\nchain_cpu_s = 58.2\n")
+    text = record_table.table(tmp_path, ["tt"])
+    assert "| 389.5 |" in text and "| 58.2 |" in text
+
+
+def test_record_table_missing_and_garbled_logs_fail(tmp_path):
+    with pytest.raises(record_table.RecordError):
+        record_table.table(tmp_path, ["tt"])
+    with pytest.raises(record_table.RecordError, match="garbled"):
+        record_table.read_figures(CASES / "model_log_garbled.txt")
