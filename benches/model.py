@@ -368,7 +368,7 @@ def main():
     # Pump fit: the bench clock runs at the ring's own frequency at VIN, which the ring fit gives back
     for item in pumps:
         show(f"{item['name']}_rail_v", item["rail"])
-    pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"]) for item in pumps])
+    pump, worst_pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"]) for item in pumps])
     params.update(pump)
     open_run = pumps[0]
     params["c_pump"] = model_fit.fit_pump_charge(pump, open_run["freq"], open_run["tau"], PUMP_CAP)
@@ -380,6 +380,7 @@ def main():
     for key, value in params.items():
         show(key, value)
     show("fit_ring_error_pct", worst_ring, 4)
+    show("fit_pump_error_pct", worst_pump * 100, 4)
     show("fit_loads_error_pct", worst_loads * 100, 4)
     freq = float(model_fit.ring_frequency(params, vdd, temp))
     voc = float(model_fit.pump_voc(params, vdd, freq))

@@ -40,21 +40,20 @@ module ticstart_avg(vin, rail, vss);
         // subthreshold ring: its stage current, and so its frequency, goes as exp(VIN / n VT)
         f = f_ref * limexp(x / (n_ring * vt) + bend * x * x);
 
-        // each stage adds one clock swing, and the plates' share of the flying capacitance is lost
-        // while the switches' leakage drains N stages between transfers
+        // N + 1 stacked swings of VIN, less the plates' share (gain) and the charge that switch leakage drains each period
         voc = gain * (stages + 1) * V(vin, vss) - stages * i_leak / (f * c_fly);
 
         // each stage moves its charge once a period through its flying capacitor
         rout = k_rout * stages / (f * c_fly);
 
-        // pump into the rail
+        // the pump is a Thevenin source into the rail
         ipump = (voc - V(rail, vss)) / rout;
         I(vss, rail) <+ ipump;
 
         // the charge held on the flying capacitors slows the rail like a capacitance at the output
         I(rail, vss) <+ ddt(c_pump * V(rail, vss));
 
-        // detector and stop gate: leakage that saturates within a few VT, a resistive part, and the stacked divider's exponential
+        // detector and stop gate: leakage that saturates, a resistive part, and the stacked divider's exponential
         I(rail, vss) <+ i_sat * (1 - limexp(-V(rail, vss) / v_sat)) + g_load * V(rail, vss)
                         + i_div * (limexp(V(rail, vss) / v_div) - 1);
 

@@ -110,7 +110,8 @@ def pump_points(params, vin=0.2, freq=9.6e3):
 
 
 def test_pump_fit_recovers_its_parameters():
-    found = model_fit.fit_pump(pump_points(PUMP))
+    found, worst = model_fit.fit_pump(pump_points(PUMP))
+    assert worst < 1e-6
     assert close(found["gain"], PUMP["gain"], 0.01)
     assert close(found["i_leak"], PUMP["i_leak"], 0.02)
     assert close(found["k_rout"], PUMP["k_rout"], 0.01)
@@ -118,9 +119,20 @@ def test_pump_fit_recovers_its_parameters():
 
 def test_pump_fit_holds_the_leakage_at_zero():
     params = dict(PUMP, i_leak=0.0)
-    found = model_fit.fit_pump(pump_points(params))
+    found, _ = model_fit.fit_pump(pump_points(params))
     assert found["i_leak"] < 1e-15
     assert close(found["gain"], PUMP["gain"], 0.01)
+
+
+def test_pump_fit_takes_an_open_rail_that_rises_as_the_clock_slows():
+    # A stage on the wrong clock phase at tt: 0.857 V open, 0.880 V at half the clock
+    points = pump_points(PUMP)
+    points[0] = (0.2, points[0][1], 0.857, 0.0)
+    points[2] = (0.2, points[2][1], 0.880, 0.0)
+    found, worst = model_fit.fit_pump(points)
+    assert found["i_leak"] < 1e-15
+    assert 0.01 < worst < 0.05
+    assert found["gain"] * 6 * 0.2 < 0.9
 
 
 def test_pump_fit_needs_two_frequencies_and_two_loads():

@@ -56,7 +56,8 @@ def table(folder, corners):
                 continue
             if name not in rows[corner]:
                 raise RecordError(f"{corner}: {name} is missing")
-            cells.append(f"{rows[corner][name]:.4g}")
+            value = rows[corner][name]
+            cells.append(f"{value:.0f}" if abs(value) >= 1e3 else f"{value:.4g}")
         lines.append(f"| {label} (`{name}`) | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 

@@ -107,14 +107,61 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
 | `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
+| `model` | Command bench (`benches/model.py`): block runs, the averaged model's fit, the model against the stop-open chain, the 1 nF record (see below) | `rail_error_pct`, `rail_model_settled_v`, fitted parameters, record figures |
 
 Every bench that holds the ring simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
 On a clean clone of commit e696a72 with an empty HOME, `.ci/run` took 22 min 17 s of wall time on 8 cores (121 min of CPU) and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 799 s on its spec check and 440 s on its two planted faults, and `signoff run signoff/sbi_ring.toml` 39 s on its checks (from the run's log).
 
+## Averaged model
+
+`models/ticstart_avg.va` is an averaged, event-free Verilog-A model of the whole chain between VIN and RAIL, which OpenVAF compiles into `build/models/ticstart_avg.osdi` (`make models`). It replaces the ring by its frequency and the pump by a Thevenin source that follows that frequency, so a record of seconds at ss_cold takes a fraction of a CPU second. Its equations, with x = VIN - v_ref, N = 5 stages and Cfly = 2 pF:
+
+| Part | Equation | Fitted from |
+|---|---|---|
+| Ring | f = f_ref exp(x / (n_ring VT) + bend x^2) | ring period at seven levels of VIN |
+| Pump, open circuit | Voc = gain (N + 1) VIN - N i_leak / (f Cfly) | open rail at f and at f/2 |
+| Pump, output resistance | Rout = k_rout N / (f Cfly), with c_pump on RAIL for the charge held in the flying capacitors | loaded rail at f, and the open rail's time constant |
+| Rail loads | I = i_sat (1 - exp(-RAIL / v_sat)) + g_load RAIL + i_div (exp(RAIL / v_div) - 1) | current of the detector and stop gate against RAIL |
+| Input | I(VIN) = f c_run VIN + (N + 1) I(pump) | input current at each ring level |
+
+Every parameter is a module parameter, and the `model` bench fits them afresh at each corner from block runs on transistors at that corner (the drawn ring extracted, the rest schematic), in a pool of three ngspice processes:
+
+| Run | Circuit and stimulus | Gives |
+|---|---|---|
+| Ring levels | Header, ring with its well diodes, buffer and pump, RAIL on 1 pF, G held at VSS. VIN steps through 10 ohm to 80, 100, 130, 160, 200, 250 and 300 mV, one run each, and the period is taken from the edges in the second half of the period probe's last window | f_ref, n_ring, bend (linear least squares on ln f), c_run |
+| Pump | Header, buffer and pump at 200 mV. A bench clock at the 200 mV ring frequency drives the buffer's two inputs through 1 Mohm each, with a VIN swing, edges of a ring period over 11 and the second input a stage delay behind. RAIL on 0.5 pF is left open, loaded with 4 N / (f Cfly), and left open at half the frequency, 300 clock periods each | settled rails from an exponential fit of each rail's last half, then gain, i_leak and k_rout (bounded least squares); c_pump from the open rail's time constant |
+| Rail loads | Detector and stop gate wired as in the stop-open chain, RAIL ramped from 0 to 1.4 V at 0.1 V/s through 1 Mohm, Gear integration | i_sat, v_sat, g_load, i_div, v_div (non-negative least squares for the amplitudes) |
+
+None of these runs holds the stop-open chain. The bench then runs the chain on transistors (`benches/open_chain.spice`, 200 mV step through 10 ohm, 5 pF on RAIL) for a little over 200 ring periods, measures the ring's period from its edges, and reads both the transistors' rail and the model's rail (same step, 5 pF) 200 periods after the step. `rail_error_pct` is the magnitude of their difference over the transistors' rail. The model is then run to its settled rail with 5 pF (`rail_model_settled_v`), which comes from the fitted pump and loads alone, and charges a 1 nF store from the 200 mV step (`record_t075_ms`, `record_rail_v`). The bench exits with an error when a run is aborted, a file is missing or garbled, a fit does not converge or a figure is not a number. It leaves `model_rails.txt` (both rails against time, to the compared moment) and `model_record.txt` (the 1 nF record) in its run folder for plots.
+
+The compiled model is loaded by the bench's own decks with `pre_osdi`. The configuration's `[spice] osdi` key would not reach them, because signoff passes it to ngspice in its own `.spiceinit`, which a command bench's decks running in their own folder never read, and `$SIGNOFF_HEADER` does not carry it.
+
+The figures below come from `make record` on commit 355d605 (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Rail 200 periods after the step, transistors (V) | 1.099 | 0.9453 | 0.9710 |
+| Rail 200 periods after the step, model (V) | 1.095 | 0.9637 | 0.9640 |
+| Model against transistors (`rail_error_pct`, %) | 0.30 | 1.95 | 0.73 |
+| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.098 | 1.053 | 0.968 |
+| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 390 | 13880 | 41.0 |
+| 1 nF record: settled rail (`record_rail_v`, V) | 1.098 | 1.053 | 0.968 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.20 | 0.21 | 0.18 |
+| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 58.4 | 61.9 | 45.5 |
+| Open-circuit rail, fitted (`model_voc_v`, V) | 1.133 | 1.137 | 1.052 |
+| Output resistance, fitted (`model_rout_gohm`, Gohm) | 0.336 | 11.9 | 0.0281 |
+| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.59 | 0.667 | 127.5 |
+| Worst ring-fit error over the seven levels (%) | 2.9 | 3.6 | 1.3 |
+| Worst rail-load fit error from 0.65 V up (%) | 9.2 | 12.1 | 4.0 |
+
+The slow corner shows the largest error, because its pump settles over about 55 clock periods, so the chain's rail is still rising 200 periods after the step, and the model's single time constant rises a little ahead of it. The 1 nF store reaches 0.75 V after 14 s at ss_cold, which would be about 10,000 ring periods on transistors. Each bench run took about one minute of wall time on three cores, most of it the transistor chain.
+
+Three rows hold the model: the specification's `model_agreement` (10 % at tt), `model_agreement_corners` (the same limit at ss_cold and ff_hot, which gates, since both meet it with a wide margin) and `model_settle_200mv` (the model's settled rail at least 0.75 V at every corner). `tests/test_model_fit.py` recovers known parameters from synthetic data for every fit, checks that missing and garbled inputs fail, checks the error figure's known answer, and compiles the Verilog-A source, checks it for event functions and compares its settled rail with the same equations solved in Python.
+
 ## Use
 
-The project needs these tools on the machine: ngspice (45), the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11 with pip, GNU make and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows on `signoff/pending` are open.
+The project needs these tools on the machine: ngspice (45), OpenVAF (the OpenVAF-reloaded build, as `openvaf`), the SKY130 kit under `$PDK_ROOT/sky130A`, Python 3.11 with pip, GNU make and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the rows on `signoff/pending` are open.
 
 ```
 make sim        # the ready bench at typical, printing its figures
@@ -123,6 +170,8 @@ make tables     # device tables into build/tables and doc/device_tables.md
 make layout     # the drawn ring into build/layout/sbi_ring.gds, and circuits/sbi_ring_wells.spice
 make picture    # doc/sbi_ring.png
 make crossings  # benches at the crossings of the ranges, outside CI (crossings/crossings.toml, doc/crossings.md)
+make models     # the averaged model, compiled by OpenVAF into build/models/ticstart_avg.osdi
+make record     # the model bench at tt, ss_cold and ff_hot into build/record, and a table of the 1 nF record
 ```
 
 The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
@@ -133,10 +182,10 @@ The layout needs Magic, netgen and KLayout on the machine for `signoff run signo
 |---|---|
 | `circuits/` | One hand-written subcircuit a file, and `sbi_ring_wells.spice`, which `layout/sbi_ring.py` writes |
 | `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
-| `models/` | `wells.spice`, the kit's well-diode cards with their corner multipliers, and `spice.toml`, the simulator settings that both configurations include |
+| `models/` | `ticstart_avg.va`, the averaged Verilog-A model, `wells.spice`, the kit's well-diode cards with their corner multipliers, and `spice.toml`, the simulator settings that both configurations include |
 | `signoff/` | The two configurations, the project's copy of the locked limits and the pending list |
 | `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk) |
 | `crossings/` | The configuration for the crossings of the ranges |
-| `tools/` | Device tables (`tables.py`, `kit.py`) and the results table |
+| `tools/` | Device tables (`tables.py`, `kit.py`), the results table and the model's record table |
 | `tests/` | Measurement tests, their cases and the planted faults |
 | `doc/` | Device tables, design review, design failures, crossings, the layout picture |

@@ -87,3 +87,13 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **mcon not covered by li (KLayout ct.4).** 33 contacts of the main pfet sat 0.2 um above the edge of the diffusion, where the li of a licon column, which stopped 0.08 um past its first licon, did not reach. Fix: the li of every licon column spans at least the whole diffusion or tap. `signoff run signoff/sbi_ring.toml --only drc,lvs,pex`.
 
 **Other device sizes broke the drawing.** The script reads W and L from `circuits/sbi_stage.spice`, so we drew the ring with four other size sets (main nfet 4 to 20 um, main pfet 3/4 to 12/3, feedback pfet L of 0.5 to 4) and ran DRC and LVS on each. They showed licons spaced 0.165 um where the column's first licon was off the 5 nm grid (licon.2), the pfet source bar 0.135 um from the drain columns with three fingers (li.3), the feedback pfet's gate contact merged with its source contact at L = 0.5 (osc, oscb and VDDR shorted), the fb li missing the p-well tap under a 3 um feedback nfet, and two VDDR vias overlapping (via.1a). Fix: licons placed on the grid, the bar 0.45 um above the diffusion, VDDR taken to the feedback pfet through the ring's tap, the tap's li carried down to the fb li, and one via joining both VDDR stubs. All five size sets then passed both DRC decks and LVS.
+
+## Averaged model
+
+**Ring fit 217 % off at ff_hot.** The model bench sizes each ring level's first probe window from the 200 mV period, and at 300 mV, ff_hot, that window (9.9 us) ended before the 10 us input step. Both ring nodes then sat at a few aV, where rounding crosses half of VDDR, so the probe took the noise as four edges and the level read 0.45 us instead of 1.95 us. The ring fit bent to follow it, and the model's rail missed the transistors' by 11.1 %. Fix: each level's first window starts 20 us after zero, and the level counts only edges at which VDDR is above half the input level. `model` at ff_hot: 1.3 % worst ring fit, 0.7 % rail error.
+
+**Negative supply current at ss_cold.** On the rail-load ramp (detector and stop gate, 0.1 V/s) the ramp source's current read about -5 pA from the detector's trip upward at ss_cold, 0 C. The current alternated between 13 and -2.5 pA from one time step to the next, the trapezoidal rule's ringing on a node that a voltage source holds directly, and every other sample is negative. Fix: the ramp deck integrates with Gear's method and reads the current across a 1 Mohm source resistance. The current is then smooth, 5.4 pA at 0.75 V, in line with the 5.7 pA of the detector bench's hold.
+
+**Rail-load fit stuck at 70 % error.** A least-squares fit on the log of the current, with the logs of the amplitudes as unknowns, settled at amplitudes of 1e-21 A, where its gradient vanishes. Fix: the three amplitudes enter linearly, so a non-negative least-squares solve gives them for each pair of voltage scales on a grid, and only the two scales are refined. Errors count against the larger of the current and 0.3 of its median, since the rail passes the smallest currents quickly. Worst error from 0.65 V up: 9 % (tt), 12 % (ss_cold) and 4 % (ff_hot).
+
+**A rail-load term missing from the Verilog-A source.** The fit's linear term `g_load` was in the Python formula only. The compiled-model test (`tests/test_model_fit.py`), which solves the model's settled rail in Python and compares it with ngspice, read 13 mV apart. Fix: the term is in the source. In the bench runs before the fix the fitted term was zero, so no figure moved.
