@@ -380,7 +380,7 @@ def main():
     for key, value in params.items():
         show(key, value)
     show("fit_ring_error_pct", worst_ring, 4)
-    show("fit_pump_error_pct", worst_pump * 100, 4)
+    show("fit_pump_error_pct", round(worst_pump * 100, 4), 4)
     show("fit_loads_error_pct", worst_loads * 100, 4)
     freq = float(model_fit.ring_frequency(params, vdd, temp))
     voc = float(model_fit.pump_voc(params, vdd, freq))

@@ -137,7 +137,7 @@ None of these runs holds the stop-open chain. The bench then runs the chain on t
 
 The compiled model is loaded by the bench's own decks with `pre_osdi`. The configuration's `[spice] osdi` key would not reach them, because signoff passes it to ngspice in its own `.spiceinit`, which a command bench's decks running in their own folder never read, and `$SIGNOFF_HEADER` does not carry it.
 
-The figures below come from `make record` on commit 355d605 (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
+The figures below come from `make record` on commit debb042 (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -147,15 +147,15 @@ The figures below come from `make record` on commit 355d605 (`signoff sim signof
 | Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.098 | 1.053 | 0.968 |
 | 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 390 | 13880 | 41.0 |
 | 1 nF record: settled rail (`record_rail_v`, V) | 1.098 | 1.053 | 0.968 |
-| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.20 | 0.21 | 0.18 |
-| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 58.4 | 61.9 | 45.5 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.17 | 0.19 | 0.18 |
+| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 53.0 | 63.4 | 49.5 |
 | Open-circuit rail, fitted (`model_voc_v`, V) | 1.133 | 1.137 | 1.052 |
 | Output resistance, fitted (`model_rout_gohm`, Gohm) | 0.336 | 11.9 | 0.0281 |
 | Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.59 | 0.667 | 127.5 |
 | Worst ring-fit error over the seven levels (%) | 2.9 | 3.6 | 1.3 |
 | Worst rail-load fit error from 0.65 V up (%) | 9.2 | 12.1 | 4.0 |
 
-The slow corner shows the largest error, because its pump settles over about 55 clock periods, so the chain's rail is still rising 200 periods after the step, and the model's single time constant rises a little ahead of it. The 1 nF store reaches 0.75 V after 14 s at ss_cold, which would be about 10,000 ring periods on transistors. Each bench run took about one minute of wall time on three cores, most of it the transistor chain.
+The slow corner shows the largest error, because its pump settles over about 55 clock periods, so the chain's rail is still rising 200 periods after the step, and the model's single time constant rises a little ahead of it. The 1 nF store reaches 0.75 V after 14 s at ss_cold, which would be about 9,300 ring periods on transistors. Each bench run took about one minute of wall time on three cores, most of it the transistor chain.
 
 Three rows hold the model: the specification's `model_agreement` (10 % at tt), `model_agreement_corners` (the same limit at ss_cold and ff_hot, which gates, since both meet it with a wide margin) and `model_settle_200mv` (the model's settled rail at least 0.75 V at every corner). `tests/test_model_fit.py` recovers known parameters from synthetic data for every fit, checks that missing and garbled inputs fail, checks the error figure's known answer, and compiles the Verilog-A source, checks it for event functions and compares its settled rail with the same equations solved in Python.
 
