@@ -101,14 +101,15 @@ def fit_pump_charge(params, freq, tau, load_cap):
     return float(c_pump)
 
 
-def fit_pump(points, max_error=0.05):
+def fit_pump(points, max_error=0.01):
     """gain, i_leak and k_rout from settled rails at known loads and clock frequencies.
 
     Each point is (vin, freq, rail, load current). The rail is Voc - Rout I with Voc and Rout from
     pump_voc and pump_rout, so an open point at two frequencies separates the gain from the leakage
-    and a loaded point sets Rout. The leakage is held at zero or above. A pump whose open rail rises
-    as its clock slows has no leakage to fit, and its points are then met in the least-squares sense
-    only. Returns the parameters and the worst error as a share of the highest rail.
+    and a loaded point sets Rout. i_leak may come out negative: a pump whose switches cannot finish
+    their transfer in half a period (a stage on the wrong clock phase, at ss_cold) gives a higher
+    open rail at the slower clock, and the term then interpolates between the two clocks rather than
+    standing for a leakage. Returns the parameters and the worst error as a share of the highest rail.
     """
     points = np.asarray(points, float)
     if points.ndim != 2 or points.shape[1] != 4 or len(points) < 3:
@@ -128,7 +129,7 @@ def fit_pump(points, max_error=0.05):
         return (pump_voc(params, vin, freq) - pump_rout(params, freq) * load - rail) / scale
 
     start = [0.9, 1.0, 1.5]
-    result = optimize.least_squares(residual, start, bounds=([0.05, 0.0, 0.05], [2.0, 1e6, 100.0]),
+    result = optimize.least_squares(residual, start, bounds=([0.05, -1e6, 0.05], [2.0, 1e6, 100.0]),
                                     x_scale=[0.1, 1.0, 0.1], xtol=1e-12, ftol=1e-12, gtol=1e-12)
     worst = float(np.max(np.abs(result.fun)))
     if not result.success or not np.all(np.isfinite(result.x)) or worst > max_error:

@@ -17,7 +17,7 @@ module ticstart_avg(vin, rail, vss);
     parameter integer stages = 5 from [1:inf);
     parameter real c_fly = 2e-12 from (0:inf);
     parameter real gain = 1 from (0:inf);
-    parameter real i_leak = 0 from [0:inf);
+    parameter real i_leak = 0 from (-inf:inf);
     parameter real k_rout = 1 from (0:inf);
     parameter real c_pump = 0 from [0:inf);
 

@@ -117,22 +117,22 @@ def test_pump_fit_recovers_its_parameters():
     assert close(found["k_rout"], PUMP["k_rout"], 0.01)
 
 
-def test_pump_fit_holds_the_leakage_at_zero():
-    params = dict(PUMP, i_leak=0.0)
-    found, _ = model_fit.fit_pump(pump_points(params))
-    assert found["i_leak"] < 1e-15
+def test_pump_fit_holds_a_leak_free_pump_at_zero():
+    found, _ = model_fit.fit_pump(pump_points(dict(PUMP, i_leak=0.0)))
+    assert abs(found["i_leak"]) < 1e-15
     assert close(found["gain"], PUMP["gain"], 0.01)
 
 
 def test_pump_fit_takes_an_open_rail_that_rises_as_the_clock_slows():
-    # A stage on the wrong clock phase at tt: 0.857 V open, 0.880 V at half the clock
-    points = pump_points(PUMP)
-    points[0] = (0.2, points[0][1], 0.857, 0.0)
-    points[2] = (0.2, points[2][1], 0.880, 0.0)
+    # A stage on the wrong clock phase at ss_cold: 0.768 V open, 0.862 V at half the clock
+    freq = 667.3
+    load = 4 * model_fit.STAGES / (freq * model_fit.C_FLY)
+    points = [(0.2, freq, 0.76836, 0.0), (0.2, freq, 0.273735, 0.273735 / load), (0.2, freq / 2, 0.862193, 0.0)]
     found, worst = model_fit.fit_pump(points)
-    assert found["i_leak"] < 1e-15
-    assert 0.01 < worst < 0.05
-    assert found["gain"] * 6 * 0.2 < 0.9
+    assert worst < 1e-6
+    assert found["i_leak"] < 0
+    assert model_fit.pump_voc(found, 0.2, freq) == pytest.approx(0.76836, abs=1e-6)
+    assert found["gain"] * 6 * 0.2 == pytest.approx(2 * 0.76836 - 0.862193, abs=1e-6)
 
 
 def test_pump_fit_needs_two_frequencies_and_two_loads():

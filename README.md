@@ -120,7 +120,7 @@ On a clean clone of commit e696a72 with an empty HOME, `.ci/run` took 22 min 17 
 | Part | Equation | Fitted from |
 |---|---|---|
 | Ring | f = f_ref exp(x / (n_ring VT) + bend x^2) | ring period at seven levels of VIN |
-| Pump, open circuit | Voc = gain (N + 1) VIN - N i_leak / (f Cfly) | open rail at f and at f/2 |
+| Pump, open circuit | Voc = gain (N + 1) VIN - N i_leak / (f Cfly). i_leak is positive for the pump as drawn. It comes out negative for a pump whose open rail rises as its clock slows, and then interpolates between f/2 and f | open rail at f and at f/2 |
 | Pump, output resistance | Rout = k_rout N / (f Cfly), with c_pump on RAIL for the charge held in the flying capacitors | loaded rail at f, and the open rail's time constant |
 | Rail loads | I = i_sat (1 - exp(-RAIL / v_sat)) + g_load RAIL + i_div (exp(RAIL / v_div) - 1) | current of the detector and stop gate against RAIL |
 | Input | I(VIN) = f c_run VIN + (N + 1) I(pump) | input current at each ring level |

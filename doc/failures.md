@@ -97,3 +97,5 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **Rail-load fit stuck at 70 % error.** A least-squares fit on the log of the current, with the logs of the amplitudes as unknowns, settled at amplitudes of 1e-21 A, where its gradient vanishes. Fix: the three amplitudes enter linearly, so a non-negative least-squares solve gives them for each pair of voltage scales on a grid, and only the two scales are refined. Errors count against the larger of the current and 0.3 of its median, since the rail passes the smallest currents quickly. Worst error from 0.65 V up: 9 % (tt), 12 % (ss_cold) and 4 % (ff_hot).
 
 **A rail-load term missing from the Verilog-A source.** The fit's linear term `g_load` was in the Python formula only. The compiled-model test (`tests/test_model_fit.py`), which solves the model's settled rail in Python and compares it with ngspice, read 13 mV apart. Fix: the term is in the source. In the bench runs before the fix the fitted term was zero, so no figure moved.
+
+**Pump fit refused a pump with a stage on the wrong clock phase.** In a copy of the pump with the third stage's second flying capacitor on CLK, the open rail was higher at half the clock than at the full clock (0.862 against 0.768 V at ss_cold, 0.880 against 0.857 V at tt), because the weakened stage's switches no longer finish their transfer in half a period. With i_leak held at zero or above, the three pump points could not all be met, and the bench stopped with "the pump fit did not converge" (1.3 % worst error at tt, 5.4 % at ss_cold), so such a pump gave no model figures at all. Fix: i_leak may be negative, where its term interpolates between the two clocks instead of standing for a leakage, and the three points are met exactly again. The model's settled rail with that copy then read 0.752 V (tt), 0.647 V (ss_cold) and 0.651 V (ff_hot), against 1.098, 1.053 and 0.968 V for the pump as drawn (`model` at each corner, `signoff sim`).
