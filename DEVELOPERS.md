@@ -12,6 +12,7 @@
   A private configuration for block work can live under `build/dev/`, which is never committed.
 - Limits are counts of periods or steps, never seconds of CPU.
 - Before the corners count as closed, `make crossings` runs each block's shortest bench at the crossings of the ranges, outside CI; `doc/crossings.md` records its figures.
+- The averaged model's bench (`benches/model.py`) runs its block simulations in a fixed pool of three ngspice processes, so give it three cores. A change to `models/ticstart_avg.va` needs `make models` before the bench sees it, and `make record` reruns the bench at every corner and prints the record's table.
 
 ## Files
 

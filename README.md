@@ -137,7 +137,7 @@ None of these runs holds the stop-open chain. The bench then runs the chain on t
 
 The compiled model is loaded by the bench's own decks with `pre_osdi`. The configuration's `[spice] osdi` key would not reach them, because signoff passes it to ngspice in its own `.spiceinit`, which a command bench's decks running in their own folder never read, and `$SIGNOFF_HEADER` does not carry it.
 
-The figures below come from `make record` on commit debb042 (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
+The figures below come from `make record` on commit a5cf92d (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -147,8 +147,8 @@ The figures below come from `make record` on commit debb042 (`signoff sim signof
 | Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.098 | 1.053 | 0.968 |
 | 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 390 | 13880 | 41.0 |
 | 1 nF record: settled rail (`record_rail_v`, V) | 1.098 | 1.053 | 0.968 |
-| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.17 | 0.19 | 0.18 |
-| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 53.0 | 63.4 | 49.5 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.27 | 0.26 | 0.23 |
+| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 61.1 | 64.2 | 51.8 |
 | Open-circuit rail, fitted (`model_voc_v`, V) | 1.133 | 1.137 | 1.052 |
 | Output resistance, fitted (`model_rout_gohm`, Gohm) | 0.336 | 11.9 | 0.0281 |
 | Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.59 | 0.667 | 127.5 |
