@@ -1,5 +1,6 @@
 """Known answers for the bench measurements, on synthetic waveforms."""
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -289,6 +290,32 @@ def test_command_line_fails_on_a_garbled_file():
     done = run_measure("ready", str(CASES / "garbled.txt"))
     assert done.returncode != 0
     assert "measure:" in done.stderr
+
+
+def test_low_ring_benches_read_their_own_records(tmp_path):
+    # Each bench reads BENCH.txt in its run folder, so the low ring's record is never the first ring's
+    write(tmp_path / "ready_low.txt", start_up(period=20e-6))
+    write(tmp_path / "ready.txt", start_up())
+    write(tmp_path / "ring_low.txt", ring([0.03] * 30 + [0.05] * 6, vin=0.05))
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.2"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ready_low"], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "ready_periods = 25" in done.stdout
+    environment["SIGNOFF_VDD"] = "0.05"
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ring_low"], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "swing_pct = 100" in done.stdout
+
+
+def test_low_ring_bench_without_its_record_fails(tmp_path):
+    write(tmp_path / "ring80.txt", ring([0.06] * 36))
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.08"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ring_low"], env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ring_low.txt is missing" in done.stderr
 
 
 # Hiccup with no main converter

@@ -1,0 +1,24 @@
+* ticstart top level with the low-input ring
+.include sbi_ring_low.spice
+.include sbi_stage_low.spice
+.include pump.spice
+.include clock_buffer.spice
+.include pump_stage.spice
+.include detector.spice
+.include header.spice
+.include stop_gate.spice
+
+.subckt ticstart_low vin rail ready en vss
+xheader vin g vddr vss header
+xring osc oscb vddr vss sbi_ring_low
+xbuffer osc oscb clk clkb vddr vss clock_buffer
+xpump vddr rail clk clkb vss pump
+xdetector rail ready readyb vss detector
+xstop rail readyb en vin g vss stop_gate
+
+* Wire loads between the blocks
+cw_vddr vddr vss 20f
+cw_g g vss 3f
+cw_readyb readyb vss 2f
+cw_ready ready vss 2f
+.ends
