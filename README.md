@@ -39,10 +39,29 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `header` | `circuits/header.spice` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 20 pF store |
 | `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
 | `ticstart` | `circuits/ticstart.spice` | Top level |
+| `sbi_stage_low` | `circuits/sbi_stage_low.spice` | Low-input stage: main inverter 40/1.25 in four fingers and 13.5/3.5 in three, feedback inverter 6/1.25 and 1.26/3.5 in three each, with its well diodes and wires estimated for a 17 um stage |
+| `sbi_ring_low` | `circuits/sbi_ring_low.spice` | Eleven low-input stages with estimated wire loads; OSC and OSCB are adjacent nodes as in `sbi_ring`. Not drawn |
+| `ticstart_low` | `circuits/ticstart_low.spice` | Top level with `sbi_ring_low` in place of the drawn ring, and the same buffer, pump, detector, header and stop gate |
 
 The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
 
 **EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.28 nA at ss_cold, 5.1 nA at tt and 373 nA at ff_hot (`park_current` in the table below), where RAIL has fallen to 0.27 to 0.31 V in `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
+
+## Low-input ring
+
+`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 13.5/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 20 us there (the first ring at 6 us). `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
+
+The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 67.56, 21.91 % | stopped, stopped | 68.84 %, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.51, 90.56 % | 71.13, 80.58 % | 96.78, 81.15 % |
+| READY after a 200 mV step (`ring_low_startup`) | 1 | 1 | 1 |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 29 | 37 | 38 |
+| RAIL at READY, READY held until the ring stops (printed, no row) | 0.578 V, 1 | 0.514 V, 1 | 0.623 V, 1 |
+
+For comparison, the first ring in `ring80` at 50 mV swings 63.3 % at tt 0 C and stops at tt 70 C. At 50 mV neither ring runs at ss_cold, nor at ff_hot 70 C, so the 50 mV row misses its aim at 70 C at every corner and at ss_cold 0 C.
 
 ## Results
 
@@ -107,8 +126,10 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
 | `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
+| `ring_low` | As `ring80`, on `ticstart_low`, at 50 and 80 mV | As `ring80` |
+| `ready_low` | As `ready`, on `ticstart_low`, 200 mV | As `ready` |
 
-Every bench that holds the ring simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
+The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
 On a clean clone of commit e696a72 with an empty HOME, `.ci/run` took 22 min 17 s of wall time on 8 cores (121 min of CPU) and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 799 s on its spec check and 440 s on its two planted faults, and `signoff run signoff/sbi_ring.toml` 39 s on its checks (from the run's log).
 

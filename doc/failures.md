@@ -18,6 +18,16 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **A wider feedback pfet slowed the 200 mV ring from 9.3 to 6.4 kHz at tt.** A stronger pull-up on the well node makes each edge regenerate later. Fix: the feedback pfet stays at the smallest width (0.42/2).
 
+## Low-input ring
+
+**The first ring stops at 50 mV, tt 70 C.** `ring80` at tt with VIN at 50 mV gave 63.3 % at 0 C and no oscillation at 70 C (the period probe found no edge). At 70 C the thermal voltage is 29.6 mV, so a plain inverter's peak gain at 50 mV is near one, and a DC sweep of the first stage gave 1.07 at its switching point. Fix: none in the first ring, whose margin is set for 80 mV. The low-input ring was started from this finding.
+
+**No N/P ratio at the first stage's lengths reaches 70 C.** With L = 0.35 and 2 um kept, every nfet width from 21 to 126 um and pfet widths of 5 to 20 um left the ring stopped at tt 70 C (50 mV), and an nfet past 42 um or a pfet under 15 um stopped it at 0 and 27 C as well. The switching point moves from 39 to 53 % of VIN between 0 and 70 C, and the gain at 70 C never passed 1.07. Fix: longer channels, which raise the gain at the switching point (below).
+
+**A long-channel ring that did not start at ff 70 C.** With nfet 30/3 and pfet 12/6 (feedback devices at the same lengths) the gain at tt 70 C rose to 1.33 and `ring_low` swung 73.9 % at tt 0 C and 43.6 % at tt 70 C, 50 mV. But the ring's period at 200 mV, ff 70 C, was 58 us against 6 us for the first ring, and in `ready_low` at ff_hot RAIL stalled at 0.574 V, under the trip, because the pump could not feed the detector's own current near its trip (see the detector entries). READY never rose within 309 periods. The overlap of CLK and CLKB was 10 % with either ring, so the clock's shape was not the cause. Fix: shorter channels (next entry).
+
+**READY that fell at once at ff 70 C.** With nfet 40/1.75 and pfet 13.5/3.5 the ring ran at 27 us there and READY rose in `ready_low` (35 periods, RAIL 0.611 V), but charging G dropped RAIL to 0.531 V, READY fell, and the ring ran on for the whole 30-period record (`ready_held` = 0). In private runs of the same chain READY held with ring periods of 6, 14 and 20.6 us and fell back at 23 and 26 us. Fix: the nfet at L = 1.25, which gives 20 us: READY holds at every corner (`ready_low`), and the swing at 50 mV, tt 70 C, falls from 25.8 to 21.9 % (`ring_low`). The speed that the start-up needs at ff 70 C and the gain that 50 mV needs at tt 70 C cannot both be had from the channel lengths, so the 50 mV row stays open at 70 C.
+
 ## Clock buffer and pump
 
 **Buffer nfets without forward body bias.** With the same sizes on plain bodies, CLK stuck between 0.155 and 0.2 V at ss_cold and its rise took 51 % of the period at tt. Fix: every buffer nfet sits in one isolated p-well on VDDR, which raises its 200 mV current about four times (0.40 against 0.10 nA/um at tt). Buffer block bench with square-wave ring stand-ins.
