@@ -49,7 +49,7 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 ## Low-input ring
 
-`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 13.5/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 20 us there (the first ring at 6 us). `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
+`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 13.5/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 20 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
 
 The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block.
 

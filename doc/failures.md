@@ -24,9 +24,9 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **No N/P ratio at the first stage's lengths reaches 70 C.** With L = 0.35 and 2 um kept, every nfet width from 21 to 126 um and pfet widths of 5 to 20 um left the ring stopped at tt 70 C (50 mV), and an nfet past 42 um or a pfet under 15 um stopped it at 0 and 27 C as well. The switching point moves from 39 to 53 % of VIN between 0 and 70 C, and the gain at 70 C never passed 1.07. Fix: longer channels, which raise the gain at the switching point (below).
 
-**A long-channel ring that did not start at ff 70 C.** With nfet 30/3 and pfet 12/6 (feedback devices at the same lengths) the gain at tt 70 C rose to 1.33 and `ring_low` swung 73.9 % at tt 0 C and 43.6 % at tt 70 C, 50 mV. But the ring's period at 200 mV, ff 70 C, was 58 us against 6 us for the first ring, and in `ready_low` at ff_hot RAIL stalled at 0.574 V, under the trip, because the pump could not feed the detector's own current near its trip (see the detector entries). READY never rose within 309 periods. The overlap of CLK and CLKB was 10 % with either ring, so the clock's shape was not the cause. Fix: shorter channels (next entry).
+**A long-channel ring that did not start at ff 70 C.** With nfet 30/3 and pfet 12/6 (feedback devices at the same lengths) the gain at tt 70 C rose to 1.33 and `ring_low` swung 73.9 % at tt 0 C and 43.6 % at tt 70 C, 50 mV. But the ring's period at 200 mV, ff 70 C, was 58 us against about 8 us for the drawn ring, and in `ready_low` at ff_hot RAIL stalled at 0.574 V, under the trip, because the pump could not feed the detector's own current near its trip (see the detector entries). READY never rose within 309 periods. The overlap of CLK and CLKB was 10 % with either ring, so the clock's shape was not the cause. Fix: shorter channels (next entry).
 
-**READY that fell at once at ff 70 C.** With nfet 40/1.75 and pfet 13.5/3.5 the ring ran at 27 us there and READY rose in `ready_low` (35 periods, RAIL 0.611 V), but charging G dropped RAIL to 0.531 V, READY fell, and the ring ran on for the whole 30-period record (`ready_held` = 0). In private runs of the same chain READY held with ring periods of 6, 14 and 20.6 us and fell back at 23 and 26 us. Fix: the nfet at L = 1.25, which gives 20 us: READY holds at every corner (`ready_low`), and the swing at 50 mV, tt 70 C, falls from 25.8 to 21.9 % (`ring_low`). The speed that the start-up needs at ff 70 C and the gain that 50 mV needs at tt 70 C cannot both be had from the channel lengths, so the 50 mV row stays open at 70 C.
+**READY that fell at once at ff 70 C.** With nfet 40/1.75 and pfet 13.5/3.5 the ring ran at 27 us there and READY rose in `ready_low` (35 periods, RAIL 0.611 V), but charging G dropped RAIL to 0.531 V, READY fell, and the ring ran on for the whole 30-period record (`ready_held` = 0). In private runs of the same chain on schematics, READY held with ring periods of 6 (the first ring's stage), 14 and 20.6 us and fell back at 23 and 26 us. Fix: the nfet at L = 1.25, which gives 20 us: READY holds at every corner (`ready_low`), and the swing at 50 mV, tt 70 C, falls from 25.8 to 21.9 % (`ring_low`). The speed that the start-up needs at ff 70 C and the gain that 50 mV needs at tt 70 C cannot both be had from the channel lengths, so the 50 mV row misses its aim at 70 C.
 
 **A smaller feedback inverter stopped the ring at tt 70 C.** The feedback inverter's drive slows the ring at 200 mV: with one finger of 2/1.75 and 0.42/3.5 under a 40/1.75 and 13.5/3.5 main inverter the period at ff 70 C fell to 16.8 us, but `ring_low` at 50 mV then stopped at tt 70 C (70.5 % at 0 C), since at 70 C fb must also carry the leakage of its wells. Fix: none kept; the stage keeps three fingers of 6/1.25 and 1.26/3.5.
 
