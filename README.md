@@ -39,7 +39,7 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `header` | `circuits/header.spice` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 20 pF store |
 | `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
 | `ticstart` | `circuits/ticstart.spice` | Top level |
-| `sbi_stage_low` | `circuits/sbi_stage_low.spice` | Low-input stage: main inverter 40/1.25 in four fingers and 13.5/3.5 in three, feedback inverter 6/1.25 and 1.26/3.5 in three each, with its well diodes and wires estimated for a 17 um stage |
+| `sbi_stage_low` | `circuits/sbi_stage_low.spice` | Low-input stage: main inverter 40/1.25 in four fingers and 18/3.5 in three, feedback inverter 6/1.25 and 1.26/3.5 in three each, with its well diodes and wires estimated for a 17 um stage |
 | `sbi_ring_low` | `circuits/sbi_ring_low.spice` | Eleven low-input stages with estimated wire loads; OSC and OSCB are adjacent nodes as in `sbi_ring`. Not drawn |
 | `ticstart_low` | `circuits/ticstart_low.spice` | Top level with `sbi_ring_low` in place of the drawn ring, and the same buffer, pump, detector, header and stop gate |
 
@@ -49,17 +49,17 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 ## Low-input ring
 
-`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 13.5/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 20 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
+`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
 
 The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 67.56, 21.91 % | stopped, stopped | 68.84 %, stopped |
-| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.51, 90.56 % | 71.13, 80.58 % | 96.78, 81.15 % |
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 69.34, 21.70 % | stopped, stopped | 68.62 %, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.79, 90.52 % | 73.28, 82.28 % | 96.88, 79.31 % |
 | READY after a 200 mV step (`ring_low_startup`) | 1 | 1 | 1 |
-| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 29 | 37 | 38 |
-| RAIL at READY, READY held until the ring stops (printed, no row) | 0.578 V, 1 | 0.514 V, 1 | 0.623 V, 1 |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 30 | 36 | 39 |
+| RAIL at READY, READY held until the ring stops (printed, no row) | 0.577 V, 1 | 0.515 V, 1 | 0.620 V, 1 |
 
 For comparison, the first ring in `ring80` at 50 mV swings 63.3 % at tt 0 C and stops at tt 70 C. At 50 mV neither ring runs at ss_cold, nor at ff_hot 70 C, so the 50 mV row misses its aim at 70 C at every corner and at ss_cold 0 C.
 

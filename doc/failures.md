@@ -26,11 +26,11 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **A long-channel ring that did not start at ff 70 C.** With nfet 30/3 and pfet 12/6 (feedback devices at the same lengths) the gain at tt 70 C rose to 1.33 and `ring_low` swung 73.9 % at tt 0 C and 43.6 % at tt 70 C, 50 mV. But the ring's period at 200 mV, ff 70 C, was 58 us against about 8 us for the drawn ring, and in `ready_low` at ff_hot RAIL stalled at 0.574 V, under the trip, because the pump could not feed the detector's own current near its trip (see the detector entries). READY never rose within 309 periods. The overlap of CLK and CLKB was 10 % with either ring, so the clock's shape was not the cause. Fix: shorter channels (next entry).
 
-**READY that fell at once at ff 70 C.** With nfet 40/1.75 and pfet 13.5/3.5 the ring ran at 27 us there and READY rose in `ready_low` (35 periods, RAIL 0.611 V), but charging G dropped RAIL to 0.531 V, READY fell, and the ring ran on for the whole 30-period record (`ready_held` = 0). In private runs of the same chain on schematics, READY held with ring periods of 6 (the first ring's stage), 14 and 20.6 us and fell back at 23 and 26 us. Fix: the nfet at L = 1.25, which gives 20 us: READY holds at every corner (`ready_low`), and the swing at 50 mV, tt 70 C, falls from 25.8 to 21.9 % (`ring_low`). The speed that the start-up needs at ff 70 C and the gain that 50 mV needs at tt 70 C cannot both be had from the channel lengths, so the 50 mV row misses its aim at 70 C.
+**READY that fell at once at ff 70 C.** With nfet 40/1.75 and pfet 13.5/3.5 the ring ran at 27 us there and READY rose in `ready_low` (35 periods, RAIL 0.611 V), but charging G dropped RAIL to 0.531 V, READY fell, and the ring ran on for the whole 30-period record (`ready_held` = 0). In private runs of the same chain on schematics, READY held with ring periods of 6 (the first ring's stage), 14 and 20.6 us and fell back at 23 and 26 us. Fix: the nfet at L = 1.25, which gives 20.3 us, and then an 18 um pfet in place of 13.5 um, which gives 18.5 us: READY holds at every corner (`ready_low`), and the swing at 50 mV, tt 70 C, falls from 25.8 to 21.7 % (`ring_low`). The speed that the start-up needs at ff 70 C and the gain that 50 mV needs at tt 70 C cannot both be had from the channel lengths, so the 50 mV row misses its aim at 70 C.
 
 **A smaller feedback inverter stopped the ring at tt 70 C.** The feedback inverter's drive slows the ring at 200 mV: with one finger of 2/1.75 and 0.42/3.5 under a 40/1.75 and 13.5/3.5 main inverter the period at ff 70 C fell to 16.8 us, but `ring_low` at 50 mV then stopped at tt 70 C (70.5 % at 0 C), since at 70 C fb must also carry the leakage of its wells. Fix: none kept; the stage keeps three fingers of 6/1.25 and 1.26/3.5.
 
-**Two of ten mismatch samples give no READY at ff 70 C.** A private configuration with 10 mismatch samples of `ready_low` at ff_hot gave READY in 8 samples, and RAIL stalled at about 0.57 V in the other two, with the ring at 20 us and at 17 us alike. The first chain's `ready` (extracted ring) with 10 samples at ff_hot failed in two samples as well, so the cause is the detector's own current near its trip at ff 70 C, which the pump must feed, and not the ring. No row runs mismatch on the start-up. Open, with no fix in the ring. `ring_low` at 80 mV held in 10 samples each at ss_cold 0 C (67.3 to 74.0 %) and ff_hot 70 C (79.6 to 81.8 %).
+**Two of ten mismatch samples give no READY at ff 70 C.** A private configuration with 10 mismatch samples of `ready_low` at ff_hot gave READY in 8 samples, and RAIL stalled at about 0.57 V in the other two, with the ring at 18.5, 20.3 and 16.8 us alike. The first chain's `ready` (extracted ring) with 10 samples at ff_hot failed in two samples as well, so the cause is the detector's own current near its trip at ff 70 C, which the pump must feed, and not the ring. No row runs mismatch on the start-up. Open, with no fix in the ring. `ring_low` at 80 mV held in 10 samples each at ss_cold 0 C (69.8 to 75.5 %) and ff_hot 70 C (77.6 to 80.0 %).
 
 ## Clock buffer and pump
 
