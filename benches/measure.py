@@ -219,8 +219,9 @@ def measure_park(columns, vin_level, later=50, span=5):
             "rail_parked_v": float(np.interp(stop, time, columns["rail"]))}
 
 
-def measure_swing(columns, vin_level, node="osc", last=5, least=30):
-    """Peak-to-peak swing of a ring node over its last periods, as a share of the input."""
+def measure_swing(columns, vin_level, node="osc", last=5, least=30, power=False):
+    """Peak-to-peak swing of a ring node over its last periods, as a share of the input, and (power)
+    the mean input power over the same periods in nW."""
     time, signal, vddr = columns["time"], columns[node], columns["vddr"]
     edges = ring_edges(time, signal, vddr)
     # Before the step both nodes sit at a few aV, where rounding alone crosses half of VDDR
@@ -235,6 +236,8 @@ def measure_swing(columns, vin_level, node="osc", last=5, least=30):
     inside = (time >= start) & (time <= stop)
     found["swing_pct"] = float(np.ptp(signal[inside])) / vin_level * 100
     found["vddr_drop_pct"] = (1 - mean_over(time, vddr, start, stop) / vin_level) * 100
+    if power:
+        found["pin_nw"] = abs(mean_over(time, columns["vin"] * columns["iteg"], start, stop)) * 1e9
     # A ring that has not run for the least number of periods has no sustained swing to report
     if found["periods"] < least:
         found["swing_pct"] = 0.0
@@ -287,8 +290,8 @@ BENCHES = {
               ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
     "ramp": (lambda columns, vin: measure_ready(columns, vin, after=False),
              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
-    "ring80": (lambda columns, vin: measure_swing(columns, vin) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
-               ("osc", "vddr", "g")),
+    "ring80": (lambda columns, vin: measure_swing(columns, vin, power=True) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
+               ("vin", "iteg", "osc", "vddr", "g")),
     "settle": (lambda columns, vin: measure_settle(columns), ("rail",)),
     "quiet": (lambda columns, vin: measure_quiet(columns), ("iteg_ready", "iteg_disabled")),
     "minvin": (lambda columns, vin: measure_minvin(columns), ("vin", "level", "osc", "vddr")),

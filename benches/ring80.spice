@@ -10,7 +10,7 @@ ren rail en 100k
 cready ready 0 20f
 
 .control
-save v(xchip.osc) v(xchip.vddr) v(xchip.g)
+save v(vin) i(vteg) v(xchip.osc) v(xchip.vddr) v(xchip.g)
 
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
@@ -69,8 +69,10 @@ echo ring80 record of $&edges edges after $&extensions extensions
 let osc = v(xchip.osc)
 let vddr = v(xchip.vddr)
 let g = v(xchip.g)
+let vin = v(vin)
+let iteg = i(vteg)
 set wr_singlescale
 set wr_vecnames
-wrdata ring80.txt osc vddr g
+wrdata ring80.txt vin iteg osc vddr g
 .endc
 .end

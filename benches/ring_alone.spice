@@ -21,7 +21,7 @@ xpump vddr rail clk clkb 0 pump
 crail rail 0 5p
 
 .control
-save v(osc) v(vddr) v(g)
+save v(vin) i(vteg) v(osc) v(vddr) v(g)
 
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
@@ -41,8 +41,10 @@ tran $&step $&stop 0 $&step
 let osc = v(osc)
 let vddr = v(vddr)
 let g = v(g)
+let vin = v(vin)
+let iteg = i(vteg)
 set wr_singlescale
 set wr_vecnames
-wrdata ring80.txt osc vddr g
+wrdata ring80.txt vin iteg osc vddr g
 .endc
 .end

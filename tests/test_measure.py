@@ -222,6 +222,24 @@ def test_swing_of_a_stopped_ring_is_small():
     assert measure.measure_swing(columns, 0.08)["swing_pct"] == 0.0
 
 
+def test_running_power_over_the_last_periods():
+    # 500 nA while the ring starts, then 50 nA over the last six periods: 80 mV x 50 nA = 4 nW
+    columns = ring([0.06] * 36)
+    columns["vin"] = np.full_like(columns["time"], 0.08)
+    columns["iteg"] = np.where(columns["time"] < 30e-3, -500e-9, -50e-9)
+    found = measure.measure_swing(columns, 0.08, power=True)
+    assert found["pin_nw"] == pytest.approx(4.0, rel=1e-3)
+    columns["iteg"] = np.where(columns["time"] < 30e-3, -50e-9, -500e-9)
+    assert measure.measure_swing(columns, 0.08, power=True)["pin_nw"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_ring80_without_input_current_fails(tmp_path):
+    columns = ring([0.06] * 36)
+    path = write(tmp_path / "ring80.txt", {name: columns[name] for name in ("time", "osc", "vddr", "g")})
+    run = run_measure("ring80", path)
+    assert run.returncode != 0 and "lacks vin, iteg" in run.stderr
+
+
 # Settling and idle current
 
 def test_settle_takes_the_end():
