@@ -2,7 +2,8 @@
 """Markdown table of every row's figure at each corner, from a signoff run's values.csv.
 
 The last column names the netlist: a row whose bench deck includes, at any depth, a cell that the
-configuration lists with a layout was simulated with that cell extracted."""
+configuration lists with a layout was simulated with that cell extracted. With --margins the table
+has a line for each row and corner, with the least margin to the limit there (negative where missed)."""
 
 import argparse
 import collections
@@ -62,6 +63,19 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def margin(row, value):
+    """Distance of a figure from its row's limit, positive inside it. A window gives its nearer edge."""
+    edges = ([value - row["min"]] if "min" in row else []) + ([row["max"] - value] if "max" in row else [])
+    if not edges:
+        raise SystemExit(f"results_table: row {row['name']} has no limit")
+    return min(edges)
+
+
+def margin_text(row, values):
+    least = min(margin(row, value) for _, value in values)
+    return f"{least:.4g}" + (f" {row['unit']}" if row.get("unit") else "")
+
+
 def cell_text(values):
     if not values:
         return ""
@@ -80,7 +94,7 @@ def _temperature(where):
     return where
 
 
-def table(config, values_csv, corners=CORNERS):
+def table(config, values_csv, corners=CORNERS, margins=False):
     files = _load(config)
     decks = {bench["name"]: bench.get("deck") for bench in entries(files, "bench")}
     drawn = {cell["name"] for cell in entries(files, "cell") if "layout" in cell}
@@ -95,6 +109,8 @@ def table(config, values_csv, corners=CORNERS):
                 raise SystemExit(f"results_table: {values_csv}: no number in {line}")
             corner = line["where"].split(" ")[0]
             seen[(line["row"], corner)].append((line["where"], value))
+    if margins:
+        return _margin_table(entries(files, "spec"), seen, corners, source_of)
     lines = ["| Row | Limit | " + " | ".join(corners) + " | From |", "|---|---|" + "---|" * len(corners) + "---|"]
     for row in entries(files, "spec"):
         name = row["name"]
@@ -108,16 +124,34 @@ def table(config, values_csv, corners=CORNERS):
     return "\n".join(lines) + "\n"
 
 
+def _margin_table(rows, seen, corners, source_of):
+    lines = ["| Row | Corner | Limit | Figure | Margin | From |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        label = f"`{name}`{' (stretch)' if row.get('stretch') else ''}"
+        measured = [corner for corner in corners if seen.get((name, corner))]
+        if not measured:
+            lines.append(f"| {label} |  | {limit_text(row)} |  |  | not measured |")
+            continue
+        source = source_of(row["figure"].split(".")[0])
+        for corner in measured:
+            values = seen[(name, corner)]
+            lines.append(f"| {label} | {corner} | {limit_text(row)} | {cell_text(values)} | "
+                         f"{margin_text(row, values)} | {source} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/ticstart.toml")
     parser.add_argument("--values", default="build/signoff/ticstart/spec/values.csv")
     parser.add_argument("--corners", default=",".join(CORNERS), help="columns, comma-separated")
+    parser.add_argument("--margins", action="store_true", help="a line for each row and corner, with its margin")
     args = parser.parse_args(argv)
     for path in (args.config, args.values):
         if not Path(path).is_file():
             sys.exit(f"results_table: {path} is missing")
-    sys.stdout.write(table(args.config, args.values, tuple(args.corners.split(","))))
+    sys.stdout.write(table(args.config, args.values, tuple(args.corners.split(",")), args.margins))
 
 
 if __name__ == "__main__":
