@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables tables-check layout layout-check picture unit sim signoff pending test crossings clean
+.PHONY: all setup tables tables-check layout layout-check picture unit sim signoff pending test crossings plot-runs plots clean
 
 all: test
 
@@ -65,6 +65,31 @@ crossings: setup layout-check
 	  grep -E '^row|mismatch:|exit code|error' $$out.log; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: runs with a missed row or a failure:$$failed"; exit 1; fi
+
+# Datasheet plots, outside CI: the runs go to build/sheet/, one folder a corner and bench, and
+# tools/plots.py draws doc/plots/ from them. A run that misses a row still leaves its records, so a
+# failed run is only reported here; the script fails on any record that is missing.
+SHEET := datasheet/datasheet.toml
+SWING_VIN := 0.05,0.06,0.07,0.08,0.1,0.12,0.15
+DETECTOR_TEMPS := 0,10,20,27,35,45,55,70
+PLOT_CORNERS := tt:27 ss_cold:0 ff_hot:70
+
+plot-runs: setup layout-check
+	@mkdir -p build/sheet; \
+	for pair in $(PLOT_CORNERS); do \
+	  corner=$${pair%%:*}; temp=$${pair#*:}; \
+	  for run in "ring80 swing --at vdd=$(SWING_VIN) --at temp=$$temp" \
+	             "ready startup --at vdd=0.2 --at temp=$$temp" \
+	             "detector detector --at temp=$(DETECTOR_TEMPS)"; do \
+	    set -- $$run; bench=$$1; name=$$2; shift 2; out=build/sheet/$${name}_$$corner; \
+	    echo "== $$bench at $$corner $$*"; \
+	    signoff sim $(SHEET) $$bench --corner $$corner --samples 0 "$$@" -j $(JOBS) --out $$out > $$out.log 2>&1 \
+	      || echo "   $$bench at $$corner: a row missed or the run failed, see $$out.log"; \
+	  done; \
+	done
+
+plots: plot-runs
+	$(PYTHON) tools/plots.py --runs build/sheet --out doc/plots
 
 pending:
 	@echo "== signoff/pending"
