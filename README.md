@@ -40,7 +40,7 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
 | `ticstart` | `circuits/ticstart.spice` | Top level |
 
-The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
+The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/datasheet.md` is the datasheet: pins, operating conditions, every row's figure and margin at each corner, the lowest input for READY, input power, area, the error budget and plots. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
 
 **EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.28 nA at ss_cold, 5.1 nA at tt and 373 nA at ff_hot (`park_current` in the table below), where RAIL has fallen to 0.27 to 0.31 V in `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
 
@@ -97,7 +97,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
-| `ring80` | Whole chain, VIN step to 80 mV; the record is sized by the edges counted after the ring starts, 36 periods, extended at most four times | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `g_peak_mv` |
+| `ring80` | Whole chain, VIN step to 80 mV; the record is sized by the edges counted after the ring starts, 36 periods, extended at most four times | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `pin_nw` (mean input power over the same periods), `g_peak_mv` |
 | `settle` | Stop-open chain (`benches/open_chain.spice`), 200 or 300 mV, 300 periods | `rail_v`, `rail_drift_mv` |
 | `ready` | Whole chain, 200 or 300 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` |
 | `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` |
@@ -107,6 +107,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
 | `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
+| `stage_dc` | One ring stage with its well diodes, its input swept from 0 to VIN in 10 uV steps (`datasheet/datasheet.toml`, outside CI) | `vm_mv`, `vm_offset_mv`, `gain` at the switching point, `fb_at_vm_mv` |
 
 Every bench that holds the ring simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
@@ -123,6 +124,7 @@ make tables     # device tables into build/tables and doc/device_tables.md
 make layout     # the drawn ring into build/layout/sbi_ring.gds, and circuits/sbi_ring_wells.spice
 make picture    # doc/sbi_ring.png
 make crossings  # benches at the crossings of the ranges, outside CI (crossings/crossings.toml, doc/crossings.md)
+make plots      # the datasheet's runs into build/sheet and its plots into doc/plots
 ```
 
 The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
@@ -137,6 +139,7 @@ The layout needs Magic, netgen and KLayout on the machine for `signoff run signo
 | `signoff/` | The two configurations, the project's copy of the locked limits and the pending list |
 | `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk) |
 | `crossings/` | The configuration for the crossings of the ranges |
-| `tools/` | Device tables (`tables.py`, `kit.py`) and the results table |
+| `datasheet/` | The configuration of the datasheet's runs, outside CI |
+| `tools/` | Device tables (`tables.py`, `kit.py`), the results table, the area estimate and the datasheet's plots |
 | `tests/` | Measurement tests, their cases and the planted faults |
-| `doc/` | Device tables, design review, design failures, crossings, the layout picture |
+| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, the layout picture |

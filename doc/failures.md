@@ -66,6 +66,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot. Fixed by redesign 4: READY falls at 0.313 V (ss_cold), 0.369 V (tt) and 0.431 V (ff_hot) and never counts as high under 0.30 V of RAIL (with the tenth reference).
 
+**RAIL at 0.739 V when READY rises at 300 mV, tt, 70 C.** No row runs the 300 mV start-up at 0 and 70 C, but the datasheet's run of `ready` at tt, 300 mV (`signoff sim signoff/ticstart.toml ready --corner tt --samples 0 --at vdd=0.3`, which also runs the 0 and 70 C of `detector_trip_rise_chain`) put RAIL at 0.633 V (0 C), 0.640 V (27 C) and 0.739 V (70 C) when READY rose. The 70 C case is above the 0.65 V of the trip window. The cause is that of `detector_trip_rise_chain_300mv` at ff_hot: at 300 mV the pump raises RAIL faster than the detector's reference can bias the mirror up. Not fixed; it goes with the fix of that row.
+
 **Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
 
 **Header drop of 6.4 % of VIN at ss 0 C, 80 mV.** The load there is the clock buffer's leakage (31 of 36 pA, mostly its L = 0.35 pfets), and the 50/0.35 header passes only about 7 pA for each mV of drop at ss 0 C. With a 150 um header in a private run the ring's swing at ss_cold 0 C rose from 65 to 75 %, so the drop cost about 10 % of swing. `ring80` at ss_cold, 0 C.
