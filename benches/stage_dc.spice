@@ -7,7 +7,6 @@ vsupply vddr 0 {vdd}
 vinput in 0 0
 xstage in out fb vddr 0 sbi_stage
 xwells fb spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 spare10 spare11 vddr 0 sbi_ring_wells
-bgap gap 0 v=v(out)-v(in)
 
 * Switching point where the output meets the input, and the small-signal gain there
 .dc vinput 0 {vdd} {vdd / 8000}

@@ -62,7 +62,7 @@ def margin_lines(values=f"{CASE}/values.csv"):
 def test_margin_is_the_least_over_a_corner():
     # 72.5 and 81.25 % against at least 60: the nearer value leaves 12.5
     swing = next(line for line in margin_lines() if "`swing`" in line)
-    assert swing.startswith("| `swing` | tt | ≥ 60 % | 72.5 at 0 C, 81.25 at 70 C | 12.5 % |")
+    assert swing.startswith("| `swing` | `chain.swing_pct` | tt | ≥ 60 % | 72.5 at 0 C, 81.25 at 70 C | 12.5 % |")
 
 
 def test_margin_in_either_order(tmp_path):
@@ -76,7 +76,7 @@ def test_margin_in_either_order(tmp_path):
 def test_margin_of_a_window_is_its_nearer_edge(tmp_path):
     # 0.5 V inside 0.45 to 0.65 V is 0.05 V from the lower edge; 0.63 V is 0.02 V from the upper
     trip = next(line for line in margin_lines() if "`trip`" in line)
-    assert trip == "| `trip` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5 | 0.05 V | schematic |"
+    assert trip == "| `trip` | `alone.trip_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5 | 0.05 V | schematic |"
     values = tmp_path / "values.csv"
     values.write_text("row,where,value,unit,netlist\ntrip,ss_cold,0.63,V,schematic\n")
     assert "| 0.02 V |" in next(line for line in margin_lines(str(values)) if "`trip`" in line)
@@ -91,4 +91,4 @@ def test_missed_limit_gives_a_negative_margin(tmp_path):
 
 
 def test_margins_of_a_row_not_run():
-    assert next(line for line in margin_lines() if "`unrun`" in line).endswith("| not measured |")
+    assert next(line for line in margin_lines() if "`unrun`" in line).endswith("| not measured |  |  |")

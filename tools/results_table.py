@@ -125,13 +125,13 @@ def table(config, values_csv, corners=CORNERS, margins=False):
 
 
 def _margin_table(rows, seen, corners, source_of):
-    lines = ["| Row | Corner | Limit | Figure | Margin | From |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Corner | Limit | Value | Margin | From |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
-        label = f"`{name}`{' (stretch)' if row.get('stretch') else ''}"
+        label = f"`{name}`{' (stretch)' if row.get('stretch') else ''} | `{row['figure']}`"
         measured = [corner for corner in corners if seen.get((name, corner))]
         if not measured:
-            lines.append(f"| {label} |  | {limit_text(row)} |  |  | not measured |")
+            lines.append(f"| {label} |  | {limit_text(row)} | not measured |  |  |")
             continue
         source = source_of(row["figure"].split(".")[0])
         for corner in measured:
