@@ -1,0 +1,227 @@
+# ticstart datasheet
+
+ticstart is a cold-start IP on SKY130 for a body-heat wearable sensor chip. It starts from a thermoelectric generator (TEG) at 80 mV, and once the TEG gives 200 mV it lifts a start-up rail RAIL above 0.75 V and raises READY, so that the chip's main boost converter can take over. An eleven-stage ring of gain-enhanced self-bias inverters runs from VIN through a power-down header. In each stage a small feedback inverter drives the wells of the main inverter, which keeps the stage's gain above one at 80 mV across the process corners. An inverter buffer clocks a five-stage cross-coupled charge pump on MIM capacitors, a MOS-only detector with Schmitt hysteresis watches RAIL, and READY (or EN low) turns the header off, which stops the ring. Every block is SKY130 LVT transistors at L of 0.35 um or more, kit MIM capacitors and the kit's well diodes. The README has the block diagram and the cells.
+
+## Pins
+
+| Pin | Direction | Range | Function |
+|---|---|---|---|
+| VIN | in | 80 to 300 mV, from a 10 ohm source | TEG output. Feeds the header and the gate of the stop gate's hold device, nothing else |
+| RAIL | out | 0 V up to the pump's settled level (0.99 to 1.71 V with the ring kept running, see `pump_settle_200mv` and `pump_settle_300mv`), 0.8 V once the main converter holds it | Start-up rail, 5 pF on every bench. The detector and the stop gate run from it |
+| READY | out | 0 V to RAIL | High once RAIL has passed the rising trip (0.45 to 0.65 V). It counts as high only above both 0.225 V and RAIL/2. Loaded with 20 fF on the benches |
+| EN | in | 0 V to RAIL | High enables start-up. Tie it to RAIL (through 100 kohm on the benches) for an autonomous start. Low parks the chain only while RAIL is held at 0.45 V or more |
+| VSS | | 0 V | Ground and substrate |
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Unit | Note |
+|---|---|---|---|---|---|
+| VIN | 80 | 200 | 300 | mV | The ring runs from 80 mV. READY needs the input given under "Lowest input for READY" |
+| Source resistance of VIN | | 10 | | ohm | The TEG's own |
+| Temperature | 0 | 27 | 70 | C | |
+| Capacitance on RAIL | | 5 | | pF | The chip charges a 1 nF store instead |
+| RAIL held by the main converter | | 0.8 | | V | Through 10 kohm on the `quiet` bench |
+| Process | | | | | tt at 27 C, ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C) |
+
+Rows that name 0 and 70 C run both temperatures at each corner's process. Mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
+
+## Results at every corner
+
+The figures in the two tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit e696a72. The drawn ring's own row comes from `signoff run signoff/sbi_ring.toml` in the same CI run. "Extracted ring" means the drawn ring extracted by Magic with capacitance and the kit's well diodes from the drawn areas beside it, with every other block as its schematic (junction areas, well diodes, MIM bottom plates and estimated wire loads). "Schematic" rows run the detector alone. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
+
+### Rows of the specification
+
+| Row | Figure | Corner | Limit | Value | Margin | From |
+|---|---|---|---|---|---|---|
+| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.43 at 0 C, 87.49 at 70 C | 27.49 % | extracted ring |
+| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 77.57 at 0 C, 80.83 at 70 C | 17.57 % | extracted ring |
+| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.98 at 0 C, 71.64 at 70 C | 11.64 % | extracted ring |
+| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 86.75 to 95.77 (60 samples) | 26.75 % | extracted ring |
+| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted ring |
+| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.106 | 0.356 V | extracted ring |
+| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.04 | 0.29 V | extracted ring |
+| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9854 | 0.2354 V | extracted ring |
+| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
+| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 42 | 258 | extracted ring |
+| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 64 | 236 | extracted ring |
+| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 69 | 231 | extracted ring |
+| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
+| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.004712 | 9.995 uW | extracted ring |
+| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4785 at 0 C, 0.5873 at 70 C | 0.0285 V | schematic |
+| `detector_trip_rise` | `detector.trip_rise_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4746 at 0 C, 0.5746 at 70 C | 0.0246 V | schematic |
+| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 at 0 C, 0.573 at 70 C | 0.0197 V | schematic |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5481 at 0 C, 0.6412 at 70 C | 0.0088 V | extracted ring |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5168 at 0 C, 0.6127 at 70 C | 0.0373 V | extracted ring |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5608 at 0 C, 0.639 at 70 C | 0.011 V | extracted ring |
+| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.3 at 0 C, 134 at 70 C | 76.3 mV | schematic |
+| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 112.9 at 0 C, 146.3 at 70 C | 82.9 mV | schematic |
+| `detector_hysteresis` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 78.39 at 0 C, 85.63 at 70 C | 48.39 mV | schematic |
+| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5006 to 0.5474 (30 samples) | 0.0506 V | schematic |
+| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.2 (30 samples) | 75.3 mV | schematic |
+| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted ring |
+| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted ring |
+
+### Rows of the project
+
+These rows are the project's own, in `signoff/ticstart.toml` and `signoff/sbi_ring.toml` (the last three lines, the drawn ring alone with its well diodes, buffer and pump).
+
+| Row | Figure | Corner | Limit | Value | Margin | From |
+|---|---|---|---|---|---|---|
+| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted ring |
+| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
+| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
+| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 35 | 265 | extracted ring |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 67 | 233 | extracted ring |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 27 | 273 | extracted ring |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6403 | 0.0097 V | extracted ring |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5669 | 0.0831 V | extracted ring |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7551 | -0.1051 V | extracted ring |
+| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.713 | 0.963 V | extracted ring |
+| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.339 | 0.589 V | extracted ring |
+| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.67 | 0.92 V | extracted ring |
+| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 74.38 to 80.6 (30 samples) | 14.38 % | extracted ring |
+| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 68.69 to 73.04 (30 samples) | 8.69 % | extracted ring |
+| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4564 to 0.5041 (30 samples) | 0.0064 V | schematic |
+| `detector_hysteresis_mismatch_cold` | `detector.hyst_mv` | tt | ≥ 30 mV | 98.24 to 117.7 (30 samples) | 68.24 mV | schematic |
+| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.538 to 0.6015 (30 samples) | 0.0485 V | schematic |
+| `detector_hysteresis_mismatch_hot` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 72.34 to 98.91 (30 samples) | 42.34 mV | schematic |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.584 at 0 C, 0.6146 at 70 C | 0.0354 V | schematic |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5756 at 0 C, 0.6172 at 70 C | 0.0328 V | schematic |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5763 at 0 C, 0.5833 at 70 C | 0.0667 V | schematic |
+| `detector_trip_rise_fast` | `detector.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7665 | -0.1165 V | schematic |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted ring |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted ring |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 3 | 1 | extracted ring |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted ring |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted ring |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted ring |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 175.4 | 155.4 mV | extracted ring |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 165.9 | 145.9 mV | extracted ring |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 165.5 | 145.5 mV | extracted ring |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 58.75 | 48.75 | extracted ring |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 49.64 | 39.64 | extracted ring |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 27.44 | 17.44 | extracted ring |
+| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.7474 | 29.25 | extracted ring |
+| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 0.3785 | 29.62 | extracted ring |
+| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.547 | 29.45 | extracted ring |
+| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 5.131 | 94.87 nA | extracted ring |
+| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.2808 | 99.72 nA | extracted ring |
+| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 372.9 | -272.9 nA | extracted ring |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | tt | ≥ 60 % | 95.45 at 0 C, 87.57 at 70 C | 27.57 % | extracted ring alone |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ss_cold | ≥ 60 % | 77.64 at 0 C, 80.88 at 70 C | 17.64 % | extracted ring alone |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ff_hot | ≥ 60 % | 94.03 at 0 C, 71.85 at 70 C | 11.85 % | extracted ring alone |
+
+The CI run ended SIGNOFF OPEN for `ticstart`, because its open items are on `signoff/pending`. Among them are the rows with a negative margin above: `detector_trip_rise_chain_300mv`, `detector_trip_rise_fast` and the stretch row `park_current`. The drawn ring passed with zero Magic and KLayout DRC errors and an LVS match.
+
+## Measured figures outside CI
+
+The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, on the circuits of commit e696a72 (this branch leaves them unchanged) with the drawn ring extracted as in CI. Each run is named in parentheses and listed with its options under "Runs". Where a run repeats a CI case it gives the CI figure to the printed digits, for example 42 periods and 0.004712 uW in `ready` at tt, 200 mV, and 77.57 and 71.64 % in `ring80` at ss_cold, 0 C and ff_hot, 70 C.
+
+### Lowest input for READY
+
+The `ready` bench was run with `--at vdd=...` at each corner's own temperature, first at 100, 120, 140 and 160 mV and then in 10 mV steps next to the first level at which READY rose, so each floor below is known to 10 mV. A level counts when READY rises within the bench's record, which ends 330 probe periods after the input step.
+
+| Corner | READY rises from | Not at | Periods to READY at the floor | RAIL at the end of the record one step lower | Runs |
+|---|---|---|---|---|---|
+| tt, 27 C | 150 mV | 140 mV | 74 | 0.523 V | `floor_tt`, `floor2_tt` |
+| ss_cold, 0 C | 160 mV | 150 mV | 87 | 0.472 V | `floor_ss_cold`, `floor2_ss_cold` |
+| ff_hot, 70 C | 190 mV | 180 mV | 102 | 0.565 V | `floor_ff_hot`, `floor2_ff_hot`, `floor3_ff_hot` |
+
+Below the floor at tt and ss_cold RAIL is still rising at the end of the record, so a longer wait would start the chain a little lower. At ff_hot the pump gives almost nothing under 170 mV (RAIL at the end of the record is 0.030 V at 140 mV, 0.075 V at 160 mV and 0.222 V at 170 mV), and the floor sits only 10 mV under the specification's 200 mV. At 190 mV READY rises at 0.598 V of RAIL but falls again 2.4 periods later, and the ring keeps running (`ready_held` = 0). From 200 mV it rises and holds at every corner (CI run).
+
+### Input power
+
+At 80 mV the figure is the mean VIN power over the last five ring periods of `ring80` (`pin_nw`), with the ring, buffer and pump running and RAIL still low. At 200 and 300 mV it is `ready`'s `pin_uw`, the mean VIN power from the input step to READY. The specification's limit is 10 uW at 200 mV, typical, 27 C.
+
+| VIN | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | Runs |
+|---|---|---|---|---|
+| 80 mV | 0.173 nW | 0.0036 nW | 4.88 nW | `swing_tt`, `swing_ss_cold`, `swing_ff_hot` |
+| 200 mV | 4.71 nW | 0.217 nW | 109 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
+| 300 mV | 88.8 nW | 8.15 nW | 726 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` |
+
+The power rises steeply with VIN, mostly with the ring's frequency, because it charges the ring, the buffer and the pump's flying capacitors once a period. At tt the ring runs at 0.56 kHz at 80 mV, 9.9 kHz at 200 mV and 99 kHz at 300 mV (period probes of the same runs).
+
+### Start-up at 300 mV
+
+At 300 mV READY rises after 35 (tt), 67 (ss_cold) and 27 (ff_hot) ring periods, at 0.640, 0.567 and 0.755 V of RAIL (`ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot`). At tt and 70 C RAIL is at 0.739 V at READY (`ready_tt_300`), which is outside the trip window at a case that no row runs. Both misses come from the pump's slope at 300 mV, which outruns the detector's reference as the failures log describes.
+
+## Area
+
+The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in the CI run of e696a72. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The ring shows how much that can be: its own devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing. The header and the pump are nearly all MIM plate, which sets their size. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate at 0.0017 of 0.002 mm2.
+
+| Block | Cell | Transistors (um2) | MIM (um2) | Area (um2) | Source |
+|---|---|---|---|---|---|
+| xheader | header | 80 | 10000 | 10080 | estimate |
+| xring | sbi_ring | 915 | 0 | 4064.5 | drawn |
+| xbuffer | clock_buffer | 342 | 0 | 342 | estimate |
+| xpump | pump | 224 | 9922 | 10146 | estimate |
+| xdetector | detector | 262 | 1277 | 1539 | estimate |
+| xstop | stop_gate | 27 | 156 | 183 | estimate |
+| total | ticstart |  |  | 26355 | estimate |
+
+## Error budget
+
+The ring starts where one stage's gain at its switching point is above 1/cos(pi/11) = 1.042. That gain is the start-up gain, and it falls as the switching point Vm moves away from VIN/2. The `stage_dc` bench sweeps one self-bias inverter stage at VIN = 80 mV, with its feedback inverter and its own well diodes, and prints Vm, its offset from VIN/2 and the gain at Vm (`datasheet/datasheet.toml`). At tt, 0 and 27 C, the wells' feedback makes the transfer step within one 10 uV point of the sweep, so the printed gain (1652 at 0 C, 1433 at 27 C) only says that it is 1000 or more. Each share below is a difference between named runs, taken along the path to the two worst cases, ss_cold at 0 C and ff_hot at 70 C. The ss_cold and ff_hot runs at 27 C keep their corners' R and C.
+
+| Share | Runs | Vm (mV) | Gain at Vm | Gain lost (dB) | Swing at 80 mV (%) |
+|---|---|---|---|---|---|
+| Nominal, tt, 27 C | `stage_dc`, `swing_tt` | 37.46 | 1000 or more | | 93.55 |
+| Skew, ss against tt, 27 C | `stage_dc`, `skew_ring80` | 24.39 (-13.08) | 2.30 | 52.8 or more | 81.46 (-12.09) |
+| Skew, ff against tt, 27 C | `stage_dc`, `skew_ring80` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.25) |
+| Temperature, ss, 27 to 0 C | `stage_dc`, CI `ring_swing_80mv` | 20.27 (-4.12) | 1.99 | 1.23 | 77.57 (-3.89) |
+| Temperature, ff, 27 to 70 C | `stage_dc`, CI `ring_swing_80mv` | 54.39 (+4.24) | 1.69 | 4.18 | 71.64 (-16.66) |
+| Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 74.38 least (-3.19) |
+| Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 68.69 least (-2.95) |
+| Extraction, ss_cold, 0 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 77.57 against 76.33 on the schematic (+1.25) |
+| Extraction, ff_hot, 70 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 71.64 against 72.52 on the schematic (-0.88) |
+
+What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 8.7 points of swing above the 60 % limit at ff_hot, 70 C. The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. Every swing in the table is of the extracted ring, so extraction is already inside the other shares, and its own rows compare the schematic ring with the extracted one at the same case. Of the nine cases of `schematic_ring80` (three corners at 0, 27 and 70 C), extraction costs swing only at ff_hot, 70 C. At the others the extracted ring swings 0 to 2.3 points more, and its period is longer (59.9 ms in `swing_ss_cold` against 50.8 ms on the schematic at ss_cold, 0 C). Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin.
+
+The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.49 %, CI) loses 6.06 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
+
+Skew takes most of the gain. The first budget (ticstart architecture, Budgets) gave each share a part of a 15 mV window of Vm, but skew alone moves Vm by 13 mV at 27 C, and at ss_cold, 0 C it sits 19.7 mV under VIN/2. The stage still holds a gain of 1.7 or more there, because the feedback inverter biases the weak device's well forward and pulls Vm back toward the middle (fb sits at 6.7 mV at ss_cold, 0 C, and at 70.9 mV at ff_hot, 70 C).
+
+## Plots
+
+`make plots` runs the benches below into `build/sheet/` and then `tools/plots.py`, which draws the PNGs in `doc/plots/` from the run folders. The drawn ring is `doc/sbi_ring.png` (`make picture`).
+
+![Swing against VIN](plots/ring_swing.png)
+
+The swing of the stage that drives the buffer against VIN, at each corner's temperature (`swing_tt`, `swing_ss_cold`, `swing_ff_hot`). At 50 and 60 mV the ring does not start at ss_cold, 0 C or at ff_hot, 70 C. At tt, 27 C it swings 79 % at 60 mV and 52 % at 50 mV. From about 120 mV the node swings a little beyond its supply, so the swing reads over 100 %.
+
+![RAIL and READY in the start-up](plots/startup.png)
+
+RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 28 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Early in the ff_hot start-up READY follows RAIL up to 0.18 V, under the 0.225 V floor (dotted), so it does not count as high.
+
+![Detector trip](plots/detector_trip.png)
+
+The detector's rising trip against temperature on the slow ramp (left), and against RAIL's slope at each corner's temperature (right: the slow ramp's 0.035 V/s, and the 0.1 V/ms and 25 V/ms ramps into 5 pF) (`detector_tt`, `detector_ss_cold`, `detector_ff_hot`). The trip drifts about 1.5 mV/K, and the corners agree within 15 mV. At 25 V/ms the trip lies above the window at every corner, which is the pending `detector_trip_rise_fast` row.
+
+## Runs
+
+Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root on two cores (`-j 2`), with the drawn ring built by `make layout`. `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
+
+| Name | Configuration | Bench | Corners | Options |
+|---|---|---|---|---|
+| `swing_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.05,0.06,0.07,0.08,0.1,0.12,0.15 --at temp=T`, T the corner's own (`make plot-runs`) |
+| `startup_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.2 --at temp=T` (`make plot-runs`) |
+| `detector_CORNER` | `datasheet/datasheet.toml` | `detector` | tt, ss_cold, ff_hot | `--samples 0 --at temp=0,10,20,27,35,45,55,70` (`make plot-runs`) |
+| `ready300_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.3 --at temp=T` |
+| `ready_tt_300` | `signoff/ticstart.toml` | `ready` | tt | `--samples 0 --at vdd=0.3` (27 C and the row's 0 and 70 C) |
+| `floor_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.1,0.12,0.14,0.16 --at temp=T` |
+| `floor2_tt`, `floor2_ss_cold` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold | `--samples 0 --at vdd=0.15 --at temp=T` |
+| `floor2_ff_hot` | `datasheet/datasheet.toml` | `ready` | ff_hot | `--samples 0 --at vdd=0.17,0.18 --at temp=70` |
+| `floor3_ff_hot` | `datasheet/datasheet.toml` | `ready` | ff_hot | `--samples 0 --at vdd=0.19 --at temp=70` |
+| `stage_dc` | `datasheet/datasheet.toml` | `stage_dc` | tt, ss_cold, ff_hot | none: 0, 27 and 70 C at each corner, and 30 samples at tt, 27 C |
+| `stage_mismatch_ss_cold` | `datasheet/datasheet.toml` | `stage_dc` | ss_cold | `--at vdd=0.08 --at temp=0` (30 samples) |
+| `stage_mismatch_ff_hot` | `datasheet/datasheet.toml` | `stage_dc` | ff_hot | `--at vdd=0.08 --at temp=70` (30 samples) |
+| `skew_ring80` | `datasheet/datasheet.toml` | `ring80` | ss_cold, ff_hot | `--samples 0 --at vdd=0.08 --at temp=27` |
+| `schematic_ring80` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--schematic --samples 0 --at vdd=0.08 --at temp=0,27,70` |
