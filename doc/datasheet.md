@@ -199,7 +199,7 @@ The swing of the stage that drives the buffer against VIN, at each corner's temp
 
 ![RAIL and READY in the start-up](plots/startup.png)
 
-RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 28 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Early in the ff_hot start-up READY follows RAIL up to 0.18 V, under the 0.225 V floor (dotted), so it does not count as high.
+RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 28 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Early in the ff_hot start-up READY rises to 0.18 V, under the 0.225 V floor (dotted), so it does not count as high.
 
 ![Detector trip](plots/detector_trip.png)
 
@@ -207,11 +207,11 @@ The detector's rising trip against temperature on the slow ramp (left), and agai
 
 ## Runs
 
-Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root on two cores (`-j 2`), with the drawn ring built by `make layout`. `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
+Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root, with the drawn ring built by `make layout`. A name with CORNER stands for one run a corner with `--corner CORNER`, and T for that corner's own temperature (27, 0 or 70 C). The other runs name their corners with `--corner`, except `stage_dc`, which takes each row's own. `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
 
 | Name | Configuration | Bench | Corners | Options |
 |---|---|---|---|---|
-| `swing_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.05,0.06,0.07,0.08,0.1,0.12,0.15 --at temp=T`, T the corner's own (`make plot-runs`) |
+| `swing_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.05,0.06,0.07,0.08,0.1,0.12,0.15 --at temp=T` (`make plot-runs`) |
 | `startup_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.2 --at temp=T` (`make plot-runs`) |
 | `detector_CORNER` | `datasheet/datasheet.toml` | `detector` | tt, ss_cold, ff_hot | `--samples 0 --at temp=0,10,20,27,35,45,55,70` (`make plot-runs`) |
 | `ready300_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.3 --at temp=T` |
@@ -220,7 +220,7 @@ Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the proj
 | `floor2_tt`, `floor2_ss_cold` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold | `--samples 0 --at vdd=0.15 --at temp=T` |
 | `floor2_ff_hot` | `datasheet/datasheet.toml` | `ready` | ff_hot | `--samples 0 --at vdd=0.17,0.18 --at temp=70` |
 | `floor3_ff_hot` | `datasheet/datasheet.toml` | `ready` | ff_hot | `--samples 0 --at vdd=0.19 --at temp=70` |
-| `stage_dc` | `datasheet/datasheet.toml` | `stage_dc` | tt, ss_cold, ff_hot | none: 0, 27 and 70 C at each corner, and 30 samples at tt, 27 C |
+| `stage_dc` | `datasheet/datasheet.toml` | `stage_dc` | the rows' own | none, which runs 0, 27 and 70 C at each corner and 30 samples at tt, 27 C |
 | `stage_mismatch_ss_cold` | `datasheet/datasheet.toml` | `stage_dc` | ss_cold | `--at vdd=0.08 --at temp=0` (30 samples) |
 | `stage_mismatch_ff_hot` | `datasheet/datasheet.toml` | `stage_dc` | ff_hot | `--at vdd=0.08 --at temp=70` (30 samples) |
 | `skew_ring80` | `datasheet/datasheet.toml` | `ring80` | ss_cold, ff_hot | `--samples 0 --at vdd=0.08 --at temp=27` |
