@@ -123,7 +123,7 @@ The CI run ended SIGNOFF OPEN for `ticstart`, because its open items are on `sig
 
 ## Measured figures outside CI
 
-The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, on the circuits of commit e696a72 (this branch leaves them unchanged) with the drawn ring extracted as in CI. Each run is named in parentheses and listed with its options under "Runs". Where a run repeats a CI case it gives the CI figure to the printed digits, for example 42 periods and 0.004712 uW in `ready` at tt, 200 mV, and 77.57 and 71.64 % in `ring80` at ss_cold, 0 C and ff_hot, 70 C.
+The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, on the circuits of commit e696a72, which have not changed since, with the drawn ring extracted as in CI. Each run is named in parentheses and listed with its options under "Runs". Where a run repeats a CI case it gives the CI figure to the printed digits, for example 42 periods and 0.004712 uW in `ready` at tt, 200 mV, and 77.57 and 71.64 % in `ring80` at ss_cold, 0 C and ff_hot, 70 C.
 
 ### Lowest input for READY
 
