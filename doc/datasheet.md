@@ -175,12 +175,12 @@ The ring starts where one stage's gain at its switching point is above 1/cos(pi/
 |---|---|---|---|---|---|
 | Nominal, tt, 27 C | `stage_dc`, `swing_tt` | 37.46 | 1000 or more | | 93.55 |
 | Skew, ss against tt, 27 C | `stage_dc`, `skew_ring80` | 24.39 (-13.08) | 2.30 | 52.8 or more | 81.46 (-12.09) |
-| Skew, ff against tt, 27 C | `stage_dc`, `skew_ring80` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.25) |
+| Skew, ff against tt, 27 C | `stage_dc`, `skew_ring80` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.24) |
 | Temperature, ss, 27 to 0 C | `stage_dc`, CI `ring_swing_80mv` | 20.27 (-4.12) | 1.99 | 1.23 | 77.57 (-3.89) |
 | Temperature, ff, 27 to 70 C | `stage_dc`, CI `ring_swing_80mv` | 54.39 (+4.24) | 1.69 | 4.18 | 71.64 (-16.66) |
 | Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 74.38 least (-3.19) |
 | Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 68.69 least (-2.95) |
-| Extraction, ss_cold, 0 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 77.57 against 76.33 on the schematic (+1.25) |
+| Extraction, ss_cold, 0 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 77.57 against 76.33 on the schematic (+1.24) |
 | Extraction, ff_hot, 70 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 71.64 against 72.52 on the schematic (-0.88) |
 
 What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 8.7 points of swing above the 60 % limit at ff_hot, 70 C. The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. Every swing in the table is of the extracted ring, so extraction is already inside the other shares, and its own rows compare the schematic ring with the extracted one at the same case. Of the nine cases of `schematic_ring80` (three corners at 0, 27 and 70 C), extraction costs swing only at ff_hot, 70 C. At the others the extracted ring swings 0 to 2.3 points more, and its period is longer (59.9 ms in `swing_ss_cold` against 50.8 ms on the schematic at ss_cold, 0 C). Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin.

@@ -82,6 +82,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **The ring ran on for more than 30 periods after READY at tt.** A 200 pF store on VDDR, sized for a 2 pC clock edge, kept the ring and the pump running from its charge after the header opened. The buffer's real edge charge is about 0.4 pC. Fix: a 20 pF store, after which the ring stops within one to three periods of READY at every corner and `ready_holds` is met. `ready` at tt.
 
+**READY does not hold at 190 mV, ff_hot, 70 C.** Stepping VIN down in `ready` for the datasheet's lowest input for READY (`signoff sim datasheet/datasheet.toml ready --corner ff_hot --samples 0 --at vdd=0.19 --at temp=70`), READY rose after 102 periods at 0.598 V of RAIL, fell again 2.4 periods later, and the ring kept running (`ready_held` = 0). At 180 mV READY never rose within the record, and under 170 mV the pump at ff_hot lifts RAIL by only tens of mV. No row asks for a start-up under 200 mV, where READY rises and holds at every corner, so nothing was changed. The margin on the 200 mV start-up at ff_hot is therefore only about 10 mV of VIN.
+
 ## Layout
 
 **Every fb port shorted to the substrate.** The first extraction of the drawn ring (`signoff extract signoff/sbi_ring.toml sbi_ring`) joined all eleven well nets to VSS. The li from the p-well tap ran to the second column of the feedback nfet, which the layout script names a source, so it crossed onto the VSS column beside the substrate tap. Fix: the feedback nfet's columns swap roles, with its drain facing the p-well tap. LVS then matched.
