@@ -9,7 +9,7 @@ ren rail en 100k
 cready ready 0 20f
 
 .control
-save v(xchip.osc) v(xchip.vddr) v(xchip.g)
+save v(vin) i(vteg) v(xchip.osc) v(xchip.vddr) v(xchip.g)
 
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
@@ -68,7 +68,9 @@ echo swing record of $&edges edges after $&extensions extensions
 let osc = v(xchip.osc)
 let vddr = v(xchip.vddr)
 let g = v(xchip.g)
+let vin = v(vin)
+let iteg = i(vteg)
 set wr_singlescale
 set wr_vecnames
-wrdata $record osc vddr g
+wrdata $record vin iteg osc vddr g
 .endc

@@ -223,6 +223,24 @@ def test_swing_of_a_stopped_ring_is_small():
     assert measure.measure_swing(columns, 0.08)["swing_pct"] == 0.0
 
 
+def test_running_power_over_the_last_periods():
+    # 500 nA while the ring starts, then 50 nA over the last six periods: 80 mV x 50 nA = 4 nW
+    columns = ring([0.06] * 36)
+    columns["vin"] = np.full_like(columns["time"], 0.08)
+    columns["iteg"] = np.where(columns["time"] < 30e-3, -500e-9, -50e-9)
+    found = measure.measure_swing(columns, 0.08, power=True)
+    assert found["pin_nw"] == pytest.approx(4.0, rel=1e-3)
+    columns["iteg"] = np.where(columns["time"] < 30e-3, -50e-9, -500e-9)
+    assert measure.measure_swing(columns, 0.08, power=True)["pin_nw"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_ring80_without_input_current_fails(tmp_path):
+    columns = ring([0.06] * 36)
+    path = write(tmp_path / "ring80.txt", {name: columns[name] for name in ("time", "osc", "vddr", "g")})
+    run = run_measure("ring80", path)
+    assert run.returncode != 0 and "lacks vin, iteg" in run.stderr
+
+
 # Settling and idle current
 
 def test_settle_takes_the_end():
@@ -296,7 +314,10 @@ def test_low_ring_benches_read_their_own_records(tmp_path):
     # Each bench reads BENCH.txt in its run folder, so the low ring's record is never the first ring's
     write(tmp_path / "ready_low.txt", start_up(period=20e-6))
     write(tmp_path / "ready.txt", start_up())
-    write(tmp_path / "ring_low.txt", ring([0.03] * 30 + [0.05] * 6, vin=0.05))
+    record = ring([0.03] * 30 + [0.05] * 6, vin=0.05)
+    record["vin"] = np.full_like(record["time"], 0.05)
+    record["iteg"] = np.full_like(record["time"], -2e-9)
+    write(tmp_path / "ring_low.txt", record)
     environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.2"}
     done = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "ready_low"], env=environment,
                           capture_output=True, text=True)
@@ -307,6 +328,7 @@ def test_low_ring_benches_read_their_own_records(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0
     assert "swing_pct = 100" in done.stdout
+    assert "pin_nw = 0.1" in done.stdout
 
 
 def test_low_ring_bench_without_its_record_fails(tmp_path):
