@@ -47,7 +47,7 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # Main job: start-up from a 200 mV step at the typical corner
-sim: setup
+sim: setup models
 	signoff sim signoff/ticstart.toml ready --corner tt
 
 signoff: setup layout-check models
@@ -61,7 +61,7 @@ CROSSINGS := crossings/crossings.toml
 CROSS_NOMINAL := ring80 settle quiet
 CROSS_CORNERS := ss_lowrc ff_highrc
 
-crossings: setup layout-check
+crossings: setup layout-check models
 	@mkdir -p build/crossings; failed=""; \
 	for run in $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_NOMINAL),$(b):$(c):0)) \
 	           $(foreach c,ss_cold ff_hot $(CROSS_CORNERS),detector:$(c):30); do \
@@ -94,7 +94,7 @@ SWING_VIN := 0.05,0.06,0.07,0.08,0.1,0.12,0.15
 DETECTOR_TEMPS := 0,10,20,27,35,45,55,70
 PLOT_CORNERS := tt:27 ss_cold:0 ff_hot:70
 
-plot-runs: setup layout-check
+plot-runs: setup layout-check models
 	@mkdir -p build/sheet; \
 	for pair in $(PLOT_CORNERS); do \
 	  corner=$${pair%%:*}; temp=$${pair#*:}; \
@@ -108,8 +108,8 @@ plot-runs: setup layout-check
 	  done; \
 	done
 
-plots: plot-runs
-	$(PYTHON) tools/plots.py --runs build/sheet --out doc/plots
+plots: plot-runs record
+	$(PYTHON) tools/plots.py --runs build/sheet --record build/record --out doc/plots
 
 pending:
 	@echo "== signoff/pending"

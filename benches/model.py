@@ -33,11 +33,6 @@ PUMP_CAP = 0.5e-12
 # The loaded run's resistance is 4 N / (f Cfly), which holds the rail near 0.55 to 0.75 of the open one
 PUMP_LOAD_SHARE = 4
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-"""
-
 # Lines in an ngspice log that void a run
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector")
 
@@ -55,8 +50,8 @@ def show(name, value, digits=6):
 
 
 class Bench:
-    def __init__(self, work, header, netlist, osdi, vdd, temp):
-        self.work, self.header, self.netlist, self.osdi = work, header, netlist, osdi
+    def __init__(self, work, header, netlist, vdd, temp):
+        self.work, self.header, self.netlist = work, header, netlist
         self.vdd, self.temp = vdd, temp
         self.cpu = {}
 
@@ -282,9 +277,6 @@ wrdata chain_rail.txt rail osc vddr vin
         values = " ".join(f"{key}={value:.9g}" for key, value in params.items())
         return f"""* {title}
 .include {self.header}
-.control
-pre_osdi {self.osdi}
-.endc
 vteg teg 0 pwl(0 0 10u 0 11u {level})
 rteg teg vin 10
 n1 vin rail 0 ticstart_avg_card
@@ -323,16 +315,15 @@ def environment():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--osdi", required=True, help="the compiled model, relative to the project's root")
-    arguments = parser.parse_args()
+    parser.parse_args()
     env = environment()
-    osdi = (ROOT / arguments.osdi).resolve()
-    if not osdi.is_file():
-        raise SimulationError(f"{osdi} is missing: build it with make models")
+    # ngspice reads signoff's start-up file, which loads the compiled model, so the run folder
+    # must hold no .spiceinit of its own
     work = Path(env["SIGNOFF_DIR"])
-    (work / ".spiceinit").write_text(SPICEINIT)
+    if (work / ".spiceinit").exists():
+        raise SimulationError(f"{work / '.spiceinit'} would hide signoff's start-up file")
     vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
-    bench = Bench(work, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), osdi, vdd, temp)
+    bench = Bench(work, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), vdd, temp)
 
     # Block runs beside the chain
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -37,3 +37,19 @@ def test_deck_without_its_conditions_fails(tmp_path):
     (folder / "run.sp").write_text("* a deck\n.end\n")
     with pytest.raises(plots.PlotError, match="does not name"):
         plots.read_run(folder)
+
+
+def test_model_plot_needs_every_corner(tmp_path):
+    with pytest.raises(plots.PlotError, match="no model run"):
+        plots.plot_model(tmp_path / "record", tmp_path)
+
+
+def test_model_plot_fails_on_a_garbled_record(tmp_path):
+    # The case's last row lacks its model column
+    root = tmp_path / "record"
+    for corner in plots.CORNERS:
+        folder = root / corner / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "model_rails.txt").write_text((CASES / "record/tt/spec/model/tt/model_rails.txt").read_text())
+    with pytest.raises(plots.MeasureError, match="rows do not match"):
+        plots.plot_model(root, tmp_path)

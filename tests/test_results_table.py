@@ -35,6 +35,11 @@ def test_extracted_only_where_the_deck_includes_the_drawn_cell():
     assert next(line for line in lines() if "`unrun`" in line).endswith("| not measured |")
 
 
+def test_command_bench_is_the_model():
+    assert next(line for line in lines() if "`agreement`" in line).endswith(
+        "| model, fitted from extracted ring, schematic of the rest |")
+
+
 def test_missing_values_file_fails():
     run = subprocess.run([sys.executable, "tools/results_table.py", "--config", f"{CASE}/config.toml",
                           "--values", f"{CASE}/absent.csv"], capture_output=True, text=True)

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from measure import READY_FLOOR_V, read_waveforms  # noqa: E402
+from measure import READY_FLOOR_V, MeasureError, read_waveforms  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNER_TEMPS = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0}
@@ -155,22 +155,74 @@ def plot_detector(root, out):
     return save(fig, out, "detector_trip.png")
 
 
-# Each plot reads its own runs and writes one PNG
-PLOTS = (plot_ring_swing, plot_startup, plot_detector)
+def model_folder(root, corner):
+    """The model bench's folder of one corner in the record runs of `make record`."""
+    folder = Path(root) / corner / "spec" / "model" / corner
+    if not folder.is_dir():
+        raise PlotError(f"no model run in {folder}")
+    return folder
+
+
+def plot_model(root, out):
+    """Rail of the averaged model against the stop-open chain, 200 mV step, 5 pF, at each corner."""
+    fig, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = model_folder(root, corner)
+        columns = read_waveforms(folder / "model_rails.txt", ("rail_transistor", "rail_model"))
+        time = columns["time"] * 1e3
+        step = max(1, len(time) // 2000)
+        axes.plot(time[::step], columns["rail_transistor"][::step], color=COLOURS[corner],
+                  label=f"transistors, {corner}")
+        axes.plot(time[::step], columns["rail_model"][::step], color=COLOURS[corner], linestyle="--",
+                  label=f"model, {corner}")
+    axes.set_xscale("log")
+    axes.set_xlabel("time after the 200 mV input step (ms), 200 ring periods")
+    axes.set_ylabel("RAIL (V)")
+    axes.set_title("model: averaged model against the stop-open chain, 5 pF")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize="small", ncol=2)
+    return save(fig, out, "model.png")
+
+
+def plot_record(root, out):
+    """The model charging a 1 nF store from the 200 mV step, at each corner."""
+    fig, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        columns = read_waveforms(model_folder(root, corner) / "model_record.txt", ("rail",))
+        time = columns["time"]
+        keep = time > 0
+        axes.plot(time[keep], columns["rail"][keep], color=COLOURS[corner], label=f"{corner}, {CORNER_TEMPS[corner]:g} C")
+    axes.axhline(0.75, color="grey", linestyle="--", linewidth=1)
+    axes.set_xscale("log")
+    axes.set_xlabel("time after the 200 mV input step (s)")
+    axes.set_ylabel("RAIL (V)")
+    axes.set_title("model: 1 nF store charged from 200 mV")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize="small")
+    return save(fig, out, "record.png")
+
+
+# Each plot reads its own runs and writes one PNG: the sheet runs, or the model's record runs
+PLOTS = ((plot_ring_swing, "runs"), (plot_startup, "runs"), (plot_detector, "runs"),
+         (plot_model, "record"), (plot_record, "record"))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from signoff sim run folders")
     parser.add_argument("--runs", default="build/sheet")
+    parser.add_argument("--record", default="build/record")
     parser.add_argument("--out", default="doc/plots")
+    parser.add_argument("--only", nargs="*", help="names of the PNGs to draw, all by default")
     args = parser.parse_args(argv)
-    for plot in PLOTS:
-        path = plot(args.runs, args.out)
+    for plot, source in PLOTS:
+        if args.only and plot.__name__.removeprefix("plot_") not in args.only:
+            continue
+        path = plot(getattr(args, source), args.out)
         print(f"{path}: {path.stat().st_size // 1024} kB")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except PlotError as error:
+    except (PlotError, MeasureError) as error:
         sys.exit(f"plots: {error}")

@@ -47,9 +47,15 @@ def included_files(deck, seen=None):
     return seen
 
 
-def netlist_of(bench, decks, drawn):
+def netlist_of(bench, decks, drawn, commands=None):
     """'extracted CELL' when the bench's deck includes a drawn cell's schematic, else 'schematic'.
-    drawn holds the names of the cells that the configuration simulates from their layout."""
+    drawn holds the names of the cells that the configuration simulates from their layout. A command
+    bench (commands maps it to the cells that it lists) is the averaged model, fitted from block runs."""
+    commands = commands or {}
+    if bench in commands:
+        found = sorted(cell for cell in drawn if cell in commands[bench])
+        return f"model, fitted from extracted {', '.join(found)}, schematic of the rest" if found else \
+            "model, fitted from schematics"
     deck = decks.get(bench)
     if not deck:
         return "schematic"
@@ -98,8 +104,10 @@ def table(config, values_csv, corners=CORNERS, margins=False):
     files = _load(config)
     decks = {bench["name"]: bench.get("deck") for bench in entries(files, "bench")}
     drawn = {cell["name"] for cell in entries(files, "cell") if "layout" in cell}
+    commands = {bench["name"]: [bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", [])
+                for bench in entries(files, "bench") if "command" in bench}
     # Rows share benches, and each bench's include tree is read once
-    source_of = functools.cache(lambda bench: netlist_of(bench, decks, drawn))
+    source_of = functools.cache(lambda bench: netlist_of(bench, decks, drawn, commands))
     seen = collections.defaultdict(list)
     with open(values_csv, newline="") as handle:
         for line in csv.DictReader(handle):

@@ -1,4 +1,5 @@
-# Case for tests/test_results_table.py: one drawn cell, one bench that includes it and one that doesn't
+# Case for tests/test_results_table.py: one drawn cell, one bench that includes it, one that doesn't,
+# and a command bench that lists it
 [[cell]]
 name = "ring"
 layout = "build/ring.gds"
@@ -10,6 +11,18 @@ deck = "tests/cases/results/chain.spice"
 [[bench]]
 name = "alone"
 deck = "tests/cases/results/alone.spice"
+
+[[bench]]
+name = "fit"
+command = "python3 fit.py"
+cell = ["ring", "pump"]
+
+[[spec]]
+name = "agreement"
+about = "Model against transistors"
+figure = "fit.error_pct"
+max = 10
+unit = "%"
 
 [[spec]]
 name = "swing"

@@ -157,7 +157,7 @@ Every parameter is a module parameter, and the `model` bench fits them afresh at
 
 None of these runs holds the stop-open chain. The bench then runs the chain on transistors (`benches/open_chain.spice`, 200 mV step through 10 ohm, 5 pF on RAIL) for a little over 200 ring periods, measures the ring's period from its edges, and reads both the transistors' rail and the model's rail (same step, 5 pF) 200 periods after the step. `rail_error_pct` is the magnitude of their difference over the transistors' rail. The model is then run to its settled rail with 5 pF (`rail_model_settled_v`), which comes from the fitted pump and loads alone, and charges a 1 nF store from the 200 mV step (`record_t075_ms`, `record_rail_v`). The bench exits with an error when a run is aborted, a file is missing or garbled, a fit does not converge or a figure is not a number. It leaves `model_rails.txt` (both rails against time, to the compared moment) and `model_record.txt` (the 1 nF record) in its run folder for plots.
 
-The compiled model is loaded by the bench's own decks with `pre_osdi`. The configuration's `[spice] osdi` key would not reach them, because signoff passes it to ngspice in its own `.spiceinit`, which a command bench's decks running in their own folder never read, and `$SIGNOFF_HEADER` does not carry it.
+The configuration's `[spice] osdi` key puts the compiled model into signoff's start-up file, which every ngspice run of the configuration reads, the model bench's own decks included. A `.spiceinit` in the bench's run folder would hide that file, so the bench stops with an error if it finds one.
 
 The figures below come from `make record` on commit a5cf92d (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
 

@@ -44,6 +44,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Chain stopped at 150 us at 300 mV, ss_cold.** Each pump stage's deep n-well sat on its output, which lags its input by up to VDDR while the pump starts. At 300 mV the first stage's p-well junction came within reach of 0.3 V of forward bias, and ngspice stopped with "Timestep too small" on that diode's internal node. A lone kit pw2dn card ramped past about 0.27 V of forward bias stops the same way (at 0, 27 and 70 C), and only with a perimeter given, so the kit card's sidewall charge is at fault. Fix: each stage's deep n-well sits on its input with the p-well, so that junction is never biased, and the PMOS keep their own n-well on the output. `settle` at ss_cold, 300 mV, now gives 1.286 V, and the 200 mV figures moved by under 1 mV (`settle` at every corner).
 
+**Pump stalled at 0.59 V under mismatch at ff_hot.** Ten fixed-seed samples of `ready` at ff_hot left READY low in two, and `settle` on the same samples gave 0.59 and 0.60 V against 0.90 to 1.00 V for the rest. In the failing samples one buffer stage failed to pull down: b2 sat at 0.16 V while b1 was high, so CLKB stayed above 0.08 V and overlapped CLK for a third of the period. Each small buffer PMOS was a single 0.42/0.35 or 0.42/0.42 device, whose threshold sigma in pfet_01v8_lvt is about 36 mV (0.01389 V um over the square root of its area). Doubling both W and L of those devices fixed ff_hot but moved the skew at ss_cold, where CLK overlapped CLKB 17 % of the period and `settle` at 300 mV stopped at 0.07 V, because the longer pfets carry more current than the short ones. Fix: each small PMOS is now two pairs of the same device in series, which keeps its short-channel current at four times its area. Ten samples of `settle` at ff_hot now give 0.956 to 0.999 V, ten of `ready` at ff_hot all rise (65 to 80 periods), and `settle` at ss_cold gives 1.038 and 1.315 V at 200 and 300 mV (private configuration under build/, `signoff sim` at each corner).
+
 **The period probe retried an aborted run.** The probe took a transient that had stopped on an error as a short record and lengthened it fourfold, ten times over. Fix: the probe and every main run check that the transient reached its stop time, or met its own stop condition, and the bench ends with an error otherwise (`tests/test_benches.py`).
 
 ## Detector, header and stop gate
