@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 8
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables tables-check layout layout-check picture models unit sim signoff pending test crossings record plot-runs plots clean
+.PHONY: all setup tables tables-check layout layout-check picture models unit sim signoff pending test crossings record plot-runs plots sheet-runs clean
 
 all: test
 
@@ -110,6 +110,32 @@ plot-runs: setup layout-check models
 
 plots: plot-runs record
 	$(PYTHON) tools/plots.py --runs build/sheet --record build/record --out doc/plots
+
+# The datasheet's other runs, outside CI: the lowest input for READY, start-up at 300 mV, the ring at
+# 80 mV at 27 C (skew) and on its schematic (extraction), and the stage's DC sweeps
+FLOOR_VIN := 0.14,0.15,0.16,0.17,0.18,0.19,0.2
+
+sheet-runs: plot-runs
+	@for pair in $(PLOT_CORNERS); do \
+	  corner=$${pair%%:*}; temp=$${pair#*:}; \
+	  for run in "ready floor --samples 0 --at vdd=$(FLOOR_VIN) --at temp=$$temp" \
+	             "ready ready300 --samples 0 --at vdd=0.3 --at temp=0,27,70" \
+	             "ring80 skew --samples 0 --at vdd=0.08 --at temp=27" \
+	             "ring80 schematic --schematic --samples 0 --at vdd=0.08 --at temp=0,27,70"; do \
+	    set -- $$run; bench=$$1; name=$$2; shift 2; out=build/sheet/$${name}_$$corner; \
+	    echo "== $$bench at $$corner $$*"; \
+	    signoff sim $(SHEET) $$bench --corner $$corner "$$@" -j $(JOBS) --out $$out > $$out.log 2>&1 \
+	      || echo "   $$bench at $$corner: a row missed or the run failed, see $$out.log"; \
+	  done; \
+	done
+	@echo "== stage_dc"; signoff sim $(SHEET) stage_dc -j $(JOBS) --out build/sheet/stage_dc > build/sheet/stage_dc.log 2>&1 \
+	  || echo "   stage_dc: a row missed or the run failed, see build/sheet/stage_dc.log"
+	@for pair in ss_cold:0 ff_hot:70; do corner=$${pair%%:*}; temp=$${pair#*:}; \
+	  echo "== stage_dc at $$corner, 30 samples"; \
+	  signoff sim $(SHEET) stage_dc --corner $$corner --at vdd=0.08 --at temp=$$temp -j $(JOBS) \
+	    --out build/sheet/stage_mismatch_$$corner > build/sheet/stage_mismatch_$$corner.log 2>&1 \
+	    || echo "   stage_dc at $$corner: a row missed or the run failed"; \
+	done
 
 pending:
 	@echo "== signoff/pending"

@@ -5,6 +5,8 @@
 * spreads mostly with the N/P mismatch of the main devices (ten samples: sigma 4.7 % of VIN with
 * one finger, 2.3 % with three), and fingers keep each device in the model bin that the sizes
 * were balanced in. Diffusions are 0.29 um at the ends and 0.5 um between fingers.
+* The drawn ring splits the main nfet further, into twelve fingers of 3.5 um, which falls in another
+* model bin. The ring rows simulate the extracted ring, so they hold for the drawn fingers.
 
 * main inverter
 * 14/0.35 fingers: L = 0.35 gives the most nfet current per gate area, and its current moves the

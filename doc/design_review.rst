@@ -67,8 +67,9 @@ Plan review
      - fatal
      - The transistor side of the comparison runs the stop-open chain, and the model carries
        the detector's supply current as a sink.
-     - Open: the model is not built yet (``ticstart:spec:model_agreement``). The stop-open
-       chain exists and runs in ``settle`` and ``quiet``.
+     - ``model`` at every corner (``make record`` on commit fb11cea): the stop-open chain on
+       transistors against the model with its fitted rail-load sink, 0.30 % apart at tt,
+       1.78 % at ss_cold and 0.77 % at ff_hot, 200 periods after the step.
    * - 6
      - Below about 50 mV of RAIL, READY is a leakage ratio of RAIL and can pass RAIL/2, so a
        pump that stalls at 0.4 V would pass the start-up rows.

@@ -22,3 +22,4 @@
 - Never commit GDS, waveforms or extraction output.
 - Each design failure gets a short entry in `doc/failures.md`, with its cause and fix.
 - A figure that is not met stays on `signoff/pending` with its best value and the reason.
+- The datasheet's figures outside CI come from `make record`, `make plots` and `make sheet-runs`; `doc/datasheet.md` names the run of each.

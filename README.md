@@ -194,7 +194,8 @@ make picture    # doc/sbi_ring.png
 make crossings  # benches at the crossings of the ranges, outside CI (crossings/crossings.toml, doc/crossings.md)
 make models     # the averaged model, compiled by OpenVAF into build/models/ticstart_avg.osdi
 make record     # the model bench at tt, ss_cold and ff_hot into build/record, and a table of the 1 nF record
-make plots      # the datasheet's runs into build/sheet and its plots into doc/plots
+make plots      # the plot runs into build/sheet, the record into build/record, and the plots into doc/plots
+make sheet-runs # the datasheet's other runs into build/sheet (floor, 300 mV, skew, extraction, stage sweeps)
 ```
 
 The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.

@@ -153,6 +153,31 @@ The power rises steeply with VIN, mostly with the ring's frequency, because it c
 
 At 300 mV READY rises after 35 (tt), 67 (ss_cold) and 27 (ff_hot) ring periods, at 0.640, 0.567 and 0.755 V of RAIL (`ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot`). At tt and 70 C RAIL is at 0.739 V at READY (`ready_tt_300`), which is outside the trip window at a case that no row runs. Both misses come from the pump's slope at 300 mV, which outruns the detector's reference as the failures log describes.
 
+## Averaged model and the 1 nF record
+
+The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a Thevenin source whose open-circuit voltage and output resistance follow that frequency. The `model` bench fits it at each corner from block runs on transistors (the drawn ring extracted, the rest schematic) and then compares it with the stop-open chain on transistors, 200 ring periods after a 200 mV step with 5 pF on RAIL. The figures below are model figures unless the line says transistors, from `make record` on commit fb11cea (the `model` bench of `signoff/ticstart.toml` at each corner).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ring period at 200 mV, transistors (us) | 104.9 | 1485 | 7.86 |
+| RAIL 200 periods after the step, transistors (V) | 1.099 | 0.944 | 0.979 |
+| RAIL 200 periods after the step, model (V) | 1.096 | 0.960 | 0.972 |
+| Model against transistors (`rail_error_pct`, %) | 0.30 | 1.78 | 0.77 |
+| Fitted open-circuit rail at 200 mV (V) | 1.134 | 1.138 | 1.056 |
+| Fitted output resistance at 200 mV (Gohm) | 0.337 | 12.1 | 0.0273 |
+| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.099 | 1.053 | 0.975 |
+| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 394.5 | 14134 | 39.3 |
+| 1 nF store: the same in ring periods (periods) | 3760 | 9520 | 5000 |
+| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.099 | 1.053 | 0.975 |
+| CPU of the model's 1 nF record (s) | 0.28 | 0.19 | 0.17 |
+| CPU of the 200-period transistor run (s) | 58.2 | 69.9 | 49.6 |
+
+The locked row `model_agreement` holds the typical corner to 10 %, and the project's `model_agreement_corners` holds ss_cold and ff_hot to the same limit. The model's own settled rail (`model_settle_200mv`, at least 0.75 V at every corner) comes from the fitted pump and rail loads alone, so a pump fault moves it (the planted `pump_clock_phase` fault in `signoff/ticstart.toml`).
+
+With a 1 nF store in place of the 5 pF, the chain needs 3760 to 9520 ring periods to reach 0.75 V. On transistors that record would cost about 0.3 s of CPU a period at tt (58.2 s for 200 periods), about 20 minutes, against 0.28 s for the model. At ss_cold the store reaches 0.75 V only after 14 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
+
+Before the input step the model's rail sits slightly below zero (-52 mV at tt, -9 mV at ss_cold, -42 mV at ff_hot), because the fitted switch-leakage term of the open-circuit voltage remains as a small sink when the ring's frequency falls to zero. The record counts its time from the step.
+
 ## Area
 
 The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in the CI run of e696a72. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The ring shows how much that can be: its own devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing. The header and the pump are nearly all MIM plate, which sets their size. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate at 0.0017 of 0.002 mm2.
