@@ -55,16 +55,17 @@ signoff: setup layout-check models
 
 # Crossings of the ranges, outside CI: each block's shortest bench at the corners that
 # crossings/crossings.toml adds (ss with low R and C, ff with high R and C), and the detector's
-# mismatch at the slow and fast corners at both temperatures. Logs and values go to build/crossings/;
-# doc/crossings.md records the figures.
+# mismatch at the slow and fast corners at both temperatures (CROSS_MISMATCH= leaves it out). Logs and
+# values go to build/crossings/; doc/crossings.md records the figures.
 CROSSINGS := crossings/crossings.toml
-CROSS_NOMINAL := ring80 settle quiet
+CROSS_NOMINAL := ring80 ring_low settle quiet
 CROSS_CORNERS := ss_lowrc ff_highrc
+CROSS_MISMATCH := ss_cold ff_hot $(CROSS_CORNERS)
 
 crossings: setup layout-check models
 	@mkdir -p build/crossings; failed=""; \
 	for run in $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_NOMINAL),$(b):$(c):0)) \
-	           $(foreach c,ss_cold ff_hot $(CROSS_CORNERS),detector:$(c):30); do \
+	           $(foreach c,$(CROSS_MISMATCH),detector:$(c):30); do \
 	  bench=$${run%%:*}; rest=$${run#*:}; corner=$${rest%%:*}; samples=$${rest#*:}; \
 	  out=build/crossings/$$bench-$$corner; \
 	  echo "== $$bench at $$corner, $$samples mismatch samples"; \
@@ -113,7 +114,7 @@ plots: plot-runs record
 
 # The datasheet's other runs, outside CI: the lowest input for READY, start-up at 300 mV, the ring at
 # 80 mV at 27 C (skew) and on its schematic (extraction), and the stage's DC sweeps
-FLOOR_VIN := 0.14,0.15,0.16,0.17,0.18,0.19,0.2
+FLOOR_VIN := 0.12,0.13,0.14,0.15,0.16,0.17,0.18,0.19,0.2
 
 sheet-runs: plot-runs
 	@for pair in $(PLOT_CORNERS); do \

@@ -51,17 +51,18 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 `ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
 
-The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block.
+The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block, on commit 88edd2d (with the clock buffer's series-pair PMOS).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 69.34, 21.70 % | stopped, stopped | 68.62 %, stopped |
-| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.79, 90.52 % | 73.28, 82.28 % | 96.88, 79.31 % |
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 69.35, 21.72 % | stopped, stopped | 68.62 %, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.84, 90.53 % | 73.46, 82.39 % | 96.88, 79.31 % |
 | READY after a 200 mV step (`ring_low_startup`) | 1 | 1 | 1 |
-| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 30 | 36 | 39 |
-| RAIL at READY, READY held until the ring stops (printed, no row) | 0.577 V, 1 | 0.515 V, 1 | 0.620 V, 1 |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 30 | 37 | 38 |
+| RAIL at READY, READY held until the ring stops (printed, no row) | 0.579 V, 1 | 0.515 V, 1 | 0.623 V, 1 |
+| Ring period at 200 mV (period probe of `ready_low`) | 180 us | 2.87 ms | 20.1 us |
 
-For comparison, the first ring in `ring80` at 50 mV swings 63.3 % at tt 0 C and stops at tt 70 C. At 50 mV neither ring runs at ss_cold, nor at ff_hot 70 C, so the 50 mV row misses its aim at 70 C at every corner and at ss_cold 0 C.
+For comparison, the first ring in `ring80` at 50 mV swings 52 % at tt, 27 C and stops at ss_cold, 0 C and ff_hot, 70 C (`make plot-runs`). At 50 mV the low-input ring does not run at ss_cold, nor at ff_hot 70 C, and swings only 21.7 % at tt 70 C, so the 50 mV row misses its aim there. Under mismatch at 80 mV, ten fixed-seed samples held 69.8 to 75.5 % at ss_cold, 0 C and 77.6 to 80.0 % at ff_hot, 70 C (a private configuration under `build/`, before the buffer change). The ring is not drawn, and its swing at 80 mV is judged on its schematic only.
 
 ## Results
 

@@ -13,16 +13,18 @@ A row that names 0 and 70 C runs both at each corner's process, so `ss_lowrc` an
 
 The other crossings are rows of the configuration and run in CI: slow and cold is ss_cold at 0 C; fast and hot at low supply is ff_hot at 70 C with VIN = 80 mV (`ring_swing_80mv`) and the pump at its lowest input, 200 mV (`pump_settle_200mv`, `ready`); the ring's mismatch at both ends is `ring_swing_80mv_mismatch_ss_cold` and `ring_swing_80mv_mismatch_ff_hot`. Their figures are in the README's table.
 
-The runs below were made on the landing that added this page, with the detector's tenth reference in place (`make crossings JOBS=8`, 8 min 38 s of wall time).
+The passives-against-transistors runs below were made again on commit 88edd2d, after the clock buffer's small PMOS became series pairs and with the low-input ring added (`make crossings CROSS_MISMATCH= JOBS=6`). The detector has not changed since the landing that added this page, so its figures (`make crossings JOBS=8`, 8 min 38 s of wall time, with the tenth reference in place) stand from that run.
 
 ## Passives against transistors
 
 | Block | Bench | Corner | Figures | Rows |
 |---|---|---|---|---|
-| Ring, buffer, pump at 80 mV | `ring80`, no mismatch | ss_lowrc | swing 77.61 % at 0 C, 80.83 % at 70 C; VDDR drop 2.30 % and 2.68 % | `ring_swing_80mv` met |
+| Ring, buffer, pump at 80 mV | `ring80`, no mismatch | ss_lowrc | swing 77.75 % at 0 C, 80.94 % at 70 C; VDDR drop 2.22 % and 2.62 % | `ring_swing_80mv` met |
 | | | ff_highrc | swing 93.98 % at 0 C, 71.63 % at 70 C; VDDR drop 0.28 % and 0.71 % | met |
-| Pump | `settle`, no mismatch | ss_lowrc | RAIL 1.038 V (200 mV), 1.369 V (300 mV) | `pump_settle_200mv`, `pump_settle_300mv` met |
-| | | ff_highrc | RAIL 0.996 V (200 mV), 1.686 V (300 mV) | met |
+| Low-input ring, buffer, pump | `ring_low`, no mismatch | ss_lowrc | 80 mV: swing 73.53 % at 0 C, 82.41 % at 70 C. 50 mV: stopped at both | `ring_low_swing_80mv` met, `ring_low_swing_50mv` (stretch) missed |
+| | | ff_highrc | 80 mV: swing 96.88 % at 0 C, 79.30 % at 70 C. 50 mV: 68.62 % at 0 C, stopped at 70 C | `ring_low_swing_80mv` met, `ring_low_swing_50mv` (stretch) missed at 70 C |
+| Pump | `settle`, no mismatch | ss_lowrc | RAIL 1.037 V (200 mV), 1.345 V (300 mV) | `pump_settle_200mv`, `pump_settle_300mv` met |
+| | | ff_highrc | RAIL 1.003 V (200 mV), 1.686 V (300 mV) | met |
 | Header and stop gate | `quiet`, no mismatch, VIN = 300 mV | ss_lowrc | 0.0027 nA with READY high and with EN low | `quiet_current_ready`, `quiet_current_disabled` met |
 | | | ff_highrc | 2.24 nA with READY high and with EN low | met |
 | Detector | `detector`, nominal | ss_lowrc | slow-ramp trip 0.4739 V at 0 C, 0.5746 V at 70 C; hysteresis 112 and 146 mV; 0.1 V/ms trip 0.529 and 0.586 V | `detector_trip_rise`, `detector_hysteresis`, `detector_trip_rise_pump_slope` met |
@@ -50,4 +52,6 @@ Before the tenth reference, the same runs gave three of 30 under 0.45 V at 0 C o
 ## Not run here
 
 - The ring's mismatch at ss_lowrc and ff_highrc: the ring's devices carry no kit R or C, so those corners differ from ss_cold and ff_hot only through the pump's MIM capacitors, and the nominal swings above agree with `ring80` at ss_cold and ff_hot (77.6, 80.8, 94.0 and 71.6 %) to the first decimal.
-- `ready`, `ramp`, `hiccup`, `park` and `minvin` at the new corners: they are whole-chain benches, not a block's shortest.
+- `ready`, `ramp`, `hiccup`, `park`, `minvin` and `ready_low` at the new corners: they are whole-chain benches, not a block's shortest.
+- The low-input ring's mismatch at the crossings: ten fixed-seed samples at 80 mV held 69.8 to 75.5 % at ss_cold, 0 C and 77.6 to 80.0 % at ff_hot, 70 C in a private configuration before the buffer change, and no 30-sample run was made.
+- The pump and buffer under mismatch at ss_cold and ff_hot: ten samples of `settle` gave 0.995 to 1.046 V (ss_cold) and 0.956 to 0.999 V (ff_hot), and ten of `ready` at ff_hot all rose, in a private configuration on commit fb11cea; no row runs them (see the failures log).

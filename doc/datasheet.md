@@ -123,19 +123,19 @@ The CI run ended SIGNOFF OPEN for `ticstart`, because its open items are on `sig
 
 ## Measured figures outside CI
 
-The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, on the circuits of commit e696a72, which have not changed since, with the drawn ring extracted as in CI. Each run is named in parentheses and listed with its options under "Runs". Where a run repeats a CI case it gives the CI figure to the printed digits, for example 42 periods and 0.004712 uW in `ready` at tt, 200 mV, and 77.57 and 71.64 % in `ring80` at ss_cold, 0 C and ff_hot, 70 C.
+The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, on commit 88edd2d, whose circuits are those of the CI run above, with the drawn ring extracted as in CI. `make sheet-runs` (with `make plot-runs`) and `make record` make them, into `build/sheet/` and `build/record/`. Each run is named in parentheses and listed with its options under "Runs".
 
 ### Lowest input for READY
 
-The `ready` bench was run with `--at vdd=...` at each corner's own temperature, first at 100, 120, 140 and 160 mV and then in 10 mV steps next to the first level at which READY rose, so each floor below is known to 10 mV. A level counts when READY rises within the bench's record, which ends 330 probe periods after the input step.
+The `ready` bench was run with `--at vdd=...` from 120 to 200 mV in 10 mV steps at each corner's own temperature (`floor_CORNER`), so each floor below is known to 10 mV. A level counts when READY rises within the bench's record, which ends 330 probe periods after the input step.
 
-| Corner | READY rises from | Not at | Periods to READY at the floor | RAIL at the end of the record one step lower | Runs |
-|---|---|---|---|---|---|
-| tt, 27 C | 150 mV | 140 mV | 74 | 0.523 V | `floor_tt`, `floor2_tt` |
-| ss_cold, 0 C | 160 mV | 150 mV | 87 | 0.472 V | `floor_ss_cold`, `floor2_ss_cold` |
-| ff_hot, 70 C | 190 mV | 180 mV | 102 | 0.565 V | `floor_ff_hot`, `floor2_ff_hot`, `floor3_ff_hot` |
+| Corner | READY rises from | Not at | Periods to READY at the floor | RAIL at the end of the record one step lower |
+|---|---|---|---|---|
+| tt, 27 C | 140 mV | 130 mV | 254 | 0.488 V |
+| ss_cold, 0 C | 160 mV | 150 mV | 87 | 0.472 V |
+| ff_hot, 70 C | 190 mV | 180 mV | 92 | 0.581 V |
 
-Below the floor at tt and ss_cold RAIL is still rising at the end of the record, so a longer wait would start the chain a little lower. At ff_hot the pump gives almost nothing under 170 mV (RAIL at the end of the record is 0.030 V at 140 mV, 0.075 V at 160 mV and 0.222 V at 170 mV), and the floor sits only 10 mV under the specification's 200 mV. At 190 mV READY rises at 0.598 V of RAIL but falls again 2.4 periods later, and the ring keeps running (`ready_held` = 0). From 200 mV it rises and holds at every corner (CI run).
+Below the floor at tt and ss_cold RAIL is still rising at the end of the record, so a longer wait would start the chain a little lower. At ff_hot the pump gives little under 180 mV (RAIL at the end of the record is 0.030 V at 140 mV, 0.085 V at 160 mV and 0.246 V at 170 mV), and the floor sits only 10 mV under the specification's 200 mV. From 190 mV READY rises and holds at ff_hot, and from 200 mV at every corner (CI run).
 
 ### Input power
 
@@ -143,15 +143,15 @@ At 80 mV the figure is the mean VIN power over the last five ring periods of `ri
 
 | VIN | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | Runs |
 |---|---|---|---|---|
-| 80 mV | 0.173 nW | 0.0036 nW | 4.88 nW | `swing_tt`, `swing_ss_cold`, `swing_ff_hot` |
-| 200 mV | 4.71 nW | 0.217 nW | 109 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
-| 300 mV | 88.8 nW | 8.15 nW | 726 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` |
+| 80 mV | 0.171 nW | 0.0035 nW | 4.88 nW | `swing_tt`, `swing_ss_cold`, `swing_ff_hot` |
+| 200 mV | 4.60 nW | 0.218 nW | 104 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
+| 300 mV | 88.5 nW | 8.07 nW | 711 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` |
 
-The power rises steeply with VIN, mostly with the ring's frequency, because it charges the ring, the buffer and the pump's flying capacitors once a period. At tt the ring runs at 0.56 kHz at 80 mV, 9.9 kHz at 200 mV and 99 kHz at 300 mV (period probes of the same runs).
+The power rises steeply with VIN, mostly with the ring's frequency, because it charges the ring, the buffer and the pump's flying capacitors once a period. At tt the ring runs at 0.56 kHz at 80 mV, 9.9 kHz at 200 mV and 109 kHz at 300 mV (period probes of the same runs).
 
 ### Start-up at 300 mV
 
-At 300 mV READY rises after 35 (tt), 67 (ss_cold) and 27 (ff_hot) ring periods, at 0.640, 0.567 and 0.755 V of RAIL (`ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot`). At tt and 70 C RAIL is at 0.739 V at READY (`ready_tt_300`), which is outside the trip window at a case that no row runs. Both misses come from the pump's slope at 300 mV, which outruns the detector's reference as the failures log describes.
+At 300 mV READY rises after 35 (tt, 27 C), 69 (ss_cold, 0 C) and 27 (ff_hot, 70 C) ring periods, at 0.640, 0.565 and 0.753 V of RAIL (`ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot`). The same runs at the other temperatures put RAIL at READY at 0.633 and 0.738 V (tt, 0 and 70 C), 0.574 and 0.706 V (ss, 27 and 70 C) and 0.675 and 0.698 V (ff, 0 and 27 C). The fast cases lie above the trip window, because the pump's slope at 300 mV outruns the detector's reference, as the failures log and the attempt records in `doc/attempts/` describe. The row at ff_hot is recorded as out of reach, and the other cases, which no row runs, are listed on the pending list.
 
 ## Averaged model and the 1 nF record
 
@@ -178,6 +178,20 @@ With a 1 nF store in place of the 5 pF, the chain needs 3760 to 9520 ring period
 
 Before the input step the model's rail sits slightly below zero (-52 mV at tt, -9 mV at ss_cold, -42 mV at ff_hot), because the fitted switch-leakage term of the open-circuit voltage remains as a small sink when the ring's frequency falls to zero. The record counts its time from the step.
 
+## Low-input ring variant
+
+`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, whose stages use longer channels (nfet 40/1.25, pfet 18/3.5) for more gain at 50 mV. It clocks the same buffer and pump and uses the same detector, header and stop gate. It is not drawn, so its figures are schematic, with well diodes and wire loads estimated from a 17 um stage. The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0` on commit 88edd2d.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 69.35, 21.72 | stopped, stopped | 68.62, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.84, 90.53 | 73.46, 82.39 | 96.88, 79.31 |
+| READY after a 200 mV step (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`) | ≤ 300 | 30 | 37 | 38 |
+| RAIL at READY (V, printed) | | 0.579 | 0.515 | 0.623 |
+
+The 50 mV aim is met at 0 C at tt and ff_hot only. At 70 C a stage's peak gain at 50 mV is near one, and the longer channels that would raise it slow the ring at 200 mV beyond the period (about 21 us at ff_hot, 70 C) at which the pump still feeds the detector's current near its trip. That row is a stretch row, gates nothing, and stays on the pending list with these figures.
+
 ## Area
 
 The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in the CI run of e696a72. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The ring shows how much that can be: its own devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing. The header and the pump are nearly all MIM plate, which sets their size. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate at 0.0017 of 0.002 mm2.
@@ -198,15 +212,15 @@ The ring starts where one stage's gain at its switching point is above 1/cos(pi/
 
 | Share | Runs | Vm (mV) | Gain at Vm | Gain lost (dB) | Swing at 80 mV (%) |
 |---|---|---|---|---|---|
-| Nominal, tt, 27 C | `stage_dc`, `swing_tt` | 37.46 | 1000 or more | | 93.55 |
-| Skew, ss against tt, 27 C | `stage_dc`, `skew_ring80` | 24.39 (-13.08) | 2.30 | 52.8 or more | 81.46 (-12.09) |
-| Skew, ff against tt, 27 C | `stage_dc`, `skew_ring80` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.24) |
-| Temperature, ss, 27 to 0 C | `stage_dc`, CI `ring_swing_80mv` | 20.27 (-4.12) | 1.99 | 1.23 | 77.57 (-3.89) |
-| Temperature, ff, 27 to 70 C | `stage_dc`, CI `ring_swing_80mv` | 54.39 (+4.24) | 1.69 | 4.18 | 71.64 (-16.66) |
+| Nominal, tt, 27 C | `stage_dc`, `swing_tt` | 37.46 | 1000 or more | | 93.57 |
+| Skew, ss against tt, 27 C | `stage_dc`, `skew_ss_cold` | 24.39 (-13.08) | 2.30 | 52.8 or more | 81.58 (-11.99) |
+| Skew, ff against tt, 27 C | `stage_dc`, `skew_ff_hot` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.27) |
+| Temperature, ss, 27 to 0 C | `stage_dc`, `swing_ss_cold` | 20.27 (-4.12) | 1.99 | 1.23 | 77.71 (-3.87) |
+| Temperature, ff, 27 to 70 C | `stage_dc`, `swing_ff_hot` | 54.39 (+4.24) | 1.69 | 4.18 | 71.64 (-16.66) |
 | Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 74.38 least (-3.19) |
 | Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 68.69 least (-2.95) |
-| Extraction, ss_cold, 0 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 77.57 against 76.33 on the schematic (+1.24) |
-| Extraction, ff_hot, 70 C | `schematic_ring80`, CI `ring_swing_80mv` | not run on one stage | | | 71.64 against 72.52 on the schematic (-0.88) |
+| Extraction, ss_cold, 0 C | `schematic_ss_cold`, `swing_ss_cold` | not run on one stage | | | 77.71 against 76.47 on the schematic (+1.24) |
+| Extraction, ff_hot, 70 C | `schematic_ff_hot`, `swing_ff_hot` | not run on one stage | | | 71.64 against 72.52 on the schematic (-0.88) |
 
 What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 8.7 points of swing above the 60 % limit at ff_hot, 70 C. The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. Every swing in the table is of the extracted ring, so extraction is already inside the other shares, and its own rows compare the schematic ring with the extracted one at the same case. Of the nine cases of `schematic_ring80` (three corners at 0, 27 and 70 C), extraction costs swing only at ff_hot, 70 C. At the others the extracted ring swings 0 to 2.3 points more, and its period is longer (59.9 ms in `swing_ss_cold` against 50.8 ms on the schematic at ss_cold, 0 C). Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin.
 
@@ -216,7 +230,7 @@ Skew takes most of the gain. The first budget (ticstart architecture, Budgets) g
 
 ## Plots
 
-`make plots` runs the benches below into `build/sheet/` and then `tools/plots.py`, which draws the PNGs in `doc/plots/` from the run folders. The drawn ring is `doc/sbi_ring.png` (`make picture`).
+`make plots` runs the benches below into `build/sheet/` and `build/record/` and then `tools/plots.py`, which draws the PNGs in `doc/plots/` from the run folders. The drawn ring is `doc/sbi_ring.png` (`make picture`).
 
 ![Swing against VIN](plots/ring_swing.png)
 
@@ -230,23 +244,32 @@ RAIL and READY after the 200 mV input step, in ring periods from the period prob
 
 The detector's rising trip against temperature on the slow ramp (left), and against RAIL's slope at each corner's temperature (right: the slow ramp's 0.035 V/s, and the 0.1 V/ms and 25 V/ms ramps into 5 pF) (`detector_tt`, `detector_ss_cold`, `detector_ff_hot`). The trip drifts about 1.5 mV/K, and the corners agree within 15 mV. At 25 V/ms the trip lies above the window at every corner, which is the pending `detector_trip_rise_fast` row.
 
+![Model against transistors](plots/model.png)
+
+RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`). The time axis is logarithmic, because the corners' rings run three decades apart. The model carries no start-up delay of the ring, so it rises a little early at tt and ff_hot, and both meet within 1.8 % at the compared moment.
+
+![1 nF record](plots/record.png)
+
+The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`). The dashed line is 0.75 V, which the store passes after 39 ms (ff_hot), 0.39 s (tt) and 14 s (ss_cold). These are model figures; no transistor run covers them.
+
+![Drawn ring](sbi_ring.png)
+
+The drawn ring (`make picture`, from `layout/sbi_ring.py`): eleven stages at a pitch of 17.6 um, each in its own deep n-well with its n-well ring, and the return wire past every stage. 190.5 by 21.3 um.
+
 ## Runs
 
-Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root, with the drawn ring built by `make layout`. A name with CORNER stands for one run a corner with `--corner CORNER`, and T for that corner's own temperature (27, 0 or 70 C). The other runs name their corners with `--corner`, except `stage_dc`, which takes each row's own. `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
+Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root, with the drawn ring built by `make layout` and the model by `make models`. `make plot-runs` and `make sheet-runs` make the runs in `build/sheet/`, and `make record` the model runs in `build/record/CORNER`. A name with CORNER stands for one run a corner with `--corner CORNER`, and T for that corner's own temperature (27, 0 or 70 C). `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
 
 | Name | Configuration | Bench | Corners | Options |
 |---|---|---|---|---|
-| `swing_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.05,0.06,0.07,0.08,0.1,0.12,0.15 --at temp=T` (`make plot-runs`) |
-| `startup_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.2 --at temp=T` (`make plot-runs`) |
-| `detector_CORNER` | `datasheet/datasheet.toml` | `detector` | tt, ss_cold, ff_hot | `--samples 0 --at temp=0,10,20,27,35,45,55,70` (`make plot-runs`) |
-| `ready300_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.3 --at temp=T` |
-| `ready_tt_300` | `signoff/ticstart.toml` | `ready` | tt | `--samples 0 --at vdd=0.3` (27 C and the row's 0 and 70 C) |
-| `floor_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.1,0.12,0.14,0.16 --at temp=T` |
-| `floor2_tt`, `floor2_ss_cold` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold | `--samples 0 --at vdd=0.15 --at temp=T` |
-| `floor2_ff_hot` | `datasheet/datasheet.toml` | `ready` | ff_hot | `--samples 0 --at vdd=0.17,0.18 --at temp=70` |
-| `floor3_ff_hot` | `datasheet/datasheet.toml` | `ready` | ff_hot | `--samples 0 --at vdd=0.19 --at temp=70` |
+| `swing_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.05,0.06,0.07,0.08,0.1,0.12,0.15 --at temp=T` |
+| `startup_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.2 --at temp=T` |
+| `detector_CORNER` | `datasheet/datasheet.toml` | `detector` | tt, ss_cold, ff_hot | `--samples 0 --at temp=0,10,20,27,35,45,55,70` |
+| `floor_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.12,0.13,...,0.2 --at temp=T` |
+| `ready300_CORNER` | `datasheet/datasheet.toml` | `ready` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.3 --at temp=0,27,70` |
+| `skew_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--samples 0 --at vdd=0.08 --at temp=27` |
+| `schematic_CORNER` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--schematic --samples 0 --at vdd=0.08 --at temp=0,27,70` |
 | `stage_dc` | `datasheet/datasheet.toml` | `stage_dc` | the rows' own | none, which runs 0, 27 and 70 C at each corner and 30 samples at tt, 27 C |
 | `stage_mismatch_ss_cold` | `datasheet/datasheet.toml` | `stage_dc` | ss_cold | `--at vdd=0.08 --at temp=0` (30 samples) |
 | `stage_mismatch_ff_hot` | `datasheet/datasheet.toml` | `stage_dc` | ff_hot | `--at vdd=0.08 --at temp=70` (30 samples) |
-| `skew_ring80` | `datasheet/datasheet.toml` | `ring80` | ss_cold, ff_hot | `--samples 0 --at vdd=0.08 --at temp=27` |
-| `schematic_ring80` | `datasheet/datasheet.toml` | `ring80` | tt, ss_cold, ff_hot | `--schematic --samples 0 --at vdd=0.08 --at temp=0,27,70` |
+| `build/record/CORNER` | `signoff/ticstart.toml` | `model` | tt, ss_cold, ff_hot | `-j 3` (`make record`) |
