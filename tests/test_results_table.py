@@ -97,3 +97,14 @@ def test_missed_limit_gives_a_negative_margin(tmp_path):
 
 def test_margins_of_a_row_not_run():
     assert next(line for line in margin_lines() if "`unrun`" in line).endswith("| not measured |  |  |")
+
+
+def test_library_layout_draws_every_listed_cell(tmp_path):
+    config = tmp_path / "config.toml"
+    text = (ROOT / CASE / "config.toml").read_text().replace('[[cell]]\nname = "ring"\nlayout = "build/ring.gds"\n',
+                                                            '[library]\ncells = ["ring"]\nlayout = "build/{cell}.gds"\n')
+    assert "[library]" in text
+    config.write_text(text)
+    table = results_table.table(str(config), f"{CASE}/values.csv", ("tt", "ss_cold")).splitlines()
+    assert next(line for line in table if "`swing`" in line).endswith("| extracted ring, schematic of the rest |")
+    assert next(line for line in table if "`trip`" in line).endswith("| schematic |")

@@ -104,6 +104,11 @@ def table(config, values_csv, corners=CORNERS, margins=False):
     files = _load(config)
     decks = {bench["name"]: bench.get("deck") for bench in entries(files, "bench")}
     drawn = {cell["name"] for cell in entries(files, "cell") if "layout" in cell}
+    # A library-wide layout key draws every listed cell
+    for data in files:
+        library = data.get("library", {})
+        if "layout" in library:
+            drawn |= set(library.get("cells", []))
     commands = {bench["name"]: [bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", [])
                 for bench in entries(files, "bench") if "command" in bench}
     # Rows share benches, and each bench's include tree is read once

@@ -45,7 +45,7 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 
 The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/datasheet.md` is the datasheet: pins, operating conditions, every row's figure and margin at each corner, the lowest input for READY, input power, area, the error budget and plots. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
 
-**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.28 nA at ss_cold, 5.1 nA at tt and 373 nA at ff_hot (`park_current` in the table below), where RAIL has fallen to 0.27 to 0.31 V in `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
+**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.28 nA at ss_cold, 4.8 nA at tt and 354 nA at ff_hot (`park_current` in the table below, CI run of f49ef68), where RAIL had fallen to 0.27 to 0.31 V in earlier `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
 
 ## Low-input ring
 
@@ -66,50 +66,57 @@ For comparison, the first ring in `ring80` at 50 mV swings 52 % at tt, 27 C and 
 
 ## Results
 
-The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (commit e696a72; the commit after it changes this README only), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
+The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (commit f49ef68; the commit after it changes only this README, the datasheet, the failures log, the pending list, and `tools/results_table.py`, which now also reads a library-wide layout key, with its test), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which, and names the averaged model where a row judges it. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 95.43 at 0 C, 87.49 at 70 C | 77.57 at 0 C, 80.83 at 70 C | 93.98 at 0 C, 71.64 at 70 C | extracted sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 86.75 to 95.77 (60 samples) |  |  | extracted sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 77.71 at 0 C, 80.93 at 70 C | 93.98 at 0 C, 71.64 at 70 C | extracted sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 86.78 to 95.78 (60 samples) |  |  | extracted sbi_ring, schematic of the rest |
 | Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 55 |  |  | extracted sbi_ring, schematic of the rest |
-| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.04 | 0.9854 | extracted sbi_ring, schematic of the rest |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.038 | 0.9918 | extracted sbi_ring, schematic of the rest |
 | READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | extracted sbi_ring, schematic of the rest |
 | READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 42 | 64 | 69 | extracted sbi_ring, schematic of the rest |
+| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 42 | 64 | 66 | extracted sbi_ring, schematic of the rest |
 | READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.004712 |  |  | extracted sbi_ring, schematic of the rest |
+| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.004597 |  |  | extracted sbi_ring, schematic of the rest |
 | Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4785 at 0 C, 0.5873 at 70 C | 0.4746 at 0 C, 0.5746 at 70 C | 0.4697 at 0 C, 0.573 at 70 C | schematic |
-| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, untrimmed, 0 and 70 C (`detector_trip_rise_chain`) | ≥ 0.45 and ≤ 0.65 V | 0.5481 at 0 C, 0.6412 at 70 C | 0.5168 at 0 C, 0.6127 at 70 C | 0.5608 at 0 C, 0.639 at 70 C | extracted sbi_ring, schematic of the rest |
+| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, untrimmed, 0 and 70 C (`detector_trip_rise_chain`) | ≥ 0.45 and ≤ 0.65 V | 0.5477 at 0 C, 0.6446 at 70 C | 0.518 at 0 C, 0.6115 at 70 C | 0.563 at 0 C, 0.6422 at 70 C | extracted sbi_ring, schematic of the rest |
 | Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 106.3 at 0 C, 134 at 70 C | 112.9 at 0 C, 146.3 at 70 C | 78.39 at 0 C, 85.63 at 70 C | schematic |
 | Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.5006 to 0.5474 (30 samples) |  |  | schematic |
 | Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 105.3 to 124.2 (30 samples) |  |  | schematic |
 | Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 2.24 | extracted sbi_ring, schematic of the rest |
 | Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 2.24 | extracted sbi_ring, schematic of the rest |
-| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % |  |  |  | not measured |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % | 0.3041 |  |  | model, fitted from extracted sbi_ring, schematic of the rest |
 | READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
 | READY rises after a 300 mV input step, 5 pF on the rail (`startup_300mv`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| Time from the 300 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods_300mv`) | ≤ 300 | 35 | 67 | 27 | extracted sbi_ring, schematic of the rest |
-| Rail at which READY rises in the 300 mV start-up, 5 pF on the rail (`detector_trip_rise_chain_300mv`) | ≥ 0.45 and ≤ 0.65 V | 0.6403 | 0.5669 | 0.7551 | extracted sbi_ring, schematic of the rest |
-| Settled rail, VIN = 300 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_300mv`) | ≥ 0.75 V | 1.713 | 1.339 | 1.67 | extracted sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the slow corner, 0 C (`ring_swing_80mv_mismatch_ss_cold`) | ≥ 60 % |  | 74.38 to 80.6 (30 samples) |  | extracted sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the fast corner, 70 C (`ring_swing_80mv_mismatch_ff_hot`) | ≥ 60 % |  |  | 68.69 to 73.04 (30 samples) | extracted sbi_ring, schematic of the rest |
+| Time from the 300 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods_300mv`) | ≤ 300 | 35 | 69 | 27 | extracted sbi_ring, schematic of the rest |
+| Rail at which READY rises in the 300 mV start-up, 5 pF on the rail (`detector_trip_rise_chain_300mv`) | ≥ 0.45 and ≤ 0.65 V | 0.6404 | 0.5645 | 0.7529 | extracted sbi_ring, schematic of the rest |
+| Settled rail, VIN = 300 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_300mv`) | ≥ 0.75 V | 1.714 | 1.315 | 1.67 | extracted sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the slow corner, 0 C (`ring_swing_80mv_mismatch_ss_cold`) | ≥ 60 % |  | 75.29 to 79.76 (30 samples) |  | extracted sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the fast corner, 70 C (`ring_swing_80mv_mismatch_ff_hot`) | ≥ 60 % |  |  | 68.68 to 73.02 (30 samples) | extracted sbi_ring, schematic of the rest |
 | Rising trip of the rail detector, mismatch at typical, 0 C (`detector_trip_rise_mismatch_cold`) | ≥ 0.45 and ≤ 0.65 V | 0.4564 to 0.5041 (30 samples) |  |  | schematic |
 | Detector hysteresis, mismatch at typical, 0 C (`detector_hysteresis_mismatch_cold`) | ≥ 30 mV | 98.24 to 117.7 (30 samples) |  |  | schematic |
 | Rising trip of the rail detector, mismatch at ff_hot, 70 C (`detector_trip_rise_mismatch_hot`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.538 to 0.6015 (30 samples) | schematic |
 | Detector hysteresis, mismatch at ff_hot, 70 C (`detector_hysteresis_mismatch_hot`) | ≥ 30 mV |  |  | 72.34 to 98.91 (30 samples) | schematic |
 | Rising trip of the rail detector, RAIL at 0.1 V/ms into 5 pF, 0 and 70 C (`detector_trip_rise_pump_slope`) | ≥ 0.45 and ≤ 0.65 V | 0.584 at 0 C, 0.6146 at 70 C | 0.5756 at 0 C, 0.6172 at 70 C | 0.5763 at 0 C, 0.5833 at 70 C | schematic |
 | Rising trip of the rail detector, RAIL at 25 V/ms into 5 pF, fast corner (`detector_trip_rise_fast`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7665 | schematic |
-| READY rises a second time after RAIL has sagged with no main converter, 5 pF (`hiccup_second_cycle`) | ≥ 2 | 2 | 2 | 3 | extracted sbi_ring, schematic of the rest |
+| READY rises a second time after RAIL has sagged with no main converter, 5 pF (`hiccup_second_cycle`) | ≥ 2 | 2 | 2 | 2 | extracted sbi_ring, schematic of the rest |
 | READY never counts as high while RAIL is under 0.30 V, no main converter (`hiccup_ready_low_rail`) | ≤ 0 | 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
-| Rail hysteresis on the chain's own decay less the dip from charging G, no main converter (`hiccup_dip_margin`) | ≥ 20 mV | 175.4 | 165.9 | 165.5 | extracted sbi_ring, schematic of the rest |
-| READY holds from its first rise, in ring periods, no main converter (`hiccup_ready_hold`) | ≥ 10 | 58.75 | 49.64 | 27.44 | extracted sbi_ring, schematic of the rest |
-| Ring periods from READY's fall to the ring's restart, no main converter (`hiccup_restart`) | ≤ 30 | 0.7474 | 0.3785 | 0.547 | extracted sbi_ring, schematic of the rest |
-| Input current 50 ring periods after EN is pulled low at 0.35 V of RAIL, no main converter (`park_current`, stretch) | ≤ 100 nA | 5.131 | 0.2808 | 372.9 | extracted sbi_ring, schematic of the rest |
+| Rail hysteresis on the chain's own decay less the dip from charging G, no main converter (`hiccup_dip_margin`) | ≥ 20 mV | 174.9 | 165.5 | 164 | extracted sbi_ring, schematic of the rest |
+| READY holds from its first rise, in ring periods, no main converter (`hiccup_ready_hold`) | ≥ 10 | 58.27 | 49.51 | 28.32 | extracted sbi_ring, schematic of the rest |
+| Ring periods from READY's fall to the ring's restart, no main converter (`hiccup_restart`) | ≤ 30 | 0.7642 | 0.2979 | 0.5597 | extracted sbi_ring, schematic of the rest |
+| Input current 50 ring periods after EN is pulled low at 0.35 V of RAIL, no main converter (`park_current`, stretch) | ≤ 100 nA | 4.768 | 0.2771 | 354.1 | extracted sbi_ring, schematic of the rest |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running, mismatch at the fast corner (`pump_settle_200mv_mismatch_ff_hot`) | ≥ 0.75 V |  |  | 0.9559 to 0.999 (10 samples) | extracted sbi_ring, schematic of the rest |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF, slow and fast corners (`model_agreement_corners`) | ≤ 10 % |  | 1.783 | 0.7735 | model, fitted from extracted sbi_ring, schematic of the rest |
+| Settled rail of the averaged model, VIN = 200 mV, detector and 5 pF on the rail (`model_settle_200mv`) | ≥ 0.75 V | 1.099 | 1.053 | 0.9749 | model, fitted from extracted sbi_ring, schematic of the rest |
+| Swing of the low-input ring's stage that drives the buffer, VIN = 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 69.35 at 0 C, 21.72 at 70 C | 0 at 0 C, 0 at 70 C | 68.62 at 0 C, 0 at 70 C | schematic |
+| Swing of the low-input ring's stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.84 at 0 C, 90.53 at 70 C | 73.46 at 0 C, 82.39 at 70 C | 96.88 at 0 C, 79.31 at 70 C | schematic |
+| READY rises after a 200 mV input step, low-input ring, 5 pF on the rail (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 | schematic |
+| Time from the 200 mV input step to READY in oscillator periods, low-input ring, 5 pF on the rail (`ring_low_ready_within_300_periods`) | ≤ 300 | 30 | 37 | 38 | schematic |
 
-An empty cell is a corner at which the row is not asked for. The model row is not measured because the averaged model is not built yet. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss (`detector_trip_rise_fast`, `detector_trip_rise_chain_300mv`, the stretch row `park_current`) and everything not built yet are listed in `signoff/pending`, which CI prints; `doc/crossings.md` has the figures at the crossings of the ranges, one of which is listed too.
+An empty cell is a corner at which the row is not asked for. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss are `detector_trip_rise_fast` and `detector_trip_rise_chain_300mv`, both recorded as out of reach after three attempts (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. They and the cases that no row runs are listed in `signoff/pending`, which CI prints. `doc/crossings.md` has the figures at the crossings of the ranges, and `doc/datasheet.md` every row's margin at each corner.
 
-The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): SIGNOFF PASS: zero Magic and KLayout DRC errors, LVS match, 4064.5 um2 (190.5 by 21.3 um), and the ring alone with its well diodes, buffer and pump at 80 mV (`ring_alone_swing_80mv`, at least 60 %) swings 95.45 and 87.57 % (tt, 0 and 70 C), 77.64 and 80.88 % (ss_cold) and 94.03 and 71.85 % (ff_hot); its planted fault (`tests/faults/ring_tap_missing.patch`, one p-well tap left out) fails LVS as it must. The other planted faults fail their rows in the ticstart run: `stop_gate_no_en_pmos` fails `quiet_current_disabled`, and `sbi_feedback_from_input` (feedback inverter fed from the stage input, in the schematic and the layout script, rebuilt with `make layout`) fails `ring_swing_80mv`.
+The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): SIGNOFF PASS: zero Magic and KLayout DRC errors, LVS match, 4064.5 um2 (190.5 by 21.3 um), and the ring alone with its well diodes, buffer and pump at 80 mV (`ring_alone_swing_80mv`, at least 60 %) swings 95.49 and 87.59 % (tt, 0 and 70 C), 77.78 and 80.99 % (ss_cold) and 94.03 and 71.85 % (ff_hot); its planted fault (`tests/faults/ring_tap_missing.patch`, one p-well tap left out) fails LVS as it must. The other planted faults fail their rows in the ticstart run: `stop_gate_no_en_pmos` fails `quiet_current_disabled`; `sbi_feedback_from_input` (feedback inverter fed from the stage input, in the schematic and the layout script, rebuilt with `make layout`) fails `ring_swing_80mv`; and `pump_clock_phase` (the third pump stage with both flying capacitors on CLK) fails `pump_settle_200mv` and, through the model fitted from the patched pump, `model_settle_200mv`.
 
 ## Benches
 
@@ -134,7 +141,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
-On a clean clone of commit e696a72 with an empty HOME, `.ci/run` took 22 min 17 s of wall time on 8 cores (121 min of CPU) and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 799 s on its spec check and 440 s on its two planted faults, and `signoff run signoff/sbi_ring.toml` 39 s on its checks (from the run's log).
+On a clean clone of commit f49ef68 with an empty HOME, `.ci/run` took 23 min 3 s of wall time on 8 cores and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 918 s on its spec check and 363 s on its four planted faults, and `signoff run signoff/sbi_ring.toml` 40 s on its checks (from the run's log).
 
 ## Averaged model
 
@@ -160,25 +167,25 @@ None of these runs holds the stop-open chain. The bench then runs the chain on t
 
 The configuration's `[spice] osdi` key puts the compiled model into signoff's start-up file, which every ngspice run of the configuration reads, the model bench's own decks included. A `.spiceinit` in the bench's run folder would hide that file, so the bench stops with an error if it finds one.
 
-The figures below come from `make record` on commit a5cf92d (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
+The figures below come from `make record` on commit fb11cea (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rail 200 periods after the step, transistors (V) | 1.099 | 0.9453 | 0.9710 |
-| Rail 200 periods after the step, model (V) | 1.095 | 0.9637 | 0.9640 |
-| Model against transistors (`rail_error_pct`, %) | 0.30 | 1.95 | 0.73 |
-| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.098 | 1.053 | 0.968 |
-| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 390 | 13880 | 41.0 |
-| 1 nF record: settled rail (`record_rail_v`, V) | 1.098 | 1.053 | 0.968 |
-| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.27 | 0.26 | 0.23 |
-| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 61.1 | 64.2 | 51.8 |
-| Open-circuit rail, fitted (`model_voc_v`, V) | 1.133 | 1.137 | 1.052 |
-| Output resistance, fitted (`model_rout_gohm`, Gohm) | 0.336 | 11.9 | 0.0281 |
-| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.59 | 0.667 | 127.5 |
-| Worst ring-fit error over the seven levels (%) | 2.9 | 3.6 | 1.3 |
+| Rail 200 periods after the step, transistors (V) | 1.099 | 0.9437 | 0.9791 |
+| Rail 200 periods after the step, model (V) | 1.096 | 0.9605 | 0.9716 |
+| Model against transistors (`rail_error_pct`, %) | 0.30 | 1.78 | 0.77 |
+| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.099 | 1.053 | 0.975 |
+| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 394.5 | 14134 | 39.3 |
+| 1 nF record: settled rail (`record_rail_v`, V) | 1.099 | 1.053 | 0.975 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.28 | 0.19 | 0.17 |
+| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 58.2 | 69.9 | 49.6 |
+| Open-circuit rail, fitted (`model_voc_v`, V) | 1.134 | 1.138 | 1.056 |
+| Output resistance, fitted (`model_rout_gohm`, Gohm) | 0.337 | 12.1 | 0.0273 |
+| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.53 | 0.662 | 127.2 |
+| Worst ring-fit error over the seven levels (%) | 2.4 | 3.7 | 1.2 |
 | Worst rail-load fit error from 0.65 V up (%) | 9.2 | 12.1 | 4.0 |
 
-The slow corner shows the largest error, because its pump settles over about 55 clock periods, so the chain's rail is still rising 200 periods after the step, and the model's single time constant rises a little ahead of it. The 1 nF store reaches 0.75 V after 14 s at ss_cold, which would be about 9,300 ring periods on transistors. Each bench run took about one minute of wall time on three cores, most of it the transistor chain.
+The slow corner shows the largest error, because its pump settles over about 55 clock periods, so the chain's rail is still rising 200 periods after the step, and the model's single time constant rises a little ahead of it. The 1 nF store reaches 0.75 V after 14 s at ss_cold, which would be about 9,500 ring periods on transistors. Each bench run took about one minute of wall time on three cores, most of it the transistor chain.
 
 Three rows hold the model: the specification's `model_agreement` (10 % at tt), `model_agreement_corners` (the same limit at ss_cold and ff_hot, which gates, since both meet it with a wide margin) and `model_settle_200mv` (the model's settled rail at least 0.75 V at every corner). `tests/test_model_fit.py` recovers known parameters from synthetic data for every fit, checks that missing and garbled inputs fail, checks the error figure's known answer, and compiles the Verilog-A source, checks it for event functions and compares its settled rail with the same equations solved in Python.
 

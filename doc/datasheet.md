@@ -27,44 +27,45 @@ Rows that name 0 and 70 C run both temperatures at each corner's process. Mismat
 
 ## Results at every corner
 
-The figures in the two tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit e696a72. The drawn ring's own row comes from `signoff run signoff/sbi_ring.toml` in the same CI run. "Extracted ring" means the drawn ring extracted by Magic with capacitance and the kit's well diodes from the drawn areas beside it, with every other block as its schematic (junction areas, well diodes, MIM bottom plates and estimated wire loads). "Schematic" rows run the detector alone. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
+The figures in the two tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit f49ef68. The drawn ring's own row comes from `signoff run signoff/sbi_ring.toml` in the same CI run. "Extracted sbi_ring" means the drawn ring extracted by Magic with capacitance and the kit's well diodes from the drawn areas beside it, with every other block as its schematic (junction areas, well diodes, MIM bottom plates and estimated wire loads). "Schematic" rows run the detector alone, or the low-input chain, whose ring is not drawn. "Model" rows judge the averaged model, fitted at that corner from block runs with the extracted ring. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
 
 ### Rows of the specification
 
 | Row | Figure | Corner | Limit | Value | Margin | From |
 |---|---|---|---|---|---|---|
-| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.43 at 0 C, 87.49 at 70 C | 27.49 % | extracted ring |
-| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 77.57 at 0 C, 80.83 at 70 C | 17.57 % | extracted ring |
-| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.98 at 0 C, 71.64 at 70 C | 11.64 % | extracted ring |
-| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 86.75 to 95.77 (60 samples) | 26.75 % | extracted ring |
-| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted ring |
-| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.106 | 0.356 V | extracted ring |
-| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.04 | 0.29 V | extracted ring |
-| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9854 | 0.2354 V | extracted ring |
-| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
-| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 42 | 258 | extracted ring |
-| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 64 | 236 | extracted ring |
-| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 69 | 231 | extracted ring |
-| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
-| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.004712 | 9.995 uW | extracted ring |
-| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4785 at 0 C, 0.5873 at 70 C | 0.0285 V | schematic |
+| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 27.51 % | extracted sbi_ring, schematic of the rest |
+| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 77.71 at 0 C, 80.93 at 70 C | 17.71 % | extracted sbi_ring, schematic of the rest |
+| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.98 at 0 C, 71.64 at 70 C | 11.64 % | extracted sbi_ring, schematic of the rest |
+| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 86.78 to 95.78 (60 samples) | 26.78 % | extracted sbi_ring, schematic of the rest |
+| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted sbi_ring, schematic of the rest |
+| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.106 | 0.356 V | extracted sbi_ring, schematic of the rest |
+| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.038 | 0.2884 V | extracted sbi_ring, schematic of the rest |
+| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9918 | 0.2418 V | extracted sbi_ring, schematic of the rest |
+| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 42 | 258 | extracted sbi_ring, schematic of the rest |
+| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 64 | 236 | extracted sbi_ring, schematic of the rest |
+| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 66 | 234 | extracted sbi_ring, schematic of the rest |
+| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.004597 | 9.995 uW | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4785 at 0 C, 0.5873 at 70 C | 0.02849 V | schematic |
 | `detector_trip_rise` | `detector.trip_rise_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4746 at 0 C, 0.5746 at 70 C | 0.0246 V | schematic |
-| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 at 0 C, 0.573 at 70 C | 0.0197 V | schematic |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5481 at 0 C, 0.6412 at 70 C | 0.0088 V | extracted ring |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5168 at 0 C, 0.6127 at 70 C | 0.0373 V | extracted ring |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5608 at 0 C, 0.639 at 70 C | 0.011 V | extracted ring |
-| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.3 at 0 C, 134 at 70 C | 76.3 mV | schematic |
-| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 112.9 at 0 C, 146.3 at 70 C | 82.9 mV | schematic |
+| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 at 0 C, 0.573 at 70 C | 0.01969 V | schematic |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5477 at 0 C, 0.6446 at 70 C | 0.005371 V | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.518 at 0 C, 0.6115 at 70 C | 0.0385 V | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.563 at 0 C, 0.6422 at 70 C | 0.007821 V | extracted sbi_ring, schematic of the rest |
+| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.3 at 0 C, 134 at 70 C | 76.32 mV | schematic |
+| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 112.9 at 0 C, 146.3 at 70 C | 82.91 mV | schematic |
 | `detector_hysteresis` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 78.39 at 0 C, 85.63 at 70 C | 48.39 mV | schematic |
-| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5006 to 0.5474 (30 samples) | 0.0506 V | schematic |
-| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.2 (30 samples) | 75.3 mV | schematic |
-| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted ring |
-| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted ring |
+| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5006 to 0.5474 (30 samples) | 0.05058 V | schematic |
+| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.2 (30 samples) | 75.27 mV | schematic |
+| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted sbi_ring, schematic of the rest |
+| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted sbi_ring, schematic of the rest |
+| `model_agreement` | `model.rail_error_pct` | tt | ≤ 10 % | 0.3041 | 9.696 % | model, fitted from extracted sbi_ring, schematic of the rest |
 
 ### Rows of the project
 
@@ -72,54 +73,72 @@ These rows are the project's own, in `signoff/ticstart.toml` and `signoff/sbi_ri
 
 | Row | Figure | Corner | Limit | Value | Margin | From |
 |---|---|---|---|---|---|---|
-| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted ring |
-| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
-| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted ring |
-| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted ring |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 35 | 265 | extracted ring |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 67 | 233 | extracted ring |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 27 | 273 | extracted ring |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6403 | 0.0097 V | extracted ring |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5669 | 0.0831 V | extracted ring |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7551 | -0.1051 V | extracted ring |
-| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.713 | 0.963 V | extracted ring |
-| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.339 | 0.589 V | extracted ring |
-| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.67 | 0.92 V | extracted ring |
-| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 74.38 to 80.6 (30 samples) | 14.38 % | extracted ring |
-| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 68.69 to 73.04 (30 samples) | 8.69 % | extracted ring |
-| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4564 to 0.5041 (30 samples) | 0.0064 V | schematic |
+| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 35 | 265 | extracted sbi_ring, schematic of the rest |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 69 | 231 | extracted sbi_ring, schematic of the rest |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 27 | 273 | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6404 | 0.009639 V | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5645 | 0.08547 V | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7529 | -0.1029 V | extracted sbi_ring, schematic of the rest |
+| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.714 | 0.9636 V | extracted sbi_ring, schematic of the rest |
+| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.315 | 0.5652 V | extracted sbi_ring, schematic of the rest |
+| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.67 | 0.9203 V | extracted sbi_ring, schematic of the rest |
+| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 75.29 to 79.76 (30 samples) | 15.29 % | extracted sbi_ring, schematic of the rest |
+| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 68.68 to 73.02 (30 samples) | 8.684 % | extracted sbi_ring, schematic of the rest |
+| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4564 to 0.5041 (30 samples) | 0.006398 V | schematic |
 | `detector_hysteresis_mismatch_cold` | `detector.hyst_mv` | tt | ≥ 30 mV | 98.24 to 117.7 (30 samples) | 68.24 mV | schematic |
-| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.538 to 0.6015 (30 samples) | 0.0485 V | schematic |
+| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.538 to 0.6015 (30 samples) | 0.04854 V | schematic |
 | `detector_hysteresis_mismatch_hot` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 72.34 to 98.91 (30 samples) | 42.34 mV | schematic |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.584 at 0 C, 0.6146 at 70 C | 0.0354 V | schematic |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5756 at 0 C, 0.6172 at 70 C | 0.0328 V | schematic |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5763 at 0 C, 0.5833 at 70 C | 0.0667 V | schematic |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.584 at 0 C, 0.6146 at 70 C | 0.03543 V | schematic |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5756 at 0 C, 0.6172 at 70 C | 0.03284 V | schematic |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5763 at 0 C, 0.5833 at 70 C | 0.06673 V | schematic |
 | `detector_trip_rise_fast` | `detector.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7665 | -0.1165 V | schematic |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted ring |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted ring |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 3 | 1 | extracted ring |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted ring |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted ring |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted ring |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 175.4 | 155.4 mV | extracted ring |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 165.9 | 145.9 mV | extracted ring |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 165.5 | 145.5 mV | extracted ring |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 58.75 | 48.75 | extracted ring |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 49.64 | 39.64 | extracted ring |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 27.44 | 17.44 | extracted ring |
-| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.7474 | 29.25 | extracted ring |
-| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 0.3785 | 29.62 | extracted ring |
-| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.547 | 29.45 | extracted ring |
-| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 5.131 | 94.87 nA | extracted ring |
-| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.2808 | 99.72 nA | extracted ring |
-| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 372.9 | -272.9 nA | extracted ring |
-| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | tt | ≥ 60 % | 95.45 at 0 C, 87.57 at 70 C | 27.57 % | extracted ring alone |
-| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ss_cold | ≥ 60 % | 77.64 at 0 C, 80.88 at 70 C | 17.64 % | extracted ring alone |
-| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ff_hot | ≥ 60 % | 94.03 at 0 C, 71.85 at 70 C | 11.85 % | extracted ring alone |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted sbi_ring, schematic of the rest |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted sbi_ring, schematic of the rest |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 2 | 0 | extracted sbi_ring, schematic of the rest |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 174.9 | 154.9 mV | extracted sbi_ring, schematic of the rest |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 165.5 | 145.5 mV | extracted sbi_ring, schematic of the rest |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 164 | 144 mV | extracted sbi_ring, schematic of the rest |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 58.27 | 48.27 | extracted sbi_ring, schematic of the rest |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 49.51 | 39.51 | extracted sbi_ring, schematic of the rest |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 28.32 | 18.32 | extracted sbi_ring, schematic of the rest |
+| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.7642 | 29.24 | extracted sbi_ring, schematic of the rest |
+| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 0.2979 | 29.7 | extracted sbi_ring, schematic of the rest |
+| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.5597 | 29.44 | extracted sbi_ring, schematic of the rest |
+| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 4.768 | 95.23 nA | extracted sbi_ring, schematic of the rest |
+| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.2771 | 99.72 nA | extracted sbi_ring, schematic of the rest |
+| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 354.1 | -254.1 nA | extracted sbi_ring, schematic of the rest |
+| `pump_settle_200mv_mismatch_ff_hot` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9559 to 0.999 (10 samples) | 0.2059 V | extracted sbi_ring, schematic of the rest |
+| `model_agreement_corners` | `model.rail_error_pct` | ss_cold | ≤ 10 % | 1.783 | 8.217 % | model, fitted from extracted sbi_ring, schematic of the rest |
+| `model_agreement_corners` | `model.rail_error_pct` | ff_hot | ≤ 10 % | 0.7735 | 9.226 % | model, fitted from extracted sbi_ring, schematic of the rest |
+| `model_settle_200mv` | `model.rail_model_settled_v` | tt | ≥ 0.75 V | 1.099 | 0.3487 V | model, fitted from extracted sbi_ring, schematic of the rest |
+| `model_settle_200mv` | `model.rail_model_settled_v` | ss_cold | ≥ 0.75 V | 1.053 | 0.3027 V | model, fitted from extracted sbi_ring, schematic of the rest |
+| `model_settle_200mv` | `model.rail_model_settled_v` | ff_hot | ≥ 0.75 V | 0.9749 | 0.2249 V | model, fitted from extracted sbi_ring, schematic of the rest |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | tt | ≥ 60 % | 69.35 at 0 C, 21.72 at 70 C | -38.28 % | schematic |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 0 at 0 C, 0 at 70 C | -60 % | schematic |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 68.62 at 0 C, 0 at 70 C | -60 % | schematic |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | tt | ≥ 60 % | 96.84 at 0 C, 90.53 at 70 C | 30.53 % | schematic |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 73.46 at 0 C, 82.39 at 70 C | 13.46 % | schematic |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 96.88 at 0 C, 79.31 at 70 C | 19.31 % | schematic |
+| `ring_low_startup` | `ready_low.ready` | tt | ≥ 1 | 1 | 0 | schematic |
+| `ring_low_startup` | `ready_low.ready` | ss_cold | ≥ 1 | 1 | 0 | schematic |
+| `ring_low_startup` | `ready_low.ready` | ff_hot | ≥ 1 | 1 | 0 | schematic |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | tt | ≤ 300 | 30 | 270 | schematic |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ss_cold | ≤ 300 | 37 | 263 | schematic |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ff_hot | ≤ 300 | 38 | 262 | schematic |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | tt | ≥ 60 % | 95.49 at 0 C, 87.59 at 70 C | 27.59 % | extracted sbi_ring, schematic of the rest |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ss_cold | ≥ 60 % | 77.78 at 0 C, 80.99 at 70 C | 17.78 % | extracted sbi_ring, schematic of the rest |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ff_hot | ≥ 60 % | 94.03 at 0 C, 71.85 at 70 C | 11.85 % | extracted sbi_ring, schematic of the rest |
 
-The CI run ended SIGNOFF OPEN for `ticstart`, because its open items are on `signoff/pending`. Among them are the rows with a negative margin above: `detector_trip_rise_chain_300mv`, `detector_trip_rise_fast` and the stretch row `park_current`. The drawn ring passed with zero Magic and KLayout DRC errors and an LVS match.
+The CI run ended SIGNOFF OPEN for `ticstart`, because its open items are on `signoff/pending`. Among them are the rows with a negative margin above: `detector_trip_rise_chain_300mv` and `detector_trip_rise_fast`, both recorded as out of reach after three attempts (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. The drawn ring passed with zero Magic and KLayout DRC errors and an LVS match.
 
 ## Measured figures outside CI
 
@@ -194,7 +213,7 @@ The 50 mV aim is met at 0 C at tt and ff_hot only. At 70 C a stage's peak gain a
 
 ## Area
 
-The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in the CI run of e696a72. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The ring shows how much that can be: its own devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing. The header and the pump are nearly all MIM plate, which sets their size. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate at 0.0017 of 0.002 mm2.
+The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in the CI run of f49ef68. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The ring shows how much that can be: its own devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing. The header and the pump are nearly all MIM plate, which sets their size. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate at 0.0017 of 0.002 mm2.
 
 | Block | Cell | Transistors (um2) | MIM (um2) | Area (um2) | Source |
 |---|---|---|---|---|---|
@@ -217,14 +236,14 @@ The ring starts where one stage's gain at its switching point is above 1/cos(pi/
 | Skew, ff against tt, 27 C | `stage_dc`, `skew_ff_hot` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.27) |
 | Temperature, ss, 27 to 0 C | `stage_dc`, `swing_ss_cold` | 20.27 (-4.12) | 1.99 | 1.23 | 77.71 (-3.87) |
 | Temperature, ff, 27 to 70 C | `stage_dc`, `swing_ff_hot` | 54.39 (+4.24) | 1.69 | 4.18 | 71.64 (-16.66) |
-| Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 74.38 least (-3.19) |
-| Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 68.69 least (-2.95) |
+| Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 75.29 least (-2.42) |
+| Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 68.68 least (-2.96) |
 | Extraction, ss_cold, 0 C | `schematic_ss_cold`, `swing_ss_cold` | not run on one stage | | | 77.71 against 76.47 on the schematic (+1.24) |
 | Extraction, ff_hot, 70 C | `schematic_ff_hot`, `swing_ff_hot` | not run on one stage | | | 71.64 against 72.52 on the schematic (-0.88) |
 
-What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 8.7 points of swing above the 60 % limit at ff_hot, 70 C. The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. Every swing in the table is of the extracted ring, so extraction is already inside the other shares, and its own rows compare the schematic ring with the extracted one at the same case. Of the nine cases of `schematic_ring80` (three corners at 0, 27 and 70 C), extraction costs swing only at ff_hot, 70 C. At the others the extracted ring swings 0 to 2.3 points more, and its period is longer (59.9 ms in `swing_ss_cold` against 50.8 ms on the schematic at ss_cold, 0 C). Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin.
+What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 8.7 points of swing above the 60 % limit at ff_hot, 70 C (68.68 %, CI). The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. Every swing in the table is of the extracted ring, so extraction is already inside the other shares, and its own rows compare the schematic ring with the extracted one at the same case. Of the nine cases of `schematic_CORNER` (three corners at 0, 27 and 70 C), extraction costs swing only at ff_hot, 70 C. At the others the extracted ring swings 0 to 2.3 points more, and its period is longer (59.9 ms in `swing_ss_cold` against 50.8 ms on the schematic at ss_cold, 0 C). Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin.
 
-The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.49 %, CI) loses 6.06 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
+The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.51 %, CI) loses 6.06 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
 
 Skew takes most of the gain. The first budget (ticstart architecture, Budgets) gave each share a part of a 15 mV window of Vm, but skew alone moves Vm by 13 mV at 27 C, and at ss_cold, 0 C it sits 19.7 mV under VIN/2. The stage still holds a gain of 1.7 or more there, because the feedback inverter biases the weak device's well forward and pulls Vm back toward the middle (fb sits at 6.7 mV at ss_cold, 0 C, and at 70.9 mV at ff_hot, 70 C).
 

@@ -30,7 +30,7 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **A smaller feedback inverter stopped the ring at tt 70 C.** The feedback inverter's drive slows the ring at 200 mV: with one finger of 2/1.75 and 0.42/3.5 under a 40/1.75 and 13.5/3.5 main inverter the period at ff 70 C fell to 16.8 us, but `ring_low` at 50 mV then stopped at tt 70 C (70.5 % at 0 C), since at 70 C fb must also carry the leakage of its wells. Fix: none kept; the stage keeps three fingers of 6/1.25 and 1.26/3.5.
 
-**Two of ten mismatch samples give no READY at ff 70 C.** A private configuration with 10 mismatch samples of `ready_low` at ff_hot gave READY in 8 samples, and RAIL stalled at about 0.57 V in the other two, with the ring at 18.5, 20.3 and 16.8 us alike. The first chain's `ready` (extracted ring) with 10 samples at ff_hot failed in two samples as well, so the cause is the detector's own current near its trip at ff 70 C, which the pump must feed, and not the ring. No row runs mismatch on the start-up. Open, with no fix in the ring. `ring_low` at 80 mV held in 10 samples each at ss_cold 0 C (69.8 to 75.5 %) and ff_hot 70 C (77.6 to 80.0 %).
+**Two of ten mismatch samples give no READY at ff 70 C.** A private configuration with 10 mismatch samples of `ready_low` at ff_hot gave READY in 8 samples, and RAIL stalled at about 0.57 V in the other two, with the ring at 18.5, 20.3 and 16.8 us alike. The first chain's `ready` (extracted ring) with 10 samples at ff_hot failed in two samples as well, so the cause is not the ring. It was the clock buffer (see "Pump stalled at 0.59 V under mismatch at ff_hot" under Clock buffer and pump), and after its fix ten samples of the first chain's `ready` at ff_hot all rise. `ready_low` under mismatch was not run again. `ring_low` at 80 mV held in 10 samples each at ss_cold 0 C (69.8 to 75.5 %) and ff_hot 70 C (77.6 to 80.0 %).
 
 ## Clock buffer and pump
 
@@ -98,7 +98,7 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **The ring ran on for more than 30 periods after READY at tt.** A 200 pF store on VDDR, sized for a 2 pC clock edge, kept the ring and the pump running from its charge after the header opened. The buffer's real edge charge is about 0.4 pC. Fix: a 20 pF store, after which the ring stops within one to three periods of READY at every corner and `ready_holds` is met. `ready` at tt.
 
-**READY does not hold at 190 mV, ff_hot, 70 C.** Stepping VIN down in `ready` for the datasheet's lowest input for READY (`signoff sim datasheet/datasheet.toml ready --corner ff_hot --samples 0 --at vdd=0.19 --at temp=70`), READY rose after 102 periods at 0.598 V of RAIL, fell again 2.4 periods later, and the ring kept running (`ready_held` = 0). At 180 mV READY never rose within the record, and under 170 mV the pump at ff_hot lifts RAIL by only tens of mV. No row asks for a start-up under 200 mV, where READY rises and holds at every corner, so nothing was changed. The margin on the 200 mV start-up at ff_hot is therefore only about 10 mV of VIN.
+**READY does not hold at 190 mV, ff_hot, 70 C.** Stepping VIN down in `ready` for the datasheet's lowest input for READY (`signoff sim datasheet/datasheet.toml ready --corner ff_hot --samples 0 --at vdd=0.19 --at temp=70`), READY rose after 102 periods at 0.598 V of RAIL, fell again 2.4 periods later, and the ring kept running (`ready_held` = 0). At 180 mV READY never rose within the record, and under 170 mV the pump at ff_hot lifts RAIL by only tens of mV. No row asks for a start-up under 200 mV, where READY rises and holds at every corner. After the clock buffer's fix READY rises at 190 mV after 92 periods and holds (`make sheet-runs`, `floor_ff_hot`), and 180 mV still gives no READY, so the margin on the 200 mV start-up at ff_hot stays at about 10 mV of VIN.
 
 ## Layout
 
