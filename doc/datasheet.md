@@ -219,11 +219,11 @@ The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in th
 |---|---|---|---|---|---|
 | xheader | header | 80 | 10000 | 10080 | estimate |
 | xring | sbi_ring | 915 | 0 | 4064.5 | drawn |
-| xbuffer | clock_buffer | 342 | 0 | 342 | estimate |
+| xbuffer | clock_buffer | 354 | 0 | 354 | estimate |
 | xpump | pump | 224 | 9922 | 10146 | estimate |
 | xdetector | detector | 262 | 1277 | 1539 | estimate |
 | xstop | stop_gate | 27 | 156 | 183 | estimate |
-| total | ticstart |  |  | 26355 | estimate |
+| total | ticstart |  |  | 26367 | estimate |
 
 ## Error budget
 
