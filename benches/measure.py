@@ -285,17 +285,18 @@ def measure_minvin(columns, least_periods=3, least_pct=60.0):
     return {"vin_min_mv": lowest * 1e3}
 
 
+# The low-input chain's benches share their runs with the first ring's, so they measure alike
+START_UP = (lambda columns, vin: measure_ready(columns, vin), ("vin", "iteg", "rail", "ready", "osc", "vddr", "g"))
+SWING = (lambda columns, vin: measure_swing(columns, vin, power=True) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
+         ("vin", "iteg", "osc", "vddr", "g"))
+
 BENCHES = {
-    "ready": (lambda columns, vin: measure_ready(columns, vin),
-              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
-    "ready_low": (lambda columns, vin: measure_ready(columns, vin),
-                  ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
+    "ready": START_UP,
+    "ready_low": START_UP,
     "ramp": (lambda columns, vin: measure_ready(columns, vin, after=False),
              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
-    "ring80": (lambda columns, vin: measure_swing(columns, vin, power=True) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
-               ("vin", "iteg", "osc", "vddr", "g")),
-    "ring_low": (lambda columns, vin: measure_swing(columns, vin, power=True) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
-                 ("vin", "iteg", "osc", "vddr", "g")),
+    "ring80": SWING,
+    "ring_low": SWING,
     "settle": (lambda columns, vin: measure_settle(columns), ("rail",)),
     "quiet": (lambda columns, vin: measure_quiet(columns), ("iteg_ready", "iteg_disabled")),
     "minvin": (lambda columns, vin: measure_minvin(columns), ("vin", "level", "osc", "vddr")),
