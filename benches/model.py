@@ -267,7 +267,7 @@ wrdata chain_rail.txt rail osc vddr vin
         moment = start + CHAIN_PERIODS * period
         if moment > time[-1]:
             raise MeasureError(f"the chain's record ends before {CHAIN_PERIODS} periods")
-        return {"period": period, "start": start, "moment": moment,
+        return {"period": period, "start": start, "moment": moment, "time": time, "rails": columns["rail"],
                 "rail": float(np.interp(moment, time, columns["rail"]))}
 
     # Model runs
@@ -420,9 +420,8 @@ def main():
 
 def write_rails(path, chain, columns, points=401):
     """The transistors' and the model's rails from the step to the compared moment, on one grid."""
-    data = read_waveforms(path.parent / "chain_rail.txt", ["rail"])
     grid = np.linspace(0, chain["moment"], points)
-    table = np.column_stack([grid, np.interp(grid, data["time"], data["rail"]),
+    table = np.column_stack([grid, np.interp(grid, chain["time"], chain["rails"]),
                              np.interp(grid, columns["time"], columns["rail"])])
     np.savetxt(path, table, fmt="%.6e", header="time rail_transistor rail_model", comments="")
 
