@@ -23,16 +23,27 @@ tables-check: setup
 	$(PYTHON) tools/tables.py -j $(JOBS) --out build/tables --summary build/tables/device_tables.md
 	diff -u doc/device_tables.md build/tables/device_tables.md
 
-# Drawn ring: GDS into build/, its well-diode cell and picture are committed
+# Drawn blocks. layout/BLOCK.py writes the GDS into build/layout, the picture doc/BLOCK.png and, for
+# the blocks in DRAWN_WELLS, the well-diode cell circuits/BLOCK_wells.spice. The picture and the well
+# cell are committed, and layout-check draws every block afresh and fails on any that differs
+DRAWN := sbi_ring
+DRAWN_WELLS := sbi_ring
+
 layout: setup
-	$(PYTHON) layout/sbi_ring.py --gds build/layout/sbi_ring.gds --wells circuits/sbi_ring_wells.spice
+	@for block in $(DRAWN); do \
+	  case " $(DRAWN_WELLS) " in *" $$block "*) wells="--wells circuits/$${block}_wells.spice";; *) wells="";; esac; \
+	  echo "$(PYTHON) layout/$$block.py --gds build/layout/$$block.gds $$wells"; \
+	  $(PYTHON) layout/$$block.py --gds build/layout/$$block.gds $$wells || exit 1; \
+	done
 
 layout-check: setup
-	$(PYTHON) layout/sbi_ring.py --gds build/layout/sbi_ring.gds --wells build/layout/sbi_ring_wells.spice
-	diff -u circuits/sbi_ring_wells.spice build/layout/sbi_ring_wells.spice
+	$(PYTHON) tools/layout_check.py $(DRAWN) --wells $(DRAWN_WELLS) --gds build/layout --out build/layout/check
 
 picture: setup
-	$(PYTHON) layout/sbi_ring.py --png doc/sbi_ring.png
+	@for block in $(DRAWN); do \
+	  echo "$(PYTHON) layout/$$block.py --png doc/$$block.png"; \
+	  $(PYTHON) layout/$$block.py --png doc/$$block.png || exit 1; \
+	done
 
 # Averaged Verilog-A model, compiled by OpenVAF for ngspice
 MODEL_OSDI := build/models/ticstart_avg.osdi

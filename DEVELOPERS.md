@@ -20,6 +20,7 @@
 - Plain ngspice decks in `benches/`. Every figure is printed as `name = number`.
 - Test inputs that we write go in `tests/cases/`, files from elsewhere in `tests/fixtures/`.
 - Never commit GDS, waveforms or extraction output.
+- After a change to a layout script, run `make layout picture` and commit the picture (`doc/BLOCK.png`) and well-diode cell (`circuits/BLOCK_wells.spice`) that it rewrites, or `make layout-check` fails. A new layout script goes into the Makefile's `DRAWN` list, and into `DRAWN_WELLS` when it has wells of its own nets.
 - Each design failure gets a short entry in `doc/failures.md`, with its cause and fix.
 - A figure that is not met stays on `signoff/pending` with its best value and the reason.
 - The datasheet's figures outside CI come from `make record`, `make plots` and `make sheet-runs`; `doc/datasheet.md` names the run of each.

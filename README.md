@@ -197,8 +197,8 @@ The project needs these tools on the machine: ngspice (45), OpenVAF (the OpenVAF
 make sim        # the ready bench at typical, printing its figures
 make test       # what CI runs: unit tests, device tables, layout check, both signoff runs, pending list
 make tables     # device tables into build/tables and doc/device_tables.md
-make layout     # the drawn ring into build/layout/sbi_ring.gds, and circuits/sbi_ring_wells.spice
-make picture    # doc/sbi_ring.png
+make layout     # each drawn block's GDS into build/layout, and its well-diode cell (circuits/sbi_ring_wells.spice)
+make picture    # each drawn block's picture (doc/sbi_ring.png)
 make crossings  # benches at the crossings of the ranges, outside CI (crossings/crossings.toml, doc/crossings.md)
 make models     # the averaged model, compiled by OpenVAF into build/models/ticstart_avg.osdi
 make record     # the model bench at tt, ss_cold and ff_hot into build/record, and a table of the 1 nF record
@@ -206,7 +206,7 @@ make plots      # the plot runs into build/sheet, the record into build/record, 
 make sheet-runs # the datasheet's other runs into build/sheet (floor, 300 mV, skew, extraction, stage sweeps)
 ```
 
-The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
+The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). The drawn blocks are listed in the Makefile (`DRAWN`, today only `sbi_ring`). Their pictures and well-diode cells are committed, and the layout check (`make layout-check`, part of `make test`) draws every block afresh and fails when a committed picture or well cell is missing or differs from the drawing in a single byte. All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
 
 ## Files
 
@@ -216,9 +216,9 @@ The layout needs Magic, netgen and KLayout on the machine for `signoff run signo
 | `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
 | `models/` | `ticstart_avg.va`, the averaged Verilog-A model, `wells.spice`, the kit's well-diode cards with their corner multipliers, and `spice.toml`, the simulator settings that both configurations include |
 | `signoff/` | The two configurations, the project's copy of the locked limits and the pending list |
-| `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk) |
+| `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk), which also draws its picture and writes its well-diode cell |
 | `crossings/` | The configuration for the crossings of the ranges |
 | `datasheet/` | The configuration of the datasheet's runs, outside CI |
-| `tools/` | Device tables (`tables.py`, `kit.py`), the results table, the model's record table, the area estimate and the datasheet's plots |
-| `tests/` | Measurement tests, their cases and the planted faults |
-| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, the layout picture |
+| `tools/` | Device tables (`tables.py`, `kit.py`), the layout check (`layout_check.py`), the results table, the model's record table, the area estimate and the datasheet's plots |
+| `tests/` | Unit tests of the measurements, the tools and the layout check, their cases and the planted faults |
+| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, and the picture of each drawn block (`sbi_ring.png`), which `make picture` draws |

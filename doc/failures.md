@@ -108,6 +108,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Other device sizes broke the drawing.** The script reads W and L from `circuits/sbi_stage.spice`, so we drew the ring with four other size sets (main nfet 4 to 20 um, main pfet 3/4 to 12/3, feedback pfet L of 0.5 to 4) and ran DRC and LVS on each. They showed licons spaced 0.165 um where the column's first licon was off the 5 nm grid (licon.2), the pfet source bar 0.135 um from the drain columns with three fingers (li.3), the feedback pfet's gate contact merged with its source contact at L = 0.5 (osc, oscb and VDDR shorted), the fb li missing the p-well tap under a 3 um feedback nfet, and two VDDR vias overlapping (via.1a). Fix: licons placed on the grid, the bar 0.45 um above the diffusion, VDDR taken to the feedback pfet through the ring's tap, the tap's li carried down to the fb li, and one via joining both VDDR stubs. All five size sets then passed both DRC decks and LVS.
 
+**A stale layout picture.** `doc/sbi_ring.png` still showed the first-cut ring (a pitch of about 12.5 um, 135 um long) after the ring had been redrawn at 17.6 um (190.5 by 21.3 um), because only the well-diode cell was compared with the script, and the picture changes only when `make picture` is run. matplotlib also wrote its version into the file and cropped the figure to its text, so two drawings could not be compared byte for byte. Fix: the script draws at a fixed size and DPI with matplotlib's built-in settings and no version in the file, the picture was drawn again, and `make layout-check` (`tools/layout_check.py`, run by `make test`) now draws every block of the Makefile's `DRAWN` list afresh and fails when its committed picture or well cell is missing or differs by a byte. `tests/test_layout_check.py` shows that one changed pixel, one changed well number or a missing file fails it.
+
 ## Averaged model
 
 **Ring fit 217 % off at ff_hot.** The model bench sizes each ring level's first probe window from the 200 mV period, and at 300 mV, ff_hot, that window (9.9 us) ended before the 10 us input step. Both ring nodes then sat at a few aV, where rounding crosses half of VDDR, so the probe took the noise as four edges and the level read 0.45 us instead of 1.95 us. The ring fit bent to follow it, and the model's rail missed the transistors' by 11.1 %. Fix: each level's first window starts 20 us after zero, and the level counts only edges at which VDDR is above half the input level. `model` at ff_hot: 1.3 % worst ring fit, 0.7 % rail error.
