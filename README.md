@@ -47,23 +47,6 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 **EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.28 nA at ss_cold, 4.8 nA at tt and 354 nA at ff_hot (`park_current` in the table below, CI run of f49ef68), where RAIL had fallen to 0.27 to 0.31 V in earlier `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
 
-## Low-input ring
-
-`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
-
-The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block, on commit 88edd2d (with the clock buffer's series-pair PMOS).
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 69.35, 21.72 % | stopped, stopped | 68.62 %, stopped |
-| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.84, 90.53 % | 73.46, 82.39 % | 96.88, 79.31 % |
-| READY after a 200 mV step (`ring_low_startup`) | 1 | 1 | 1 |
-| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 30 | 37 | 38 |
-| RAIL at READY, READY held until the ring stops (printed, no row) | 0.579 V, 1 | 0.515 V, 1 | 0.623 V, 1 |
-| Ring period at 200 mV (period probe of `ready_low`) | 180 us | 2.87 ms | 20.1 us |
-
-For comparison, the first ring in `ring80` at 50 mV swings 52 % at tt, 27 C and stops at ss_cold, 0 C and ff_hot, 70 C (`make plot-runs`). At 50 mV the low-input ring does not run at ss_cold, nor at ff_hot 70 C, and swings only 21.7 % at tt 70 C, so the 50 mV row misses its aim there. Under mismatch at 80 mV, ten fixed-seed samples held 69.8 to 75.5 % at ss_cold, 0 C and 77.6 to 80.0 % at ff_hot, 70 C (a private configuration under `build/`, before the buffer change). The ring is not drawn, and its swing at 80 mV is judged on its schematic only.
-
 ## Results
 
 The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (commit f49ef68; the commit after it changes only this README, the datasheet, the failures log, the pending list, and `tools/results_table.py`, which now also reads a library-wide layout key, with its test), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which, and names the averaged model where a row judges it. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
@@ -117,6 +100,23 @@ The figures below come from one `signoff run signoff/ticstart.toml`, the one ins
 An empty cell is a corner at which the row is not asked for. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss are `detector_trip_rise_fast` and `detector_trip_rise_chain_300mv`, both recorded as out of reach after three attempts (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. They and the cases that no row runs are listed in `signoff/pending`, which CI prints. `doc/crossings.md` has the figures at the crossings of the ranges, and `doc/datasheet.md` every row's margin at each corner.
 
 The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): SIGNOFF PASS: zero Magic and KLayout DRC errors, LVS match, 4064.5 um2 (190.5 by 21.3 um), and the ring alone with its well diodes, buffer and pump at 80 mV (`ring_alone_swing_80mv`, at least 60 %) swings 95.49 and 87.59 % (tt, 0 and 70 C), 77.78 and 80.99 % (ss_cold) and 94.03 and 71.85 % (ff_hot); its planted fault (`tests/faults/ring_tap_missing.patch`, one p-well tap left out) fails LVS as it must. The other planted faults fail their rows in the ticstart run: `stop_gate_no_en_pmos` fails `quiet_current_disabled`; `sbi_feedback_from_input` (feedback inverter fed from the stage input, in the schematic and the layout script, rebuilt with `make layout`) fails `ring_swing_80mv`; and `pump_clock_phase` (the third pump stage with both flying capacitors on CLK) fails `pump_settle_200mv` and, through the model fitted from the patched pump, `model_settle_200mv`.
+
+## Low-input ring
+
+`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
+
+The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block, on commit 88edd2d (with the clock buffer's series-pair PMOS).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 69.35, 21.72 % | stopped, stopped | 68.62 %, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.84, 90.53 % | 73.46, 82.39 % | 96.88, 79.31 % |
+| READY after a 200 mV step (`ring_low_startup`) | 1 | 1 | 1 |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 30 | 37 | 38 |
+| RAIL at READY, READY held until the ring stops (printed, no row) | 0.579 V, 1 | 0.515 V, 1 | 0.623 V, 1 |
+| Ring period at 200 mV (period probe of `ready_low`) | 180 us | 2.87 ms | 20.1 us |
+
+For comparison, the first ring in `ring80` at 50 mV swings 52 % at tt, 27 C and stops at ss_cold, 0 C and ff_hot, 70 C (`make plot-runs`). At 50 mV the low-input ring does not run at ss_cold, nor at ff_hot 70 C, and swings only 21.7 % at tt 70 C, so the 50 mV row misses its aim there. Under mismatch at 80 mV, ten fixed-seed samples held 69.8 to 75.5 % at ss_cold, 0 C and 77.6 to 80.0 % at ff_hot, 70 C (a private configuration under `build/`, before the buffer change). The ring is not drawn, and its swing at 80 mV is judged on its schematic only.
 
 ## Benches
 
