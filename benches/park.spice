@@ -16,6 +16,9 @@ cready ready 0 20f
 * (at tt a hard turn-on held the run for more than 20 min at the crossing).
 bset 0 park i = 1u * 0.5 * (1 + tanh((v(rail) - 0.35) / 2m)) * max(1 - v(park), 0)
 cpark park 0 1p
+* Only the capacitor holds park at DC, so the operating point is singular there and ngspice would
+* fall back to a transient one. The latch starts open
+.ic v(park)=0
 ben drive 0 v = v(rail) * (1 - min(max(v(park), 0), 1))
 ren drive en 10k
 
