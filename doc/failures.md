@@ -94,7 +94,7 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **The park bench ran past signoff's 30 min time-out at tt and ss_cold.** Its latch switched on hard at 0.35 V of RAIL, and the time step collapsed at the crossing: 16 periods of the 200 mV ring took 14 s, 20 periods did not finish in 400 s. Fix: the latch's current turns on over a few mV around 0.35 V (a tanh of 2 mV). `park` then took 31 s (tt), 40 s (ss_cold) and 29 s (ff_hot) of wall time.
 
-**The park bench's operating point came from ngspice's transient fallback.** signoff noted that the operating point of `park` converged only by the transient fallback, at every corner. The run's log named the node: "singular matrix: check node park", through gmin and source stepping. The latch node `park` has only its capacitor and a behavioural current source that is zero, with zero slope, while RAIL is at 0 V, so at DC nothing holds it. Fix: `.ic v(park)=0` in the deck, which holds the latch open during the operating point. The operating point now converges at once, and `iin_park_na` reads 4.7672 nA at tt (4.7675 before), 0.27571 nA at ss_cold (0.27707) and 354.14 nA at ff_hot (unchanged), one `signoff sim signoff/ticstart.toml park --corner CORNER --samples 0` each. `ready` and `quiet` at tt show no such fallback.
+**A floating latch node in the park bench.** The operating point of `park` converged only by ngspice's transient fallback at tt, ss_cold and ff_hot ("Transient op finished" in each run's log, which signoff reports as a note). The log named the node: "singular matrix: check node park", through gmin and source stepping. The latch node `park` has only its capacitor and a behavioural current source that is zero, with zero slope, while RAIL is at 0 V, so at DC nothing holds it. Fix: `.ic v(park)=0` in the deck, which holds the latch open during the operating point. The operating point now converges at once, and `iin_park_na` reads 4.7672 nA at tt (4.7675 before), 0.27571 nA at ss_cold (0.27707) and 354.14 nA at ff_hot (unchanged), one `signoff sim signoff/ticstart.toml park --corner CORNER --samples 0` each. `ready` and `quiet` at tt show no such fallback.
 
 **A clean run read as aborted.** `settle` at ff with high R and C, 200 mV, ended with "the transient stopped at 0.00233038 s of 0.00233038 s": the last point fell a few ppm short of the stop time, outside the 1 ppm that `run_check` allowed. Fix: 0.01 % in `run_check` and in the period probe. `make crossings`.
 
