@@ -94,6 +94,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **The park bench ran past signoff's 30 min time-out at tt and ss_cold.** Its latch switched on hard at 0.35 V of RAIL, and the time step collapsed at the crossing: 16 periods of the 200 mV ring took 14 s, 20 periods did not finish in 400 s. Fix: the latch's current turns on over a few mV around 0.35 V (a tanh of 2 mV). `park` then took 31 s (tt), 40 s (ss_cold) and 29 s (ff_hot) of wall time.
 
+**A floating latch node in the park bench.** The operating point of `park` converged only by ngspice's transient fallback at tt, ss_cold and ff_hot ("Transient op finished" in each run's log, which signoff reports as a note). The log named the node: "singular matrix: check node park", through gmin and source stepping. The latch node `park` has only its capacitor and a behavioural current source that is zero, with zero slope, while RAIL is at 0 V, so at DC nothing holds it. Fix: `.ic v(park)=0` in the deck, which holds the latch open during the operating point. The operating point now converges at once, and `iin_park_na` reads 4.7672 nA at tt (4.7675 before), 0.27571 nA at ss_cold (0.27707) and 354.14 nA at ff_hot (unchanged), one `signoff sim signoff/ticstart.toml park --corner CORNER --samples 0` each. `ready` and `quiet` at tt show no such fallback.
+
 **A clean run read as aborted.** `settle` at ff with high R and C, 200 mV, ended with "the transient stopped at 0.00233038 s of 0.00233038 s": the last point fell a few ppm short of the stop time, outside the 1 ppm that `run_check` allowed. Fix: 0.01 % in `run_check` and in the period probe. `make crossings`.
 
 **The ring ran on for more than 30 periods after READY at tt.** A 200 pF store on VDDR, sized for a 2 pC clock edge, kept the ring and the pump running from its charge after the header opened. The buffer's real edge charge is about 0.4 pC. Fix: a 20 pF store, after which the ring stops within one to three periods of READY at every corner and `ready_holds` is met. `ready` at tt.
@@ -107,6 +109,8 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **mcon not covered by li (KLayout ct.4).** 33 contacts of the main pfet sat 0.2 um above the edge of the diffusion, where the li of a licon column, which stopped 0.08 um past its first licon, did not reach. Fix: the li of every licon column spans at least the whole diffusion or tap. `signoff run signoff/sbi_ring.toml --only drc,lvs,pex`.
 
 **Other device sizes broke the drawing.** The script reads W and L from `circuits/sbi_stage.spice`, so we drew the ring with four other size sets (main nfet 4 to 20 um, main pfet 3/4 to 12/3, feedback pfet L of 0.5 to 4) and ran DRC and LVS on each. They showed licons spaced 0.165 um where the column's first licon was off the 5 nm grid (licon.2), the pfet source bar 0.135 um from the drain columns with three fingers (li.3), the feedback pfet's gate contact merged with its source contact at L = 0.5 (osc, oscb and VDDR shorted), the fb li missing the p-well tap under a 3 um feedback nfet, and two VDDR vias overlapping (via.1a). Fix: licons placed on the grid, the bar 0.45 um above the diffusion, VDDR taken to the feedback pfet through the ring's tap, the tap's li carried down to the fb li, and one via joining both VDDR stubs. All five size sets then passed both DRC decks and LVS.
+
+**A stale layout picture.** `doc/sbi_ring.png` still showed the first-cut ring (a pitch of about 12.5 um, 135 um long) after the ring had been redrawn at 17.6 um (190.5 by 21.3 um), because only the well-diode cell was compared with the script, and the picture changes only when `make picture` is run. matplotlib also wrote its version into the file and cropped the figure to its text, so two drawings could not be compared byte for byte. Fix: the script draws at a fixed size and DPI with matplotlib's built-in settings and no version in the file, the picture was drawn again, and `make layout-check` (`tools/layout_check.py`, run by `make test`) now draws every block of the Makefile's `DRAWN` list afresh and fails when its committed picture or well cell is missing or differs by a byte. `tests/test_layout_check.py` shows that one changed pixel, one changed well number or a missing file fails it.
 
 ## Averaged model
 
