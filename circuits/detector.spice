@@ -4,10 +4,10 @@
 * The trip is the rail at which a stacked nfet on a 3/8 tap of RAIL sinks more than four copies of
 * a reference current, the leakage of nfets at zero gate drive. The 2/4 sink against 4/0.5
 * references carries part of the short-channel threshold difference, so the trip rises 1.5 mV/K
-* (0.478 V at 0 C, 0.587 V at 70 C, tt, on the slow ramp of the detector bench) instead of the
-* 2 mV/K of a ratio of like devices, and the three corners agree within 10 mV at 0 C and 15 mV at
-* 70 C. Every node that follows RAIL carries capacitance in the ratio of its DC level, so the trip
-* holds at the pump's 0.1 V/ms (0.58 to 0.62 V); at 25 V/ms the reference cannot bias up in time.
+* (0.48 V at 0 C, 0.59 V at 70 C, tt, on the slow ramp of the detector bench) instead of the
+* 2 mV/K of a ratio of like devices. Every node that follows RAIL carries capacitance in the ratio
+* of its DC level, the mirror gate included, so the trip holds at the pump's 0.1 V/ms and moves
+* less at the faster slopes of the 300 mV start-up.
 
 * divider
 * Eight identical diode nfets, each in its own p-well on its source, so that the taps are exactly
@@ -79,16 +79,16 @@ xcut4 sense x cut4 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.12
 xsink1 sense tap3 sink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2 sink tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* sense rides RAIL while READY is low, so its capacitance must sit on RAIL too. Without this
-* 20 fF the sink's drain and wires held it back on a 0.1 V/ms ramp, and READY rose at 0.40 V at
-* tt 0 C (0.39 V at ss_cold with 10 fF)
-xride rail sense sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-cride_plate sense vss 0.3f
+* mirror gate held to RAIL
+* The references cannot move the mirror gate at the pump's fast slopes, so 100 fF to RAIL keep its
+* gate drive at what it was, and the second stage's small gate replaces the 20 fF that once held
+* sense to RAIL. At ff_hot, 70 C, the 25 V/ms trip fell from 0.77 to 0.75 V with both changes.
+xhold rail bias sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * second stage
-* The pfet copies the mirror, so x rises once sense falls to about the mirror gate, well before
-* mid-rail. Its load is eight references, less than the mirror's nine.
-xsecond x sense rail rail sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* x rises once sense falls a pfet threshold under RAIL. A 0.42/4 gate puts a quarter of the old
+* 1/4's capacitance on sense, and a shorter one leaked enough at ff to lift x below 0.3 V of RAIL.
+xsecond x sense rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xload1 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload3 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -99,11 +99,15 @@ xload7 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xload8 x vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * outputs
-* Short pfets, so READYB follows RAIL at 25 V/ms and the stop gate keeps G low while pumping
+* READYB's short pfet follows RAIL at 25 V/ms, so the stop gate keeps G low while pumping. READY's
+* inverter is skewed the other way: with READYB at RAIL its nfet holds READY under a tenth of RAIL
+* from 0.1 V up, where a 0.42/4 nfet against a 0.42/1 pfet let READY follow RAIL at ff_hot.
+* x carries a MIM to VSS so that it does not ride RAIL into READYB's threshold on a fast ramp.
 xbarp readyb x rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbarn readyb x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutp ready readyb rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutn ready readyb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutp ready readyb rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoutn ready readyb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xxcap x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * wells
 * p-well of each divider unit 2 x 10 um, all eight in one deep n-well of 30 x 14 um on RAIL
