@@ -11,6 +11,7 @@ import numpy as np
 
 # READY counts as high only above both of these, so that a leakage ratio at a low rail never passes
 READY_FLOOR_V = 0.225
+LOW_RAIL_V = (0.1, 0.42)
 READY_RAIL_SHARE = 0.5
 
 # READY must never count as high while RAIL is under this level: the lowest falling trip of the
@@ -112,7 +113,7 @@ def mean_over(time, values, start, stop):
 
 # Benches
 
-def measure_ready(columns, vin_level, settle_periods=3, after=True):
+def measure_ready(columns, vin_level, settle_periods=3, after=True, low_rail=False):
     """Start-up from an input step: whether and when READY rises, and (after) whether it holds while the ring stops."""
     time, rail, ready, osc, vddr = (columns[name] for name in ("time", "rail", "ready", "osc", "vddr"))
     start = step_time(time, columns["vin"], vin_level)
@@ -126,6 +127,8 @@ def measure_ready(columns, vin_level, settle_periods=3, after=True):
     power = columns["vin"] * columns["iteg"]
     found["pin_uw"] = abs(mean_over(time, power, start, stop)) * 1e6
     found["g_peak_mv"] = float(np.max(columns["g"][(time >= start) & (time < stop)])) * 1e3
+    if low_rail:
+        found["ready_share_low_rail"] = low_rail_share(time, ready, rail, start, stop)
     if moment is None:
         found["rail_at_ready_v"] = float(rail[-1])
         if after:
@@ -153,6 +156,15 @@ def measure_ready(columns, vin_level, settle_periods=3, after=True):
     span = (time >= moment) & (time <= quiet_until)
     found["ready_held"] = int(bool(np.all(ready_high(ready[span], rail[span]))))
     return found
+
+
+def low_rail_share(time, ready, rail, start, stop):
+    """Largest READY/RAIL while RAIL lies between 0.1 and 0.42 V, from start until READY first rises."""
+    low, high = LOW_RAIL_V
+    inside = (time >= start) & (time < stop) & (rail >= low) & (rail <= high)
+    if not inside.any():
+        raise MeasureError(f"RAIL never lies between {low} and {high} V before READY rises")
+    return float(np.max(ready[inside] / rail[inside]))
 
 
 def ring_period(edges, before):
@@ -291,7 +303,7 @@ SWING = (lambda columns, vin: measure_swing(columns, vin, power=True) | {"g_peak
          ("vin", "iteg", "osc", "vddr", "g"))
 
 BENCHES = {
-    "ready": START_UP,
+    "ready": (lambda columns, vin: measure_ready(columns, vin, low_rail=True), START_UP[1]),
     "ready_low": START_UP,
     "ramp": (lambda columns, vin: measure_ready(columns, vin, after=False),
              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),

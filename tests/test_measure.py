@@ -112,6 +112,34 @@ def test_ramp_reports_no_hold():
     assert "ready_held" not in found
 
 
+def test_ready_share_at_low_rail_known_answer():
+    found = measure.measure_ready(start_up(), 0.2, after=False, low_rail=True)
+    assert found["ready_share_low_rail"] == pytest.approx(0.01, rel=1e-6)
+
+
+def test_ready_share_takes_the_largest_in_either_order():
+    rising = start_up()
+    rail = rising["rail"]
+    early_peak = np.where((rail > 0.15) & (rail < 0.2), 0.4 * rail, 0.2 * rail)
+    late_peak = np.where((rail > 0.3) & (rail < 0.35), 0.4 * rail, 0.2 * rail)
+    for ready in (early_peak, late_peak):
+        case = dict(rising, ready=np.where(rising["time"] >= 600e-6, rail, ready))
+        assert measure.measure_ready(case, 0.2, after=False, low_rail=True)["ready_share_low_rail"] == pytest.approx(0.4, rel=1e-6)
+
+
+def test_ready_share_outside_the_low_rail_window_is_ignored():
+    rising = start_up()
+    rail = rising["rail"]
+    ready = np.where(rail < 0.09, 0.9 * rail, 0.1 * rail)
+    case = dict(rising, ready=np.where(rising["time"] >= 600e-6, rail, ready))
+    assert measure.measure_ready(case, 0.2, after=False, low_rail=True)["ready_share_low_rail"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_ready_share_needs_the_low_rail_window():
+    with pytest.raises(measure.MeasureError, match="between 0.1 and 0.42"):
+        measure.measure_ready(start_up(rail_stall=0.09), 0.2, after=False, low_rail=True)
+
+
 def test_ready_periods_follow_the_period():
     assert measure.measure_ready(start_up(period=20e-6), 0.2)["ready_periods"] == 25
 
