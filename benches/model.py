@@ -23,9 +23,21 @@ WORKERS = 3
 
 LEVELS = [0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3]
 CHAIN_PERIODS = 200
+CHAIN_CAP = 5e-12
 RECORD_CAP = 1e-9
 RECORD_LEVEL = 0.75
 DETECTOR_TOP = 1.4
+
+# Rise: the model's time to each level against the stop-open chain's, on 5 pF and on a 50 pF store
+RISE_LEVELS = [round(0.3 + 0.05 * index, 2) for index in range(10)]
+STORE_CAP = 50e-12
+# The store's chain ends a few periods after RAIL passes the top level, or at this bound
+STORE_PERIODS = 2000
+STORE_AFTER = 5
+# Its rail and ring move slowly against the step, so half the chain's step count a period does
+STORE_STEPS = 50
+STORE_SEGMENT = 50
+STORE_PATIENCE = 10
 
 # Pump runs on a small output capacitance, long enough to fit the rail's exponential settling
 PUMP_PERIODS = 300
@@ -218,7 +230,7 @@ wrdata detector_ramp.txt rail idd
 vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
 rteg teg vin 10
 xchain vin rail ready en 0 open_chain
-crail rail 0 5p
+crail rail 0 {CHAIN_CAP:.6g}
 ren rail en 100k
 cready ready 0 20f
 
@@ -270,6 +282,81 @@ wrdata chain_rail.txt rail osc vddr vin
         return {"period": period, "start": start, "moment": moment, "time": time, "rails": columns["rail"],
                 "rail": float(np.interp(moment, time, columns["rail"]))}
 
+    def store(self, period):
+        """Stop-open chain on a 50 pF store, from the step until a few periods after RAIL passes the top
+        rise level, with the period of the ring's own 200 mV run."""
+        top = max(RISE_LEVELS)
+        step = period / STORE_STEPS
+        deck = f"""* Stop-open chain: {self.vdd} V step, a {STORE_CAP * 1e12:.3g} pF store and the detector on RAIL, until RAIL passes {top} V
+{self.includes()}
+.include {BENCHES}/open_chain.spice
+vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
+rteg teg vin 10
+xchain vin rail ready en 0 open_chain
+crail rail 0 {STORE_CAP:.6g}
+ren rail en 100k
+cready ready 0 20f
+
+.control
+save v(rail) v(vin)
+let stop = {10e-6 + STORE_PERIODS * period:.6g}
+let goal = stop
+let fired = 0
+
+* The run goes on in segments of {STORE_SEGMENT} periods. It ends a few periods after RAIL passes the top
+* level, or once a segment's gain would need more than {STORE_PATIENCE} segments to get there, so that a
+* weak pump (the planted fault) stops early. A run that stops short of a segment's end was aborted,
+* and run_check below ends the bench.
+let before = 0
+let next = {10e-6 + STORE_SEGMENT * period:.6g}
+let going = 1
+stop when v(rail) > {top}
+stop when time > $&next
+tran {step:.6g} $&stop 0 {step:.6g}
+while going > 0.5
+  let now = time[length(time) - 1]
+  let level = v(rail)[length(time) - 1]
+  let going = 0
+  if level > {top}
+    delete all
+    let goal = now + {STORE_AFTER * period:.6g}
+    stop when time > $&goal
+    resume
+  else
+    if now >= next
+      if now < stop * 0.9999
+        if (level - before) * {STORE_PATIENCE} < {top} - level
+          echo store: RAIL stalls at $&level V
+          let goal = now
+        else
+          let before = level
+          let next = next + {STORE_SEGMENT * period:.6g}
+          let going = 1
+          delete all
+          stop when v(rail) > {top}
+          stop when time > $&next
+          resume
+        end
+      end
+    end
+  end
+end
+.endc
+.include {BENCHES}/run_check.spice
+.control
+let rail = v(rail)
+let vin = v(vin)
+set wr_singlescale
+set wr_vecnames
+wrdata store_rail.txt rail vin
+.endc
+.end
+"""
+        self.run("store", deck)
+        columns = read_waveforms(self.work / "store_rail.txt", ["rail", "vin"])
+        time = columns["time"]
+        return {"start": step_time(time, columns["vin"], self.vdd), "time": time, "rails": columns["rail"]}
+
     # Model runs
 
     def model_deck(self, title, params, cap, stop, step, name, level=None):
@@ -304,6 +391,24 @@ wrdata {name}.txt rail vin
         columns = read_waveforms(self.work / f"{name}.txt", ["rail", "vin"])
         return columns
 
+    def rise_error(self, label, model, chain):
+        """The model's time to each rise level from the step against the chain's, worst as % of the chain's.
+
+        A rail that never reaches a level leaves the figure unprinted, so that its row fails as not
+        measured while the other rows are judged on their own figures (a weak pump's settled rail).
+        """
+        model_start = step_time(model["time"], model["vin"], self.vdd)
+        try:
+            chain_times = model_fit.rise_times(chain["time"], chain["rails"], chain["start"], RISE_LEVELS)
+            model_times = model_fit.rise_times(model["time"], model["rail"], model_start, RISE_LEVELS)
+        except model_fit.NeverReached as error:
+            print(f"model: no rise_error_{label}_pct: {error}", file=sys.stderr)
+            return None
+        error, worst = model_fit.rise_error_pct(model_times, chain_times)
+        show(f"rise_error_{label}_pct", error, 4)
+        show(f"rise_worst_level_{label}_v", RISE_LEVELS[worst])
+        return chain_times, model_times
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
@@ -325,19 +430,21 @@ def main():
     vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     bench = Bench(work, Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), vdd, temp)
 
-    # Block runs beside the chain
+    # Block runs beside the two chains
     with ThreadPoolExecutor(WORKERS) as pool:
         chain_job = pool.submit(bench.chain)
         first = pool.submit(bench.ring_level, vdd, 200e-6)
         detector_job = pool.submit(bench.detector)
 
-        # The other levels start from 12 periods of a guess from the first level, after the step
+        # The store's chain and the other levels take their periods from the first level
         found = first.result()
         freq = 1 / found["period"]
+        store_job = pool.submit(bench.store, found["period"])
         rout = model_fit.STAGES / (freq * model_fit.C_FLY)
         pump_jobs = [pool.submit(bench.pump, "pump_open", freq, None),
                      pool.submit(bench.pump, "pump_loaded", freq, PUMP_LOAD_SHARE * rout),
                      pool.submit(bench.pump, "pump_open_slow", freq / 2, None)]
+        # each level starts from 12 periods of a guess from the first level, after the step
         slope = 1 / (1.5 * model_fit.thermal_voltage(temp))
         level_jobs = [pool.submit(bench.ring_level, level, 20e-6 + 12 / (freq * math.exp(slope * (level - vdd))))
                       for level in LEVELS if abs(level - vdd) > 1e-6]
@@ -345,6 +452,7 @@ def main():
         pumps = [job.result() for job in pump_jobs]
         rail_ramp, idd_ramp = detector_job.result()
         chain = chain_job.result()
+        store = store_job.result()
 
     # Ring fit
     levels.sort(key=lambda item: item["level"])
@@ -380,19 +488,25 @@ def main():
     show("model_rout_gohm", rout * 1e-9)
 
     # Model against the chain, at the same moment after the same step
-    columns = bench.model_run("model_rail", "Averaged model, 5 pF, the chain's step", params, 5e-12,
-                              chain["moment"] + chain["period"], chain["period"] / 20)
-    rail_model = float(np.interp(chain["moment"], columns["time"], columns["rail"]))
+    rail_run = bench.model_run("model_rail", "Averaged model, 5 pF, the chain's step", params, CHAIN_CAP,
+                               chain["moment"] + chain["period"], chain["period"] / 20)
+    rail_model = float(np.interp(chain["moment"], rail_run["time"], rail_run["rail"]))
     error = model_fit.error_pct(rail_model, chain["rail"])
     show("chain_period_us", chain["period"] * 1e6)
     show("rail_model_v", rail_model)
     show("rail_transistor_v", chain["rail"])
     show("rail_error_pct", error, 4)
-    write_rails(work / "model_rails.txt", chain, columns)
+    write_rails(work / "model_rails.txt", chain, rail_run)
+
+    # Model on the store, for three times the store chain's record
+    span = store["time"][-1]
+    store_run = bench.model_run("model_store", "Averaged model, 50 pF store, the chain's step", params, STORE_CAP,
+                                3 * span, chain["period"] / 20)
+    write_rails(work / "model_rails_50pf.txt", dict(store, moment=span), store_run)
 
     # Model settled, 5 pF
-    tau = rout * (5e-12 + params["c_pump"])
-    columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, 5e-12, 30 * tau, tau / 50)
+    tau = rout * (CHAIN_CAP + params["c_pump"])
+    columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, CHAIN_CAP, 30 * tau, tau / 50)
     settled = float(columns["rail"][-1])
     if abs(settled - model_fit.tail_mean(columns["time"], columns["rail"])) > 1e-3:
         raise model_fit.FitError("the model's rail has not settled in 30 time constants")
@@ -414,12 +528,21 @@ def main():
     show("record_rail_v", rail[-1])
     show("record_cpu_s", bench.cpu["model_record"], 4)
     show("chain_cpu_s", bench.cpu["chain"], 4)
+    show("store_cpu_s", bench.cpu["store"], 4)
+    show("bench_cpu_s", sum(bench.cpu.values()), 4)
     write_record(work / "model_record.txt", time, rail)
+
+    # Rise
+    bench.rise_error("5pf", rail_run, chain)
+    times = bench.rise_error("50pf", store_run, store)
+    if times:
+        show("store_t075_transistor_ms", times[0][-1] * 1e3)
+        show("store_t075_model_ms", times[1][-1] * 1e3)
     return 0
 
 
 def write_rails(path, chain, columns, points=401):
-    """The transistors' and the model's rails from the step to the compared moment, on one grid."""
+    """The transistors' and the model's rails from zero to the compared moment, on one grid."""
     grid = np.linspace(0, chain["moment"], points)
     table = np.column_stack([grid, np.interp(grid, chain["time"], chain["rails"]),
                              np.interp(grid, columns["time"], columns["rail"])])

@@ -17,6 +17,10 @@ class FitError(Exception):
     pass
 
 
+class NeverReached(FitError):
+    pass
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN * (temp_c + 273.15) / CHARGE
 
@@ -242,3 +246,38 @@ def error_pct(model, transistor):
     if not (math.isfinite(model) and math.isfinite(transistor)) or transistor == 0:
         raise FitError("the rails to compare are not finite, or the transistors' rail is zero")
     return abs(model - transistor) / abs(transistor) * 100
+
+
+def rise_times(time, rail, start, levels):
+    """Time from start at which the rail first reaches each level, interpolated between samples."""
+    time, rail = np.asarray(time, float), np.asarray(rail, float)
+    if time.shape != rail.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(rail))):
+        raise FitError("a rail point is not a number")
+    found = []
+    for level in levels:
+        reached = np.nonzero((rail >= level) & (time > start))[0]
+        if not len(reached):
+            raise NeverReached(f"the rail never reaches {level:.3g} V")
+        index = reached[0]
+        if index == 0:
+            raise FitError(f"the rail is at {level:.3g} V from the record's start")
+        moment = np.interp(level, rail[index - 1:index + 1], time[index - 1:index + 1])
+        found.append(float(max(moment, start) - start))
+    return np.array(found)
+
+
+def rise_error_pct(model_times, transistor_times):
+    """Largest magnitude of the model's time to a level against the transistors', as % of theirs.
+
+    Returns the figure and the index of the level that sets it.
+    """
+    model_times, transistor_times = np.asarray(model_times, float), np.asarray(transistor_times, float)
+    if model_times.shape != transistor_times.shape or not len(model_times):
+        raise FitError("the rise times to compare differ in number")
+    if not (np.all(np.isfinite(model_times)) and np.all(np.isfinite(transistor_times))):
+        raise FitError("a rise time is not a number")
+    if np.any(transistor_times <= 0):
+        raise FitError("a transistor rise time is not positive")
+    errors = np.abs(model_times / transistor_times - 1) * 100
+    worst = int(np.argmax(errors))
+    return float(errors[worst]), worst

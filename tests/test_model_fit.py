@@ -208,6 +208,46 @@ def test_error_figure_known_answer_in_both_orders():
         model_fit.error_pct(math.nan, 1.0)
 
 
+def test_rise_times_known_answer():
+    # 0.1 V/ms from a step at 1 ms: 0.3 V after 3 ms, 0.75 V after 7.5 ms
+    time = np.linspace(0, 10e-3, 1001)
+    rail = np.clip(100 * (time - 1e-3), 0, None)
+    found = model_fit.rise_times(time, rail, 1e-3, [0.3, 0.75])
+    assert found == pytest.approx([3e-3, 7.5e-3], rel=1e-6)
+    # levels in the order asked for
+    assert model_fit.rise_times(time, rail, 1e-3, [0.75, 0.3]) == pytest.approx([7.5e-3, 3e-3], rel=1e-6)
+
+
+def test_rise_times_fail_on_a_level_never_reached_or_garbled():
+    time = np.linspace(0, 10e-3, 1001)
+    rail = 0.7 * -np.expm1(-time / 2e-3)
+    with pytest.raises(model_fit.NeverReached, match="never reaches 0.75"):
+        model_fit.rise_times(time, rail, 0.0, [0.3, 0.75])
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.rise_times(time, np.append(rail[:-1], math.nan), 0.0, [0.3])
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.rise_times(time, rail[:-1], 0.0, [0.3])
+
+
+def test_rise_error_takes_the_worst_level_in_either_order():
+    chain = [1.0, 2.0, 4.0]
+    # 20 % early at the first level, 10 % late at the last
+    assert model_fit.rise_error_pct([0.8, 2.0, 4.4], chain) == (pytest.approx(20.0), 0)
+    assert model_fit.rise_error_pct([0.9, 2.0, 4.8], chain) == (pytest.approx(20.0), 2)
+    # the error is a share of the transistors' time, not of the model's
+    assert model_fit.rise_error_pct([2.0], [1.0]) == (pytest.approx(100.0), 0)
+    assert model_fit.rise_error_pct([1.0], [2.0]) == (pytest.approx(50.0), 0)
+
+
+def test_rise_error_rejects_bad_data():
+    with pytest.raises(model_fit.FitError, match="number"):
+        model_fit.rise_error_pct([1.0, 2.0], [1.0])
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.rise_error_pct([1.0, math.nan], [1.0, 2.0])
+    with pytest.raises(model_fit.FitError, match="not positive"):
+        model_fit.rise_error_pct([1.0, 2.0], [0.0, 2.0])
+
+
 # Verilog-A source
 
 def test_model_source_has_no_events():
