@@ -45,6 +45,9 @@ PUMP_CAP = 0.5e-12
 # The loaded run's resistance is 4 N / (f Cfly), which holds the rail near 0.55 to 0.75 of the open one
 PUMP_LOAD_SHARE = 4
 
+# With VIN held at zero the model's rail must stay within this of zero
+ZERO_INPUT_RAIL = 1e-3
+
 # Lines in an ngspice log that void a run
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector")
 
@@ -386,8 +389,8 @@ wrdata {name}.txt rail vin
 .end
 """
 
-    def model_run(self, name, title, params, cap, stop, step):
-        self.run(name, self.model_deck(title, params, cap, stop, step, name))
+    def model_run(self, name, title, params, cap, stop, step, level=None):
+        self.run(name, self.model_deck(title, params, cap, stop, step, name, level))
         columns = read_waveforms(self.work / f"{name}.txt", ["rail", "vin"])
         return columns
 
@@ -467,7 +470,8 @@ def main():
     # Pump fit: the bench clock runs at the ring's own frequency at VIN, which the ring fit gives back
     for item in pumps:
         show(f"{item['name']}_rail_v", item["rail"])
-    pump, worst_pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"]) for item in pumps])
+    pump, worst_pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"]) for item in pumps],
+                                          temp)
     params.update(pump)
     open_run = pumps[0]
     params["c_pump"] = model_fit.fit_pump_charge(pump, open_run["freq"], open_run["tau"], PUMP_CAP)
@@ -482,7 +486,7 @@ def main():
     show("fit_pump_error_pct", round(worst_pump * 100, 4), 4)
     show("fit_loads_error_pct", worst_loads * 100, 4)
     freq = float(model_fit.ring_frequency(params, vdd, temp))
-    voc = float(model_fit.pump_voc(params, vdd, freq))
+    voc = float(model_fit.pump_voc(params, vdd, freq, temp))
     rout = float(model_fit.pump_rout(params, freq))
     show("model_voc_v", voc)
     show("model_rout_gohm", rout * 1e-9)
@@ -505,12 +509,21 @@ def main():
     write_rails(work / "model_rails_50pf.txt", dict(store, moment=span), store_run)
 
     # Model settled, 5 pF
-    tau = rout * (CHAIN_CAP + params["c_pump"])
-    columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, CHAIN_CAP, 30 * tau, tau / 50)
+    settle_tau = rout * (CHAIN_CAP + params["c_pump"])
+    columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, CHAIN_CAP, 30 * settle_tau,
+                              settle_tau / 50)
     settled = float(columns["rail"][-1])
     if abs(settled - model_fit.tail_mean(columns["time"], columns["rail"])) > 1e-3:
         raise model_fit.FitError("the model's rail has not settled in 30 time constants")
     show("rail_model_settled_v", settled)
+
+    # VIN held at zero, for as long as the settling run
+    columns = bench.model_run("model_zero", "Averaged model, VIN held at zero, 5 pF", params, CHAIN_CAP,
+                              30 * settle_tau, settle_tau / 50, level=0.0)
+    zero = float(np.max(np.abs(columns["rail"])))
+    show("rail_model_zero_input_mv", zero * 1e3, 4)
+    if zero > ZERO_INPUT_RAIL:
+        raise model_fit.FitError(f"with VIN at zero the model's rail moves to {zero * 1e3:.3g} mV")
 
     # Record: a 1 nF store charged from the step
     tau = rout * (RECORD_CAP + params["c_pump"])

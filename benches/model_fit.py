@@ -89,8 +89,9 @@ def fit_run_charge(vin, freq, current):
 
 # Pump
 
-def pump_voc(params, vin, freq):
-    return (params["gain"] * (STAGES + 1) * vin - STAGES * params["i_leak"] / (freq * C_FLY))
+def pump_voc(params, vin, freq, temp_c):
+    leak = params["i_leak"] * -np.expm1(-np.asarray(vin, float) / thermal_voltage(temp_c))
+    return params["gain"] * (STAGES + 1) * vin - STAGES * leak / (freq * C_FLY)
 
 
 def pump_rout(params, freq):
@@ -105,7 +106,7 @@ def fit_pump_charge(params, freq, tau, load_cap):
     return float(c_pump)
 
 
-def fit_pump(points, max_error=0.01):
+def fit_pump(points, temp_c, max_error=0.01):
     """gain, i_leak and k_rout from settled rails at known loads and clock frequencies.
 
     Each point is (vin, freq, rail, load current). The rail is Voc - Rout I with Voc and Rout from
@@ -130,7 +131,7 @@ def fit_pump(points, max_error=0.01):
 
     def residual(values):
         params = unpack(values)
-        return (pump_voc(params, vin, freq) - pump_rout(params, freq) * load - rail) / scale
+        return (pump_voc(params, vin, freq, temp_c) - pump_rout(params, freq) * load - rail) / scale
 
     start = [0.9, 1.0, 1.5]
     result = optimize.least_squares(residual, start, bounds=([0.05, -1e6, 0.05], [2.0, 1e6, 100.0]),

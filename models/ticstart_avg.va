@@ -40,8 +40,11 @@ module ticstart_avg(vin, rail, vss);
         // subthreshold ring: its stage current, and so its frequency, goes as exp(VIN / n VT)
         f = f_ref * limexp(x / (n_ring * vt) + bend * x * x);
 
-        // N + 1 stacked swings of VIN, less the plates' share (gain) and the charge that switch leakage drains each period
-        voc = gain * (stages + 1) * V(vin, vss) - stages * i_leak / (f * c_fly);
+        // N + 1 stacked swings of VIN, less the plates' share (gain) and the charge that switch
+        // leakage drains each period. An off switch leaks as 1 - exp(-VIN / VT), so the leakage
+        // vanishes with VIN and the rail stays at zero before the input step.
+        voc = gain * (stages + 1) * V(vin, vss)
+              - stages * i_leak * (1 - limexp(-V(vin, vss) / vt)) / (f * c_fly);
 
         // each stage moves its charge once a period through its flying capacitor
         rout = k_rout * stages / (f * c_fly);

@@ -102,7 +102,7 @@ def pump_points(params, vin=0.2, freq=9.6e3):
     rout = model_fit.pump_rout(params, freq)
     points = []
     for clock, load in ((freq, None), (freq, 4 * model_fit.STAGES / (freq * model_fit.C_FLY)), (freq / 2, None)):
-        voc = model_fit.pump_voc(params, vin, clock)
+        voc = model_fit.pump_voc(params, vin, clock, 27)
         rout = model_fit.pump_rout(params, clock)
         rail = voc if load is None else voc * load / (load + rout)
         points.append((vin, clock, rail, 0.0 if load is None else rail / load))
@@ -110,7 +110,7 @@ def pump_points(params, vin=0.2, freq=9.6e3):
 
 
 def test_pump_fit_recovers_its_parameters():
-    found, worst = model_fit.fit_pump(pump_points(PUMP))
+    found, worst = model_fit.fit_pump(pump_points(PUMP), 27)
     assert worst < 1e-6
     assert close(found["gain"], PUMP["gain"], 0.01)
     assert close(found["i_leak"], PUMP["i_leak"], 0.02)
@@ -118,9 +118,14 @@ def test_pump_fit_recovers_its_parameters():
 
 
 def test_pump_fit_holds_a_leak_free_pump_at_zero():
-    found, _ = model_fit.fit_pump(pump_points(dict(PUMP, i_leak=0.0)))
+    found, _ = model_fit.fit_pump(pump_points(dict(PUMP, i_leak=0.0)), 27)
     assert abs(found["i_leak"]) < 1e-15
     assert close(found["gain"], PUMP["gain"], 0.01)
+
+
+def test_pump_voc_has_no_leakage_without_input():
+    assert model_fit.pump_voc(PUMP, 0.0, 100.0, 27) == 0
+    assert model_fit.pump_voc(dict(PUMP, i_leak=-20e-12), 0.0, 100.0, 27) == 0
 
 
 def test_pump_fit_takes_an_open_rail_that_rises_as_the_clock_slows():
@@ -128,21 +133,21 @@ def test_pump_fit_takes_an_open_rail_that_rises_as_the_clock_slows():
     freq = 667.3
     load = 4 * model_fit.STAGES / (freq * model_fit.C_FLY)
     points = [(0.2, freq, 0.76836, 0.0), (0.2, freq, 0.273735, 0.273735 / load), (0.2, freq / 2, 0.862193, 0.0)]
-    found, worst = model_fit.fit_pump(points)
+    found, worst = model_fit.fit_pump(points, 0)
     assert worst < 1e-6
     assert found["i_leak"] < 0
-    assert model_fit.pump_voc(found, 0.2, freq) == pytest.approx(0.76836, abs=1e-6)
+    assert model_fit.pump_voc(found, 0.2, freq, 0) == pytest.approx(0.76836, abs=1e-6)
     assert found["gain"] * 6 * 0.2 == pytest.approx(2 * 0.76836 - 0.862193, abs=1e-6)
 
 
 def test_pump_fit_needs_two_frequencies_and_two_loads():
     points = pump_points(PUMP)
     with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump([points[0], points[1], points[1]])
+        model_fit.fit_pump([points[0], points[1], points[1]], 27)
     with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump([points[0], points[2], points[2]])
+        model_fit.fit_pump([points[0], points[2], points[2]], 27)
     with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump([points[0], points[1], (0.2, 4.8e3, math.nan, 0.0)])
+        model_fit.fit_pump([points[0], points[1], (0.2, 4.8e3, math.nan, 0.0)], 27)
 
 
 def test_pump_charge_from_the_open_rail_time_constant():
@@ -257,42 +262,64 @@ def test_model_source_has_no_events():
     assert "@" not in text
 
 
-def test_model_settles_where_its_equations_say(tmp_path):
-    """The compiled model's settled rail against the same equations solved in Python."""
-    openvaf, ngspice = shutil.which("openvaf"), shutil.which("ngspice")
-    assert openvaf and ngspice, "openvaf and ngspice must be on the PATH"
-    osdi = tmp_path / "ticstart_avg.osdi"
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    openvaf = shutil.which("openvaf")
+    assert openvaf and shutil.which("ngspice"), "openvaf and ngspice must be on the PATH"
+    osdi = tmp_path_factory.mktemp("model") / "ticstart_avg.osdi"
     subprocess.run([openvaf, str(SOURCE), "-o", str(osdi)], check=True, capture_output=True)
-    params = dict(RING, **PUMP, **LOADS, c_pump=5e-12, c_run=10e-12)
+    return osdi
+
+
+MODEL = dict(RING, **PUMP, **LOADS, c_pump=5e-12, c_run=10e-12)
+
+
+def run_model(osdi, folder, params, source, cap, stop, step):
+    """The compiled model driven by an ideal VIN source; returns time, VIN and RAIL."""
     values = " ".join(f"{key}={value:.9g}" for key, value in params.items())
-    deck = tmp_path / "model.spice"
+    deck = folder / "model.spice"
     deck.write_text(f"""* model known answer
 .control
 pre_osdi {osdi}
 .endc
 .temp 27
-vin vin 0 0.2
+vin vin 0 {source}
 n1 vin rail 0 card
 .model card ticstart_avg {values}
-crail rail 0 5p
+crail rail 0 {cap:.6g}
 .control
 set num_threads=1
-tran 1m 2 0 1m
-print v(rail)[length(v(rail)) - 1]
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+wrdata rail.txt v(vin) v(rail)
 .endc
 .end
 """)
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    found = [line for line in result.stdout.splitlines() if "v(rail)" in line and "=" in line]
-    assert result.returncode == 0 and found, result.stdout + result.stderr
-    rail = float(found[-1].split("=")[1])
+    result = subprocess.run([shutil.which("ngspice"), "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    assert result.returncode == 0 and (folder / "rail.txt").is_file(), result.stdout + result.stderr
+    table = np.loadtxt(folder / "rail.txt")
+    return table[:, 0], table[:, 1], table[:, 3]
 
-    freq = model_fit.ring_frequency(params, 0.2, 27)
-    voc, rout = model_fit.pump_voc(params, 0.2, freq), model_fit.pump_rout(params, freq)
+
+def test_model_settles_where_its_equations_say(compiled, tmp_path):
+    """The compiled model's settled rail against the same equations solved in Python."""
+    _, _, rail = run_model(compiled, tmp_path, MODEL, "0.2", 5e-12, 2, 1e-3)
+    freq = model_fit.ring_frequency(MODEL, 0.2, 27)
+    voc, rout = model_fit.pump_voc(MODEL, 0.2, freq, 27), model_fit.pump_rout(MODEL, freq)
     expected = voc
     for _ in range(100):
-        expected = voc - rout * model_fit.detector_current(params, expected)
-    assert abs(rail - expected) < 1e-3
+        expected = voc - rout * model_fit.detector_current(MODEL, expected)
+    assert abs(rail[-1] - expected) < 1e-3
+
+
+@pytest.mark.parametrize("leak", [20e-12, -20e-12])
+def test_model_rail_stays_at_zero_without_input(compiled, tmp_path, leak):
+    """No rail before the step, with the leakage of either sign, and a rising rail after it."""
+    params = dict(MODEL, i_leak=leak)
+    time, vin, rail = run_model(compiled, tmp_path, params, "pwl(0 0 50m 0 50.001m 0.2)", 5e-12, 0.1, 1e-4)
+    before = time < 50e-3
+    assert np.all(vin[before] == 0)
+    assert np.max(np.abs(rail[before])) < 1e-6
+    assert rail[-1] > 0.3
 
 
 # Record table
