@@ -39,12 +39,20 @@ STORE_STEPS = 50
 STORE_SEGMENT = 50
 STORE_PATIENCE = 10
 
-# Pump runs on a small output capacitance, long enough to fit the rail's exponential settling
+# Pump runs long enough to fit the rail's exponential settling
 PUMP_PERIODS = 300
 PUMP_CAP = 0.5e-12
-# The loaded run's resistance is 4 N / (f Cfly), which holds the rail near 0.55 to 0.75 of the open one
+# The loaded run's resistance is 4 N / (f Cfly), which holds the rail near 0.55 to 0.75 of the open
+# one. It runs on 5 pF, and the ladder's capacitances are fitted to its rise.
 PUMP_LOAD_SHARE = 4
-
+PUMP_LOADED_CAP = CHAIN_CAP
+# The bench clock starts as VIN's step ends, as the chain's ring does
+CLOCK_START = 11e-6
+# The held run sets the rail low, where the stages' switches saturate
+HELD_RAIL = 0.3
+HELD_PERIODS = 150
+# Rail loads on a slow ramp, and at about the chain's speed for their capacitance
+FAST_RAMP_RATE = 100.0
 # With VIN held at zero the model's rail must stay within this of zero
 ZERO_INPUT_RAIL = 1e-3
 
@@ -134,12 +142,16 @@ wrdata {name}.txt osc vddr vin iteg
         found["level"] = level
         return found
 
-    def pump(self, name, freq, load):
-        """Pump at the corner's VIN, clocked through the buffer by a bench clock at freq, loaded by load ohms."""
+    def pump(self, name, freq, load, cap=PUMP_CAP, held=None):
+        """Pump at the corner's VIN, clocked through the buffer by a bench clock at freq, loaded by load
+        ohms, or with its rail held by a source at held volts."""
         period = 1 / freq
         edge = period / 11
-        stop = 20e-6 + PUMP_PERIODS * period
-        load_line = f"rload rail 0 {load:.6g}" if load else "* open rail"
+        stop = CLOCK_START + (HELD_PERIODS if held is not None else PUMP_PERIODS) * period
+        if held is not None:
+            load_line = f"vhold rail 0 {held:.6g}"
+        else:
+            load_line = f"rload rail 0 {load:.6g}" if load else "* open rail"
         deck = f"""* Pump at {self.vdd} V, clocked through the buffer by a bench clock at {freq:.6g} Hz
 {self.includes()}
 vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
@@ -150,8 +162,8 @@ vg g 0 0
 * bench clock
 * Two adjacent ring nodes: a swing of VIN, edges of two stage delays, the second node one stage
 * delay behind the first, each through 1 Mohm
-vosc source_osc 0 pulse(0 {self.vdd} 20u {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
-vposc source_oscb 0 pulse({self.vdd} 0 {20e-6 + period / 22:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
+vosc source_osc 0 pulse(0 {self.vdd} {CLOCK_START:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
+vposc source_oscb 0 pulse({self.vdd} 0 {CLOCK_START + period / 22:.6g} {edge:.6g} {edge:.6g} {period / 2 - edge:.6g} {period:.6g})
 rosc source_osc osc 1meg
 roscb source_oscb oscb 1meg
 cosc osc 0 10f
@@ -159,12 +171,12 @@ coscb oscb 0 10f
 
 xbuffer osc oscb clk clkb vddr 0 clock_buffer
 xpump vddr rail clk clkb 0 pump
-crail rail 0 {PUMP_CAP}
+crail rail 0 {cap:.6g}
 {load_line}
 cw_vddr vddr 0 20f
 
 .control
-save v(rail) v(vin) i(vteg)
+save v(rail) v(vin) i(vteg){" i(vhold)" if held is not None else ""}
 let goal = {stop:.6g}
 let fired = 0
 tran {period / 100:.6g} {stop:.6g} 0 {period / 100:.6g}
@@ -174,24 +186,35 @@ tran {period / 100:.6g} {stop:.6g} 0 {period / 100:.6g}
 let rail = v(rail)
 let vin = v(vin)
 let iteg = i(vteg)
+let ihold = {"i(vhold)" if held is not None else "0 * rail"}
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.txt rail vin iteg
+wrdata {name}.txt rail vin iteg ihold
 .endc
 .end
 """
         self.run(name, deck)
-        columns = read_waveforms(self.work / f"{name}.txt", ["rail", "vin", "iteg"])
+        columns = read_waveforms(self.work / f"{name}.txt", ["rail", "vin", "iteg", "ihold"])
         time = columns["time"]
-        after = time >= 20e-6
-        rail, tau = model_fit.settle(time[after], columns["rail"][after], period)
-        return {"name": name, "vin": model_fit.tail_mean(time, columns["vin"]), "freq": freq, "rail": rail, "tau": tau,
-                "load": rail / load if load else 0.0, "iin": abs(model_fit.tail_mean(time, columns["iteg"]))}
+        after = time >= CLOCK_START
+        found = {"name": name, "vin": model_fit.tail_mean(time, columns["vin"]), "freq": freq, "cap": cap,
+                 "iin": abs(model_fit.tail_mean(time, columns["iteg"]))}
+        if held is not None:
+            current = model_fit.held_current(time[after], columns["ihold"][after], period)
+            if current <= 0:
+                raise MeasureError(f"{name}: the pump sinks {-current:.3g} A from its held rail")
+            return dict(found, rail=held, load=current)
+        rail, _ = model_fit.settle(time[after], columns["rail"][after], period)
+        found.update(rail=rail, load=rail / load if load else 0.0, resistance=load)
+        if load:
+            found["rise"] = model_fit.period_means(time, columns["rail"], period, CLOCK_START)
+        return found
 
-    def detector(self):
-        """Supply current of the rail's own loads against RAIL on a slow ramp."""
-        ramp = DETECTOR_TOP / 0.1
-        deck = f"""* Rail loads against RAIL: detector and stop gate as in the stop-open chain, ramp of 0.1 V/s
+    def detector(self, name, rate):
+        """Supply current of the rail's own loads against RAIL on a ramp of rate V/s."""
+        ramp = DETECTOR_TOP / rate
+        step = ramp / 2800
+        deck = f"""* Rail loads against RAIL: detector and stop gate as in the stop-open chain, ramp of {rate:.6g} V/s
 {self.includes(chain=False)}
 * Gear integration, because under the trapezoidal rule the rail's current rings from step to step
 * by more than its pA mean at ss_cold. The current is read across the source resistance.
@@ -209,7 +232,7 @@ cg g 0 3f
 save v(rail) v(source)
 let goal = {ramp:.6g}
 let fired = 0
-tran 5m {ramp:.6g} 0 5m
+tran {step:.6g} {ramp:.6g} 0 {step:.6g}
 .endc
 .include {BENCHES}/run_check.spice
 .control
@@ -217,12 +240,12 @@ let rail = v(rail)
 let idd = (v(source) - v(rail)) / 1e6
 set wr_singlescale
 set wr_vecnames
-wrdata detector_ramp.txt rail idd
+wrdata {name}.txt rail idd
 .endc
 .end
 """
-        self.run("detector_ramp", deck)
-        columns = read_waveforms(self.work / "detector_ramp.txt", ["rail", "idd"])
+        self.run(name, deck)
+        columns = read_waveforms(self.work / f"{name}.txt", ["rail", "idd"])
         return columns["rail"], columns["idd"]
 
     def chain(self):
@@ -437,7 +460,7 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         chain_job = pool.submit(bench.chain)
         first = pool.submit(bench.ring_level, vdd, 200e-6)
-        detector_job = pool.submit(bench.detector)
+        detector_job = pool.submit(bench.detector, "detector_ramp", 0.1)
 
         # The store's chain and the other levels take their periods from the first level
         found = first.result()
@@ -445,15 +468,18 @@ def main():
         store_job = pool.submit(bench.store, found["period"])
         rout = model_fit.STAGES / (freq * model_fit.C_FLY)
         pump_jobs = [pool.submit(bench.pump, "pump_open", freq, None),
-                     pool.submit(bench.pump, "pump_loaded", freq, PUMP_LOAD_SHARE * rout),
+                     pool.submit(bench.pump, "pump_loaded", freq, PUMP_LOAD_SHARE * rout, PUMP_LOADED_CAP),
+                     pool.submit(bench.pump, "pump_held", freq, None, held=HELD_RAIL),
                      pool.submit(bench.pump, "pump_open_slow", freq / 2, None)]
+        fast_job = pool.submit(bench.detector, "detector_fast", FAST_RAMP_RATE)
         # each level starts from 12 periods of a guess from the first level, after the step
         slope = 1 / (1.5 * model_fit.thermal_voltage(temp))
         level_jobs = [pool.submit(bench.ring_level, level, 20e-6 + 12 / (freq * math.exp(slope * (level - vdd))))
                       for level in LEVELS if abs(level - vdd) > 1e-6]
         levels = [found] + [job.result() for job in level_jobs]
-        pumps = [job.result() for job in pump_jobs]
+        pumps = {item["name"]: item for item in (job.result() for job in pump_jobs)}
         rail_ramp, idd_ramp = detector_job.result()
+        fast_rail, fast_idd = fast_job.result()
         chain = chain_job.result()
         store = store_job.result()
 
@@ -468,22 +494,29 @@ def main():
     params["c_run"] = model_fit.fit_run_charge(vins, freqs, [item["iin"] for item in levels])
 
     # Pump fit: the bench clock runs at the ring's own frequency at VIN, which the ring fit gives back
-    for item in pumps:
+    for item in pumps.values():
         show(f"{item['name']}_rail_v", item["rail"])
-    pump, worst_pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"]) for item in pumps],
-                                          temp)
+    show("pump_held_na", pumps["pump_held"]["load"] * 1e9)
+    pump, worst_pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"])
+                                           for item in pumps.values()], temp)
     params.update(pump)
-    open_run = pumps[0]
-    params["c_pump"] = model_fit.fit_pump_charge(pump, open_run["freq"], open_run["tau"], PUMP_CAP)
+
+    # The ladder's capacitances from the loaded rail's rise
+    loaded = pumps["pump_loaded"]
+    ladder, worst_ladder = model_fit.fit_ladder(params, *loaded["rise"], loaded["vin"], loaded["freq"],
+                                                loaded["cap"], loaded["resistance"], temp)
+    params.update(ladder)
 
     # Rail loads
     loads, worst_loads = model_fit.fit_detector(rail_ramp, idd_ramp)
     params.update(loads)
+    params["c_load"] = model_fit.fit_load_charge(rail_ramp, idd_ramp, fast_rail, fast_idd, FAST_RAMP_RATE)
 
     for key, value in params.items():
         show(key, value)
     show("fit_ring_error_pct", worst_ring, 4)
     show("fit_pump_error_pct", round(worst_pump * 100, 4), 4)
+    show("fit_ladder_error_pct", worst_ladder * 100, 4)
     show("fit_loads_error_pct", worst_loads * 100, 4)
     freq = float(model_fit.ring_frequency(params, vdd, temp))
     voc = float(model_fit.pump_voc(params, vdd, freq, temp))
@@ -509,7 +542,8 @@ def main():
     write_rails(work / "model_rails_50pf.txt", dict(store, moment=span), store_run)
 
     # Model settled, 5 pF
-    settle_tau = rout * (CHAIN_CAP + params["c_pump"])
+    settle_tau = rout * max(1 + params["k_drop"] * voc, 1) * (CHAIN_CAP + params["c_pump"] + params["c_load"]
+                                                              + model_fit.STAGES * params["c_inner"])
     columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, CHAIN_CAP, 30 * settle_tau,
                               settle_tau / 50)
     settled = float(columns["rail"][-1])
@@ -526,7 +560,7 @@ def main():
         raise model_fit.FitError(f"with VIN at zero the model's rail moves to {zero * 1e3:.3g} mV")
 
     # Record: a 1 nF store charged from the step
-    tau = rout * (RECORD_CAP + params["c_pump"])
+    tau = rout * max(1 + params["k_drop"] * voc, 1) * (RECORD_CAP + params["c_pump"] + params["c_load"])
     columns = bench.model_run("model_record", "Averaged model, 1 nF store from the step", params, RECORD_CAP,
                               30 * tau, tau / 50)
     time, rail = columns["time"], columns["rail"]

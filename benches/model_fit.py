@@ -3,7 +3,7 @@
 import math
 
 import numpy as np
-from scipy import optimize
+from scipy import integrate, optimize
 
 from measure import MeasureError, read_waveforms, ring_edges
 
@@ -95,51 +95,152 @@ def pump_voc(params, vin, freq, temp_c):
 
 
 def pump_rout(params, freq):
+    """Output resistance at a small drop, the five stages in series."""
     return params["k_rout"] * STAGES / (freq * C_FLY)
 
 
-def fit_pump_charge(params, freq, tau, load_cap):
-    """c_pump from the open rail's time constant: tau = Rout (c_pump + load_cap)."""
-    c_pump = tau / pump_rout(params, freq) - load_cap
-    if not math.isfinite(c_pump) or c_pump < 0:
-        raise FitError(f"the open rail settles faster ({tau:.3g} s) than its own load capacitance allows")
-    return float(c_pump)
+def stage_current(drop, resistance, slope):
+    """A stage's current: its resistance grows by a share slope for each volt of drop, and stops at
+    a tenth of itself where the slope is negative."""
+    drop = np.asarray(drop, float)
+    return drop / (resistance * np.maximum(1 + slope * np.abs(drop), 0.1))
+
+
+def pump_current(params, vin, freq, rail, temp_c):
+    """Settled output current at a rail: five equal drops, each through one stage."""
+    drop = pump_voc(params, vin, freq, temp_c) - np.asarray(rail, float)
+    return stage_current(drop, pump_rout(params, freq), params["k_drop"])
 
 
 def fit_pump(points, temp_c, max_error=0.01):
-    """gain, i_leak and k_rout from settled rails at known loads and clock frequencies.
+    """gain, i_leak, k_rout and k_drop from settled rails at known load currents and clock frequencies.
 
-    Each point is (vin, freq, rail, load current). The rail is Voc - Rout I with Voc and Rout from
-    pump_voc and pump_rout, so an open point at two frequencies separates the gain from the leakage
-    and a loaded point sets Rout. i_leak may come out negative: a pump whose switches cannot finish
-    their transfer in half a period (a stage on the wrong clock phase, at ss_cold) gives a higher
-    open rail at the slower clock, and the term then interpolates between the two clocks rather than
-    standing for a leakage. Returns the parameters and the worst error as a share of the highest rail.
+    Each point is (vin, freq, rail, load current), and the rail is where pump_current meets the load.
+    Open points at two frequencies separate the gain from the leakage, and two loaded points at
+    different rails set the resistance at a small drop and its growth with the drop. k_drop may be
+    negative, for a pump whose switches pass more per volt at a large drop. i_leak may come out negative:
+    a pump whose switches cannot finish their transfer in half a period (a stage on the wrong clock
+    phase, at ss_cold) gives a higher open rail at the slower clock, and the term then interpolates
+    between the two clocks rather than standing for a leakage. Returns the parameters and the worst
+    error as a share of the highest rail.
     """
     points = np.asarray(points, float)
-    if points.ndim != 2 or points.shape[1] != 4 or len(points) < 3:
-        raise FitError("the pump fit needs three or more points of vin, freq, rail and load current")
+    if points.ndim != 2 or points.shape[1] != 4 or len(points) < 4:
+        raise FitError("the pump fit needs four or more points of vin, freq, rail and load current")
     if not np.all(np.isfinite(points)):
         raise FitError("a pump point is not a number")
     vin, freq, rail, load = points.T
-    if np.ptp(freq) <= 0 or np.ptp(load) <= 0:
-        raise FitError("the pump points need two clock frequencies and two loads")
+    if np.any(load < 0):
+        raise FitError("a pump point's load current is negative")
+    opened, loaded = load == 0, load > 0
+    if opened.sum() < 2 or np.ptp(freq[opened]) <= 0:
+        raise FitError("the pump points need open rails at two clock frequencies")
+    if loaded.sum() < 2 or np.ptp(rail[loaded]) <= 0:
+        raise FitError("the pump points need two loaded rails at different levels")
     scale = float(np.max(rail))
 
     def unpack(values):
-        return {"gain": values[0], "i_leak": values[1] * 1e-12, "k_rout": values[2]}
+        return {"gain": values[0], "i_leak": values[1] * 1e-12, "k_rout": values[2], "k_drop": values[3]}
 
     def residual(values):
         params = unpack(values)
-        return (pump_voc(params, vin, freq, temp_c) - pump_rout(params, freq) * load - rail) / scale
+        drop = pump_voc(params, vin, freq, temp_c) - rail
+        return (drop - load * pump_rout(params, freq) * (1 + params["k_drop"] * np.abs(drop))) / scale
 
-    start = [0.9, 1.0, 1.5]
-    result = optimize.least_squares(residual, start, bounds=([0.05, -1e6, 0.05], [2.0, 1e6, 100.0]),
-                                    x_scale=[0.1, 1.0, 0.1], xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    start = [0.9, 1.0, 1.5, 1.0]
+    result = optimize.least_squares(residual, start, bounds=([0.05, -1e6, 0.05, -0.7], [2.0, 1e6, 100.0, 100.0]),
+                                    x_scale=[0.1, 1.0, 0.1, 0.1], xtol=1e-12, ftol=1e-12, gtol=1e-12)
     worst = float(np.max(np.abs(result.fun)))
     if not result.success or not np.all(np.isfinite(result.x)) or worst > max_error:
         raise FitError(f"the pump fit did not converge: {result.message}, worst error {worst * 100:.3g} % of the rail")
     return {name: float(value) for name, value in unpack(result.x).items()}, worst
+
+
+def ladder_rail(params, time, vin, freq, cap, load, temp_c):
+    """The model's rail against time after the clock starts, at a steady VIN and clock, on cap.
+
+    The same ladder as the Verilog-A source: the inner nodes start at VIN, since their
+    capacitance rides on the clock, and the rail starts at zero. load(rail) is the current drawn
+    from the rail besides cap.
+    """
+    time = np.asarray(time, float)
+    lift = (pump_voc(params, vin, freq, temp_c) - vin) / STAGES
+    resistance = pump_rout(params, freq) / STAGES
+    growth = params["k_drop"] * STAGES
+    caps = np.array([params["c_inner"]] * (STAGES - 1) + [params["c_pump"] + cap])
+
+    def slope(_, nodes):
+        below = np.concatenate([[vin], nodes[:-1]])
+        flow = stage_current(below + lift - nodes, resistance, growth)
+        net = flow - np.append(flow[1:], load(nodes[-1]))
+        return net / caps
+
+    start = np.append(np.full(STAGES - 1, float(vin)), 0.0)
+    result = integrate.solve_ivp(slope, (0.0, float(time[-1])), start, t_eval=time, method="LSODA",
+                                 rtol=1e-8, atol=1e-10)
+    if not result.success:
+        raise FitError(f"the ladder did not integrate: {result.message}")
+    return result.y[-1]
+
+
+def fit_ladder(params, time, rail, vin, freq, cap, load_resistance, temp_c, max_error=0.1):
+    """c_inner and c_pump from a loaded rail's rise, by least squares on the ladder.
+
+    time and rail are period means from the clock's start. Returns both capacitances and the
+    worst error as a share of the settled rail.
+    """
+    time, rail = np.asarray(time, float), np.asarray(rail, float)
+    if time.shape != rail.shape or len(time) < 10:
+        raise FitError("the ladder fit needs ten or more period means of the rail")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(rail))) or np.any(np.diff(time) <= 0):
+        raise FitError("a rail point for the ladder fit is not a number, or the times do not rise")
+    scale = float(np.max(np.abs(rail)))
+
+    def unpack(values):
+        return dict(params, c_inner=float(np.exp(values[0])) * 1e-12, c_pump=float(np.exp(values[1])) * 1e-12)
+
+    def residual(values):
+        found = ladder_rail(unpack(values), time, vin, freq, cap, lambda level: level / load_resistance, temp_c)
+        return (found - rail) / scale
+
+    # The integration's own error roughens the residual, so a grid finds the valley first and the
+    # refinement takes differences over 0.1 % of each capacitance
+    grid = [(inner, own) for inner in np.log(np.geomspace(0.1, 30, 9)) for own in np.log(np.geomspace(0.1, 30, 9))]
+    start = min(grid, key=lambda values: float(np.sum(residual(values) ** 2)))
+    result = optimize.least_squares(residual, start, bounds=([math.log(1e-3)] * 2, [math.log(100.0)] * 2),
+                                    diff_step=1e-3, xtol=1e-6, ftol=1e-10)
+    worst = float(np.max(np.abs(result.fun)))
+    if not result.success or worst > max_error:
+        raise FitError(f"the ladder fit did not converge: {result.message}, worst error {worst * 100:.3g} % of the rail")
+    found = unpack(result.x)
+    return {"c_inner": found["c_inner"], "c_pump": found["c_pump"]}, worst
+
+
+def period_means(time, values, period, start):
+    """Means over each whole clock period from start, at the periods' middles less start."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    count = int((time[-1] - start) / period)
+    if count < 1:
+        raise FitError("the record holds no whole clock period")
+    bounds = start + period * np.arange(count + 1)
+    grid = bounds[:-1, None] + period * np.arange(50)[None, :] / 50
+    return 0.5 * (bounds[:-1] + bounds[1:]) - start, np.interp(grid, time, values).mean(axis=1)
+
+
+def held_current(time, current, period, share=0.1, tolerance=0.005):
+    """Settled current of a held rail: the mean over the record's last share, which must agree with
+    the share before it."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise FitError("a held-rail point is not a number")
+    _, means = period_means(time, current, period, time[0])
+    count = int(round(share * len(means)))
+    if count < 3:
+        raise FitError(f"the held rail's record holds {len(means)} clock periods, too few to judge its settling")
+    last, before = float(np.mean(means[-count:])), float(np.mean(means[-2 * count:-count]))
+    if last == 0 or abs(before / last - 1) > tolerance:
+        raise FitError(f"the held rail's current has not settled ({before:.4g} then {last:.4g} A)")
+    return last
 
 
 def tail_mean(time, values, share=0.1):
@@ -238,6 +339,30 @@ def fit_detector(rail, current, low=0.05, floor_share=0.3, judged_from=0.65):
         raise FitError("the detector fit gave a parameter that is not a number")
     worst = float(np.max(np.abs(detector_current(params, rail[judged]) / current[judged] - 1)))
     return params, worst
+
+
+def fit_load_charge(slow_rail, slow_current, fast_rail, fast_current, rate, low=0.05):
+    """Capacitance of the rail's loads: the median over RAIL of the fast ramp's extra current over
+    the slow ramp's, per volt a second of the fast ramp.
+
+    The median passes over the detector's trip, which moves with the ramp's speed. A median below
+    zero reads as no capacitance.
+    """
+    slow_rail, slow_current = np.asarray(slow_rail, float), np.asarray(slow_current, float)
+    fast_rail, fast_current = np.asarray(fast_rail, float), np.asarray(fast_current, float)
+    for values in (slow_rail, slow_current, fast_rail, fast_current):
+        if not np.all(np.isfinite(values)):
+            raise FitError("a rail-load ramp point is not a number")
+    if slow_rail.shape != slow_current.shape or fast_rail.shape != fast_current.shape:
+        raise FitError("the rail-load ramps hold rails and currents of different lengths")
+    if not math.isfinite(rate) or rate <= 0:
+        raise FitError("the fast ramp's rate is not a positive number")
+    order = np.argsort(slow_rail)
+    inside = (fast_rail >= max(low, slow_rail.min())) & (fast_rail <= slow_rail.max())
+    if inside.sum() < 8:
+        raise FitError("fewer than eight points of the fast ramp inside the slow ramp's range")
+    extra = fast_current[inside] - np.interp(fast_rail[inside], slow_rail[order], slow_current[order])
+    return max(float(np.median(extra)) / rate, 0.0)
 
 
 # Comparison

@@ -1,4 +1,4 @@
-// Averaged model of the ticstart chain: ring frequency, Thevenin pump, detector sink, input draw
+// Averaged model of the ticstart chain: ring frequency, a ladder of pump stages, detector sink, input draw
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -7,6 +7,11 @@ module ticstart_avg(vin, rail, vss);
     inout vin, rail, vss;
     electrical vin, rail, vss;
 
+    // the pump's inner nodes, one between each pair of stages
+    electrical n1, n2, n3, n4;
+
+    localparam integer stages = 5;
+
     // ring
     parameter real f_ref = 9.9e3 from (0:inf);
     parameter real v_ref = 0.2 from (0:inf);
@@ -14,11 +19,12 @@ module ticstart_avg(vin, rail, vss);
     parameter real bend = 0 from (-inf:inf);
 
     // pump
-    parameter integer stages = 5 from [1:inf);
     parameter real c_fly = 2e-12 from (0:inf);
     parameter real gain = 1 from (0:inf);
     parameter real i_leak = 0 from (-inf:inf);
     parameter real k_rout = 1 from (0:inf);
+    parameter real k_drop = 0 from [-0.7:inf);
+    parameter real c_inner = 0 from [0:inf);
     parameter real c_pump = 0 from [0:inf);
 
     // rail loads
@@ -27,11 +33,22 @@ module ticstart_avg(vin, rail, vss);
     parameter real g_load = 0 from [0:inf);
     parameter real i_div = 0 from [0:inf);
     parameter real v_div = 0.3 from (0:inf);
+    parameter real c_load = 0 from [0:inf);
 
     // input draw
     parameter real c_run = 0 from [0:inf);
 
-    real vt, x, f, voc, rout, ipump;
+    real vt, x, f, voc, rout, lift, r_stage, k_stage;
+    real i1, i2, i3, i4, i5;
+
+    // A stage passes its drop through r, which grows by a share k for each volt of drop as its
+    // switches saturate. A pump whose resistance falls with the drop (k below zero) stops at a
+    // tenth of r far outside its fitted range.
+    analog function real stage_current;
+        input drop, r, k;
+        real drop, r, k;
+        stage_current = drop / (r * max(1 + k * abs(drop), 0.1));
+    endfunction
 
     analog begin
         vt = $vt;
@@ -49,18 +66,37 @@ module ticstart_avg(vin, rail, vss);
         // each stage moves its charge once a period through its flying capacitor
         rout = k_rout * stages / (f * c_fly);
 
-        // the pump is a Thevenin source into the rail
-        ipump = (voc - V(rail, vss)) / rout;
-        I(vss, rail) <+ ipump;
+        // ladder: every stage lifts its input by an equal share of voc - VIN
+        lift = (voc - V(vin, vss)) / stages;
+        r_stage = rout / stages;
+        k_stage = k_drop * stages;
+        i1 = stage_current(V(vin, vss) + lift - V(n1, vss), r_stage, k_stage);
+        i2 = stage_current(V(n1, vss) + lift - V(n2, vss), r_stage, k_stage);
+        i3 = stage_current(V(n2, vss) + lift - V(n3, vss), r_stage, k_stage);
+        i4 = stage_current(V(n3, vss) + lift - V(n4, vss), r_stage, k_stage);
+        i5 = stage_current(V(n4, vss) + lift - V(rail, vss), r_stage, k_stage);
+        I(vin, n1) <+ i1;
+        I(n1, n2) <+ i2;
+        I(n2, n3) <+ i3;
+        I(n3, n4) <+ i4;
+        I(n4, rail) <+ i5;
 
-        // the charge held on the flying capacitors slows the rail like a capacitance at the output
-        I(rail, vss) <+ ddt(c_pump * V(rail, vss));
+        // The flying capacitors' charge sits on the inner nodes. Their bottom plates ride on the
+        // clock, which the buffer drives from VIN, so the inner nodes follow an input step.
+        I(n1, vin) <+ ddt(c_inner * V(n1, vin));
+        I(n2, vin) <+ ddt(c_inner * V(n2, vin));
+        I(n3, vin) <+ ddt(c_inner * V(n3, vin));
+        I(n4, vin) <+ ddt(c_inner * V(n4, vin));
+
+        // the last stage's own share, and the loads' capacitance, on the rail
+        I(rail, vss) <+ ddt((c_pump + c_load) * V(rail, vss));
 
         // detector and stop gate: leakage that saturates, a resistive part, and the stacked divider's exponential
         I(rail, vss) <+ i_sat * (1 - limexp(-V(rail, vss) / v_sat)) + g_load * V(rail, vss)
                         + i_div * (limexp(V(rail, vss) / v_div) - 1);
 
-        // input: the ring and buffer switch their capacitance each period, and the pump draws N + 1 times its output
-        I(vin, vss) <+ f * c_run * V(vin, vss) + (stages + 1) * ipump;
+        // input: the ring and buffer switch their capacitance each period, and every stage's
+        // charge is lifted by the clock, which draws it from VIN
+        I(vin, vss) <+ f * c_run * V(vin, vss) + i1 + i2 + i3 + i4 + i5;
     end
 endmodule

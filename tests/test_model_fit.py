@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -95,32 +96,64 @@ def test_ring_level_missing_and_garbled_files_fail(tmp_path):
 
 # Pump
 
-PUMP = {"gain": 0.93, "i_leak": 20e-12, "k_rout": 1.6}
+PUMP = {"gain": 0.93, "i_leak": 20e-12, "k_rout": 1.6, "k_drop": 1.2}
 
 
-def pump_points(params, vin=0.2, freq=9.6e3):
-    rout = model_fit.pump_rout(params, freq)
-    points = []
-    for clock, load in ((freq, None), (freq, 4 * model_fit.STAGES / (freq * model_fit.C_FLY)), (freq / 2, None)):
-        voc = model_fit.pump_voc(params, vin, clock, 27)
-        rout = model_fit.pump_rout(params, clock)
-        rail = voc if load is None else voc * load / (load + rout)
-        points.append((vin, clock, rail, 0.0 if load is None else rail / load))
-    return points
+def pump_points(params, vin=0.2, freq=9.6e3, held=0.3, temp=27):
+    """Open rails at the clock and at half of it, a rail loaded by 4 N / (f Cfly), and a held rail."""
+    load = 4 * model_fit.STAGES / (freq * model_fit.C_FLY)
+    loaded = optimize.brentq(lambda rail: model_fit.pump_current(params, vin, freq, rail, temp) - rail / load,
+                             0, model_fit.pump_voc(params, vin, freq, temp))
+    return [(vin, freq, model_fit.pump_voc(params, vin, freq, temp), 0.0),
+            (vin, freq, loaded, loaded / load),
+            (vin, freq, held, float(model_fit.pump_current(params, vin, freq, held, temp))),
+            (vin, freq / 2, model_fit.pump_voc(params, vin, freq / 2, temp), 0.0)]
 
 
 def test_pump_fit_recovers_its_parameters():
     found, worst = model_fit.fit_pump(pump_points(PUMP), 27)
     assert worst < 1e-6
-    assert close(found["gain"], PUMP["gain"], 0.01)
-    assert close(found["i_leak"], PUMP["i_leak"], 0.02)
-    assert close(found["k_rout"], PUMP["k_rout"], 0.01)
+    for name in PUMP:
+        assert close(found[name], PUMP[name], 0.01), name
 
 
 def test_pump_fit_holds_a_leak_free_pump_at_zero():
     found, _ = model_fit.fit_pump(pump_points(dict(PUMP, i_leak=0.0)), 27)
     assert abs(found["i_leak"]) < 1e-15
     assert close(found["gain"], PUMP["gain"], 0.01)
+
+
+def test_pump_fit_tells_the_drop_slope_from_the_resistance():
+    # Twice the slope at the same small-drop resistance: the held rail passes less current
+    soft = dict(PUMP, k_drop=2 * PUMP["k_drop"])
+    assert pump_points(soft)[2][3] < 0.8 * pump_points(PUMP)[2][3]
+    found, _ = model_fit.fit_pump(pump_points(soft), 27)
+    assert close(found["k_drop"], soft["k_drop"], 0.01)
+    assert close(found["k_rout"], PUMP["k_rout"], 0.01)
+
+
+def test_pump_fit_takes_a_resistance_that_falls_with_the_drop():
+    # A stage on the wrong clock phase at ff_hot: 65.9 Mohm at a 0.375 V drop, 60.2 Mohm at 0.523 V
+    freq = 127051.0
+    load = 4 * model_fit.STAGES / (freq * model_fit.C_FLY)
+    points = [(0.2, freq, 0.82312, 0.0), (0.2, freq, 0.448161, 0.448161 / load), (0.2, freq, 0.3, 8.69412e-9),
+              (0.2, freq / 2, 0.805449, 0.0)]
+    found, worst = model_fit.fit_pump(points, 70)
+    assert worst < 1e-6
+    assert -0.7 < found["k_drop"] < 0
+    assert model_fit.pump_current(found, 0.2, freq, 0.3, 70) == pytest.approx(8.69412e-9, rel=1e-5)
+
+
+def test_pump_current_known_answer():
+    # A drop of 1 / k_drop doubles the resistance, so the current is half of drop / rout
+    freq = 9.6e3
+    rout = model_fit.pump_rout(PUMP, freq)
+    voc = model_fit.pump_voc(PUMP, 0.2, freq, 27)
+    drop = 1 / PUMP["k_drop"]
+    assert model_fit.pump_current(PUMP, 0.2, freq, voc - drop, 27) == pytest.approx(drop / rout / 2, rel=1e-9)
+    assert model_fit.pump_current(PUMP, 0.2, freq, voc, 27) == 0
+    # above its open rail the pump takes current back
+    assert model_fit.pump_current(PUMP, 0.2, freq, voc + 0.1, 27) < 0
 
 
 def test_pump_voc_has_no_leakage_without_input():
@@ -132,29 +165,101 @@ def test_pump_fit_takes_an_open_rail_that_rises_as_the_clock_slows():
     # A stage on the wrong clock phase at ss_cold: 0.768 V open, 0.862 V at half the clock
     freq = 667.3
     load = 4 * model_fit.STAGES / (freq * model_fit.C_FLY)
-    points = [(0.2, freq, 0.76836, 0.0), (0.2, freq, 0.273735, 0.273735 / load), (0.2, freq / 2, 0.862193, 0.0)]
+    points = [(0.2, freq, 0.76836, 0.0), (0.2, freq, 0.273735, 0.273735 / load), (0.2, freq, 0.2, 2.03e-11),
+              (0.2, freq / 2, 0.862193, 0.0)]
     found, worst = model_fit.fit_pump(points, 0)
     assert worst < 1e-6
     assert found["i_leak"] < 0
     assert model_fit.pump_voc(found, 0.2, freq, 0) == pytest.approx(0.76836, abs=1e-6)
-    assert found["gain"] * 6 * 0.2 == pytest.approx(2 * 0.76836 - 0.862193, abs=1e-6)
+    assert found["gain"] * 6 * 0.2 == pytest.approx(2 * 0.76836 - 0.862193, abs=1e-5)
 
 
 def test_pump_fit_needs_two_frequencies_and_two_loads():
     points = pump_points(PUMP)
-    with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump([points[0], points[1], points[1]], 27)
-    with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump([points[0], points[2], points[2]], 27)
-    with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump([points[0], points[1], (0.2, 4.8e3, math.nan, 0.0)], 27)
+    with pytest.raises(model_fit.FitError, match="two clock frequencies"):
+        model_fit.fit_pump([points[0], points[1], points[2], points[0]], 27)
+    with pytest.raises(model_fit.FitError, match="two loaded rails"):
+        model_fit.fit_pump([points[0], points[1], points[1], points[3]], 27)
+    with pytest.raises(model_fit.FitError, match="four or more"):
+        model_fit.fit_pump(points[:3], 27)
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.fit_pump(points[:3] + [(0.2, 4.8e3, math.nan, 0.0)], 27)
+    with pytest.raises(model_fit.FitError, match="negative"):
+        model_fit.fit_pump(points[:2] + [(0.2, 9.6e3, 0.3, -1e-9)] + points[3:], 27)
 
 
-def test_pump_charge_from_the_open_rail_time_constant():
-    rout = model_fit.pump_rout(PUMP, 9.6e3)
-    assert close(model_fit.fit_pump_charge(PUMP, 9.6e3, rout * 6e-12, 0.5e-12), 5.5e-12, 1e-6)
-    with pytest.raises(model_fit.FitError):
-        model_fit.fit_pump_charge(PUMP, 9.6e3, rout * 0.2e-12, 0.5e-12)
+# Ladder
+
+LADDER = dict(PUMP, c_inner=4e-12, c_pump=1.5e-12)
+
+
+def test_ladder_without_inner_charge_rises_with_one_time_constant():
+    # A linear pump with no inner capacitance is one RC from the open rail
+    params = dict(LADDER, k_drop=0.0, c_inner=1e-20)
+    freq = 9.6e3
+    tau = model_fit.pump_rout(params, freq) * (params["c_pump"] + 5e-12)
+    voc = model_fit.pump_voc(params, 0.2, freq, 27)
+    time = np.array([0.5, 1.0, 2.0]) * tau
+    rail = model_fit.ladder_rail(params, time, 0.2, freq, 5e-12, lambda level: 0.0, 27)
+    assert rail == pytest.approx(voc * -np.expm1(-time / tau), rel=1e-3)
+
+
+def test_ladder_settles_where_the_static_pump_meets_its_load():
+    freq, load = 9.6e3, 1e9
+    rail = model_fit.ladder_rail(LADDER, [0.5], 0.2, freq, 5e-12, lambda level: level / load, 27)[-1]
+    assert model_fit.pump_current(LADDER, 0.2, freq, rail, 27) == pytest.approx(rail / load, rel=1e-3)
+
+
+def test_ladder_inner_charge_slows_the_rise():
+    # The inner nodes start at VIN and lend the rail their charge at first, but they must be lifted
+    # with it later
+    freq = 9.6e3
+    time = [8e-3]
+    light = model_fit.ladder_rail(dict(LADDER, c_inner=1e-12), time, 0.2, freq, 5e-12, lambda level: 0.0, 27)
+    heavy = model_fit.ladder_rail(dict(LADDER, c_inner=8e-12), time, 0.2, freq, 5e-12, lambda level: 0.0, 27)
+    assert heavy[0] < light[0] - 0.05
+
+
+def test_ladder_fit_recovers_its_capacitances():
+    freq, load = 9.6e3, 4 * model_fit.STAGES / (9.6e3 * model_fit.C_FLY)
+    time = (np.arange(150) + 0.5) / freq
+    rail = model_fit.ladder_rail(LADDER, time, 0.2, freq, 5e-12, lambda level: level / load, 27)
+    found, worst = model_fit.fit_ladder(PUMP, time, rail, 0.2, freq, 5e-12, load, 27)
+    assert worst < 1e-4
+    assert close(found["c_inner"], LADDER["c_inner"], 0.02)
+    assert close(found["c_pump"], LADDER["c_pump"], 0.05)
+
+
+def test_ladder_fit_rejects_bad_data():
+    freq, load = 9.6e3, 1e9
+    time = (np.arange(150) + 0.5) / freq
+    rail = model_fit.ladder_rail(LADDER, time, 0.2, freq, 5e-12, lambda level: level / load, 27)
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.fit_ladder(PUMP, time, np.append(rail[:-1], math.nan), 0.2, freq, 5e-12, load, 27)
+    with pytest.raises(model_fit.FitError, match="ten or more"):
+        model_fit.fit_ladder(PUMP, time[:5], rail[:5], 0.2, freq, 5e-12, load, 27)
+    # a rail that falls as the pump runs is no ladder's
+    with pytest.raises(model_fit.FitError, match="did not converge"):
+        model_fit.fit_ladder(PUMP, time, rail[::-1], 0.2, freq, 5e-12, load, 27)
+
+
+def test_held_current_under_ripple():
+    period, level = 1e-4, 1.7e-9
+    time = np.linspace(0, 150 * period, 150 * 100 + 1)
+    current = level + 0.8e-9 * np.exp(-time / (10 * period)) + 2e-9 * np.sin(2 * math.pi * time / period)
+    assert model_fit.held_current(time, current, period) == pytest.approx(level, rel=1e-3)
+    assert model_fit.held_current(time, 2 * current, period) == pytest.approx(2 * level, rel=1e-3)
+
+
+def test_held_current_refuses_a_record_still_moving_or_garbled():
+    period = 1e-4
+    time = np.linspace(0, 150 * period, 15001)
+    with pytest.raises(model_fit.FitError, match="not settled"):
+        model_fit.held_current(time, 1.7e-9 * (1 - np.exp(-time / (60 * period))), period)
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.held_current(time, np.append(np.ones(15000), math.nan), period)
+    with pytest.raises(model_fit.FitError, match="too few"):
+        model_fit.held_current(time[:1001], np.ones(1001), period)
 
 
 def test_settle_finds_level_and_time_constant_under_ripple():
@@ -199,6 +304,45 @@ def test_detector_fit_rejects_bad_data():
         model_fit.fit_detector(rail, np.append(model_fit.detector_current(LOADS, rail[:-1]), math.nan))
     with pytest.raises(model_fit.FitError):
         model_fit.fit_detector(rail, -model_fit.detector_current(LOADS, rail))
+
+
+def load_ramps(cap, rate=100.0, trip=None):
+    """Slow and fast ramps of the same loads; the fast one carries cap and, if given, a trip spike."""
+    slow = np.linspace(0, 1.4, 2801)
+    fast = np.linspace(0, 1.4, 2801)
+    extra = cap * rate + np.zeros_like(fast)
+    if trip is not None:
+        extra = extra + np.where(np.abs(fast - trip) < 0.02, 20e-9, 0.0)
+    return (slow, model_fit.detector_current(LOADS, slow), fast,
+            model_fit.detector_current(LOADS, fast) + extra)
+
+
+def test_load_charge_known_answer():
+    assert model_fit.fit_load_charge(*load_ramps(0.4e-12), 100.0) == pytest.approx(0.4e-12, rel=1e-6)
+    assert model_fit.fit_load_charge(*load_ramps(0.8e-12), 100.0) == pytest.approx(0.8e-12, rel=1e-6)
+    # the same extra current on a ramp ten times as fast is a tenth of the capacitance
+    assert model_fit.fit_load_charge(*load_ramps(0.4e-12), 1000.0) == pytest.approx(0.04e-12, rel=1e-6)
+
+
+def test_load_charge_passes_over_the_trip():
+    assert model_fit.fit_load_charge(*load_ramps(0.4e-12, trip=0.6), 100.0) == pytest.approx(0.4e-12, rel=1e-6)
+
+
+def test_load_charge_reads_less_current_on_the_fast_ramp_as_none():
+    slow, slow_current, fast, fast_current = load_ramps(0.4e-12)
+    assert model_fit.fit_load_charge(fast, fast_current, slow, slow_current, 100.0) == 0
+
+
+def test_load_charge_rejects_bad_data():
+    slow, slow_current, fast, fast_current = load_ramps(0.4e-12)
+    with pytest.raises(model_fit.FitError, match="not a number"):
+        model_fit.fit_load_charge(slow, slow_current, fast, np.append(fast_current[:-1], math.nan), 100.0)
+    with pytest.raises(model_fit.FitError, match="different lengths"):
+        model_fit.fit_load_charge(slow, slow_current, fast, fast_current[:-1], 100.0)
+    with pytest.raises(model_fit.FitError, match="rate"):
+        model_fit.fit_load_charge(slow, slow_current, fast, fast_current, 0.0)
+    with pytest.raises(model_fit.FitError, match="eight points"):
+        model_fit.fit_load_charge(slow[:100], slow_current[:100], fast[2000:], fast_current[2000:], 100.0)
 
 
 # Comparison
@@ -271,7 +415,7 @@ def compiled(tmp_path_factory):
     return osdi
 
 
-MODEL = dict(RING, **PUMP, **LOADS, c_pump=5e-12, c_run=10e-12)
+MODEL = dict(RING, **LADDER, **LOADS, c_load=0.4e-12, c_run=10e-12)
 
 
 def run_model(osdi, folder, params, source, cap, stop, step):
@@ -304,11 +448,23 @@ def test_model_settles_where_its_equations_say(compiled, tmp_path):
     """The compiled model's settled rail against the same equations solved in Python."""
     _, _, rail = run_model(compiled, tmp_path, MODEL, "0.2", 5e-12, 2, 1e-3)
     freq = model_fit.ring_frequency(MODEL, 0.2, 27)
-    voc, rout = model_fit.pump_voc(MODEL, 0.2, freq, 27), model_fit.pump_rout(MODEL, freq)
-    expected = voc
-    for _ in range(100):
-        expected = voc - rout * model_fit.detector_current(MODEL, expected)
+    expected = optimize.brentq(lambda level: model_fit.pump_current(MODEL, 0.2, freq, level, 27)
+                               - model_fit.detector_current(MODEL, level), 0, 1.5)
     assert abs(rail[-1] - expected) < 1e-3
+
+
+def test_model_rises_as_its_ladder(compiled, tmp_path):
+    """The compiled model's rise after a VIN step against the ladder integrated in Python."""
+    freq = float(model_fit.ring_frequency(MODEL, 0.2, 27))
+    time, _, rail = run_model(compiled, tmp_path, MODEL, "pwl(0 0 1n 0.2)", 5e-12, 80 / freq, 0.01 / freq)
+    moments = np.array([2, 5, 10, 20, 40, 80]) / freq
+    expected = model_fit.ladder_rail(MODEL, moments - 1e-9, 0.2, freq, 5e-12 + MODEL["c_load"],
+                                     lambda level: model_fit.detector_current(MODEL, level), 27)
+    assert np.interp(moments, time, rail) == pytest.approx(expected, rel=0.01)
+    # the inner charge is there: without it the rail is far higher after 80 periods
+    quick = model_fit.ladder_rail(dict(MODEL, c_inner=1e-18), moments[-1:], 0.2, freq, 5e-12 + MODEL["c_load"],
+                                  lambda level: model_fit.detector_current(MODEL, level), 27)
+    assert rail[-1] < 0.85 * quick[0]
 
 
 @pytest.mark.parametrize("leak", [20e-12, -20e-12])
