@@ -484,9 +484,11 @@ def test_record_table_reads_a_log(tmp_path):
     folder = tmp_path / "tt" / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("record_t075_ms = 389.5\nrecord_rail_v = 1.098\nrail_error_pct = 0.297\n"
-                                        "record_cpu_s = 0.21\nchain_cpu_s = 58.2\n")
-    text = record_table.table(tmp_path, ["tt"])
-    assert "| 389.5 |" in text and "| 58.2 |" in text
+                                        "rise_error_5pf_pct = 4.88\nrise_error_50pf_pct = 1.75\n"
+                                        "record_cpu_s = 0.21\nchain_cpu_s = 58.2\nstore_cpu_s = 67.1\n")
+    lines = record_table.table(tmp_path, ["tt"]).splitlines()
+    assert "| 389.5 |" in lines[2] and "| 1.75 |" in lines[3]
+    assert "| 58.2 |" in lines[-2] and "| 67.1 |" in lines[-1]
 
 
 def test_record_table_missing_and_garbled_logs_fail(tmp_path):
@@ -494,3 +496,13 @@ def test_record_table_missing_and_garbled_logs_fail(tmp_path):
         record_table.table(tmp_path, ["tt"])
     with pytest.raises(record_table.RecordError, match="garbled"):
         record_table.read_figures(CASES / "model_log_garbled.txt")
+
+
+def test_record_table_needs_the_store_rise(tmp_path):
+    # A log from before the 50 pF run has no rise error to set beside the record
+    folder = tmp_path / "tt" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("record_t075_ms = 389.5\nrecord_rail_v = 1.098\nrail_error_pct = 0.297\n"
+                                        "record_cpu_s = 0.21\nchain_cpu_s = 58.2\n")
+    with pytest.raises(record_table.RecordError, match="rise_error_50pf_pct is missing"):
+        record_table.table(tmp_path, ["tt"])

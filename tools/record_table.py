@@ -7,10 +7,13 @@ import sys
 from pathlib import Path
 
 FIGURES = [("record_t075_ms", "Time to 0.75 V, 1 nF (ms)"),
+           ("rise_error_50pf_pct", "Model against transistors, time to 0.30 to 0.75 V, 50 pF (%)"),
            ("record_rail_v", "Settled rail, 1 nF (V)"),
-           ("rail_error_pct", "Model against transistors, 5 pF (%)"),
+           ("rail_error_pct", "Model against transistors, rail after 200 periods, 5 pF (%)"),
+           ("rise_error_5pf_pct", "Model against transistors, time to 0.30 to 0.75 V, 5 pF (%)"),
            ("record_cpu_s", "Model CPU, 1 nF record (s)"),
-           ("chain_cpu_s", "Transistor CPU, 200 periods (s)")]
+           ("chain_cpu_s", "Transistor CPU, 200 periods, 5 pF (s)"),
+           ("store_cpu_s", "Transistor CPU, to 0.75 V, 50 pF (s)")]
 
 
 class RecordError(Exception):
