@@ -134,7 +134,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
 | `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
-| `model` | Command bench (`benches/model.py`): block runs, the averaged model's fit, the model against the stop-open chain, the 1 nF record (see below) | `rail_error_pct`, `rail_model_settled_v`, fitted parameters, record figures |
+| `model` | Command bench (`benches/model.py`): block runs, the averaged model's fit, the model against the stop-open chain on 5 pF and on 50 pF, the 1 nF record (see below) | `rail_error_pct`, `rise_error_5pf_pct`, `rise_error_50pf_pct`, `rail_model_settled_v`, fitted parameters, record figures |
 | `ring_low` | As `ring80`, on `ticstart_low`, at 50 and 80 mV | As `ring80` |
 | `ready_low` | As `ready`, on `ticstart_low`, 200 mV | As `ready` |
 | `stage_dc` | One ring stage with its well diodes, its input swept from 0 to VIN in 10 uV steps (`datasheet/datasheet.toml`, outside CI) | `vm_mv`, `vm_offset_mv`, `gain` at the switching point, `fb_at_vm_mv` |
@@ -145,49 +145,71 @@ On a clean clone of commit f49ef68 with an empty HOME, `.ci/run` took 23 min 3 s
 
 ## Averaged model
 
-`models/ticstart_avg.va` is an averaged, event-free Verilog-A model of the whole chain between VIN and RAIL, which OpenVAF compiles into `build/models/ticstart_avg.osdi` (`make models`). It replaces the ring by its frequency and the pump by a Thevenin source that follows that frequency, so a record of seconds at ss_cold takes a fraction of a CPU second. Its equations, with x = VIN - v_ref, N = 5 stages and Cfly = 2 pF:
+`models/ticstart_avg.va` is an averaged, event-free Verilog-A model of the whole chain between VIN and RAIL, which OpenVAF compiles into `build/models/ticstart_avg.osdi` (`make models`). It replaces the ring by its frequency and the pump by a ladder of five averaged stages that follows that frequency, so a record of seconds at ss_cold takes a fraction of a CPU second. Its equations, with x = VIN - v_ref, N = 5 stages and Cfly = 2 pF:
 
 | Part | Equation | Fitted from |
 |---|---|---|
 | Ring | f = f_ref exp(x / (n_ring VT) + bend x^2) | ring period at seven levels of VIN |
-| Pump, open circuit | Voc = gain (N + 1) VIN - N i_leak / (f Cfly). i_leak is positive for the pump as drawn. It comes out negative for a pump whose open rail rises as its clock slows, and then interpolates between f/2 and f | open rail at f and at f/2 |
-| Pump, output resistance | Rout = k_rout N / (f Cfly), with c_pump on RAIL for the charge held in the flying capacitors | loaded rail at f, and the open rail's time constant |
-| Rail loads | I = i_sat (1 - exp(-RAIL / v_sat)) + g_load RAIL + i_div (exp(RAIL / v_div) - 1) | current of the detector and stop gate against RAIL |
-| Input | I(VIN) = f c_run VIN + (N + 1) I(pump) | input current at each ring level |
+| Pump, open circuit | Voc = gain (N + 1) VIN - N i_leak (1 - exp(-VIN / VT)) / (f Cfly). i_leak is positive for the pump as drawn. It comes out negative for a pump whose open rail rises as its clock slows, and then interpolates between f/2 and f. The leakage vanishes with VIN, so RAIL stays at 0 V before the input step | open rail at f and at f/2 |
+| Pump, stages | Each stage lifts its input by (Voc - VIN) / N and passes its drop d to the next node as I = d / (r max(1 + N k_drop \|d\|, 0.1)), with r = k_rout / (f Cfly), from VIN through the inner nodes n1 to n4 to RAIL. Settled, the five drops are equal, so the pump is Voc behind Rout (1 + k_drop D) at a total drop D, with Rout = k_rout N / (f Cfly) | loaded rail at f, and the current into RAIL held at 0.3 V |
+| Pump, charge | c_inner from each inner node to VIN (the flying capacitors' charge, whose bottom plates follow VIN through the buffer), c_pump on RAIL | the loaded rail's rise on 5 pF |
+| Rail loads | I = i_sat (1 - exp(-RAIL / v_sat)) + g_load RAIL + i_div (exp(RAIL / v_div) - 1), and c_load on RAIL | current of the detector and stop gate against RAIL, on a slow and a fast ramp |
+| Input | I(VIN) = f c_run VIN + the five stage currents + the first stage's own | input current at each ring level |
+
+k_drop is where the old single Thevenin source went wrong. At tt the pump passes 1.64 nA into RAIL held at 0.3 V, half of what its resistance at a small drop would give, because each stage's switches pass less per volt as their drop grows. The inner nodes hold the other part: on 5 pF the flying capacitors take up a charge comparable to the rail's own before RAIL gets far. Three more candidates were looked at and left out. The ring starts at once: in the 5 pF chain of the record runs its first edge comes 0.06, 0.6 and 0 periods after the step (tt, ss_cold, ff_hot), its first two periods are 25 % short to 7 % long, and from the third on it runs within 1 % of its settled period. The clock's swing and its overlap are already inside gain and the stage resistance, since the pump runs are clocked through the real buffer. The header drops less than 1 mV from the second period on while RAIL rises, which moves the ring's frequency by under 3 %.
 
 Every parameter is a module parameter, and the `model` bench fits them afresh at each corner from block runs on transistors at that corner (the drawn ring extracted, the rest schematic), in a pool of three ngspice processes:
 
 | Run | Circuit and stimulus | Gives |
 |---|---|---|
 | Ring levels | Header, ring with its well diodes, buffer and pump, RAIL on 1 pF, G held at VSS. VIN steps through 10 ohm to 80, 100, 130, 160, 200, 250 and 300 mV, one run each, and the period is taken from the edges in the second half of the period probe's last window | f_ref, n_ring, bend (linear least squares on ln f), c_run |
-| Pump | Header, buffer and pump at 200 mV. A bench clock at the 200 mV ring frequency drives the buffer's two inputs through 1 Mohm each, with a VIN swing, edges of a ring period over 11 and the second input a stage delay behind. RAIL on 0.5 pF is left open, loaded with 4 N / (f Cfly), and left open at half the frequency, 300 clock periods each | settled rails from an exponential fit of each rail's last half, then gain, i_leak and k_rout (bounded least squares); c_pump from the open rail's time constant |
-| Rail loads | Detector and stop gate wired as in the stop-open chain, RAIL ramped from 0 to 1.4 V at 0.1 V/s through 1 Mohm, Gear integration | i_sat, v_sat, g_load, i_div, v_div (non-negative least squares for the amplitudes) |
+| Pump | Header, buffer and pump at 200 mV. A bench clock at the 200 mV ring frequency drives the buffer's two inputs through 1 Mohm each, with a VIN swing, edges of a ring period over 11 and the second input a stage delay behind. The clock starts as the input step ends (11 us), as the chain's ring does. RAIL is left open on 0.5 pF at f and at f/2, loaded with 4 N / (f Cfly) on 5 pF (300 clock periods each), and held at 0.3 V by a source (150 periods) | settled rails from an exponential fit of each rail's last half and the held rail's current from its last tenth, then gain, i_leak, k_rout and k_drop (bounded least squares, which meets the four points exactly); c_inner and c_pump by least squares of the ladder, integrated in Python, on the loaded rail's means over each clock period |
+| Rail loads | Detector and stop gate wired as in the stop-open chain, RAIL ramped from 0 to 1.4 V through 1 Mohm at 0.1 V/s and at 100 V/s (about the chain's own slope), Gear integration | i_sat, v_sat, g_load, i_div, v_div from the slow ramp (non-negative least squares for the amplitudes); c_load from the fast ramp's current above the slow ramp's at the same RAIL, its median over RAIL (which passes over the detector's trip) divided by 100 V/s |
 
-None of these runs holds the stop-open chain. The bench then runs the chain on transistors (`benches/open_chain.spice`, 200 mV step through 10 ohm, 5 pF on RAIL) for a little over 200 ring periods, measures the ring's period from its edges, and reads both the transistors' rail and the model's rail (same step, 5 pF) 200 periods after the step. `rail_error_pct` is the magnitude of their difference over the transistors' rail. The model is then run to its settled rail with 5 pF (`rail_model_settled_v`), which comes from the fitted pump and loads alone, and charges a 1 nF store from the 200 mV step (`record_t075_ms`, `record_rail_v`). The bench exits with an error when a run is aborted, a file is missing or garbled, a fit does not converge or a figure is not a number. It leaves `model_rails.txt` (both rails against time, to the compared moment) and `model_record.txt` (the 1 nF record) in its run folder for plots.
+None of these runs holds the stop-open chain, and the fits read nothing from it. The bench then runs the chain on transistors (`benches/open_chain.spice`, 200 mV step through 10 ohm) twice: with 5 pF on RAIL for a little over 200 ring periods, and with a 50 pF store until five periods after RAIL passes 0.75 V. The 50 pF run goes on in segments of 50 periods and stops early once ten more segments at the last one's gain would not take RAIL to 0.75 V, so a weak pump costs no more than a good one.
+
+- `rail_error_pct` compares the transistors' and the model's rail (same step, 5 pF) 200 periods after the step, as a share of the transistors' rail.
+- `rise_error_5pf_pct` and `rise_error_50pf_pct` take each RAIL level from 0.30 to 0.75 V in 50 mV steps, and compare the time from the step at which the model reaches it with the time at which the chain does. The figure is the largest difference, as a share of the chain's time, and `rise_worst_level_5pf_v` and `rise_worst_level_50pf_v` name its level. On 5 pF the charge held in the pump's flying capacitors sets much of the rise. On 50 pF the store dominates and the pump's resistance sets it, as in the 1 nF record.
+- A rail that never reaches a level leaves that rise figure unprinted, so its row fails as not measured while the other rows are judged on their own figures. This is what happens with the planted `pump_clock_phase` fault.
+
+The model is then run to its settled rail with 5 pF (`rail_model_settled_v`), which comes from the fitted pump and loads alone. It is run for as long again with VIN held at 0, and the bench fails if RAIL moves by more than 1 mV (`rail_model_zero_input_mv`). Last, it charges a 1 nF store from the 200 mV step (`record_t075_ms`, `record_rail_v`). The bench exits with an error when a run is aborted, a file is missing or garbled, a fit does not converge or a figure is not a number. It leaves `model_rails.txt` and `model_rails_50pf.txt` (both rails against time, on 5 and 50 pF) and `model_record.txt` (the 1 nF record) in its run folder for plots.
 
 The configuration's `[spice] osdi` key puts the compiled model into signoff's start-up file, which every ngspice run of the configuration reads, the model bench's own decks included. A `.spiceinit` in the bench's run folder would hide that file, so the bench stops with an error if it finds one.
 
-The figures below come from `make record` on commit fb11cea (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). Model CPU is the 1 nF record's ngspice run, and transistor CPU is the 200-period chain run's, its period probe included.
+The figures below come from `make record` on commit c56227e (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). The level in parentheses is the one that sets the rise figure.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Rail 200 periods after the step, transistors (V) | 1.099 | 0.9437 | 0.9791 |
-| Rail 200 periods after the step, model (V) | 1.096 | 0.9605 | 0.9716 |
-| Model against transistors (`rail_error_pct`, %) | 0.30 | 1.78 | 0.77 |
-| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.099 | 1.053 | 0.975 |
-| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 394.5 | 14134 | 39.3 |
-| 1 nF record: settled rail (`record_rail_v`, V) | 1.099 | 1.053 | 0.975 |
-| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.28 | 0.19 | 0.17 |
-| Transistor CPU, 200 periods (`chain_cpu_s`, s) | 58.2 | 69.9 | 49.6 |
+| Rail 200 periods after the step, model (V) | 1.098 | 0.9254 | 0.9797 |
+| Model against transistors (`rail_error_pct`, %) | 0.11 | 1.94 | 0.06 |
+| Rise on 5 pF, worst time error (`rise_error_5pf_pct`, %) | 4.5 (0.60 V) | 3.9 (0.45 V) | 6.9 (0.70 V) |
+| Rise on 50 pF, worst time error (`rise_error_50pf_pct`, %) | 1.6 (0.30 V) | 2.6 (0.40 V) | 3.1 (0.65 V) |
+| 50 pF: time to 0.75 V, transistors (ms) | 29.98 | 823.0 | 3.083 |
+| 50 pF: time to 0.75 V, model (ms) | 29.72 | 833.7 | 3.005 |
+| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.107 | 1.060 | 0.994 |
+| Model's rail with VIN held at 0 (`rail_model_zero_input_mv`, mV) | 0 | 0 | 0 |
+| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 524.3 | 14643 | 53.3 |
+| 1 nF record: settled rail (`record_rail_v`, V) | 1.107 | 1.060 | 0.994 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.26 | 0.19 | 0.18 |
+| Transistor CPU, 200 periods on 5 pF (`chain_cpu_s`, s) | 75.1 | 84.0 | 65.1 |
+| Transistor CPU, 50 pF to 0.75 V (`store_cpu_s`, s) | 66.1 | 107.9 | 73.5 |
+| CPU of all the bench's ngspice runs (`bench_cpu_s`, s) | 235.3 | 287.6 | 224.7 |
 | Open-circuit rail, fitted (`model_voc_v`, V) | 1.134 | 1.138 | 1.056 |
-| Output resistance, fitted (`model_rout_gohm`, Gohm) | 0.337 | 12.1 | 0.0273 |
+| Output resistance at a small drop, fitted (`model_rout_gohm`, Gohm) | 0.253 | 10.7 | 0.0188 |
+| Growth of the resistance with the drop (`k_drop`, 1/V) | 1.20 | 0.25 | 1.63 |
+| Pump capacitance, each inner node and RAIL (`c_inner`, `c_pump`, pF) | 3.31, 3.41 | 1.91, 4.99 | 3.76, 2.54 |
+| Rail loads' capacitance (`c_load`, pF) | 0.44 | 0.44 | 0.39 |
 | Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.53 | 0.662 | 127.2 |
 | Worst ring-fit error over the seven levels (%) | 2.4 | 3.7 | 1.2 |
+| Worst ladder-fit error, share of the settled rail (%) | 3.4 | 1.4 | 5.6 |
 | Worst rail-load fit error from 0.65 V up (%) | 9.2 | 12.1 | 4.0 |
 
-The slow corner shows the largest error, because its pump settles over about 55 clock periods, so the chain's rail is still rising 200 periods after the step, and the model's single time constant rises a little ahead of it. The 1 nF store reaches 0.75 V after 14 s at ss_cold, which would be about 9,500 ring periods on transistors. Each bench run took about one minute of wall time on three cores, most of it the transistor chain.
+The largest error left is at ff_hot on 5 pF, just past the detector's trip. There the chain's RAIL falls 16 mV over two periods when READY rises at about 0.66 V, and it takes two more periods to climb back. The model's rail loads are smooth and carry no such charge, so the model reaches 0.70 V 6.9 % early, against at most 2.7 % early up to 0.65 V. The same dip costs under one period at about 0.58 V at tt (4.5 % at 0.60 V). The ladder fit is worst in the first few clock periods at ff_hot, where the pump's rail jumps faster than the ladder's, and within 1.1 % of the settled rail from the twelfth period on.
 
-Three rows hold the model: the specification's `model_agreement` (10 % at tt), `model_agreement_corners` (the same limit at ss_cold and ff_hot, which gates, since both meet it with a wide margin) and `model_settle_200mv` (the model's settled rail at least 0.75 V at every corner). `tests/test_model_fit.py` recovers known parameters from synthetic data for every fit, checks that missing and garbled inputs fail, checks the error figure's known answer, and compiles the Verilog-A source, checks it for event functions and compares its settled rail with the same equations solved in Python.
+With the single Thevenin source of commit 6ca57d1, the same bench read 34.8, 13.6 and 39.8 % on 5 pF and 31.2, 7.2 and 34.7 % on 50 pF (tt, ss_cold and ff_hot, the model early at every level), and its 1 nF store reached 0.75 V after 394 ms, 14.1 s and 39 ms, against 524 ms, 14.6 s and 53 ms now. The 50 pF chain adds about one chain run to the bench. Before it, `signoff sim signoff/ticstart.toml model` on commit 616d845 took 172, 189 and 152 s of CPU (user and system, tt, ss_cold and ff_hot). `make record` on c56227e took 766 s for the three corners together, and 302 s of wall time on three cores.
+
+Five rows hold the model: the specification's `model_agreement` (10 % at tt), `model_agreement_corners` (the same limit at ss_cold and ff_hot, which gates, since both meet it with a wide margin), `model_rise_5pf` and `model_rise_50pf` (the two rise figures, at most 10 % at every corner) and `model_settle_200mv` (the model's settled rail at least 0.75 V at every corner). `tests/test_model_fit.py` recovers known parameters from synthetic data for every fit, checks that missing and garbled inputs fail, and checks the error and rise figures' known answers in both orders. It also compiles the Verilog-A source, checks it for event functions, compares its settled rail and its rise after a step with the same equations solved in Python, and checks that RAIL stays at 0 V before a step with the leakage of either sign.
 
 ## Use
 

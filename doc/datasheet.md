@@ -174,28 +174,32 @@ At 300 mV READY rises after 35 (tt, 27 C), 69 (ss_cold, 0 C) and 27 (ff_hot, 70 
 
 ## Averaged model and the 1 nF record
 
-The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a Thevenin source whose open-circuit voltage and output resistance follow that frequency. The `model` bench fits it at each corner from block runs on transistors (the drawn ring extracted, the rest schematic) and then compares it with the stop-open chain on transistors, 200 ring periods after a 200 mV step with 5 pF on RAIL. The figures below are model figures unless the line says transistors, from `make record` on commit fb11cea (the `model` bench of `signoff/ticstart.toml` at each corner).
+The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a ladder of five averaged stages, whose lift and resistance follow that frequency, with the flying capacitors' charge on the inner nodes and a resistance that grows with each stage's drop. The `model` bench fits it at each corner from block runs on transistors (the drawn ring extracted, the rest schematic). It then compares it with the stop-open chain on transistors after a 200 mV step, 200 ring periods after the step with 5 pF on RAIL, and along the rise from 0.30 to 0.75 V with 5 pF and with a 50 pF store. The figures below are model figures unless the line says transistors, from `make record` on commit c56227e (the `model` bench of `signoff/ticstart.toml` at each corner).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Ring period at 200 mV, transistors (us) | 104.9 | 1485 | 7.86 |
 | RAIL 200 periods after the step, transistors (V) | 1.099 | 0.944 | 0.979 |
-| RAIL 200 periods after the step, model (V) | 1.096 | 0.960 | 0.972 |
-| Model against transistors (`rail_error_pct`, %) | 0.30 | 1.78 | 0.77 |
+| RAIL 200 periods after the step, model (V) | 1.098 | 0.925 | 0.980 |
+| Model against transistors (`rail_error_pct`, %) | 0.11 | 1.94 | 0.06 |
+| Worst time to a level of 0.30 to 0.75 V, model against transistors, 5 pF (`rise_error_5pf_pct`, %) | 4.5 | 3.9 | 6.9 |
+| The same with a 50 pF store (`rise_error_50pf_pct`, %) | 1.6 | 2.6 | 3.1 |
+| 50 pF store: time from the step to 0.75 V, transistors (ms) | 29.98 | 823.0 | 3.083 |
 | Fitted open-circuit rail at 200 mV (V) | 1.134 | 1.138 | 1.056 |
-| Fitted output resistance at 200 mV (Gohm) | 0.337 | 12.1 | 0.0273 |
-| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.099 | 1.053 | 0.975 |
-| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 394.5 | 14134 | 39.3 |
-| 1 nF store: the same in ring periods (periods) | 3760 | 9520 | 5000 |
-| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.099 | 1.053 | 0.975 |
-| CPU of the model's 1 nF record (s) | 0.28 | 0.19 | 0.17 |
-| CPU of the 200-period transistor run (s) | 58.2 | 69.9 | 49.6 |
+| Fitted output resistance at 200 mV and a small drop (Gohm) | 0.253 | 10.7 | 0.0188 |
+| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.107 | 1.060 | 0.994 |
+| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 524.3 | 14643 | 53.3 |
+| 1 nF store: the same in ring periods (periods) | 5000 | 9860 | 6780 |
+| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.107 | 1.060 | 0.994 |
+| CPU of the model's 1 nF record (s) | 0.26 | 0.19 | 0.18 |
+| CPU of the 200-period transistor run on 5 pF (s) | 75.1 | 84.0 | 65.1 |
+| CPU of the transistor run on 50 pF to 0.75 V (s) | 66.1 | 107.9 | 73.5 |
 
-The locked row `model_agreement` holds the typical corner to 10 %, and the project's `model_agreement_corners` holds ss_cold and ff_hot to the same limit. The model's own settled rail (`model_settle_200mv`, at least 0.75 V at every corner) comes from the fitted pump and rail loads alone, so a pump fault moves it (the planted `pump_clock_phase` fault in `signoff/ticstart.toml`).
+The locked row `model_agreement` holds the typical corner to 10 %, and the project's `model_agreement_corners` holds ss_cold and ff_hot to the same limit. `model_rise_5pf` and `model_rise_50pf` hold both rise figures to 10 % at every corner. The model's own settled rail (`model_settle_200mv`, at least 0.75 V at every corner) comes from the fitted pump and rail loads alone, so a pump fault moves it (the planted `pump_clock_phase` fault in `signoff/ticstart.toml`).
 
-With a 1 nF store in place of the 5 pF, the chain needs 3760 to 9520 ring periods to reach 0.75 V. On transistors that record would cost about 0.3 s of CPU a period at tt (58.2 s for 200 periods), about 20 minutes, against 0.28 s for the model. At ss_cold the store reaches 0.75 V only after 14 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
+The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.5 % of the chain's time at every corner. With 1 nF the chain would need 5000 to 9860 ring periods to reach 0.75 V. On transistors that record would cost about 0.36 s of CPU a period at tt (75.1 s for 210 periods), about 30 minutes, against 0.26 s for the model. At ss_cold the store reaches 0.75 V only after 14.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
 
-Before the input step the model's rail sits slightly below zero (-52 mV at tt, -9 mV at ss_cold, -42 mV at ff_hot), because the fitted switch-leakage term of the open-circuit voltage remains as a small sink when the ring's frequency falls to zero. The record counts its time from the step.
+With VIN held at 0 the model's rail stays at 0 V at every corner (`rail_model_zero_input_mv`, 0 in each run), since every term of the model vanishes at zero input. The record counts its time from the step.
 
 ## Low-input ring variant
 
@@ -265,11 +269,11 @@ The detector's rising trip against temperature on the slow ramp (left), and agai
 
 ![Model against transistors](plots/model.png)
 
-RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`). The time axis is logarithmic, because the corners' rings run three decades apart. The model carries no start-up delay of the ring, so it rises a little early at tt and ff_hot, and both meet within 1.8 % at the compared moment.
+RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`, commit c56227e). The time axis is logarithmic, because the corners' rings run three decades apart. The chain's dip at the detector's trip, about 0.66 V at ff_hot, is where the model runs furthest ahead (6.9 % at 0.70 V), and the two rails meet within 2 % at the compared moment.
 
 ![1 nF record](plots/record.png)
 
-The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`). The dashed line is 0.75 V, which the store passes after 39 ms (ff_hot), 0.39 s (tt) and 14 s (ss_cold). These are model figures; no transistor run covers them.
+The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`, commit c56227e). The dashed line is 0.75 V, which the store passes after 53 ms (ff_hot), 0.52 s (tt) and 14.6 s (ss_cold). These are model figures; the nearest transistor run is the 50 pF store above.
 
 ![Drawn ring](sbi_ring.png)
 

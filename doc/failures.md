@@ -119,3 +119,11 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **A rail-load term missing from the Verilog-A source.** The fit's linear term `g_load` was in the Python formula only. The compiled-model test (`tests/test_model_fit.py`), which solves the model's settled rail in Python and compares it with ngspice, read 13 mV apart. Fix: the term is in the source. In the bench runs before the fix the fitted term was zero, so no figure moved.
 
 **Pump fit refused a pump with a stage on the wrong clock phase.** In a copy of the pump with the third stage's second flying capacitor on CLK, the open rail was higher at half the clock than at the full clock (0.862 against 0.768 V at ss_cold, 0.880 against 0.857 V at tt), because the weakened stage's switches no longer finish their transfer in half a period. With i_leak held at zero or above, the three pump points could not all be met, and the bench stopped with "the pump fit did not converge" (1.3 % worst error at tt, 5.4 % at ss_cold), so such a pump gave no model figures at all. Fix: i_leak may be negative, where its term interpolates between the two clocks instead of standing for a leakage, and the three points are met exactly again. The model's settled rail with that copy then read 0.752 V (tt), 0.647 V (ss_cold) and 0.651 V (ff_hot), against 1.098, 1.053 and 0.968 V for the pump as drawn (`model` at each corner, `signoff sim`).
+
+**The model ran a third ahead of the chain on the way up.** The model met its settled-rail row, but on 5 pF it reached every level from 0.30 to 0.75 V early, by up to 34.8 % at tt, 13.6 % at ss_cold and 39.8 % at ff_hot, and by 31.2, 7.2 and 34.7 % on a 50 pF store (`model` at each corner on commit 6ca57d1, the first with the rise figures). Its pump was one Thevenin source with a constant resistance, fitted at a small drop, and one capacitance on RAIL from the open rail's time constant on 0.5 pF. A run with RAIL held at 0.3 V showed the pump passing 1.64 nA at tt, where that source gave 2.47 nA, because each stage's switches pass less per volt at a large drop. On 5 pF the flying capacitors also take up a charge comparable to the rail's before RAIL gets far, which one capacitance on RAIL cannot follow. Fix: a ladder of five stages in the model, each with a resistance that grows with its drop (k_drop, from the held run), four inner nodes with the flying capacitors' charge (c_inner and c_pump, fitted to the loaded pump run's rise on 5 pF) and the rail loads' capacitance (c_load, from a 100 V/s ramp). `make record` on c56227e: 4.5, 3.9 and 6.9 % on 5 pF, 1.6, 2.6 and 3.1 % on 50 pF.
+
+**RAIL below zero before the input step.** The model sat at -52 mV (tt), -9 mV (ss_cold) and -42 mV (ff_hot) from its operating point at VIN = 0 (`model` at each corner on commit 616d845). The switch-leakage term N i_leak / (f Cfly) stayed in the open-circuit voltage at zero input, where the ring's frequency is nearly zero, so the pump sank i_leak / k_rout from RAIL. Fix: the leakage goes as 1 - exp(-VIN / VT), like an off switch's, and vanishes with VIN. The bench holds VIN at 0 and fails if RAIL moves by more than 1 mV; it reads 0 mV at every corner (`make record` on c56227e).
+
+**Ladder fit ahead of the pump's rise at ff_hot.** The first fit of the ladder left the model 5.8 % early at 0.40 V on 5 pF at ff_hot, before the detector's trip. The bench clock of the pump runs started 9 us after the input step, and at ff_hot the pump, its switches still, had lifted RAIL to 34 mV by then, while the ladder starts from 0 V. The fit then leaned ahead to catch the early lift. Fix: the bench clock starts as the step ends, as the chain's ring does. A private rerun of the loaded pump run at ff_hot with the ladder refitted in Python gave at most 2.8 % early below the trip, and `make record` on c56227e gives at most 2.7 % there.
+
+**A pump fault voided every model row.** With the planted `pump_clock_phase` fault, the chain's rail settles near 0.58 V at ff_hot and never reaches 0.6 V, so the rise figure could not be taken and the bench exited with an error. Then `model_settle_200mv` read "not measured" instead of missing on its own figure (`signoff sim signoff/ticstart.toml model --corner ff_hot` on a patched copy). Fix: a rail that never reaches a level leaves only that rise figure unprinted. The same run then printed `rail_model_settled_v` = 0.643 V, which misses the row, and the two rise rows fail as not measured.
