@@ -163,8 +163,8 @@ Every parameter is a module parameter, and the `model` bench fits them afresh at
 | Run | Circuit and stimulus | Gives |
 |---|---|---|
 | Ring levels | Header, ring with its well diodes, buffer and pump, RAIL on 1 pF, G held at VSS. VIN steps through 10 ohm to 80, 100, 130, 160, 200, 250 and 300 mV, one run each, and the period is taken from the edges in the second half of the period probe's last window | f_ref, n_ring, bend (linear least squares on ln f), c_run |
-| Pump | Header, buffer and pump at 200 mV. A bench clock at the 200 mV ring frequency drives the buffer's two inputs through 1 Mohm each, with a VIN swing, edges of a ring period over 11 and the second input a stage delay behind. The clock starts as the input step ends (11 us), as the chain's ring does. RAIL is left open on 0.5 pF at f and at f/2, loaded with 4 N / (f Cfly) on 5 pF (300 clock periods each), and held at 0.3 V by a source (150 periods) | settled rails from an exponential fit of each rail's last half and the held rail's current from its last tenth, then gain, i_leak, k_rout and k_drop (bounded least squares, which meets the four points exactly); c_inner and c_pump by least squares of the ladder, integrated in Python, on the loaded rail's means over each clock period |
-| Rail loads | Detector and stop gate wired as in the stop-open chain, RAIL ramped from 0 to 1.4 V through 1 Mohm at 0.1 V/s and at 100 V/s (about the chain's own slope), Gear integration | i_sat, v_sat, g_load, i_div, v_div from the slow ramp (non-negative least squares for the amplitudes); c_load from the fast ramp's current above the slow ramp's at the same RAIL, its median over RAIL (which passes over the detector's trip) divided by 100 V/s |
+| Pump | Header, buffer and pump at 200 mV. A bench clock at the 200 mV ring frequency drives the buffer's two inputs through 1 Mohm each, with a VIN swing, edges of a ring period over 11 and the second input a stage delay behind. The clock starts as the input step ends (11 us), as the chain's ring does. RAIL is left open on 0.5 pF at f and at f/2, loaded with 4 N / (f Cfly) on 5 pF (300 clock periods each), and held at 0.3 V by a source (150 periods) | settled rails from an exponential fit of each rail's last half and the held rail's current from its last tenth, then gain, i_leak, k_rout and k_drop (bounded least squares, which meets the four points exactly). c_inner and c_pump by least squares of the ladder, integrated in Python, on the loaded rail's means over each clock period |
+| Rail loads | Detector and stop gate wired as in the stop-open chain, RAIL ramped from 0 to 1.4 V through 1 Mohm at 0.1 V/s and at 100 V/s (about the chain's own slope), Gear integration | i_sat, v_sat, g_load, i_div, v_div from the slow ramp (non-negative least squares for the amplitudes). c_load from the fast ramp's current above the slow ramp's at the same RAIL, its median over RAIL (which passes over the detector's trip) divided by 100 V/s |
 
 None of these runs holds the stop-open chain, and the fits read nothing from it. The bench then runs the chain on transistors (`benches/open_chain.spice`, 200 mV step through 10 ohm) twice: with 5 pF on RAIL for a little over 200 ring periods, and with a 50 pF store until five periods after RAIL passes 0.75 V. The 50 pF run goes on in segments of 50 periods and stops early once ten more segments at the last one's gain would not take RAIL to 0.75 V, so a weak pump costs no more than a good one.
 

@@ -197,7 +197,7 @@ The averaged model (`models/ticstart_avg.va`, described in the README) replaces 
 
 The locked row `model_agreement` holds the typical corner to 10 %, and the project's `model_agreement_corners` holds ss_cold and ff_hot to the same limit. `model_rise_5pf` and `model_rise_50pf` hold both rise figures to 10 % at every corner. The model's own settled rail (`model_settle_200mv`, at least 0.75 V at every corner) comes from the fitted pump and rail loads alone, so a pump fault moves it (the planted `pump_clock_phase` fault in `signoff/ticstart.toml`).
 
-The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.5 % of the chain's time at every corner. With 1 nF the chain would need 5000 to 9860 ring periods to reach 0.75 V. On transistors that record would cost about 0.36 s of CPU a period at tt (75.1 s for 210 periods), about 30 minutes, against 0.26 s for the model. At ss_cold the store reaches 0.75 V only after 14.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
+The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.6 % of the chain's time at every corner. With 1 nF the chain would need 5000 to 9860 ring periods to reach 0.75 V. On transistors that record would cost about 0.36 s of CPU a period at tt (75.1 s for 210 periods), about 30 minutes, against 0.26 s for the model. At ss_cold the store reaches 0.75 V only after 14.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
 
 With VIN held at 0 the model's rail stays at 0 V at every corner (`rail_model_zero_input_mv`, 0 in each run), since every term of the model vanishes at zero input. The record counts its time from the step.
 
