@@ -24,7 +24,8 @@ xdiv8 rail rail tap7 tap7 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd
 * divider capacitors
 * 300 fF across every leg hold the 1/8 steps at any slope. Each tap's p-well junction (about
 * 16 fF to RAIL) would lift the tap at speed, so tap k also gets 10 fF (8 - k)/k to VSS; taps 6
-* and 7 carry too little of it to matter. The bottom plates sit on the lower node.
+* and 7 carry too little of it to matter. Tap 3 gets less, because the sink's gate pulled it 5 %
+* under 3/8 at 25 V/ms. The bottom plates sit on the lower node.
 xleg1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg3 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
@@ -42,7 +43,7 @@ cplate6 tap6 vss 4.35f
 cplate7 tap7 vss 4.35f
 xtrim1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92 $ 70 fF
 xtrim2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
-xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89 $ 16.7 fF
+xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=1.83 l=1.83 $ 6.7 fF, since the sink's gate already loads tap 3
 xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF
 xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF
 
@@ -63,16 +64,18 @@ xref9 bias vss vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 
 * mirror
 * Four copies pull sense up while READY is low, one once it is high, so the rail must fall by
-* ln 4 of the sink's gate drive over the tap ratio before READY falls: 78 to 146 mV over the
-* corners at 0 and 70 C on the slow ramp
+* ln 4 of the sink's gate drive over the tap ratio before READY falls: 87 to 145 mV over the
+* corners at 0 and 70 C on the slow ramp. The switches that drop three copies sit between RAIL and
+* the copies' sources. On the drain side their 0.42/8 gates hung about 80 fF on sense, and the
+* fast trip at ff_hot, 70 C, was 30 mV later.
 xmirror bias bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpull1 sense bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull2 cut2 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull3 cut3 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpull4 cut4 bias rail rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcut2 sense x cut2 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: a 0.42/1 leaked enough at ff_hot to leave 19 mV of hysteresis
-xcut3 sense x cut3 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcut4 sense x cut4 rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpull2 sense bias s2 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull3 sense bias s3 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpull4 sense bias s4 rail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut2 s2 x rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: a 0.42/1 leaked enough at ff_hot to leave 19 mV of hysteresis
+xcut3 s3 x rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcut4 s4 x rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * sink on tap 3
 * Two 2/2 in series, one 2/4 in effect
@@ -83,7 +86,7 @@ xsink2 sink tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 * The references cannot move the mirror gate at the pump's fast slopes, so 100 fF to RAIL keep its
 * gate drive at what it was, and the second stage's small gate replaces the 20 fF that once held
 * sense to RAIL. At ff_hot, 70 C, the 25 V/ms trip fell from 0.77 to 0.75 V with both changes.
-xhold rail bias sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+xhold rail bias sky130_fd_pr__cap_mim_m3_1 w=5.45 l=5.45
 
 * second stage
 * x rises once sense falls a pfet threshold under RAIL. A 0.42/4 gate puts a quarter of the old
