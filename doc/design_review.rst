@@ -338,3 +338,79 @@ Review of the revised plan
        (1.5 mV/K) and, on the pump's 0.1 V/ms, 10 to 106 mV on slope, so it holds the window
        with little margin at tt 0 C (mismatch) and tt and ff_hot at 70 C (chain).
      - The detector rows above; ``doc/crossings.md`` for the corners that no row asks for.
+
+Review of the drawn ring, the model and the datasheet
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Run or test that covers it
+   * - R1
+     - At the top of the input range the detector tripped late: RAIL at READY was 0.753 V in the
+       300 mV start-up at ff_hot, 70 C, and 0.675 to 0.738 V at four other corners and
+       temperatures, and the detector alone tripped at 0.76 to 0.80 V at 25 V/ms.
+     - serious
+     - The mirror gate is held to RAIL by 60 fF, the hysteresis switches moved off sense to the
+       mirror copies' sources, tap 3's trim was cut to 6.7 fF, and the second stage's gate on
+       sense shrank. Three further designs are recorded (attempts 5 to 7). The fast ramps at twice
+       each corner's own 300 mV slope now trip at 0.512 to 0.642 V, and the 300 mV chain at 0.461
+       to 0.631 V, except at ff_hot, 70 C (0.718 V at 25.6 V/ms, 0.685 V in the chain). Those rows
+       are out of reach again, with the bound in the configuration: at 70 C the slow trip is
+       already 0.59 V, and a trip without that drift leaves too little current there for the
+       sense node to fall in time. *Open.*
+     - ``detector_trip_rise_fast``, ``detector_trip_rise_fast_*`` (each corner at 0 and 70 C),
+       ``detector_trip_rise_chain_300mv`` at 0 and 70 C, ``detector_trip_rise_fast_mismatch``.
+   * - R2
+     - The trip drifts 1.5 mV/K, about 105 mV over 0 to 70 C against a 10 mV share, and leaves
+       the chain's 200 mV trip 5 to 8 mV under the window's top at 70 C; ten mismatch samples
+       of the chain at ff_hot, 70 C reached 0.657 V, and one detector sample at ff, 0 C tripped at
+       0.4375 V.
+     - serious
+     - Not fixed: every device pair that cancels the drift also takes the strongly
+       temperature-dependent reference current that the fast ramps at 70 C need (the analysis
+       at ``detector_trip_rise_fast``). The chain's 200 mV trip at ff_hot, 70 C, moved down to
+       0.624 V with the R1 changes. The error budget's measured shares are in the datasheet.
+       *Open* for temperature.
+     - ``detector_trip_rise_chain_mismatch`` (10 samples of the 200 mV chain, ff_hot, 70 C),
+       ``detector_trip_rise_mismatch_ff_hot_0c`` (30 samples), the datasheet's error budget.
+   * - R3
+     - The model met its settled-rail row but reached 0.45 to 0.75 V about a third sooner than
+       the transistors, and sat at -9 to -52 mV before the step.
+     - serious
+     - The pump in the model is a ladder of five stages whose drop-dependent resistance, inner
+       capacitance and own capacitance are fitted from pump and detector runs, and its leakage
+       term vanishes with VIN. Largest rise error 4.5 / 4.0 / 7.0 % on 5 pF and 1.7 / 2.6 / 3.1 %
+       on 50 pF at tt / ss_cold / ff_hot; 0 V with VIN at 0.
+     - ``model_rise_5pf``, ``model_rise_50pf`` at every corner; ``tests/test_model_fit.py``
+       (the compiled model at zero input).
+   * - R5
+     - The committed picture of the ring showed the first cut, and nothing compared it with the
+       script.
+     - moderate
+     - Every drawn block's picture and well-diode cell is redrawn and compared byte for byte.
+     - ``make layout-check`` in CI; ``tests/test_layout_check.py`` (stale and missing files).
+   * - R6
+     - The README put the low-input ring between the block diagram and the results.
+     - minor
+     - The README opens with the IP, its diagram and its table of results.
+     - None.
+   * - R7
+     - ``park``'s operating point converged only by ngspice's transient fallback.
+     - minor
+     - ``.ic v(park)=0`` holds the latch node, which nothing holds at DC.
+     - ``park`` at every corner, with no fallback note.
+   * - R8
+     - READY followed RAIL far above RAIL/2 below the trip: 0.98 of RAIL at 0.11 V at ff_hot,
+       70 C.
+     - moderate
+     - READY's inverter is skewed the other way (1/0.5 nfet, 0.42/4 pfet), and x has a MIM to
+       VSS so it does not ride RAIL. Largest READY/RAIL below 0.42 V of RAIL is 0.31 (ff_hot,
+       70 C, 200 mV) in ``signoff sim signoff/ticstart.toml ready`` on the schematic detector.
+     - ``ready_share_low_rail`` (at most 0.5) at every corner, 0 and 70 C, 200 and 300 mV;
+       ``tests/test_measure.py``.

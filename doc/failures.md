@@ -82,13 +82,23 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **READY high at a sagging rail with no main converter (review L2).** In `hiccup` (200 mV step, 5 pF, two READY cycles) READY still counts as high at 0.250 V of RAIL at tt and falls only there. At ss_cold it falls at 0.321 V but counts as high again under 0.30 V while the restarted ring pumps. ff_hot falls at 0.325 V and stays low under 0.30 V. The cause is the same lag on a falling rail. The dip from charging G is 41 to 49 mV at the three corners. `hiccup` at tt, ss_cold and ff_hot. Fixed by redesign 4: READY falls at 0.313 V (ss_cold), 0.369 V (tt) and 0.431 V (ff_hot) and never counts as high under 0.30 V of RAIL (with the tenth reference).
 
-**RAIL at 0.739 V when READY rises at 300 mV, tt, 70 C.** No row runs the 300 mV start-up at 0 and 70 C, but the datasheet's run of `ready` at tt, 300 mV (`signoff sim signoff/ticstart.toml ready --corner tt --samples 0 --at vdd=0.3`, which also runs the 0 and 70 C of `detector_trip_rise_chain`) put RAIL at 0.633 V (0 C), 0.640 V (27 C) and 0.739 V (70 C) when READY rose. The 70 C case is above the 0.65 V of the trip window. The cause is that of `detector_trip_rise_chain_300mv` at ff_hot: at 300 mV the pump raises RAIL faster than the detector's reference can bias the mirror up. Not fixed; it goes with the fix of that row.
+**RAIL at 0.739 V when READY rises at 300 mV, tt, 70 C.** No row runs the 300 mV start-up at 0 and 70 C, but the datasheet's run of `ready` at tt, 300 mV (`signoff sim signoff/ticstart.toml ready --corner tt --samples 0 --at vdd=0.3`, which also runs the 0 and 70 C of `detector_trip_rise_chain`) put RAIL at 0.633 V (0 C), 0.640 V (27 C) and 0.739 V (70 C) when READY rose. The 70 C case is above the 0.65 V of the trip window. The cause is that of `detector_trip_rise_chain_300mv` at ff_hot: at 300 mV the pump raises RAIL faster than the detector's reference can bias the mirror up. Now the row `detector_trip_rise_chain_300mv` runs 0 and 70 C; with the detector of attempt 7, RAIL at READY is 0.631 V at tt, 70 C (`ready` at tt, schematic).
 
 **Header drop of 11.7 mV at 80 mV** with W = 10 and 2 nA. Fix: W = 50 (2.1 mV).
 
 **Header drop of 6.4 % of VIN at ss 0 C, 80 mV.** The load there is the clock buffer's leakage (31 of 36 pA, mostly its L = 0.35 pfets), and the 50/0.35 header passes only about 7 pA for each mV of drop at ss 0 C. With a 150 um header in a private run the ring's swing at ss_cold 0 C rose from 65 to 75 %, so the drop cost about 10 % of swing. `ring80` at ss_cold, 0 C.
 
 **A 140 um header coupled the VIN step onto G.** With its well on VIN, 140/0.35 dropped 2.8 % at ss 0 C, but in `ready` G rose to 49 mV at tt and 60 mV at ff_hot (21 and 28 mV before), over the stop gate's 30 mV budget, because the gate-to-well charge ties G to VIN. A clamp to match would have taken G past 0.6 pF. Fix: the header's n-well sits on VSS and the pfet is 90/0.35 in two fingers. The forward well bias doubles its on-current at 80 mV, ss 0 C, and the gate-to-well charge now lands on VSS. It drops 2.3 % at ss_cold 0 C and 2.8 % at 70 C. G peaks at 2.5 to 23 mV in `ready` (tt, ss_cold, ff_hot), and the idle input current at ff_hot, 300 mV, is 2.2 nA, mostly the source junction into the well.
+
+**Fast trips 0.70 to 0.77 V at 70 C and at ff, 0 C.** On the fast ramps (twice each corner's 300 mV start-up slope) three things held READY back. The zero-drive references could not pull the mirror gate down as fast as RAIL rose, the three 0.42/8 hysteresis switches hung about 80 fF of gate on sense, and the sink's gate pulled tap 3 about 5 % under 3/8. Fix: 60 fF from the mirror gate to RAIL, the switches moved to the sources of the mirror copies, tap 3's trim to VSS cut from 16.7 to 6.7 fF, and a 0.42/4 second-stage gate in place of the 1/4 and the 20 fF from sense to RAIL. The fast trips moved to 0.512 to 0.642 V, except at ff_hot, 70 C (0.770 to 0.718 V at 25.6 V/ms), in a private bench of the detector alone (schematic).
+
+**READY at 0.44 V on the 0.1 V/ms ramp at tt, 0 C, with 100 fF on the mirror gate.** At 0 C the references are too weak to move the mirror gate even at 0.1 V/ms, so a gate held to RAIL keeps the mirror weaker than at DC and the detector trips early. Fix: 60 fF (0.463 V). Same bench.
+
+**RAIL at READY 0.663 V in the 200 mV chain at ff_hot, 70 C.** The first revision (100 fF hold, switches still on sense) moved this locked row above the window, 21 mV later than the detector before it. `signoff sim signoff/ticstart.toml ready --corner ff_hot --samples 0`. Fix: the switches off sense and 60 fF, 0.624 V in the same run.
+
+**READY at 0.98 of RAIL below the trip at ff_hot, 70 C.** READY's inverter had a 0.42/1 pfet against a 0.42/4 nfet, and with READYB at only 0.1 V the pfet's leakage won. Fix: a 1/0.5 nfet and a 0.42/4 pfet, and a MIM from x to VSS so that x does not ride RAIL into READYB's threshold. Largest READY/RAIL below 0.42 V of RAIL 0.31 (`ready`, ff_hot, 70 C).
+
+**Mirror-free detectors tripped at 0.23 V or lagged by 0.3 V.** Two designs with a zero-drive pull-up on sense in its own p-well (doc/attempts, attempts 5 and 6): with 0.5 um pull-ups, drain-induced barrier lowering let sense droop from 0.44 V of RAIL, and the second stage read the droop as a trip; with 4 um pull-ups, the pull-ups' own drains and well put about 2 fF on sense for each 0.2 pA at ss, 0 C, so sense could not fall at 0.1 V/ms. Not kept.
 
 ## Whole chain
 
