@@ -1,12 +1,14 @@
 Rail detector: trip points, hysteresis and supply current on a slow ramp and at the pump's slopes
 .include ../circuits/detector.spice
+.include ../circuits/detector_wells.spice
 
 * Slow ramp
 * RAIL ramps slowly through both trip windows, since the detector's branches carry under 1 pA
 * near the trip at ss_cold, 0 C. The hold at 0.75 V gives the settled supply current.
 vsource source 0 pwl(0 0 1 0.35 11 0.70 11.5 0.75 12.5 0.75 13 0.8 13.5 0.8 14.5 0.65 24.5 0.30 25.5 0)
 rsource source rail 100k
-xdetector rail ready readyb 0 detector
+xdetector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 detector
+xwells tap1 tap2 tap3 tap4 tap5 tap6 tap7 rail 0 detector_wells
 cready ready 0 20f
 xloadp load readyb rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xloadn load readyb 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,7 +33,8 @@ cload load 0 5f
 vpump source_pump tick_pump pwl(0 0 {up_pump} 0.8 {up_pump + hold_pump} 0.8 {2 * up_pump + hold_pump} 0)
 rpump source_pump rail_pump 1meg
 crail_pump rail_pump 0 5p
-xdetector_pump rail_pump ready_pump readyb_pump 0 detector
+xdetector_pump rail_pump ready_pump readyb_pump tap1_pump tap2_pump tap3_pump tap4_pump tap5_pump tap6_pump tap7_pump 0 detector
+xwells_pump tap1_pump tap2_pump tap3_pump tap4_pump tap5_pump tap6_pump tap7_pump rail_pump 0 detector_wells
 cready_pump ready_pump 0 20f
 xloadp_pump load_pump readyb_pump rail_pump rail_pump sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xloadn_pump load_pump readyb_pump 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,7 +43,8 @@ cload_pump load_pump 0 5f
 vfast source_fast tick_fast pwl(0 0 {up_fast} 0.8 {up_fast + hold_fast} 0.8 {2 * up_fast + hold_fast} 0)
 rfast source_fast rail_fast 500k
 crail_fast rail_fast 0 5p
-xdetector_fast rail_fast ready_fast readyb_fast 0 detector
+xdetector_fast rail_fast ready_fast readyb_fast tap1_fast tap2_fast tap3_fast tap4_fast tap5_fast tap6_fast tap7_fast 0 detector
+xwells_fast tap1_fast tap2_fast tap3_fast tap4_fast tap5_fast tap6_fast tap7_fast rail_fast 0 detector_wells
 cready_fast ready_fast 0 20f
 xloadp_fast load_fast readyb_fast rail_fast rail_fast sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xloadn_fast load_fast readyb_fast 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -56,7 +56,7 @@ class Bench:
         self.cpu = {}
 
     def includes(self, chain=True):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines = [f".include {self.header}", f".include {self.netlist}", f".include {ROOT}/circuits/detector_wells.spice"]
         if chain:
             lines += [f".include {ROOT}/circuits/pump.spice", f".include {ROOT}/circuits/sbi_ring_wells.spice"]
         return "\n".join(lines)
@@ -183,7 +183,8 @@ wrdata {name}.txt rail vin iteg
 .options method=gear
 vrail source 0 pwl(0 0 {ramp:.6g} {DETECTOR_TOP})
 rsource source rail 1meg
-xdetector rail ready readyb 0 detector
+xdetector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 0 detector
+xwells tap1 tap2 tap3 tap4 tap5 tap6 tap7 rail 0 detector_wells
 cready ready 0 20f
 vvin vin 0 {self.vdd}
 xstop rail rail en vin g 0 stop_gate

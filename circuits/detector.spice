@@ -1,5 +1,6 @@
 * Rail detector with Schmitt hysteresis, powered from rail
-.subckt detector rail ready readyb vss
+* The taps are ports because the divider's well diodes sit in detector_wells beside the detector
+.subckt detector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss
 
 * The trip is the rail at which a stacked nfet on a 3/8 tap of RAIL sinks more than four copies of
 * a reference current, the leakage of nfets at zero gate drive. The 2/4 sink against 4/0.5
@@ -22,9 +23,11 @@ xdiv7 tap7 tap7 tap6 tap6 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd
 xdiv8 rail rail tap7 tap7 sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * divider capacitors
-* 300 fF across every leg hold the 1/8 steps at any slope. Each tap's p-well junction (about
-* 16 fF to RAIL) would lift the tap at speed, so tap k also gets 10 fF (8 - k)/k to VSS; taps 6
-* and 7 carry too little of it to matter. The bottom plates sit on the lower node.
+* 300 fF across every leg hold the 1/8 steps at any slope. Each tap's p-well junction pulls it
+* toward RAIL at speed, and the sink's gates load tap 3, so the trims to VSS were set on the drawn
+* layout's extraction: every tap within 0.5 % of k/8 as RAIL passes 0.55 V at 25.6 V/ms, ff_hot,
+* 70 C (detector_alone). Taps 6 and 7 need none. The bottom plates sit on the lower node, and
+* Magic gives their capacitance to the substrate.
 xleg1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg2 tap2 tap1 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg3 tap3 tap2 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
@@ -33,18 +36,11 @@ xleg5 tap5 tap4 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg6 tap6 tap5 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg7 tap7 tap6 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg8 rail tap7 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-cplate1 tap1 vss 4.35f
-cplate2 tap2 vss 4.35f
-cplate3 tap3 vss 4.35f
-cplate4 tap4 vss 4.35f
-cplate5 tap5 vss 4.35f
-cplate6 tap6 vss 4.35f
-cplate7 tap7 vss 4.35f
-xtrim1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92 $ 70 fF
-xtrim2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87 $ 30 fF
-xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89 $ 16.7 fF
-xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 10 fF
-xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.73 l=1.73 $ 6 fF
+xtrim1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=7.58 l=7.58 $ 120 fF
+xtrim2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=4.835 l=4.835 $ 50 fF
+xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=1.475 l=1.475 $ 5.3 fF
+xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.505 l=2.505 $ 14 fF
+xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.66 l=1.66 $ 6.6 fF
 
 * reference
 * Nine 4/0.5 nfets at zero gate drive, and a tenth at the end of the cell. With them the whole
@@ -108,28 +104,6 @@ xbarn readyb x vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.121
 xoutp ready readyb rail rail sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoutn ready readyb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xxcap x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* wells
-* p-well of each divider unit 2 x 10 um, all eight in one deep n-well of 30 x 14 um on RAIL
-xpw0 vss rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw1 tap1 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw2 tap2 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw3 tap3 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw4 tap4 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw5 tap5 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw6 tap6 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xpw7 tap7 rail sky130_fd_pr__model__parasitic__diode_pw2dn_card area=20 perim=24
-xdn vss rail sky130_fd_pr__model__parasitic__diode_ps2dn_card area=420 perim=88
-* n-well of every pfet, 15 x 10 um
-xnw vss rail sky130_fd_pr__model__parasitic__diode_ps2nw_card area=150 perim=50
-
-* wires
-csense sense vss 1f
-cx x vss 1f
-cbias bias vss 1f
-ctap3 tap3 vss 1f
-cready ready vss 1f
-creadyb readyb vss 1f
 
 * a tenth reference of 3/0.5 lifts the trip by 7 mV, which centres 30 samples at tt 0 C (least
 * 0.456 V) against the chain's top (0.641 V at tt 70 C); it sits last in the cell so that the

@@ -5,6 +5,7 @@
 .include clock_buffer.spice
 .include pump_stage.spice
 .include detector.spice
+.include detector_wells.spice
 .include header.spice
 .include stop_gate.spice
 
@@ -13,7 +14,8 @@ xheader vin g vddr vss header
 xring osc oscb vddr vss sbi_ring_low
 xbuffer osc oscb clk clkb vddr vss clock_buffer
 xpump vddr rail clk clkb vss pump
-xdetector rail ready readyb vss detector
+xdetector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss detector
+xdetector_wells tap1 tap2 tap3 tap4 tap5 tap6 tap7 rail vss detector_wells
 xstop rail readyb en vin g vss stop_gate
 
 * Wire loads between the blocks

@@ -1,0 +1,531 @@
+#!/usr/bin/env python3
+"""Layout of the rail detector, its well-diode cell and a picture of it."""
+
+import argparse
+import re
+from pathlib import Path
+
+import gdstk
+
+from sbi_ring import (CUT, DIFF, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, LI, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
+                      NDIFF_TO_NWELL, NWELL, PAD, POLY, PTAP_TO_NWELL, RAIL, SOURCE_DRAIN, TAP_WIDTH, TRACK, Drawing,
+                      Transistor, snap)
+
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = 8
+
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+
+# MIM rules, in um
+PLATE_ENCLOSURE = 0.14   # met3 around capm
+PLATE_SPACE = 1.21       # between bottom plates
+STRIP = 0.75             # met3 left of each capm, where the neighbour's top plate lands
+CONTACT_INSET = 0.3      # via3 on capm, from its edge
+TOP_SPACE = 0.40         # met4 next to a wide top plate
+
+# Magic extracts every well as area capacitance at 120 aF/um2; the p-well junction's own area term
+# is 382.4 aF/um2 at tt (models/wells.spice)
+MAGIC_WELL_CAP = 120.0
+PWELL_JUNCTION_CAP = 382.4
+
+
+def detector_sizes(path=ROOT / "circuits" / "detector.spice"):
+    """W and L of every device of the detector, by instance name."""
+    sizes = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(x\w+)\s.*?\bw=([\d.]+)\s+l=([\d.]+)", line, re.I)
+        if match:
+            sizes[match[1].lower()] = (float(match[2]), float(match[3]))
+    needed = ({f"xdiv{n}" for n in range(1, UNITS + 1)} | {f"xleg{n}" for n in range(1, UNITS + 1)}
+              | {f"xtrim{n}" for n in range(1, 6)} | {f"xref{n}" for n in range(1, 11)}
+              | {f"xload{n}" for n in range(1, 9)} | {f"xpull{n}" for n in range(1, 5)}
+              | {f"xcut{n}" for n in range(2, 5)}
+              | {"xmirror", "xsink1", "xsink2", "xhold", "xsecond", "xbarp", "xbarn", "xoutp", "xoutn", "xxcap"})
+    missing = needed - set(sizes)
+    if missing:
+        raise SystemExit(f"detector.py: {path} lacks {', '.join(sorted(missing))}")
+    return sizes
+
+
+def area(box):
+    return (box[2] - box[0]) * (box[3] - box[1])
+
+
+def perimeter(box):
+    return 2 * (box[2] - box[0] + box[3] - box[1])
+
+
+class Layout(Drawing):
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.square(MET2, x, y, 0.37)
+        self.square(MET3, x, y, 0.37)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.square(MET3, x, y, 0.4)
+        self.square(MET4, x, y, 0.4)
+
+    def stack(self, x, y):
+        """met1 up to met3."""
+        self.via(x, y)
+        self.via2(x, y)
+
+    def drop(self, x, y_from, y_to, track=True):
+        """A met1 wire from a contact at y_from to a met2 track at y_to."""
+        self.mcon(x, y_from)
+        self.box(MET1, x - TRACK / 2, min(y_from, y_to) - 0.145, x + TRACK / 2, max(y_from, y_to) + 0.145)
+        if track:
+            self.via(x, y_to)
+
+    def mim(self, x0, y0, width, length):
+        """A MIM unit with its met3 bottom plate; x0, y0 is the capm's lower left corner."""
+        self.box(CAPM, x0, y0, x0 + width, y0 + length)
+        self.box(MET3, x0 - PLATE_ENCLOSURE, y0 - PLATE_ENCLOSURE, x0 + width + PLATE_ENCLOSURE,
+                 y0 + length + PLATE_ENCLOSURE)
+        def places(start, size):
+            span = size - 2 * CONTACT_INSET - 0.2
+            count = min(6, int(span / 0.5) + 1)
+            if count == 1:
+                return [start + size / 2]
+            return [start + CONTACT_INSET + 0.1 + n * span / (count - 1) for n in range(count)]
+
+        for x in places(x0, width):
+            for y in places(y0, length):
+                self.square(VIA3, x, y, 0.2)
+
+
+class Detector:
+    def __init__(self, sizes):
+        self.sizes = sizes
+        self.d = Layout()
+        self.tracks = {}
+        self.holes = []
+
+        leg, _ = sizes["xleg1"]
+        self.leg = leg
+        self.pitch = snap(round((STRIP + leg + PLATE_ENCLOSURE + PLATE_SPACE) / 0.05 + 0.499) * 0.05)
+
+        # Rows, from the divider's diffusion at 0 down to the comparator and up to the capacitors
+        self.y_plate = 4.0
+        self.y_rail, self.y_bias_top = -1.0, -1.8
+        self.y_pull = -4.8
+        self.y_cut = -5.82
+        self.y_nfet = -6.65
+        names = ["vss", "sense", "x", "readyb", "ready", "bias", "tap3"]
+        self.track_y = {name: snap(-7.1 - 0.8 * n) for n, name in enumerate(names)}
+
+    def frame(self, n):
+        return n * self.pitch
+
+    def track(self, name, x):
+        """Note that a net's met2 track reaches x."""
+        low, high = self.tracks.get(name, (x, x))
+        self.tracks[name] = (min(low, x), max(high, x))
+
+    # Capacitors
+
+    def legs(self):
+        """Dummy, eight legs and dummy in one row. Each top plate lands on the next unit's strip."""
+        d, leg = self.d, self.leg
+        y0 = self.y_plate + PLATE_ENCLOSURE
+        bridge = (y0 + leg / 2 - 1.0, y0 + leg / 2 + 1.0)
+        for n in range(UNITS + 2):
+            x0 = self.frame(n) + STRIP
+            d.mim(x0, y0, leg, leg)
+            d.box(MET3, self.frame(n), self.y_plate, x0, y0 + leg + PLATE_ENCLOSURE)
+            # Both dummies have their plates joined: the left one on VSS, the right one on RAIL
+            top_left = self.frame(n) if n in (0, UNITS + 1) else x0 + 0.2
+            d.box(MET4, top_left, y0, x0 + leg, y0 + leg)
+            if n == 0:
+                for y in (bridge[0] + 0.5, bridge[0] + 1.0, bridge[0] + 1.5):
+                    d.via3(self.frame(n) + 0.3, y)
+            if n <= UNITS:
+                d.box(MET4, x0 + leg, bridge[0], self.frame(n + 1) + 0.55, bridge[1])
+                for y in (bridge[0] + 0.5, bridge[0] + 1.0, bridge[0] + 1.5):
+                    d.via3(self.frame(n + 1) + 0.3, y)
+        self.leg_top = y0 + leg + PLATE_ENCLOSURE
+
+    def trims(self):
+        """Trim k above leg k, bottom plates on a VSS bus that joins the left dummy's plate."""
+        d = self.d
+        sizes = [self.sizes[f"xtrim{k}"] for k in range(1, 6)]
+        y0 = self.leg_top + PLATE_SPACE + PLATE_ENCLOSURE
+        bus = snap(y0 + max(length for _, length in sizes) + PLATE_ENCLOSURE + 0.3)
+        for k, (width, length) in enumerate(sizes, 1):
+            centre = self.frame(k) + STRIP + self.leg / 2
+            x0 = snap(centre - width / 2)
+            d.mim(x0, y0, width, length)
+            d.box(MET3, x0 - PLATE_ENCLOSURE, y0, x0 + width + PLATE_ENCLOSURE, bus)
+            d.box(MET4, centre - 0.5, self.leg_top - 1.0, centre + 0.5, y0 + 0.5)
+            d.box(MET4, x0, y0, x0 + width, y0 + length)
+        d.box(MET3, 0, bus, x0 + width + PLATE_ENCLOSURE, bus + 0.6)
+        d.box(MET3, 0, self.leg_top - 0.5, 0.6, bus + 0.6)
+
+    def tongue(self, n, y_bottom):
+        """met3 from unit n's strip down to y_bottom."""
+        x = self.frame(n)
+        self.d.box(MET3, x, y_bottom - 0.3, x + 0.6, self.y_plate + 0.1)
+        return x + 0.3
+
+    # Divider
+
+    def divider(self):
+        d = self.d
+        w, l = self.sizes["xdiv1"]
+        tap_x, x0 = 1.4, snap(1.4 + TAP_WIDTH / 2 + 0.27)
+        contact_y = snap(w + 0.3 + PAD / 2)
+        for n in range(1, UNITS + 1):
+            dx = self.frame(n)
+            unit = Transistor(d, "n", dx + x0, 0, w, l, 1)
+            source, drain = unit.columns
+            unit.single_gate(1, drain, contact_y)
+            unit.extend_column(drain, contact_y)
+            d.tap("p", dx + tap_x, 0, w)
+            d.box(LI, dx + tap_x, w / 2 - CUT / 2, source, w / 2 + CUT / 2)
+            hole = (dx + tap_x - TAP_WIDTH / 2 - PTAP_TO_NWELL, -NDIFF_TO_NWELL, unit.x1 + NDIFF_TO_NWELL,
+                    contact_y + PAD / 2 + 0.2)
+            self.holes.append(tuple(snap(v) for v in hole))
+            d.mcon(dx + tap_x, w / 2)
+            d.mcon(drain, w / 2)
+            self.drain_x = drain - dx
+
+        # One bar a tap: a unit's drain, the tongue of the next leg's plate and the next unit's p-well tap
+        y = w / 2
+        for n in range(UNITS + 1):
+            left = self.frame(n) + self.drain_x if n else self.frame(1) + 0.3
+            right = self.frame(n + 1) + tap_x if n < UNITS else self.frame(n + 1) + 0.3
+            d.box(MET1, left - 0.145, y - TRACK / 2, right + 0.145, y + TRACK / 2)
+            d.stack(self.frame(n + 1) + 0.3, y)
+            if 1 <= n < UNITS:
+                d.label(MET1_LABEL, f"tap{n}", (left + right) / 2, y)
+        for n in range(1, UNITS + 1):
+            self.tongue(n, y)
+
+    # Comparator
+
+    def pfets(self):
+        d = self.d
+        pitch = 10.0
+        self.pfet_x = x_start = 16.0
+        order = ["xpull2", "xpull1", "xmirror", "xpull3", "xpull4"]
+        w, l = self.sizes["xmirror"]
+        contact_y = snap(self.y_pull + w + 0.3 + PAD / 2)
+        for n, name in enumerate(order):
+            x0 = x_start + n * pitch
+            device = Transistor(d, "p", x0, self.y_pull, *self.sizes[name], 1)
+            source, drain = device.columns
+            self.rail_tap(device)
+            centre = device.gates[0] + device.length / 2
+            if name == "xmirror":
+                device.single_gate(1, drain, contact_y)
+                device.extend_column(drain, contact_y)
+                d.drop(drain, contact_y, self.y_bias_top)
+                d.drop(drain, self.y_pull + 0.3, self.track_y["bias"])
+                self.track("bias", drain)
+            else:
+                device.single_gate(1, centre, contact_y)
+                d.drop(centre, contact_y, self.y_bias_top)
+            self.track("bias_top", centre)
+            self.track("bias_top", drain)
+            if name == "xpull1":
+                d.drop(drain, self.y_pull + 0.3, self.track_y["sense"])
+                self.track("sense", drain)
+            elif name.startswith("xpull"):
+                k = name[-1]
+                cut = Transistor(d, "p", x0, self.y_cut, *self.sizes[f"xcut{k}"], 1)
+                sense, node = cut.columns
+                d.box(LI, node - CUT / 2, cut.y0, node + CUT / 2, device.y1)
+                cut_centre = cut.gates[0] + cut.length / 2
+                gate_y = snap(cut.y0 - 0.3 - PAD / 2)
+                cut.single_gate(-1, cut_centre, gate_y)
+                d.drop(cut_centre, gate_y, self.track_y["x"])
+                d.drop(sense, (cut.y0 + cut.y1) / 2, self.track_y["sense"])
+                self.track("x", cut_centre)
+                self.track("sense", sense)
+
+        # second stage and READYB and READY pull-ups, right of the mirror row
+        x0 = x_start + len(order) * pitch
+        for name, gate, out in (("xsecond", "sense", "x"), ("xbarp", "x", "readyb"), ("xoutp", "readyb", "ready")):
+            device = Transistor(d, "p", x0, self.y_cut, *self.sizes[name], 1)
+            self.rail_tap(device)
+            source, drain = device.columns
+            centre = device.gates[0] + device.length / 2
+            gate_y = snap(device.y0 - 0.3 - PAD / 2)
+            device.single_gate(-1, centre, gate_y)
+            d.drop(centre, gate_y, self.track_y[gate])
+            d.drop(drain, (device.y0 + device.y1) / 2, self.track_y[out])
+            self.track(gate, centre)
+            self.track(out, drain)
+            x0 = device.x1 + 1.3
+        self.pfet_end = x0 - 1.3
+
+    def rail_tap(self, device):
+        """n-tap left of the source, on RAIL up the source column."""
+        d = self.d
+        source = device.columns[0]
+        x = source - SOURCE_DRAIN / 2 - 0.27 - TAP_WIDTH / 2
+        d.tap("n", x, device.y0, device.y1)
+        middle = (device.y0 + device.y1) / 2
+        d.box(LI, x, middle - CUT / 2, source, middle + CUT / 2)
+        d.drop(x, middle, self.y_rail)
+        self.track("rail", x)
+
+    def nfets(self):
+        d = self.d
+        y0 = self.y_nfet
+        y_vss = self.track_y["vss"]
+        x = self.nfet_x = snap(self.pfet_end + DNWELL_OUTSIDE + 2.5)
+        self.substrate_tap(x, y0 + 1.0)
+        x += 0.75
+
+        def grounded(name, width, length, fingers, drain_net):
+            """Parallel fingers with gates and sources on VSS and the drains on one track."""
+            device = Transistor(d, "n", x, y0, width * fingers, length, fingers)
+            strap = snap(device.y1 + 0.3 + PAD / 2)
+            device.gate_strap(1, device.sources[0])
+            device.extend_column(device.sources[0], strap)
+            self.sources_to_vss(device)
+            middle = (device.y0 + device.y1) / 2
+            for column in device.drains:
+                d.mcon(column, middle)
+            d.box(MET1, device.drains[0] - 0.145, middle - 0.145, device.drains[-1] + 0.145, middle + 0.145)
+            d.drop(device.drains[0], middle, self.track_y[drain_net], track=True)
+            self.track(drain_net, device.drains[0])
+            return device.x1
+
+        width, length = self.sizes["xref1"]
+        x = grounded("xref", width, length, 9, "bias") + 0.6
+        x = grounded("xref10", *self.sizes["xref10"], 1, "bias") + 0.6
+        x = grounded("xload", *self.sizes["xload1"], 8, "x") + 0.75
+        self.substrate_tap(x, y0 + 1.0)
+        x += 0.75
+
+        # Sink: two 2/2 in series, VSS, sink, sense
+        w, l = self.sizes["xsink1"]
+        sink = Transistor(d, "n", x, y0, 2 * w, l, 2)
+        sink.finger_width = w
+        x = self.gated(sink, "tap3", sink.columns[:1], sink.columns[2], "sense") + 0.9
+        for name, gate, out in (("xbarn", "x", "readyb"), ("xoutn", "readyb", "ready")):
+            device = Transistor(d, "n", x, y0, *self.sizes[name], 1)
+            x = self.gated(device, gate, device.columns[:1], device.columns[1], out) + 0.9
+        self.substrate_tap(x, y0 + 1.0)
+        self.nfet_end = x + 0.5
+
+    def gated(self, device, gate, sources, drain, out):
+        """A device with its gate contact right of it and its drain on a track below."""
+        d = self.d
+        contact_x = snap(device.x1 + 0.35)
+        contact_y = snap(device.y1 + 0.3 + PAD / 2)
+        if len(device.gates) == 1:
+            device.single_gate(1, contact_x, contact_y)
+        else:
+            device.gate_strap(1, contact_x)
+        d.drop(contact_x, contact_y, self.track_y[gate])
+        self.track(gate, contact_x)
+        self.sources_to_vss(device, sources)
+        d.drop(drain, (device.y0 + device.y1) / 2, self.track_y[out])
+        self.track(out, drain)
+        return contact_x + PAD / 2
+
+    def sources_to_vss(self, device, sources=None):
+        d = self.d
+        y = self.track_y["vss"]
+        sources = device.sources if sources is None else sources
+        for column in sources:
+            device.extend_column(column, y - 0.165)
+            d.mcon(column, y)
+            d.via(column, y)
+            self.track("vss", column)
+        d.box(LI, sources[0] - CUT / 2, y - 0.165, sources[-1] + CUT / 2, y + 0.165)
+
+    def substrate_tap(self, x, top):
+        d = self.d
+        y = self.track_y["vss"]
+        d.tap("p", x, y - 0.2, top)
+        d.mcon(x, y)
+        d.via(x, y)
+        self.track("vss", x)
+
+    # Hold and x capacitors, right of the nfets
+
+    def small_mims(self):
+        d = self.d
+        width, length = self.sizes["xhold"]
+        x0, y0 = snap(self.nfet_end + 4.0), -9.4
+        d.mim(x0, y0, width, length)
+        d.box(MET4, x0 + 0.2, y0, x0 + width, y0 + length)
+        left = x0 - PLATE_ENCLOSURE
+        d.box(MET3, left, self.track_y["bias"] - 0.3, left + 0.6, y0)
+        d.via2(left + 0.3, self.track_y["bias"])
+        self.track("bias", left + 0.3)
+        # top plate on RAIL through the right dummy's tongue
+        rail_x = self.tongue(UNITS + 1, y0 + length / 2 - 1.0)
+        d.box(MET4, x0 + width, y0 + length / 2 - 1.0, rail_x + 0.3, y0 + length / 2 + 0.2)
+        d.via3(rail_x, y0 + length / 2 - 0.6)
+        d.via2(rail_x, self.y_rail)
+        self.track("rail", rail_x)
+        self.hold_x = x0
+
+        width, length = self.sizes["xxcap"]
+        x0, y0 = snap(self.hold_x - 4.0 - width), -10.5
+        d.mim(x0, y0, width, length)
+        d.box(MET3, x0 - PLATE_ENCLOSURE, y0 + length, x0 - PLATE_ENCLOSURE + 0.6, self.track_y["vss"] + 0.3)
+        d.via2(x0 - PLATE_ENCLOSURE + 0.3, self.track_y["vss"])
+        self.track("vss", x0)
+        island = x0 - PLATE_ENCLOSURE - PLATE_SPACE - 0.6
+        d.box(MET4, island, y0 + length / 2 - 0.3, x0 + width, y0 + length / 2 + 0.3)
+        d.box(MET4, x0 + 0.2, y0, x0 + width, y0 + length)
+        d.box(MET3, island, y0 + length / 2 - 0.3, island + 0.6, self.track_y["x"] + 0.3)
+        d.via3(island + 0.3, y0 + length / 2)
+        d.via2(island + 0.3, self.track_y["x"])
+        self.track("x", island + 0.3)
+
+    # Wells
+
+    def wells(self):
+        d = self.d
+        holes = [gdstk.rectangle(h[:2], h[2:]) for h in self.holes]
+        top = max(h[3] for h in self.holes) + DNWELL_INSIDE
+        bottom = min(h[1] for h in self.holes) - DNWELL_INSIDE
+        left = self.holes[0][0] - DNWELL_INSIDE
+        right = self.holes[-1][2] + DNWELL_INSIDE
+        pfet_bottom = self.y_cut - 0.3 - PAD - 0.5
+        dnwell = gdstk.boolean(gdstk.rectangle((left, bottom), (right, top)),
+                               gdstk.rectangle((left, pfet_bottom), (self.pfet_end + 0.5, bottom)), "or",
+                               layer=DNWELL[0], datatype=DNWELL[1])
+        outer = gdstk.offset(dnwell, DNWELL_OUTSIDE, join="miter")
+        ring = gdstk.boolean(outer, holes, "not", layer=NWELL[0], datatype=NWELL[1])
+        d.shapes.setdefault(DNWELL, []).extend(dnwell)
+        d.shapes.setdefault(NWELL, []).extend(ring)
+
+        def edge_length(polygons):
+            total = 0.0
+            for polygon in polygons:
+                points = polygon.points
+                for a, b in zip(points, list(points[1:]) + [points[0]]):
+                    total += abs(a[0] - b[0]) + abs(a[1] - b[1])
+            return total
+
+        dn_area = sum(p.area() for p in dnwell)
+        self.found = {"pw": [(area(h), perimeter(h)) for h in self.holes],
+                      "dn": (dn_area, edge_length(dnwell)),
+                      "nw": (sum(p.area() for p in outer) - dn_area, edge_length(outer))}
+
+    def draw(self):
+        d = self.d
+        self.legs()
+        self.trims()
+        self.divider()
+        self.pfets()
+        self.nfets()
+        self.small_mims()
+        self.wells()
+
+        # Tracks
+        tongue_to = {"vss": 1, "tap3": 4}
+        for name, n in tongue_to.items():
+            x = self.tongue(n, self.track_y[name])
+            d.via2(x, self.track_y[name])
+            self.track(name, x)
+        for name, (low, high) in self.tracks.items():
+            y = {"rail": self.y_rail, "bias_top": self.y_bias_top}.get(name, self.track_y.get(name))
+            d.box(MET2, low - 0.2, y - RAIL / 2, high + 0.2, y + RAIL / 2)
+        for name in ("rail", "vss", "ready", "readyb"):
+            low, high = self.tracks[name]
+            y = self.y_rail if name == "rail" else self.track_y[name]
+            d.label(MET2_LABEL, name, high, y)
+
+    def cell(self):
+        from sbi_ring import LVTN, NPC, NSDM, PSDM
+        d = self.d
+        cell = gdstk.Cell("detector")
+        closing = {NSDM: 0.19, PSDM: 0.19, LVTN: 0.19, NPC: 0.14}
+        for layer in d.shapes:
+            cell.add(*d.merged(layer, closing.get(layer, 0.0)))
+        cell.add(*d.labels)
+        return cell
+
+    def wells_netlist(self, script):
+        # Magic already extracts every well as area capacitance at 120 aF/um2, so each card carries
+        # only the rest: the sidewalls, the leakage and, for a p-well, the share of the junction's area
+        # capacitance at zero bias that 120 aF/um2 leaves out. The deep n-well and n-well junctions
+        # have less area capacitance than that, and their cards keep 1 um2 only because the card
+        # divides its 900 ohm series resistance by the area.
+        share = 1 - MAGIC_WELL_CAP / PWELL_JUNCTION_CAP
+        taps = " ".join(f"tap{n}" for n in range(1, UNITS))
+        lines = [f"* Generated by {script} from the drawn well areas and perimeters (um2, um). Do not edit",
+                 f".subckt detector_wells {taps} rail vss"]
+        for n, (well_area, well_perimeter) in enumerate(self.found["pw"]):
+            node = f"tap{n}" if n else "vss"
+            lines.append(f"xpw{n} {node} rail sky130_fd_pr__model__parasitic__diode_pw2dn_card "
+                         f"area={well_area * share:.4g} perim={well_perimeter:.4g}")
+        lines.append(f"xdn vss rail sky130_fd_pr__model__parasitic__diode_ps2dn_card area=1 "
+                     f"perim={self.found['dn'][1]:.4g}")
+        lines.append(f"xnw vss rail sky130_fd_pr__model__parasitic__diode_ps2nw_card area=1 "
+                     f"perim={self.found['nw'][1]:.4g}")
+        lines.append(".ends detector_wells")
+        return "\n".join(lines) + "\n"
+
+
+def picture(cell, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    from sbi_ring import TAP
+
+    # Fixed size and DPI, built-in settings and no version in the file, so that a fresh drawing
+    # gives the same bytes
+    matplotlib.rcdefaults()
+    colours = {DNWELL: ("deep n-well", "#c8c8c8"), NWELL: ("n-well", "#f2d98c"), DIFF: ("diffusion", "#5cb85c"),
+               TAP: ("tap", "#2f7a2f"), POLY: ("poly", "#d9534f"), LI: ("li", "#7b5ea7"), MET1: ("met1", "#3a7bd5"),
+               MET2: ("met2", "#e08a1e"), MET3: ("met3", "#8c564b"), CAPM: ("capm", "#17becf")}
+    dpi = 110
+    figure = plt.figure(figsize=(12, 3.6), dpi=dpi)
+    axes = figure.add_axes((0.05, 0.14, 0.82, 0.84))
+    for order, (layer, (name, colour)) in enumerate(colours.items()):
+        polygons = [polygon.points for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=0.55, zorder=order,
+                                           label=name))
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    axes.set_xlim(x0 - 1, x1 + 1)
+    axes.set_ylim(y0 - 1, y1 + 1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    figure.savefig(path, dpi=dpi, metadata={"Software": None, "Description": "Generated by layout/detector.py"})
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gds", type=Path, help="GDS to write")
+    parser.add_argument("--wells", type=Path, help="well-diode netlist to write")
+    parser.add_argument("--png", type=Path, help="picture to write")
+    args = parser.parse_args()
+
+    detector = Detector(detector_sizes())
+    detector.draw()
+    cell = detector.cell()
+    if args.gds:
+        args.gds.parent.mkdir(parents=True, exist_ok=True)
+        library = gdstk.Library("detector", unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(args.gds)
+    if args.wells:
+        args.wells.parent.mkdir(parents=True, exist_ok=True)
+        args.wells.write_text(detector.wells_netlist("layout/detector.py"))
+    if args.png:
+        picture(cell, args.png)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"detector: {x1 - x0:.2f} x {y1 - y0:.2f} um, divider pitch {detector.pitch:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
