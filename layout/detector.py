@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-from sbi_ring import (CUT, DIFF, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, LI, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
+from sbi_ring import (CUT, DIFF, LICON, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, LI, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
                       NDIFF_TO_NWELL, NWELL, PAD, POLY, PTAP_TO_NWELL, RAIL, SOURCE_DRAIN, TAP_WIDTH, TRACK, Drawing,
                       Transistor, snap)
 
@@ -60,6 +60,23 @@ def perimeter(box):
 
 
 class Layout(Drawing):
+    def licon_row(self, x0, x1, y):
+        """Licons at pitch along a row, and li over them."""
+        count = max(1, int((x1 - x0 - 2 * 0.06 + 0.17) / (CUT + 0.17) + 1e-9))
+        span = count * CUT + (count - 1) * 0.17
+        first = snap((x0 + x1) / 2 - span / 2)
+        for n in range(count):
+            left = snap(first + n * (CUT + 0.17))
+            self.box(LICON, left, y - CUT / 2, left + CUT, y + CUT / 2)
+        self.box(LI, min(first - 0.08, x0), y - CUT / 2, max(first + span + 0.08, x1), y + CUT / 2)
+
+    def tap_row(self, kind, x0, x1, y):
+        from sbi_ring import IMPLANT_ENCLOSURE, NSDM, PSDM, TAP
+        self.box(TAP, x0, y - TAP_WIDTH / 2, x1, y + TAP_WIDTH / 2)
+        self.box(PSDM if kind == "p" else NSDM, x0 - IMPLANT_ENCLOSURE, y - TAP_WIDTH / 2 - IMPLANT_ENCLOSURE,
+                 x1 + IMPLANT_ENCLOSURE, y + TAP_WIDTH / 2 + IMPLANT_ENCLOSURE)
+        self.licon_row(x0 + 0.06, x1 - 0.06, y)
+
     def via2(self, x, y):
         self.square(VIA2, x, y, 0.2)
         self.square(MET2, x, y, 0.37)
@@ -99,6 +116,32 @@ class Layout(Drawing):
                 self.square(VIA3, x, y, 0.2)
 
 
+class Upright:
+    """One finger with its gate across: source row at the bottom, drain row at the top."""
+
+    def __init__(self, drawing, kind, x0, y0, width, length):
+        from sbi_ring import ENDCAP, IMPLANT_ENCLOSURE, LVT_ENCLOSURE, LVTN, NSDM, PSDM
+        self.drawing = drawing
+        self.x0, self.y0 = snap(x0), snap(y0)
+        self.x1, self.y1 = snap(x0 + width), snap(y0 + 2 * SOURCE_DRAIN + length)
+        self.gate = (snap(y0 + SOURCE_DRAIN), snap(y0 + SOURCE_DRAIN + length))
+        self.source_y, self.drain_y = snap(y0 + SOURCE_DRAIN / 2), snap(self.y1 - SOURCE_DRAIN / 2)
+        drawing.box(DIFF, self.x0, self.y0, self.x1, self.y1)
+        drawing.box(NSDM if kind == "n" else PSDM, self.x0 - IMPLANT_ENCLOSURE, self.y0 - IMPLANT_ENCLOSURE,
+                    self.x1 + IMPLANT_ENCLOSURE, self.y1 + IMPLANT_ENCLOSURE)
+        drawing.box(LVTN, self.x0 - LVT_ENCLOSURE, self.y0 - LVT_ENCLOSURE, self.x1 + LVT_ENCLOSURE, self.y1 + LVT_ENCLOSURE)
+        drawing.box(POLY, self.x0 - ENDCAP, self.gate[0], self.x1 + ENDCAP, self.gate[1])
+        drawing.licon_row(self.x0, self.x1, self.source_y)
+        drawing.licon_row(self.x0, self.x1, self.drain_y)
+
+    def contact(self, side, y):
+        """A gate contact left (side -1) or right (side 1) of the diffusion, at height y."""
+        x = snap(self.x0 - 0.3 - PAD / 2 if side < 0 else self.x1 + 0.3 + PAD / 2)
+        self.drawing.box(POLY, min(x, self.x0), y - PAD / 2, max(x, self.x1), y + PAD / 2)
+        self.drawing.poly_contact(x, y)
+        return x
+
+
 class Detector:
     def __init__(self, sizes):
         self.sizes = sizes
@@ -110,14 +153,19 @@ class Detector:
         self.leg = leg
         self.pitch = snap(round((STRIP + leg + PLATE_ENCLOSURE + PLATE_SPACE) / 0.05 + 0.499) * 0.05)
 
-        # Rows, from the divider's diffusion at 0 down to the comparator and up to the capacitors
+        # Rows, from the divider's diffusion at 0 down to the comparator and up to the capacitors.
+        # Sense has its track to itself, 1.2 um from the next, since every fF on it to VSS holds it
+        # under RAIL before the trip.
         self.y_plate = 4.0
-        self.y_rail, self.y_bias_top = -1.0, -1.8
-        self.y_pull = -4.8
-        self.y_cut = -5.82
-        self.y_nfet = -6.65
-        names = ["vss", "sense", "x", "readyb", "ready", "bias", "tap3"]
-        self.track_y = {name: snap(-7.1 - 0.8 * n) for n, name in enumerate(names)}
+        self.y_pfet = -9.8
+        # Bias runs over the mirror row's n-well at the height of the references' drains, so that
+        # what it has to the wells follows RAIL. Sense has its track to itself, 1.2 um from the next.
+        self.y_rail = -10.8
+        self.y_vss = -3.2
+        self.y_nfet = -8.2
+        self.track_y = {"bias": -6.2, "sense": -12.6, "x": -14.2, "readyb": -15.0, "ready": -15.8}
+        self.nfet_x = 21.0
+        self.mirror_x = 60.0
 
     def frame(self, n):
         return n * self.pitch
@@ -208,179 +256,172 @@ class Detector:
 
     # Comparator
 
-    def pfets(self):
+    def mirror(self):
+        """The mirror row of upright pfets, sources on RAIL at the bottom, and the inverters' pfets."""
         d = self.d
-        pitch = 10.0
-        self.pfet_x = x_start = 16.0
-        order = ["xpull2", "xpull1", "xmirror", "xpull3", "xpull4"]
+        y0 = self.y_pfet
+        x = self.mirror_x
         w, l = self.sizes["xmirror"]
-        contact_y = snap(self.y_pull + w + 0.3 + PAD / 2)
-        for n, name in enumerate(order):
-            x0 = x_start + n * pitch
-            device = Transistor(d, "p", x0, self.y_pull, *self.sizes[name], 1)
-            source, drain = device.columns
-            self.rail_tap(device)
-            centre = device.gates[0] + device.length / 2
+        middle = y0 + SOURCE_DRAIN + l / 2
+        self.strap = []
+        for name in ("xpull2", "xpull1", "xmirror", "xpull3", "xpull4"):
+            pull = Upright(d, "p", x + 0.85, y0, *self.sizes[name])
+            self.strap.append(pull)
+            gate_x = pull.contact(-1, middle + 1.0)
+            d.drop(gate_x, middle + 1.0, self.track_y["bias"])
+            self.track("bias", gate_x)
             if name == "xmirror":
-                device.single_gate(1, drain, contact_y)
-                device.extend_column(drain, contact_y)
-                d.drop(drain, contact_y, self.y_bias_top)
-                d.drop(drain, self.y_pull + 0.3, self.track_y["bias"])
-                self.track("bias", drain)
-            else:
-                device.single_gate(1, centre, contact_y)
-                d.drop(centre, contact_y, self.y_bias_top)
-            self.track("bias_top", centre)
-            self.track("bias_top", drain)
+                d.drop(pull.x1 - 0.35, pull.drain_y, self.track_y["bias"])
+                self.track("bias", pull.x1 - 0.35)
+                x = pull.x1 + 0.85
+                continue
             if name == "xpull1":
-                d.drop(drain, self.y_pull + 0.3, self.track_y["sense"])
-                self.track("sense", drain)
-            elif name.startswith("xpull"):
-                k = name[-1]
-                cut = Transistor(d, "p", x0, self.y_cut, *self.sizes[f"xcut{k}"], 1)
-                sense, node = cut.columns
-                d.box(LI, node - CUT / 2, cut.y0, node + CUT / 2, device.y1)
-                cut_centre = cut.gates[0] + cut.length / 2
-                gate_y = snap(cut.y0 - 0.3 - PAD / 2)
-                cut.single_gate(-1, cut_centre, gate_y)
-                d.drop(cut_centre, gate_y, self.track_y["x"])
-                d.drop(sense, (cut.y0 + cut.y1) / 2, self.track_y["sense"])
-                self.track("x", cut_centre)
-                self.track("sense", sense)
+                # upside down, so that sense leaves from the bottom row and RAIL comes down over the gate
+                self.strap.remove(pull)
+                d.drop(pull.x0 + 0.35, pull.drain_y, self.y_rail)
+                d.drop(pull.x1 - 0.35, pull.source_y, self.track_y["sense"])
+                self.track("rail", pull.x0 + 0.35)
+                self.track("sense", pull.x1 - 0.35)
+                x = pull.x1 + 0.85
+                continue
+            cut = Upright(d, "p", pull.x1 + 0.6, y0, *self.sizes[f"xcut{name[-1]}"])
+            d.box(LI, pull.x1 - 0.3, pull.drain_y - CUT / 2, cut.x0 + 0.1, pull.drain_y + CUT / 2)
+            gate_x = cut.contact(1, y0 + SOURCE_DRAIN + 0.5)
+            d.drop(gate_x, y0 + SOURCE_DRAIN + 0.5, self.track_y["x"])
+            self.track("x", gate_x)
+            sense_x = (cut.x0 + cut.x1) / 2
+            d.drop(sense_x, cut.source_y, self.track_y["sense"])
+            self.track("sense", sense_x)
+            x = gate_x + PAD / 2 + 0.5
 
-        # second stage and READYB and READY pull-ups, right of the mirror row
-        x0 = x_start + len(order) * pitch
+        # second stage, then READYB's and READY's pull-ups
         for name, gate, out in (("xsecond", "sense", "x"), ("xbarp", "x", "readyb"), ("xoutp", "readyb", "ready")):
-            device = Transistor(d, "p", x0, self.y_cut, *self.sizes[name], 1)
-            self.rail_tap(device)
-            source, drain = device.columns
-            centre = device.gates[0] + device.length / 2
-            gate_y = snap(device.y0 - 0.3 - PAD / 2)
-            device.single_gate(-1, centre, gate_y)
-            d.drop(centre, gate_y, self.track_y[gate])
-            d.drop(drain, (device.y0 + device.y1) / 2, self.track_y[out])
-            self.track(gate, centre)
-            self.track(out, drain)
-            x0 = device.x1 + 1.3
-        self.pfet_end = x0 - 1.3
+            device = Upright(d, "p", x + 0.85, y0, *self.sizes[name])
+            self.strap.append(device)
+            gate_y = (device.gate[0] + device.gate[1]) / 2
+            gate_x = device.contact(-1, gate_y)
+            d.drop(gate_x, gate_y, self.track_y[gate])
+            d.drop((device.x0 + device.x1) / 2, device.drain_y, self.track_y[out])
+            self.track(gate, gate_x)
+            self.track(out, (device.x0 + device.x1) / 2)
+            x = device.x1 + 0.35
+        self.mirror_end = x
 
-    def rail_tap(self, device):
-        """n-tap left of the source, on RAIL up the source column."""
-        d = self.d
-        source = device.columns[0]
-        x = source - SOURCE_DRAIN / 2 - 0.27 - TAP_WIDTH / 2
-        d.tap("n", x, device.y0, device.y1)
-        middle = (device.y0 + device.y1) / 2
-        d.box(LI, x, middle - CUT / 2, source, middle + CUT / 2)
-        d.drop(x, middle, self.y_rail)
-        self.track("rail", x)
+        # n-tap strip under the row, joined to every source
+        strip_y = snap(y0 - 0.27 - TAP_WIDTH / 2)
+        left, right = self.mirror_x + 0.2, self.mirror_end + 0.2
+        d.tap_row("n", left, right, strip_y)
+        self.dnwell_bottom = strip_y - TAP_WIDTH / 2 - 0.5
+        # A narrow device's drain comes down over its source, so only the wide ones reach the rail track
+        for device in self.strap:
+            column = device.x0 + 0.2
+            d.box(LI, column - CUT / 2, strip_y, column + CUT / 2, device.source_y)
+            if device.x1 - device.x0 > 1:
+                d.drop(column, strip_y, self.y_rail)
+                self.track("rail", column)
 
     def nfets(self):
         d = self.d
-        y0 = self.y_nfet
-        y_vss = self.track_y["vss"]
-        x = self.nfet_x = snap(self.pfet_end + DNWELL_OUTSIDE + 2.5)
-        self.substrate_tap(x, y0 + 1.0)
-        x += 0.75
+        y0, y_vss = self.y_nfet, self.y_vss
+        x = self.nfet_x
 
-        def grounded(name, width, length, fingers, drain_net):
-            """Parallel fingers with gates and sources on VSS and the drains on one track."""
+        def substrate_tap():
+            d.tap("p", x, y0, y_vss + 0.2)
+            d.mcon(x, y_vss)
+            d.via(x, y_vss)
+            self.track("vss", x)
+            return x + 0.75
+
+        def grounded(width, length, fingers, drain_net):
+            """Parallel fingers with gates and sources on VSS, the drains on one track."""
             device = Transistor(d, "n", x, y0, width * fingers, length, fingers)
-            strap = snap(device.y1 + 0.3 + PAD / 2)
             device.gate_strap(1, device.sources[0])
-            device.extend_column(device.sources[0], strap)
-            self.sources_to_vss(device)
+            self.sources_to_vss(device, device.sources)
             middle = (device.y0 + device.y1) / 2
             for column in device.drains:
                 d.mcon(column, middle)
             d.box(MET1, device.drains[0] - 0.145, middle - 0.145, device.drains[-1] + 0.145, middle + 0.145)
-            d.drop(device.drains[0], middle, self.track_y[drain_net], track=True)
+            d.drop(device.drains[0], middle, self.track_y[drain_net])
             self.track(drain_net, device.drains[0])
-            return device.x1
+            return device.x1 + 0.6
 
-        width, length = self.sizes["xref1"]
-        x = grounded("xref", width, length, 9, "bias") + 0.6
-        x = grounded("xref10", *self.sizes["xref10"], 1, "bias") + 0.6
-        x = grounded("xload", *self.sizes["xload1"], 8, "x") + 0.75
-        self.substrate_tap(x, y0 + 1.0)
-        x += 0.75
+        def gated(device, gate, out):
+            """A device with its gate contact right of it below, the drain on a track."""
+            contact_x = snap(device.x1 + 0.35)
+            contact_y = snap(device.y0 - 0.3 - PAD / 2)
+            if len(device.gates) == 1:
+                device.single_gate(-1, contact_x, contact_y)
+            else:
+                device.gate_strap(-1, contact_x)
+            if gate == "tap3":
+                # straight across to the tongue of tap 3, which comes down beside the sink
+                d.mcon(contact_x, contact_y)
+                d.via(contact_x, contact_y)
+                tongue = self.tongue(4, contact_y)
+                d.via2(tongue, contact_y)
+                d.box(MET2, contact_x - 0.16, contact_y - 0.2, tongue, contact_y + 0.2)
+            else:
+                d.drop(contact_x, contact_y, self.track_y[gate])
+                self.track(gate, contact_x)
+            self.sources_to_vss(device, device.columns[:1])
+            drain = device.columns[-1]
+            d.drop(drain, (device.y0 + device.y1) / 2, self.track_y[out])
+            self.track(out, drain)
+            return contact_x + PAD / 2 + 0.9
+
+        x = substrate_tap()
+        for name, gate, out in (("xoutn", "readyb", "ready"), ("xbarn", "x", "readyb")):
+            x = gated(Transistor(d, "n", x, y0, *self.sizes[name], 1), gate, out)
+        x = grounded(*self.sizes["xload1"], 8, "x")
+        x = substrate_tap()
+        x = grounded(*self.sizes["xref10"], 1, "bias")
+        x = grounded(*self.sizes["xref1"], 9, "bias")
+        x = substrate_tap()
 
         # Sink: two 2/2 in series, VSS, sink, sense
         w, l = self.sizes["xsink1"]
-        sink = Transistor(d, "n", x, y0, 2 * w, l, 2)
-        sink.finger_width = w
-        x = self.gated(sink, "tap3", sink.columns[:1], sink.columns[2], "sense") + 0.9
-        for name, gate, out in (("xbarn", "x", "readyb"), ("xoutn", "readyb", "ready")):
-            device = Transistor(d, "n", x, y0, *self.sizes[name], 1)
-            x = self.gated(device, gate, device.columns[:1], device.columns[1], out) + 0.9
-        self.substrate_tap(x, y0 + 1.0)
-        self.nfet_end = x + 0.5
+        self.nfet_end = gated(Transistor(d, "n", x, y0, 2 * w, l, 2), "tap3", "sense")
 
-    def gated(self, device, gate, sources, drain, out):
-        """A device with its gate contact right of it and its drain on a track below."""
-        d = self.d
-        contact_x = snap(device.x1 + 0.35)
-        contact_y = snap(device.y1 + 0.3 + PAD / 2)
-        if len(device.gates) == 1:
-            device.single_gate(1, contact_x, contact_y)
-        else:
-            device.gate_strap(1, contact_x)
-        d.drop(contact_x, contact_y, self.track_y[gate])
-        self.track(gate, contact_x)
-        self.sources_to_vss(device, sources)
-        d.drop(drain, (device.y0 + device.y1) / 2, self.track_y[out])
-        self.track(out, drain)
-        return contact_x + PAD / 2
-
-    def sources_to_vss(self, device, sources=None):
-        d = self.d
-        y = self.track_y["vss"]
-        sources = device.sources if sources is None else sources
+    def sources_to_vss(self, device, sources):
+        d, y = self.d, self.y_vss
         for column in sources:
-            device.extend_column(column, y - 0.165)
+            device.extend_column(column, y + 0.165)
             d.mcon(column, y)
             d.via(column, y)
             self.track("vss", column)
         d.box(LI, sources[0] - CUT / 2, y - 0.165, sources[-1] + CUT / 2, y + 0.165)
 
-    def substrate_tap(self, x, top):
-        d = self.d
-        y = self.track_y["vss"]
-        d.tap("p", x, y - 0.2, top)
-        d.mcon(x, y)
-        d.via(x, y)
-        self.track("vss", x)
-
-    # Hold and x capacitors, right of the nfets
+    # Hold and x capacitors, right of the mirror row
 
     def small_mims(self):
         d = self.d
         width, length = self.sizes["xhold"]
-        x0, y0 = snap(self.nfet_end + 4.0), -9.4
+        x0, y0 = snap(self.mirror_end + 2.5), snap(self.y_pfet)
         d.mim(x0, y0, width, length)
         d.box(MET4, x0 + 0.2, y0, x0 + width, y0 + length)
         left = x0 - PLATE_ENCLOSURE
-        d.box(MET3, left, self.track_y["bias"] - 0.3, left + 0.6, y0)
-        d.via2(left + 0.3, self.track_y["bias"])
-        self.track("bias", left + 0.3)
+        d.box(MET3, left - 0.8, self.track_y["bias"] - 0.3, left, self.track_y["bias"] + 0.3)
+        d.via2(left - 0.4, self.track_y["bias"])
+        self.track("bias", left - 0.4)
         # top plate on RAIL through the right dummy's tongue
-        rail_x = self.tongue(UNITS + 1, y0 + length / 2 - 1.0)
-        d.box(MET4, x0 + width, y0 + length / 2 - 1.0, rail_x + 0.3, y0 + length / 2 + 0.2)
-        d.via3(rail_x, y0 + length / 2 - 0.6)
+        rail_x = self.tongue(UNITS + 1, self.y_rail)
+        d.box(MET4, x0 + width, y0 + length / 2 - 1.0, rail_x + 0.3, y0 + length / 2)
+        d.via3(rail_x, y0 + length / 2 - 0.5)
         d.via2(rail_x, self.y_rail)
         self.track("rail", rail_x)
-        self.hold_x = x0
+        self.hold_right = x0 + width + PLATE_ENCLOSURE
 
         width, length = self.sizes["xxcap"]
-        x0, y0 = snap(self.hold_x - 4.0 - width), -10.5
+        x0 = snap(x0 + self.sizes["xhold"][0] + PLATE_ENCLOSURE + PLATE_SPACE + 1.0)
+        y0 = snap(self.y_vss - 0.6 - length)
         d.mim(x0, y0, width, length)
-        d.box(MET3, x0 - PLATE_ENCLOSURE, y0 + length, x0 - PLATE_ENCLOSURE + 0.6, self.track_y["vss"] + 0.3)
-        d.via2(x0 - PLATE_ENCLOSURE + 0.3, self.track_y["vss"])
-        self.track("vss", x0)
-        island = x0 - PLATE_ENCLOSURE - PLATE_SPACE - 0.6
-        d.box(MET4, island, y0 + length / 2 - 0.3, x0 + width, y0 + length / 2 + 0.3)
-        d.box(MET4, x0 + 0.2, y0, x0 + width, y0 + length)
-        d.box(MET3, island, y0 + length / 2 - 0.3, island + 0.6, self.track_y["x"] + 0.3)
+        left = x0 - PLATE_ENCLOSURE
+        d.box(MET3, left, y0 + length, left + 0.6, self.y_vss + 0.3)
+        d.via2(left + 0.3, self.y_vss)
+        self.track("vss", left + 0.3)
+        island = x0 + width + PLATE_ENCLOSURE + PLATE_SPACE
+        d.box(MET4, x0 + 0.2, y0, island + 0.6, y0 + length)
+        d.box(MET3, island, self.track_y["x"] - 0.3, island + 0.6, y0 + length / 2 + 0.3)
         d.via3(island + 0.3, y0 + length / 2)
         d.via2(island + 0.3, self.track_y["x"])
         self.track("x", island + 0.3)
@@ -394,10 +435,9 @@ class Detector:
         bottom = min(h[1] for h in self.holes) - DNWELL_INSIDE
         left = self.holes[0][0] - DNWELL_INSIDE
         right = self.holes[-1][2] + DNWELL_INSIDE
-        pfet_bottom = self.y_cut - 0.3 - PAD - 0.5
-        dnwell = gdstk.boolean(gdstk.rectangle((left, bottom), (right, top)),
-                               gdstk.rectangle((left, pfet_bottom), (self.pfet_end + 0.5, bottom)), "or",
-                               layer=DNWELL[0], datatype=DNWELL[1])
+        parts = [gdstk.rectangle((left, bottom), (right, top)),
+                 gdstk.rectangle((self.mirror_x, self.dnwell_bottom), (self.hold_right + 1.0, bottom))]
+        dnwell = gdstk.boolean(parts, [], "or", layer=DNWELL[0], datatype=DNWELL[1])
         outer = gdstk.offset(dnwell, DNWELL_OUTSIDE, join="miter")
         ring = gdstk.boolean(outer, holes, "not", layer=NWELL[0], datatype=NWELL[1])
         d.shapes.setdefault(DNWELL, []).extend(dnwell)
@@ -421,24 +461,20 @@ class Detector:
         self.legs()
         self.trims()
         self.divider()
-        self.pfets()
+        self.mirror()
         self.nfets()
         self.small_mims()
         self.wells()
 
-        # Tracks
-        tongue_to = {"vss": 1, "tap3": 4}
-        for name, n in tongue_to.items():
-            x = self.tongue(n, self.track_y[name])
-            d.via2(x, self.track_y[name])
-            self.track(name, x)
+        # Tracks. VSS comes down the tongue of the first leg.
+        x = self.tongue(1, self.y_vss)
+        d.via2(x, self.y_vss)
+        self.track("vss", x)
+        rows = dict(self.track_y, rail=self.y_rail, vss=self.y_vss)
         for name, (low, high) in self.tracks.items():
-            y = {"rail": self.y_rail, "bias_top": self.y_bias_top}.get(name, self.track_y.get(name))
-            d.box(MET2, low - 0.2, y - RAIL / 2, high + 0.2, y + RAIL / 2)
+            d.box(MET2, low - 0.2, rows[name] - RAIL / 2, high + 0.2, rows[name] + RAIL / 2)
         for name in ("rail", "vss", "ready", "readyb"):
-            low, high = self.tracks[name]
-            y = self.y_rail if name == "rail" else self.track_y[name]
-            d.label(MET2_LABEL, name, high, y)
+            d.label(MET2_LABEL, name, self.tracks[name][1], rows[name])
 
     def cell(self):
         from sbi_ring import LVTN, NPC, NSDM, PSDM
