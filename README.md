@@ -35,7 +35,8 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `sbi_ring_wells` | `circuits/sbi_ring_wells.spice` | The ring's well diodes from the drawn areas and perimeters, written by `layout/sbi_ring.py` |
 | `clock_buffer` | `circuits/clock_buffer.spice` | Two chains of four inverters, nfets in a p-well on VDDR for forward body bias |
 | `pump_stage`, `pump` | `circuits/pump_stage.spice`, `circuits/pump.spice` | Cross-coupled doubler with 2 pF flying capacitors; five stages |
-| `detector` | `circuits/detector.spice` | Eight 1/8 diode nfets, each in its own p-well, with 300 fF across every leg, set taps at k/8 of RAIL at any slope; a 2/4 sink on the 3/8 tap pulls against four mirrored copies of the leakage of nine zero-drive nfets, three of them switched off once READY is high |
+| `detector` | `circuits/detector.spice`, `layout/detector.py` | Eight 1/8 diode nfets, each in its own p-well, with 300 fF across every leg, set taps at k/8 of RAIL at any slope; a 2/4 sink on the 3/8 tap pulls against four mirrored copies of the leakage of nine zero-drive nfets, three of them switched off once READY is high. `tap1` to `tap7` are ports for the well diodes. Drawn: the eight units at one pitch of 14.35 um in one deep n-well, the legs in a row of MIM units with a dummy at each end and the trims above them, the mirror row with the hysteresis copies on both sides of the sensing one (`doc/detector.png`) |
+| `detector_wells` | `circuits/detector_wells.spice` | The detector's well diodes from the drawn areas and perimeters, less the area capacitance that Magic already extracts, written by `layout/detector.py` |
 | `header` | `circuits/header.spice` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 20 pF store |
 | `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
 | `ticstart` | `circuits/ticstart.spice` | Top level |
@@ -129,6 +130,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `ready` | Whole chain, 200 or 300 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` |
 | `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` |
 | `detector` | Detector alone: RAIL ramped 0 to 0.8 V and back through 100 kohm over 25 s, and two more copies ramped at 0.1 V/ms and 25 V/ms into 5 pF, with a breakpoint every 10 mV of those ramps | `trip_rise_v`, `hyst_mv`, `idd_na`, `trip_rise_pump_v`, `trip_rise_fast_v` |
+| `detector_alone` | The drawn detector alone with its well diodes, RAIL ramped to 0.8 V at the slope `slope_fast` that each row sets, into 5 pF (`signoff/detector.toml`) | `trip_rise_fast_v`, and `tap1_error_pct` to `tap7_error_pct`, each tap against k/8 of RAIL as RAIL passes 0.55 V |
 | `hiccup` | Whole chain, 200 mV step, 5 pF, no main converter, two READY cycles | `ready_cycles`, `dip_mv`, `ready_hold_periods`, `rail_at_fall_v`, `ready_low_rail`, `hyst_margin_mv`, `restart_periods` |
 | `park` | Whole chain, 200 mV step, 5 pF, no main converter; EN pulled low through 10 kohm from a copy of RAIL once RAIL passes 0.35 V | `iin_park_na` 50 periods later, `rail_parked_v` |
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
@@ -139,7 +141,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `ready_low` | As `ready`, on `ticstart_low`, 200 mV | As `ready` |
 | `stage_dc` | One ring stage with its well diodes, its input swept from 0 to VIN in 10 uV steps (`datasheet/datasheet.toml`, outside CI) | `vm_mv`, `vm_offset_mv`, `gain` at the switching point, `fb_at_vm_mv` |
 
-The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
+The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it, and likewise every bench that holds `detector` simulates it extracted with `detector_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
 On a clean clone of commit f49ef68 with an empty HOME, `.ci/run` took 23 min 3 s of wall time on 8 cores and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 918 s on its spec check and 363 s on its four planted faults, and `signoff run signoff/sbi_ring.toml` 40 s on its checks (from the run's log).
 
@@ -195,10 +197,10 @@ The project needs these tools on the machine: ngspice (45), OpenVAF (the OpenVAF
 
 ```
 make sim        # the ready bench at typical, printing its figures
-make test       # what CI runs: unit tests, device tables, layout check, both signoff runs, pending list
+make test       # what CI runs: unit tests, device tables, layout check, every signoff run, pending list
 make tables     # device tables into build/tables and doc/device_tables.md
-make layout     # each drawn block's GDS into build/layout, and its well-diode cell (circuits/sbi_ring_wells.spice)
-make picture    # each drawn block's picture (doc/sbi_ring.png)
+make layout     # each drawn block's GDS into build/layout, and its well-diode cell (circuits/BLOCK_wells.spice)
+make picture    # each drawn block's picture (doc/BLOCK.png)
 make crossings  # benches at the crossings of the ranges, outside CI (crossings/crossings.toml, doc/crossings.md)
 make models     # the averaged model, compiled by OpenVAF into build/models/ticstart_avg.osdi
 make record     # the model bench at tt, ss_cold and ff_hot into build/record, and a table of the 1 nF record
@@ -206,19 +208,19 @@ make plots      # the plot runs into build/sheet, the record into build/record, 
 make sheet-runs # the datasheet's other runs into build/sheet (floor, 300 mV, skew, extraction, stage sweeps)
 ```
 
-The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog). The drawn blocks are listed in the Makefile (`DRAWN`, today only `sbi_ring`). Their pictures and well-diode cells are committed, and the layout check (`make layout-check`, part of `make test`) draws every block afresh and fails when a committed picture or well cell is missing or differs from the drawing in a single byte. All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
+The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml` and `signoff/detector.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models), on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog) and on `signoff/detector.toml` (the drawn detector: DRC, LVS, extraction and its trip on the fast ramp at each corner, kind analog). The drawn blocks are listed in the Makefile (`DRAWN`: `sbi_ring` and `detector`). Their pictures and well-diode cells are committed, and the layout check (`make layout-check`, part of `make test`) draws every block afresh and fails when a committed picture or well cell is missing or differs from the drawing in a single byte. All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One hand-written subcircuit a file, and `sbi_ring_wells.spice`, which `layout/sbi_ring.py` writes |
+| `circuits/` | One hand-written subcircuit a file, and the well-diode cells `sbi_ring_wells.spice` and `detector_wells.spice`, which the layout scripts write |
 | `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
 | `models/` | `ticstart_avg.va`, the averaged Verilog-A model, `wells.spice`, the kit's well-diode cards with their corner multipliers, and `spice.toml`, the simulator settings that both configurations include |
-| `signoff/` | The two configurations, the project's copy of the locked limits and the pending list |
-| `layout/` | `sbi_ring.py`, the layout script of the ring (gdstk), which also draws its picture and writes its well-diode cell |
+| `signoff/` | The configurations, the project's copy of the locked limits and the pending list |
+| `layout/` | `sbi_ring.py` and `detector.py`, the layout scripts (gdstk), which also draw each block's picture and write its well-diode cell |
 | `crossings/` | The configuration for the crossings of the ranges |
 | `datasheet/` | The configuration of the datasheet's runs, outside CI |
 | `tools/` | Device tables (`tables.py`, `kit.py`), the layout check (`layout_check.py`), the results table, the model's record table, the area estimate and the datasheet's plots |
 | `tests/` | Unit tests of the measurements, the tools and the layout check, their cases and the planted faults |
-| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, and the picture of each drawn block (`sbi_ring.png`), which `make picture` draws |
+| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, and the picture of each drawn block (`sbi_ring.png`, `detector.png`), which `make picture` draws |

@@ -112,6 +112,24 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **A stale layout picture.** `doc/sbi_ring.png` still showed the first-cut ring (a pitch of about 12.5 um, 135 um long) after the ring had been redrawn at 17.6 um (190.5 by 21.3 um), because only the well-diode cell was compared with the script, and the picture changes only when `make picture` is run. matplotlib also wrote its version into the file and cropped the figure to its text, so two drawings could not be compared byte for byte. Fix: the script draws at a fixed size and DPI with matplotlib's built-in settings and no version in the file, the picture was drawn again, and `make layout-check` (`tools/layout_check.py`, run by `make test`) now draws every block of the Makefile's `DRAWN` list afresh and fails when its committed picture or well cell is missing or differs by a byte. `tests/test_layout_check.py` shows that one changed pixel, one changed well number or a missing file fails it.
 
+**Detector: loads beyond the reach of a substrate tap (LU.2).** The first drawing of the detector put substrate taps only at the two ends of its nfet row, and Magic found three drains of the x loads more than 15 um from a p-tap. Fix: a substrate tap between the loads and the references. `signoff run signoff/detector.toml --only drc,lvs,pex`.
+
+**Detector: LVS refused the schematic's estimates.** The schematic still carried `cplate1` to `cplate7` (4.35 fF, the legs' bottom plates) and six 1 fF wire loads, which no layout can draw, so LVS failed on ideal elements. Fix: they were removed, since Magic now gives both. The next leg's bottom plate puts 4.2 to 5.3 fF from each tap to VSS. Same run.
+
+**Detector: READY at 0.53 V at ff_hot, 0 C, from the wire load on sense.** The first drawing ran the comparator's nets on seven met2 tracks about 90 um long. Sense got 9.0 fF to VSS and 6.9 fF to x, where the schematic had estimated 1 fF. On the 4 V/ms ramp sense then stayed near half of RAIL, so x rose with RAIL and crossed READYB's threshold, and READY rose at 0.530 V. The schematic gave 0.634 V. In `detector` at tt the 0.1 V/ms trip read 0.435 V at 0 C. With the wire capacitance of sense taken out, the same extracted netlist kept sense within 35 mV of RAIL up to 0.45 V. Fix: the mirror row was redrawn with upright pfets and the sink placed beside it, so sense has one short track of its own. Sense now has 1.8 fF to VSS, 2.8 fF to x and 2.8 fF to RAIL, and the trip at ff_hot, 0 C, is 0.639 V. `detector_alone` at every corner (`signoff sim signoff/detector.toml detector_alone`), and `signoff sim signoff/ticstart.toml detector --corner tt --samples 0`.
+
+**Detector: trip at tt, 70 C, over 0.65 V from bias's load to VSS.** After the redraw the bias track ran under the mirror row over the substrate, and bias had 12.3 fF to VSS. Each fF there lifted the 10.9 V/ms trip at tt, 70 C by 2.2 mV, and it read 0.670 V. Fix: bias runs over the mirror row's n-well at the height of the references' drains, and the hold capacitor sits in the same deep n-well, so most of what bias has to the wells follows RAIL. Bias now has 7.5 fF to VSS and the trip is 0.645 V. `detector_alone` at tt, 70 C.
+
+**Detector: trim 3 under the smallest MIM.** With the redrawn mirror row, tap 3 carried 3.5 fF more to VSS than the other taps, because its tongue ran down to a track under the comparator. The trims' solution then asked for a 0.79 um trim on tap 3, under the 1 um that capm allows. Fix: the tongue of tap 3 goes straight across to the sink's gate contact, and trim 3 is the smallest MIM (1 by 1 um). Every tap is then within 0.3 % of k/8 at 0.55 V of RAIL on the 25.6 V/ms ramp. `detector_alone` at ff_hot, 70 C.
+
+**Detector: poly.2 between the inverter pfets.** The gate contact of each upright pfet sat 0.07 um from the gate end of its neighbour. Fix: 0.35 um more between them. `signoff run signoff/detector.toml --only drc,lvs,pex`.
+
+**Detector: RAIL shorted to READY and READYB.** The drain of a 0.42 um pfet comes down over its own source, where the tap strip's contact to the rail track also sat, so both shared one met1 column. Fix: only the sources of the wide pfets reach the rail track, and the narrow ones join the strip in li. Same run.
+
+**Detector: x shorted to RAIL.** The met4 top plate of the x capacitor overlapped the met4 bridge that takes the hold capacitor's top plate to the right dummy's tongue. Fix: the x capacitor moved up by 0.9 um. Same run.
+
+**Well cards with no area.** The first well cell gave the deep n-well and n-well cards `area=0`, since Magic's 120 aF/um2 is more than their junctions' area term. A lone card with no area passes no current at all in ngspice, because the card divides its 900 ohm series resistance by the area, so those wells' sidewalls would have been lost. Fix: those cards keep 1 um2. A lone-card transient at ff_hot.
+
 ## Averaged model
 
 **Ring fit 217 % off at ff_hot.** The model bench sizes each ring level's first probe window from the 200 mV period, and at 300 mV, ff_hot, that window (9.9 us) ended before the 10 us input step. Both ring nodes then sat at a few aV, where rounding crosses half of VDDR, so the probe took the noise as four edges and the level read 0.45 us instead of 1.95 us. The ring fit bent to follow it, and the model's rail missed the transistors' by 11.1 %. Fix: each level's first window starts 20 us after zero, and the level counts only edges at which VDDR is above half the input level. `model` at ff_hot: 1.3 % worst ring fit, 0.7 % rail error.
