@@ -7,9 +7,9 @@ from pathlib import Path
 
 import gdstk
 
-from sbi_ring import (CUT, DIFF, LICON, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, LI, MCON, MET1, MET1_LABEL, MET2, MET2_LABEL,
-                      NDIFF_TO_NWELL, NWELL, PAD, POLY, PTAP_TO_NWELL, RAIL, SOURCE_DRAIN, TAP_WIDTH, TRACK, Drawing,
-                      Transistor, snap)
+from sbi_ring import (CUT, DIFF, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, ENDCAP, IMPLANT_ENCLOSURE, LI, LICON,
+                      LVT_ENCLOSURE, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, NDIFF_TO_NWELL, NPC, NSDM, NWELL, PAD, POLY,
+                      PSDM, PTAP_TO_NWELL, RAIL, SOURCE_DRAIN, TAP, TAP_WIDTH, TRACK, Drawing, Transistor, snap)
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = 8
@@ -25,10 +25,8 @@ PLATE_ENCLOSURE = 0.14   # met3 around capm
 PLATE_SPACE = 1.21       # between bottom plates
 STRIP = 0.75             # met3 left of each capm, where the neighbour's top plate lands
 CONTACT_INSET = 0.3      # via3 on capm, from its edge
-TOP_SPACE = 0.40         # met4 next to a wide top plate
 
-# Magic extracts every well as area capacitance at 120 aF/um2; the p-well junction's own area term
-# is 382.4 aF/um2 at tt (models/wells.spice)
+# Area capacitance in aF/um2: what Magic gives every well, and the kit's p-well junction at tt
 MAGIC_WELL_CAP = 120.0
 PWELL_JUNCTION_CAP = 382.4
 
@@ -71,7 +69,6 @@ class Layout(Drawing):
         self.box(LI, min(first - 0.08, x0), y - CUT / 2, max(first + span + 0.08, x1), y + CUT / 2)
 
     def tap_row(self, kind, x0, x1, y):
-        from sbi_ring import IMPLANT_ENCLOSURE, NSDM, PSDM, TAP
         self.box(TAP, x0, y - TAP_WIDTH / 2, x1, y + TAP_WIDTH / 2)
         self.box(PSDM if kind == "p" else NSDM, x0 - IMPLANT_ENCLOSURE, y - TAP_WIDTH / 2 - IMPLANT_ENCLOSURE,
                  x1 + IMPLANT_ENCLOSURE, y + TAP_WIDTH / 2 + IMPLANT_ENCLOSURE)
@@ -104,6 +101,7 @@ class Layout(Drawing):
         self.box(CAPM, x0, y0, x0 + width, y0 + length)
         self.box(MET3, x0 - PLATE_ENCLOSURE, y0 - PLATE_ENCLOSURE, x0 + width + PLATE_ENCLOSURE,
                  y0 + length + PLATE_ENCLOSURE)
+
         def places(start, size):
             span = size - 2 * CONTACT_INSET - 0.2
             count = min(6, int(span / 0.5) + 1)
@@ -120,7 +118,6 @@ class Upright:
     """One finger with its gate across: source row at the bottom, drain row at the top."""
 
     def __init__(self, drawing, kind, x0, y0, width, length):
-        from sbi_ring import ENDCAP, IMPLANT_ENCLOSURE, LVT_ENCLOSURE, LVTN, NSDM, PSDM
         self.drawing = drawing
         self.x0, self.y0 = snap(x0), snap(y0)
         self.x1, self.y1 = snap(x0 + width), snap(y0 + 2 * SOURCE_DRAIN + length)
@@ -154,12 +151,11 @@ class Detector:
         self.pitch = snap(round((STRIP + leg + PLATE_ENCLOSURE + PLATE_SPACE) / 0.05 + 0.499) * 0.05)
 
         # Rows, from the divider's diffusion at 0 down to the comparator and up to the capacitors.
-        # Sense has its track to itself, 1.2 um from the next, since every fF on it to VSS holds it
-        # under RAIL before the trip.
+        # Sense has a short track to itself, 1.2 um from the next, since what it has to VSS and x holds
+        # it under RAIL before the trip. Bias runs over the mirror row's n-well at the height of the
+        # references' drains, so that what it has to the wells follows RAIL.
         self.y_plate = 4.0
         self.y_pfet = -9.8
-        # Bias runs over the mirror row's n-well at the height of the references' drains, so that
-        # what it has to the wells follows RAIL. Sense has its track to itself, 1.2 um from the next.
         self.y_rail = -10.8
         self.y_vss = -3.2
         self.y_nfet = -8.2
@@ -477,7 +473,6 @@ class Detector:
             d.label(MET2_LABEL, name, self.tracks[name][1], rows[name])
 
     def cell(self):
-        from sbi_ring import LVTN, NPC, NSDM, PSDM
         d = self.d
         cell = gdstk.Cell("detector")
         closing = {NSDM: 0.19, PSDM: 0.19, LVTN: 0.19, NPC: 0.14}
@@ -513,8 +508,6 @@ def picture(cell, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
-
-    from sbi_ring import TAP
 
     # Fixed size and DPI, built-in settings and no version in the file, so that a fresh drawing
     # gives the same bytes
