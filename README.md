@@ -104,6 +104,19 @@ The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): 
 
 ## Low-input ring
 
+The drawn detector alone (`signoff run signoff/detector.toml` at commit 5456481, not yet in a CI run) ends SIGNOFF OPEN: zero Magic and KLayout DRC errors, LVS match, 6028.1 um2 (142.3 by 42.4 um), and its planted fault (`tests/faults/detector_well_to_vss.patch`, the fourth unit's p-well on VSS) fails LVS as it must. Its rows judge the rising trip on a ramp at the pump's slope at 300 mV for each corner and temperature (`detector_alone`, at least 0.45 V and at most 0.65 V). The schematic column is `signoff sim signoff/detector.toml detector_alone --schematic` at each corner (commit 729c242, the same schematic, trims and well diodes), so the difference is what extraction adds.
+
+| Corner | Slope | Extracted | Schematic |
+|---|---|---|---|
+| tt, 0 C | 1.2 V/ms | 0.6018 V | 0.5795 V |
+| tt, 70 C | 10.9 V/ms | 0.6450 V | 0.6239 V |
+| ss_cold, 0 C | 0.19 V/ms | 0.5329 V | 0.5013 V |
+| ss_cold, 70 C | 3.2 V/ms | 0.5489 V | 0.5221 V |
+| ff_hot, 0 C | 4.0 V/ms | 0.6388 V | 0.6248 V |
+| ff_hot, 70 C | 25.6 V/ms | 0.7313 V | 0.7201 V |
+
+The row at ff_hot, 70 C misses for the reason of `detector_trip_rise_fast` and is on the pending list. The trims to VSS were set on the extraction so that every tap is within 0.3 % of k/8 of RAIL as RAIL passes 0.55 V on the 25.6 V/ms ramp at ff_hot, 70 C. Tap 3, which the sink's gates load, takes the smallest MIM (1 by 1 um), and taps 6 and 7 need none.
+
 `ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
 
 The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block, on commit 88edd2d (with the clock buffer's series-pair PMOS).
