@@ -36,11 +36,11 @@ xleg5 tap5 tap4 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg6 tap6 tap5 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg7 tap7 tap6 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 xleg8 rail tap7 sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-xtrim1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=7.445 l=7.445 $ 120 fF
-xtrim2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ 50 fF
-xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 5.3 fF
-xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43 $ 14 fF
-xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71 $ 6.6 fF
+xtrim1 tap1 vss sky130_fd_pr__cap_mim_m3_1 w=7.445 l=7.445 $ 115 fF
+xtrim2 tap2 vss sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7 $ 47 fF
+xtrim3 tap3 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ 2.6 fF
+xtrim4 tap4 vss sky130_fd_pr__cap_mim_m3_1 w=2.43 l=2.43 $ 13 fF
+xtrim5 tap5 vss sky130_fd_pr__cap_mim_m3_1 w=1.71 l=1.71 $ 6.9 fF
 
 * reference
 * Nine 4/0.5 nfets at zero gate drive, and a tenth at the end of the cell. With them the whole
