@@ -79,9 +79,9 @@ xsink2 sink tap3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=
 
 * mirror gate held to RAIL
 * The references cannot move the mirror gate at the pump's fast slopes, so 100 fF to RAIL keep its
-* gate drive at what it was, and the second stage's small gate replaces the 20 fF that once held
-* sense to RAIL. At ff_hot, 70 C, the 25 V/ms trip fell from 0.77 to 0.75 V with both changes.
-xhold rail bias sky130_fd_pr__cap_mim_m3_1 w=5.45 l=5.45
+* gate drive near its DC value. It cannot be much larger: at 0 C even 0.1 V/ms outruns the
+* references, so a held gate leaves the mirror weak and READY early (0.459 V at tt, 0 C, drawn).
+xhold rail bias sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
 
 * second stage
 * x rises once sense falls a pfet threshold under RAIL. A 0.42/4 gate puts a quarter of the old

@@ -280,13 +280,17 @@ class Detector:
                 self.track("sense", pull.x1 - 0.35)
                 x = pull.x1 + 0.85
                 continue
+            # The switch sits between RAIL and the copy's source, off sense: its bottom row is on
+            # RAIL, the two top rows are joined, and the copy's bottom row is sense
             cut = Upright(d, "p", pull.x1 + 0.6, y0, *self.sizes[f"xcut{name[-1]}"])
+            self.strap.remove(pull)
+            self.strap.append(cut)
             d.box(LI, pull.x1 - 0.3, pull.drain_y - CUT / 2, cut.x0 + 0.1, pull.drain_y + CUT / 2)
             gate_x = cut.contact(1, y0 + SOURCE_DRAIN + 0.5)
             d.drop(gate_x, y0 + SOURCE_DRAIN + 0.5, self.track_y["x"])
             self.track("x", gate_x)
-            sense_x = (cut.x0 + cut.x1) / 2
-            d.drop(sense_x, cut.source_y, self.track_y["sense"])
+            sense_x = (pull.x0 + pull.x1) / 2
+            d.drop(sense_x, pull.source_y, self.track_y["sense"])
             self.track("sense", sense_x)
             x = gate_x + PAD / 2 + 0.5
 

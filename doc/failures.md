@@ -90,11 +90,11 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **A 140 um header coupled the VIN step onto G.** With its well on VIN, 140/0.35 dropped 2.8 % at ss 0 C, but in `ready` G rose to 49 mV at tt and 60 mV at ff_hot (21 and 28 mV before), over the stop gate's 30 mV budget, because the gate-to-well charge ties G to VIN. A clamp to match would have taken G past 0.6 pF. Fix: the header's n-well sits on VSS and the pfet is 90/0.35 in two fingers. The forward well bias doubles its on-current at 80 mV, ss 0 C, and the gate-to-well charge now lands on VSS. It drops 2.3 % at ss_cold 0 C and 2.8 % at 70 C. G peaks at 2.5 to 23 mV in `ready` (tt, ss_cold, ff_hot), and the idle input current at ff_hot, 300 mV, is 2.2 nA, mostly the source junction into the well.
 
-**Fast trips 0.70 to 0.77 V at 70 C and at ff, 0 C.** On the fast ramps (twice each corner's 300 mV start-up slope) three things held READY back. The zero-drive references could not pull the mirror gate down as fast as RAIL rose, the three 0.42/8 hysteresis switches hung about 80 fF of gate on sense, and the sink's gate pulled tap 3 about 5 % under 3/8. Fix: 60 fF from the mirror gate to RAIL, the switches moved to the sources of the mirror copies, tap 3's trim to VSS cut from 16.7 to 6.7 fF, and a 0.42/4 second-stage gate in place of the 1/4 and the 20 fF from sense to RAIL. The fast trips moved to 0.512 to 0.642 V, except at ff_hot, 70 C (0.770 to 0.718 V at 25.6 V/ms), in a private bench of the detector alone (schematic).
+**Fast trips 0.70 to 0.77 V at 70 C and at ff, 0 C.** On the fast ramps (twice each corner's 300 mV start-up slope) three things held READY back. The zero-drive references could not pull the mirror gate down as fast as RAIL rose, the three 0.42/8 hysteresis switches hung about 80 fF of gate on sense, and the sink's gate pulled tap 3 about 5 % under 3/8. Fix: a MIM from the mirror gate to RAIL, the switches moved to the sources of the mirror copies, tap 3's trim cut (then set on the extraction), and a 0.42/4 second-stage gate in place of the 1/4 and the 20 fF from sense to RAIL. On the drawn detector the fast trips are 0.543 to 0.647 V, except at ff_hot, 70 C (0.710 V at 25.6 V/ms), in `signoff run signoff/detector.toml`.
 
-**READY at 0.44 V on the 0.1 V/ms ramp at tt, 0 C, with 100 fF on the mirror gate.** At 0 C the references are too weak to move the mirror gate even at 0.1 V/ms, so a gate held to RAIL keeps the mirror weaker than at DC and the detector trips early. Fix: 60 fF (0.463 V). Same bench.
+**READY early on the 0.1 V/ms ramp at tt, 0 C, with the mirror gate held.** At 0 C the references are too weak to move the mirror gate even at 0.1 V/ms, so a gate held to RAIL keeps the mirror weaker than at DC and the detector trips early: 0.444 V with 100 fF and the switches still on sense in a private bench of the schematic. Fix: the switches off sense; on the drawn detector 100 fF then gives 0.459 V (`detector` at tt), and 60 fF 0.463 V at the cost of the fast trip at tt, 70 C (0.659 V against 0.642 V).
 
-**RAIL at READY 0.663 V in the 200 mV chain at ff_hot, 70 C.** The first revision (100 fF hold, switches still on sense) moved this locked row above the window, 21 mV later than the detector before it. `signoff sim signoff/ticstart.toml ready --corner ff_hot --samples 0`. Fix: the switches off sense and 60 fF, 0.624 V in the same run.
+**RAIL at READY 0.663 V in the 200 mV chain at ff_hot, 70 C.** The first revision (100 fF hold, switches still on sense) moved this locked row above the window, 21 mV later than the detector before it. `signoff sim signoff/ticstart.toml ready --corner ff_hot --samples 0`. Fix: the switches off sense (0.624 V in the same run with 60 fF on the schematic).
 
 **READY at 0.98 of RAIL below the trip at ff_hot, 70 C.** READY's inverter had a 0.42/1 pfet against a 0.42/4 nfet, and with READYB at only 0.1 V the pfet's leakage won. Fix: a 1/0.5 nfet and a 0.42/4 pfet, and a MIM from x to VSS so that x does not ride RAIL into READYB's threshold. Largest READY/RAIL below 0.42 V of RAIL 0.31 (`ready`, ff_hot, 70 C).
 
