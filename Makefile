@@ -69,7 +69,7 @@ signoff: setup layout-check models
 # mismatch at the slow and fast corners at both temperatures (CROSS_MISMATCH= leaves it out). Logs and
 # values go to build/crossings/; doc/crossings.md records the figures.
 CROSSINGS := crossings/crossings.toml
-CROSS_NOMINAL := ring80 ring_low settle quiet
+CROSS_NOMINAL := ring80 ring_low settle quiet detector_alone
 CROSS_CORNERS := ss_lowrc ff_highrc
 CROSS_MISMATCH := ss_cold ff_hot $(CROSS_CORNERS)
 
