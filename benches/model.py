@@ -333,7 +333,8 @@ let fired = 0
 * The run goes on in segments of {STORE_SEGMENT} periods. It ends a few periods after RAIL passes the top
 * level, or once a segment's gain would need more than {STORE_PATIENCE} segments to get there, so that a
 * weak pump (the planted fault) stops early. A run that stops short of a segment's end was aborted,
-* and run_check below ends the bench.
+* and run_check below ends the bench. The segment's end is compared within a step, since the stop
+* condition reads it through a substitution of six digits.
 let before = 0
 let next = {10e-6 + STORE_SEGMENT * period:.6g}
 let going = 1
@@ -350,7 +351,7 @@ while going > 0.5
     stop when time > $&goal
     resume
   else
-    if now >= next
+    if now >= next - {step:.6g}
       if now < stop * 0.9999
         if (level - before) * {STORE_PATIENCE} < {top} - level
           echo store: RAIL stalls at $&level V
