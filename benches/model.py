@@ -499,8 +499,10 @@ def main():
     for item in pumps.values():
         show(f"{item['name']}_rail_v", item["rail"])
     show("pump_held_na", pumps["pump_held"]["load"] * 1e9)
+    # The fit's worst error is a row of its own (model_fit_pump), so a pump that the model cannot
+    # follow still gives the model's figures, and the planted pump fault fails the model's rows
     pump, worst_pump = model_fit.fit_pump([(item["vin"], item["freq"], item["rail"], item["load"])
-                                           for item in pumps.values()], temp)
+                                           for item in pumps.values()], temp, max_error=math.inf)
     params.update(pump)
 
     # The ladder's capacitances from the loaded rail's rise

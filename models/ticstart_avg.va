@@ -23,7 +23,7 @@ module ticstart_avg(vin, rail, vss);
     parameter real gain = 1 from (0:inf);
     parameter real i_leak = 0 from (-inf:inf);
     parameter real k_rout = 1 from (0:inf);
-    parameter real k_drop = 0 from [-0.7:inf);
+    parameter real k_drop = 0 from (-1:inf);
     parameter real c_inner = 0 from [0:inf);
     parameter real c_pump = 0 from [0:inf);
 
