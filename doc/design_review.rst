@@ -6,7 +6,8 @@ simulations found in the plan itself, and what became of each. A case marked *op
 ``signoff/pending``. Figures are from ``signoff sim signoff/ticstart.toml BENCH`` at the corner
 named, unless the entry says otherwise. Since the ring was drawn, every bench that holds the ring
 simulates it extracted from ``build/layout/sbi_ring.gds`` with its well diodes from the drawn
-areas, and every other block from its schematic; ``detector`` is schematic only. Figures in the
+areas, and since the detector was drawn (R1) every bench that holds it simulates it extracted the
+same way; the other blocks are schematics. Figures in the
 first two tables that predate the drawn ring say so.
 
 Plan review
@@ -356,14 +357,14 @@ Review of the drawn ring, the model and the datasheet
        300 mV start-up at ff_hot, 70 C, and 0.675 to 0.738 V at four other corners and
        temperatures, and the detector alone tripped at 0.76 to 0.80 V at 25 V/ms.
      - serious
-     - The mirror gate is held to RAIL by 60 fF, the hysteresis switches moved off sense to the
-       mirror copies' sources, tap 3's trim was cut to 6.7 fF, and the second stage's gate on
-       sense shrank. Three further designs are recorded (attempts 5 to 7). The fast ramps at twice
-       each corner's own 300 mV slope now trip at 0.512 to 0.642 V, and the 300 mV chain at 0.461
-       to 0.631 V, except at ff_hot, 70 C (0.718 V at 25.6 V/ms, 0.685 V in the chain). Those rows
-       are out of reach again, with the bound in the configuration: at 70 C the slow trip is
-       already 0.59 V, and a trip without that drift leaves too little current there for the
-       sense node to fall in time. *Open.*
+     - The mirror gate is held to RAIL by 100 fF, the hysteresis switches moved off sense to the
+       mirror copies' sources, the second stage's gate on sense shrank, and the detector was drawn
+       with its taps' trims set on the extraction. Four further designs are recorded (attempts 4
+       to 7). On the drawn detector the fast ramps at twice each corner's own 300 mV slope trip at
+       0.543 to 0.642 V, and the 300 mV chain at 0.483 to 0.619 V, except at ff_hot, 70 C (0.710 V
+       at 25.6 V/ms, 0.675 V in the chain). Those rows are out of reach again, with the bound in
+       the configuration: at 70 C the slow trip is already 0.59 V, and a trip without that drift
+       leaves too little current there for the sense node to fall in time. *Open.*
      - ``detector_trip_rise_fast``, ``detector_trip_rise_fast_*`` (each corner at 0 and 70 C),
        ``detector_trip_rise_chain_300mv`` at 0 and 70 C, ``detector_trip_rise_fast_mismatch``.
    * - R2
@@ -372,11 +373,11 @@ Review of the drawn ring, the model and the datasheet
        of the chain at ff_hot, 70 C reached 0.657 V, and one detector sample at ff, 0 C tripped at
        0.4375 V.
      - serious
-     - Not fixed: every device pair that cancels the drift also takes the strongly
-       temperature-dependent reference current that the fast ramps at 70 C need (the analysis
-       at ``detector_trip_rise_fast``). The chain's 200 mV trip at ff_hot, 70 C, moved down to
-       0.624 V with the R1 changes. The error budget's measured shares are in the datasheet.
-       *Open* for temperature.
+     - Not fixed: every device pair that cancels the drift also takes the sink's temperature
+       dependence, and so too little reference current for the fast ramps at 70 C (the analysis
+       at ``detector_trip_rise_fast``). The chain's 200 mV trip at ff_hot, 70 C, is 0.617 V with
+       the drawn detector, and 30 detector samples at ff_hot, 0 C, trip at 0.470 to 0.500 V. The
+       error budget's measured shares are in the datasheet. *Open* for temperature.
      - ``detector_trip_rise_chain_mismatch`` (10 samples of the 200 mV chain, ff_hot, 70 C),
        ``detector_trip_rise_mismatch_ff_hot_0c`` (30 samples), the datasheet's error budget.
    * - R3
@@ -410,7 +411,7 @@ Review of the drawn ring, the model and the datasheet
        70 C.
      - moderate
      - READY's inverter is skewed the other way (1/0.5 nfet, 0.42/4 pfet), and x has a MIM to
-       VSS so it does not ride RAIL. Largest READY/RAIL below 0.42 V of RAIL is 0.31 (ff_hot,
-       70 C, 200 mV) in ``signoff sim signoff/ticstart.toml ready`` on the schematic detector.
+       VSS so it does not ride RAIL. Largest READY/RAIL below 0.42 V of RAIL is 0.39 (ff_hot,
+       70 C, 200 mV) in ``signoff sim signoff/ticstart.toml ready`` with the drawn detector.
      - ``ready_share_low_rail`` (at most 0.5) at every corner, 0 and 70 C, 200 and 300 mV;
        ``tests/test_measure.py``.

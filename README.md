@@ -35,7 +35,7 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `sbi_ring_wells` | `circuits/sbi_ring_wells.spice` | The ring's well diodes from the drawn areas and perimeters, written by `layout/sbi_ring.py` |
 | `clock_buffer` | `circuits/clock_buffer.spice` | Two chains of four inverters, nfets in a p-well on VDDR for forward body bias |
 | `pump_stage`, `pump` | `circuits/pump_stage.spice`, `circuits/pump.spice` | Cross-coupled doubler with 2 pF flying capacitors; five stages |
-| `detector` | `circuits/detector.spice`, `layout/detector.py` | Eight 1/8 diode nfets, each in its own p-well, with 300 fF across every leg, set taps at k/8 of RAIL at any slope; a 2/4 sink on the 3/8 tap pulls against four mirrored copies of the leakage of nine zero-drive nfets, three of them switched off once READY is high. `tap1` to `tap7` are ports for the well diodes. Drawn: the eight units at one pitch of 14.35 um in one deep n-well, the legs in a row of MIM units with a dummy at each end and the trims above them, the mirror row with the hysteresis copies on both sides of the sensing one (`doc/detector.png`) |
+| `detector` | `circuits/detector.spice`, `layout/detector.py` | Eight 1/8 diode nfets, each in its own p-well, with 300 fF across every leg, set taps at k/8 of RAIL at any slope; a 2/4 sink on the 3/8 tap pulls against four mirrored copies of the leakage of ten zero-drive nfets, three of them switched off at their sources once READY is high, and 100 fF hold the mirror gate to RAIL on fast ramps. `tap1` to `tap7` are ports for the well diodes. Drawn: the eight units at one pitch of 14.35 um in one deep n-well, the legs in a row of MIM units with a dummy at each end and the trims above them, the mirror row with the hysteresis copies on both sides of the sensing one (`doc/detector.png`) |
 | `detector_wells` | `circuits/detector_wells.spice` | The detector's well diodes from the drawn areas and perimeters, less the area capacitance that Magic already extracts, written by `layout/detector.py` |
 | `header` | `circuits/header.spice` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 20 pF store |
 | `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
@@ -46,76 +46,93 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 
 The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/datasheet.md` is the datasheet: pins, operating conditions, every row's figure and margin at each corner, the lowest input for READY, input power, area, the error budget and plots. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
 
-**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.28 nA at ss_cold, 4.8 nA at tt and 354 nA at ff_hot (`park_current` in the table below, CI run of f49ef68), where RAIL had fallen to 0.27 to 0.31 V in earlier `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
+**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.24 nA at ss_cold, 4.7 nA at tt and 340 nA at ff_hot (`park_current` in the table below, CI run of 31be2ba), where RAIL had fallen to 0.27 to 0.31 V in earlier `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of this landing (commit f49ef68; the commit after it changes only this README, the datasheet, the failures log, the pending list, and `tools/results_table.py`, which now also reads a library-wide layout key, with its test), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring simulates the drawn ring, extracted by Magic with capacitance, and the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which, and names the averaged model where a row judges it. The detector's rows run the detector alone, from its schematic. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
+The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 31be2ba (the commits after it change only this README, the datasheet, the review table, the crossings page, an attempt record, the failures log, the pending list and the plots), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring or the detector simulates the drawn block, extracted by Magic with capacitance, with the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`, `circuits/detector_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which, and names the averaged model where a row judges it. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 77.71 at 0 C, 80.93 at 70 C | 93.98 at 0 C, 71.64 at 70 C | extracted sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 86.78 to 95.78 (60 samples) |  |  | extracted sbi_ring, schematic of the rest |
-| Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 55 |  |  | extracted sbi_ring, schematic of the rest |
-| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.038 | 0.9918 | extracted sbi_ring, schematic of the rest |
-| READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | extracted sbi_ring, schematic of the rest |
-| READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 42 | 64 | 66 | extracted sbi_ring, schematic of the rest |
-| READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.004597 |  |  | extracted sbi_ring, schematic of the rest |
-| Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4785 at 0 C, 0.5873 at 70 C | 0.4746 at 0 C, 0.5746 at 70 C | 0.4697 at 0 C, 0.573 at 70 C | schematic |
-| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, untrimmed, 0 and 70 C (`detector_trip_rise_chain`) | ≥ 0.45 and ≤ 0.65 V | 0.5477 at 0 C, 0.6446 at 70 C | 0.518 at 0 C, 0.6115 at 70 C | 0.563 at 0 C, 0.6422 at 70 C | extracted sbi_ring, schematic of the rest |
-| Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 106.3 at 0 C, 134 at 70 C | 112.9 at 0 C, 146.3 at 70 C | 78.39 at 0 C, 85.63 at 70 C | schematic |
-| Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.5006 to 0.5474 (30 samples) |  |  | schematic |
-| Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 105.3 to 124.2 (30 samples) |  |  | schematic |
-| Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 2.24 | extracted sbi_ring, schematic of the rest |
-| Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 2.24 | extracted sbi_ring, schematic of the rest |
-| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % | 0.3041 |  |  | model, fitted from extracted sbi_ring, schematic of the rest |
-| READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| READY rises after a 300 mV input step, 5 pF on the rail (`startup_300mv`) | ≥ 1 | 1 | 1 | 1 | extracted sbi_ring, schematic of the rest |
-| Time from the 300 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods_300mv`) | ≤ 300 | 35 | 69 | 27 | extracted sbi_ring, schematic of the rest |
-| Rail at which READY rises in the 300 mV start-up, 5 pF on the rail (`detector_trip_rise_chain_300mv`) | ≥ 0.45 and ≤ 0.65 V | 0.6404 | 0.5645 | 0.7529 | extracted sbi_ring, schematic of the rest |
-| Settled rail, VIN = 300 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_300mv`) | ≥ 0.75 V | 1.714 | 1.315 | 1.67 | extracted sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the slow corner, 0 C (`ring_swing_80mv_mismatch_ss_cold`) | ≥ 60 % |  | 75.29 to 79.76 (30 samples) |  | extracted sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the fast corner, 70 C (`ring_swing_80mv_mismatch_ff_hot`) | ≥ 60 % |  |  | 68.68 to 73.02 (30 samples) | extracted sbi_ring, schematic of the rest |
-| Rising trip of the rail detector, mismatch at typical, 0 C (`detector_trip_rise_mismatch_cold`) | ≥ 0.45 and ≤ 0.65 V | 0.4564 to 0.5041 (30 samples) |  |  | schematic |
-| Detector hysteresis, mismatch at typical, 0 C (`detector_hysteresis_mismatch_cold`) | ≥ 30 mV | 98.24 to 117.7 (30 samples) |  |  | schematic |
-| Rising trip of the rail detector, mismatch at ff_hot, 70 C (`detector_trip_rise_mismatch_hot`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.538 to 0.6015 (30 samples) | schematic |
-| Detector hysteresis, mismatch at ff_hot, 70 C (`detector_hysteresis_mismatch_hot`) | ≥ 30 mV |  |  | 72.34 to 98.91 (30 samples) | schematic |
-| Rising trip of the rail detector, RAIL at 0.1 V/ms into 5 pF, 0 and 70 C (`detector_trip_rise_pump_slope`) | ≥ 0.45 and ≤ 0.65 V | 0.584 at 0 C, 0.6146 at 70 C | 0.5756 at 0 C, 0.6172 at 70 C | 0.5763 at 0 C, 0.5833 at 70 C | schematic |
-| Rising trip of the rail detector, RAIL at 25 V/ms into 5 pF, fast corner (`detector_trip_rise_fast`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7665 | schematic |
-| READY rises a second time after RAIL has sagged with no main converter, 5 pF (`hiccup_second_cycle`) | ≥ 2 | 2 | 2 | 2 | extracted sbi_ring, schematic of the rest |
-| READY never counts as high while RAIL is under 0.30 V, no main converter (`hiccup_ready_low_rail`) | ≤ 0 | 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
-| Rail hysteresis on the chain's own decay less the dip from charging G, no main converter (`hiccup_dip_margin`) | ≥ 20 mV | 174.9 | 165.5 | 164 | extracted sbi_ring, schematic of the rest |
-| READY holds from its first rise, in ring periods, no main converter (`hiccup_ready_hold`) | ≥ 10 | 58.27 | 49.51 | 28.32 | extracted sbi_ring, schematic of the rest |
-| Ring periods from READY's fall to the ring's restart, no main converter (`hiccup_restart`) | ≤ 30 | 0.7642 | 0.2979 | 0.5597 | extracted sbi_ring, schematic of the rest |
-| Input current 50 ring periods after EN is pulled low at 0.35 V of RAIL, no main converter (`park_current`, stretch) | ≤ 100 nA | 4.768 | 0.2771 | 354.1 | extracted sbi_ring, schematic of the rest |
-| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running, mismatch at the fast corner (`pump_settle_200mv_mismatch_ff_hot`) | ≥ 0.75 V |  |  | 0.9559 to 0.999 (10 samples) | extracted sbi_ring, schematic of the rest |
-| Model against transistors: rail 200 periods after a 200 mV step, 5 pF, slow and fast corners (`model_agreement_corners`) | ≤ 10 % |  | 1.783 | 0.7735 | model, fitted from extracted sbi_ring, schematic of the rest |
-| Settled rail of the averaged model, VIN = 200 mV, detector and 5 pF on the rail (`model_settle_200mv`) | ≥ 0.75 V | 1.099 | 1.053 | 0.9749 | model, fitted from extracted sbi_ring, schematic of the rest |
-| Swing of the low-input ring's stage that drives the buffer, VIN = 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 69.35 at 0 C, 21.72 at 70 C | 0 at 0 C, 0 at 70 C | 68.62 at 0 C, 0 at 70 C | schematic |
-| Swing of the low-input ring's stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.84 at 0 C, 90.53 at 70 C | 73.46 at 0 C, 82.39 at 70 C | 96.88 at 0 C, 79.31 at 70 C | schematic |
-| READY rises after a 200 mV input step, low-input ring, 5 pF on the rail (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 | schematic |
-| Time from the 200 mV input step to READY in oscillator periods, low-input ring, 5 pF on the rail (`ring_low_ready_within_300_periods`) | ≤ 300 | 30 | 37 | 38 | schematic |
+| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 77.71 at 0 C, 80.92 at 70 C | 93.98 at 0 C, 71.64 at 70 C | extracted detector, sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 86.79 to 95.77 (60 samples) |  |  | extracted detector, sbi_ring, schematic of the rest |
+| Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 55 |  |  | extracted detector, sbi_ring, schematic of the rest |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.034 | 0.991 | extracted detector, sbi_ring, schematic of the rest |
+| READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | extracted detector, sbi_ring, schematic of the rest |
+| READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
+| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 40 | 63 | 60 | extracted detector, sbi_ring, schematic of the rest |
+| READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
+| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.004633 |  |  | extracted detector, sbi_ring, schematic of the rest |
+| Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4809 at 0 C, 0.59 at 70 C | 0.476 at 0 C, 0.5767 at 70 C | 0.482 at 0 C, 0.594 at 70 C | extracted detector, schematic of the rest |
+| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, untrimmed, 0 and 70 C (`detector_trip_rise_chain`) | ≥ 0.45 and ≤ 0.65 V | 0.503 at 0 C, 0.6112 at 70 C | 0.4959 at 0 C, 0.593 at 70 C | 0.5227 at 0 C, 0.6167 at 70 C | extracted detector, sbi_ring, schematic of the rest |
+| Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 106.6 at 0 C, 133.2 at 70 C | 111.4 at 0 C, 143.2 at 70 C | 89.45 at 0 C, 103.1 at 70 C | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.5135 to 0.5429 (30 samples) |  |  | extracted detector, schematic of the rest |
+| Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 105.3 to 124.9 (30 samples) |  |  | extracted detector, schematic of the rest |
+| Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 2.24 | extracted detector, sbi_ring, schematic of the rest |
+| Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 2.24 | extracted detector, sbi_ring, schematic of the rest |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % | 0.1204 |  |  | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
+| READY rises after a 300 mV input step, 5 pF on the rail (`startup_300mv`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
+| Time from the 300 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods_300mv`) | ≤ 300 | 29 | 59 | 23 | extracted detector, sbi_ring, schematic of the rest |
+| Rail at which READY rises in the 300 mV start-up, 5 pF on the rail, 0 and 70 C (`detector_trip_rise_chain_300mv`) | ≥ 0.45 and ≤ 0.65 V | 0.5456 at 0 C, 0.6187 at 70 C | 0.4833 at 0 C, 0.5555 at 70 C | 0.5825 at 0 C, 0.6752 at 70 C | extracted detector, sbi_ring, schematic of the rest |
+| Largest READY/RAIL for RAIL from 0.1 to 0.42 V before READY rises, 200 mV start-up, 0 and 70 C (`ready_share_low_rail`) | ≤ 0.5 | 0.1549 at 0 C, 0.2056 at 70 C | 0.08428 at 0 C, 0.1199 at 70 C | 0.2448 at 0 C, 0.3875 at 70 C | extracted detector, sbi_ring, schematic of the rest |
+| Largest READY/RAIL for RAIL from 0.1 to 0.42 V before READY rises, 300 mV start-up, 0 and 70 C (`ready_share_low_rail_300mv`) | ≤ 0.5 | 0.1315 at 0 C, 0.1788 at 70 C | 0.09714 at 0 C, 0.1178 at 70 C | 0.1855 at 0 C, 0.2689 at 70 C | extracted detector, sbi_ring, schematic of the rest |
+| Settled rail, VIN = 300 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_300mv`) | ≥ 0.75 V | 1.713 | 1.299 | 1.67 | extracted detector, sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the slow corner, 0 C (`ring_swing_80mv_mismatch_ss_cold`) | ≥ 60 % |  | 75.28 to 79.76 (30 samples) |  | extracted detector, sbi_ring, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the fast corner, 70 C (`ring_swing_80mv_mismatch_ff_hot`) | ≥ 60 % |  |  | 68.7 to 73.03 (30 samples) | extracted detector, sbi_ring, schematic of the rest |
+| Rising trip of the rail detector, mismatch at typical, 0 C (`detector_trip_rise_mismatch_cold`) | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.4991 (30 samples) |  |  | extracted detector, schematic of the rest |
+| Detector hysteresis, mismatch at typical, 0 C (`detector_hysteresis_mismatch_cold`) | ≥ 30 mV | 98.23 to 117.6 (30 samples) |  |  | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, mismatch at ff_hot, 70 C (`detector_trip_rise_mismatch_hot`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.5814 to 0.6115 (30 samples) | extracted detector, schematic of the rest |
+| Detector hysteresis, mismatch at ff_hot, 70 C (`detector_hysteresis_mismatch_hot`) | ≥ 30 mV |  |  | 89.14 to 110.2 (30 samples) | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 0.1 V/ms into 5 pF, 0 and 70 C (`detector_trip_rise_pump_slope`) | ≥ 0.45 and ≤ 0.65 V | 0.4586 at 0 C, 0.6028 at 70 C | 0.4923 at 0 C, 0.6001 at 70 C | 0.5371 at 0 C, 0.5875 at 70 C | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 25 V/ms into 5 pF, fast corner (`detector_trip_rise_fast`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7087 | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 0.19 V/ms into 5 pF, slow corner, 0 C (`detector_trip_rise_fast_ss_cold_0c`) | ≥ 0.45 and ≤ 0.65 V |  | 0.543 |  | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 3.2 V/ms into 5 pF, slow corner, 70 C (`detector_trip_rise_fast_ss_cold_70c`) | ≥ 0.45 and ≤ 0.65 V |  | 0.5566 |  | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 1.2 V/ms into 5 pF, typical, 0 C (`detector_trip_rise_fast_tt_0c`) | ≥ 0.45 and ≤ 0.65 V | 0.6094 |  |  | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 10.9 V/ms into 5 pF, typical, 70 C (`detector_trip_rise_fast_tt_70c`) | ≥ 0.45 and ≤ 0.65 V | 0.6421 |  |  | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 4 V/ms into 5 pF, fast corner, 0 C (`detector_trip_rise_fast_ff_hot_0c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6424 | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 25.6 V/ms into 5 pF, fast corner, 70 C (`detector_trip_rise_fast_ff_hot_70c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7096 | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, mismatch at ff_hot, 0 C (`detector_trip_rise_mismatch_ff_hot_0c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.4697 to 0.5005 (30 samples) | extracted detector, schematic of the rest |
+| Rising trip of the rail detector, RAIL at 25.6 V/ms into 5 pF, mismatch at ff_hot, 70 C (`detector_trip_rise_fast_mismatch`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6997 to 0.7192 (30 samples) | extracted detector, schematic of the rest |
+| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, mismatch at ff_hot, 70 C (`detector_trip_rise_chain_mismatch`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6068 to 0.6247 (10 samples) | extracted detector, sbi_ring, schematic of the rest |
+| Detector supply current at 0.75 V of RAIL, slow corner, 0 C (`rail_load_detector_ss_cold`) | ≤ 0.01 nA |  | 0.005794 |  | extracted detector, schematic of the rest |
+| Detector supply current at 0.75 V of RAIL, typical, 27 C (`rail_load_detector_tt`) | ≤ 0.37 nA | 0.08914 |  |  | extracted detector, schematic of the rest |
+| Detector supply current at 0.75 V of RAIL, fast corner, 70 C (`rail_load_detector_ff_hot`) | ≤ 5.6 nA |  |  | 2.75 | extracted detector, schematic of the rest |
+| READY rises a second time after RAIL has sagged with no main converter, 5 pF (`hiccup_second_cycle`) | ≥ 2 | 2 | 2 | 2 | extracted detector, sbi_ring, schematic of the rest |
+| READY never counts as high while RAIL is under 0.30 V, no main converter (`hiccup_ready_low_rail`) | ≤ 0 | 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| Rail hysteresis on the chain's own decay less the dip from charging G, no main converter (`hiccup_dip_margin`) | ≥ 20 mV | 150.9 | 142.8 | 155.3 | extracted detector, sbi_ring, schematic of the rest |
+| READY holds from its first rise, in ring periods, no main converter (`hiccup_ready_hold`) | ≥ 10 | 51.37 | 45.84 | 24.74 | extracted detector, sbi_ring, schematic of the rest |
+| Ring periods from READY's fall to the ring's restart, no main converter (`hiccup_restart`) | ≤ 30 | 0.194 | 0.782 | 0.6563 | extracted detector, sbi_ring, schematic of the rest |
+| Input current 50 ring periods after EN is pulled low at 0.35 V of RAIL, no main converter (`park_current`, stretch) | ≤ 100 nA | 4.73 | 0.2377 | 339.8 | extracted detector, sbi_ring, schematic of the rest |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running, mismatch at the fast corner (`pump_settle_200mv_mismatch_ff_hot`) | ≥ 0.75 V |  |  | 0.9359 to 0.9957 (10 samples) | extracted detector, sbi_ring, schematic of the rest |
+| Worst error of the model's pump fit over its block runs, as a share of the highest rail (`model_fit_pump`) | ≤ 1 % | 0 | 0 | 0 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF, slow and fast corners (`model_agreement_corners`) | ≤ 10 % |  | 1.878 | 0.5843 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| Model against transistors: worst time to a RAIL level of 0.30 to 0.75 V after a 200 mV step, 5 pF (`model_rise_5pf`) | ≤ 10 % | 4.35 | 3.174 | 5.845 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| Model against transistors: worst time to a RAIL level of 0.30 to 0.75 V after a 200 mV step, 50 pF (`model_rise_50pf`) | ≤ 10 % | 1.776 | 2.412 | 2.803 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| Settled rail of the averaged model, VIN = 200 mV, detector and 5 pF on the rail (`model_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.06 | 0.9972 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| Swing of the low-input ring's stage that drives the buffer, VIN = 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 69.35 at 0 C, 21.76 at 70 C | 0 at 0 C, 0 at 70 C | 68.61 at 0 C, 0 at 70 C | extracted detector, schematic of the rest |
+| Swing of the low-input ring's stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.84 at 0 C, 90.54 at 70 C | 73.46 at 0 C, 82.38 at 70 C | 96.88 at 0 C, 79.31 at 70 C | extracted detector, schematic of the rest |
+| READY rises after a 200 mV input step, low-input ring, 5 pF on the rail (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 | extracted detector, schematic of the rest |
+| Time from the 200 mV input step to READY in oscillator periods, low-input ring, 5 pF on the rail (`ring_low_ready_within_300_periods`) | ≤ 300 | 29 | 36 | 34 | extracted detector, schematic of the rest |
 
-An empty cell is a corner at which the row is not asked for. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss are `detector_trip_rise_fast` and `detector_trip_rise_chain_300mv`, both recorded as out of reach after three attempts (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. They and the cases that no row runs are listed in `signoff/pending`, which CI prints. `doc/crossings.md` has the figures at the crossings of the ranges, and `doc/datasheet.md` every row's margin at each corner.
+An empty cell is a corner at which the row is not asked for. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss are the detector's at ff_hot, 70 C, on its fastest ramps: `detector_trip_rise_fast`, `detector_trip_rise_fast_ff_hot_70c`, `detector_trip_rise_fast_mismatch` and `detector_trip_rise_chain_300mv`, all recorded as out of reach after three more attempts (`doc/attempts/`, 5 to 7, with the bound in `signoff/ticstart.toml`), and the stretch rows `park_current` and `ring_low_swing_50mv`. They and the cases that no row runs are listed in `signoff/pending`, which CI prints. `doc/crossings.md` has the figures at the crossings of the ranges, and `doc/datasheet.md` every row's margin at each corner.
 
 The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): SIGNOFF PASS: zero Magic and KLayout DRC errors, LVS match, 4064.5 um2 (190.5 by 21.3 um), and the ring alone with its well diodes, buffer and pump at 80 mV (`ring_alone_swing_80mv`, at least 60 %) swings 95.49 and 87.59 % (tt, 0 and 70 C), 77.78 and 80.99 % (ss_cold) and 94.03 and 71.85 % (ff_hot); its planted fault (`tests/faults/ring_tap_missing.patch`, one p-well tap left out) fails LVS as it must. The other planted faults fail their rows in the ticstart run: `stop_gate_no_en_pmos` fails `quiet_current_disabled`; `sbi_feedback_from_input` (feedback inverter fed from the stage input, in the schematic and the layout script, rebuilt with `make layout`) fails `ring_swing_80mv`; and `pump_clock_phase` (the third pump stage with both flying capacitors on CLK) fails `pump_settle_200mv` and, through the model fitted from the patched pump, `model_settle_200mv`.
 
-## Low-input ring
-
-The drawn detector alone (`signoff run signoff/detector.toml` at commit 5456481, not yet in a CI run) ends SIGNOFF OPEN: zero Magic and KLayout DRC errors, LVS match, 6028.1 um2 (142.3 by 42.4 um), and its planted fault (`tests/faults/detector_well_to_vss.patch`, the fourth unit's p-well on VSS) fails LVS as it must. Its rows judge the rising trip on a ramp at the pump's slope at 300 mV for each corner and temperature (`detector_alone`, at least 0.45 V and at most 0.65 V). The schematic column is `signoff sim signoff/detector.toml detector_alone --schematic` at each corner (commit 729c242, the same schematic, trims and well diodes), so the difference is what extraction adds.
+The drawn detector alone (`signoff run signoff/detector.toml`, in the same CI run) ends SIGNOFF OPEN: zero Magic and KLayout DRC errors, LVS match, 6028.1 um2 (142.3 by 42.4 um), and its planted fault (`tests/faults/detector_well_to_vss.patch`, the fourth unit's p-well on VSS) fails LVS as it must. Its rows judge the rising trip on a ramp at twice the fastest RAIL slope of each corner's 300 mV start-up at the same temperature (`detector_alone`, at least 0.45 V and at most 0.65 V). The schematic column is `signoff sim signoff/detector.toml detector_alone --schematic` at each corner on commit 64c00c7 (the same schematic, trims and well diodes), so the difference is what extraction adds.
 
 | Corner | Slope | Extracted | Schematic |
 |---|---|---|---|
-| tt, 0 C | 1.2 V/ms | 0.6018 V | 0.5795 V |
-| tt, 70 C | 10.9 V/ms | 0.6450 V | 0.6239 V |
-| ss_cold, 0 C | 0.19 V/ms | 0.5329 V | 0.5013 V |
-| ss_cold, 70 C | 3.2 V/ms | 0.5489 V | 0.5221 V |
-| ff_hot, 0 C | 4.0 V/ms | 0.6388 V | 0.6248 V |
-| ff_hot, 70 C | 25.6 V/ms | 0.7313 V | 0.7201 V |
+| tt, 0 C | 1.2 V/ms | 0.6094 V | 0.5836 V |
+| tt, 70 C | 10.9 V/ms | 0.6421 V | 0.6078 V |
+| ss_cold, 0 C | 0.19 V/ms | 0.5430 V | 0.5110 V |
+| ss_cold, 70 C | 3.2 V/ms | 0.5566 V | 0.5264 V |
+| ff_hot, 0 C | 4.0 V/ms | 0.6424 V | 0.6223 V |
+| ff_hot, 70 C | 25.6 V/ms | 0.7096 V | 0.6812 V |
 
-The row at ff_hot, 70 C misses for the reason of `detector_trip_rise_fast` and is on the pending list. The trims to VSS were set on the extraction so that every tap is within 0.3 % of k/8 of RAIL as RAIL passes 0.55 V on the 25.6 V/ms ramp at ff_hot, 70 C. Tap 3, which the sink's gates load, takes the smallest MIM (1 by 1 um), and taps 6 and 7 need none.
+The row at ff_hot, 70 C misses for the reason of `detector_trip_rise_fast` and is out of reach with it. The trims to VSS were set on the extraction so that every tap is within 0.3 % of k/8 of RAIL as RAIL passes 0.55 V on the 25.6 V/ms ramp at ff_hot, 70 C. Tap 3, which the sink's gates load, takes the smallest MIM (1 by 1 um), and taps 6 and 7 need none.
+
+## Low-input ring
 
 `ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
 
@@ -143,7 +160,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `ready` | Whole chain, 200 or 300 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` |
 | `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` |
 | `detector` | Detector alone: RAIL ramped 0 to 0.8 V and back through 100 kohm over 25 s, and two more copies ramped at 0.1 V/ms and 25 V/ms into 5 pF, with a breakpoint every 10 mV of those ramps | `trip_rise_v`, `hyst_mv`, `idd_na`, `trip_rise_pump_v`, `trip_rise_fast_v` |
-| `detector_alone` | The drawn detector alone with its well diodes, RAIL ramped to 0.8 V at the slope `slope_fast` that each row sets, into 5 pF (`signoff/detector.toml`) | `trip_rise_fast_v`, and `tap1_error_pct` to `tap7_error_pct`, each tap against k/8 of RAIL as RAIL passes 0.55 V |
+| `detector_alone` | The detector alone with its well diodes, RAIL ramped to 0.8 V at the slope `slope_fast` that each row sets, into 5 pF (`signoff/detector.toml`, and the fast rows of `signoff/ticstart.toml`) | `trip_rise_fast_v`, and `tap1_error_pct` to `tap7_error_pct`, each tap against k/8 of RAIL as RAIL passes 0.55 V |
 | `hiccup` | Whole chain, 200 mV step, 5 pF, no main converter, two READY cycles | `ready_cycles`, `dip_mv`, `ready_hold_periods`, `rail_at_fall_v`, `ready_low_rail`, `hyst_margin_mv`, `restart_periods` |
 | `park` | Whole chain, 200 mV step, 5 pF, no main converter; EN pulled low through 10 kohm from a copy of RAIL once RAIL passes 0.35 V | `iin_park_na` 50 periods later, `rail_parked_v` |
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
@@ -156,7 +173,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it, and likewise every bench that holds `detector` simulates it extracted with `detector_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
-On a clean clone of commit f49ef68 with an empty HOME, `.ci/run` took 23 min 3 s of wall time on 8 cores and ended green: SIGNOFF PASS for `sbi_ring` and SIGNOFF OPEN for `ticstart`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 918 s on its spec check and 363 s on its four planted faults, and `signoff run signoff/sbi_ring.toml` 40 s on its checks (from the run's log).
+On a clean clone of commit 31be2ba with an empty HOME, `.ci/run` took 25 min 21 s of wall time and 9547 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1009 s on its spec check and 426 s on its four planted faults, `signoff run signoff/sbi_ring.toml` 31 s and `signoff run signoff/detector.toml` 8 s on their checks (from the run's log). On a machine with two cores the same run would take about four times as long.
 
 ## Averaged model
 

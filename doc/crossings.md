@@ -13,7 +13,7 @@ A row that names 0 and 70 C runs both at each corner's process, so `ss_lowrc` an
 
 The other crossings are rows of the configuration and run in CI: slow and cold is ss_cold at 0 C; fast and hot at low supply is ff_hot at 70 C with VIN = 80 mV (`ring_swing_80mv`) and the pump at its lowest input, 200 mV (`pump_settle_200mv`, `ready`); the ring's mismatch at both ends is `ring_swing_80mv_mismatch_ss_cold` and `ring_swing_80mv_mismatch_ff_hot`. Their figures are in the README's table.
 
-The passives-against-transistors runs below were made again on commit 88edd2d, after the clock buffer's small PMOS became series pairs and with the low-input ring added (`make crossings CROSS_MISMATCH= JOBS=6`). The detector has not changed since the landing that added this page, so its figures (`make crossings JOBS=8`, 8 min 38 s of wall time, with the tenth reference in place) stand from that run.
+The passives-against-transistors runs of the ring, pump, header and stop gate below were made again on commit 88edd2d, after the clock buffer's small PMOS became series pairs and with the low-input ring added (`make crossings CROSS_MISMATCH= JOBS=6`). The detector was redrawn since, so its rows below come from `make crossings CROSS_NOMINAL=detector_alone JOBS=4` on commit 90e89ad (the drawn detector extracted, with its well diodes), which ran `detector_alone` at the two new corners and `detector` with 30 mismatch samples at all four.
 
 ## Passives against transistors
 
@@ -27,27 +27,27 @@ The passives-against-transistors runs below were made again on commit 88edd2d, a
 | | | ff_highrc | RAIL 1.003 V (200 mV), 1.686 V (300 mV) | met |
 | Header and stop gate | `quiet`, no mismatch, VIN = 300 mV | ss_lowrc | 0.0027 nA with READY high and with EN low | `quiet_current_ready`, `quiet_current_disabled` met |
 | | | ff_highrc | 2.24 nA with READY high and with EN low | met |
-| Detector | `detector`, nominal | ss_lowrc | slow-ramp trip 0.4739 V at 0 C, 0.5746 V at 70 C; hysteresis 112 and 146 mV; 0.1 V/ms trip 0.529 and 0.586 V | `detector_trip_rise`, `detector_hysteresis`, `detector_trip_rise_pump_slope` met |
-| | | ff_highrc | slow-ramp trip 0.4696 V at 0 C, 0.5730 V at 70 C; hysteresis 79 and 86 mV; 0.1 V/ms trip 0.609 and 0.608 V | met |
+| Detector | `detector`, nominal | ss_lowrc | slow-ramp trip 0.4753 V at 0 C, 0.5768 V at 70 C; hysteresis 109 and 143 mV; 0.1 V/ms trip 0.472 and 0.574 V | `detector_trip_rise`, `detector_hysteresis`, `detector_trip_rise_pump_slope` met |
+| | | ff_highrc | slow-ramp trip 0.4822 V at 0 C, 0.5937 V at 70 C; hysteresis 89 and 103 mV; 0.1 V/ms trip 0.565 and 0.619 V | met |
+| | `detector_alone`, at the corner's own slopes | ss_lowrc | 0.520 V at 0.19 V/ms, 0 C; 0.535 V at 3.2 V/ms, 70 C | the `ss_cold` fast rows met |
+| | | ff_highrc | 0.668 V at 4 V/ms, 0 C; 0.735 V at 25.6 V/ms, 70 C | the `ff_hot` fast rows missed (0.642 and 0.710 V at ff_hot) |
 
 `settle` at ff_highrc, 200 mV, first stopped with "run_check: error: the transient stopped at 0.00233038 s of 0.00233038 s": the run had reached its stop time, and its last point fell a few ppm short of it, inside the check's old tolerance of 1 ppm. The check (and the period probe's) now allows 0.01 %, which still catches the aborted runs that it is for (see `doc/failures.md`), and the figures above come from the rerun.
 
 ## Detector mismatch at the slow and fast corners
 
-30 fixed-seed samples, `detector` with mismatch, at ss_cold, ff_hot, ss_lowrc and ff_highrc.
+30 fixed-seed samples, `detector` with mismatch, at ss_cold, ff_hot, ss_lowrc and ff_highrc, at each corner's own temperature and at 0 C (the rows' temperatures at those corners).
 
-| Corner | Temperature | Slow-ramp trip | Hysteresis | 0.1 V/ms trip | 25 V/ms trip |
-|---|---|---|---|---|---|
-| ss_cold | 0 C | 0.4522 to 0.4994 V | 103 to 124 mV | 0.562 to 0.584 V | 0.797 to 0.799 V |
-| ss_lowrc | 0 C | 0.4513 to 0.4984 V | 101 to 122 mV | 0.516 to 0.536 V | 0.798 to 0.799 V |
-| ff_hot | 0 C | 0.4375 to 0.4969 V, 1 of 30 under 0.45 V | 68 to 89 mV | 0.555 to 0.585 V | 0.787 to 0.793 V |
-| ff_hot | 70 C | 0.5380 to 0.6015 V | 72 to 99 mV | 0.559 to 0.604 V | 0.762 to 0.779 V |
-| ff_highrc | 0 C | 0.4382 to 0.4959 V, 1 of 30 under 0.45 V | 69 to 89 mV | 0.588 to 0.619 V | 0.787 to 0.793 V |
-| ff_highrc | 70 C | 0.5378 to 0.6017 V | 72 to 99 mV | 0.568 to 0.613 V | 0.761 to 0.784 V |
+| Corner | Temperature | Slow-ramp trip | Sigma | Hysteresis |
+|---|---|---|---|---|
+| ss_cold | 0 C | 0.4647 to 0.4942 V | 7.6 mV | 103 to 122 mV |
+| ss_lowrc | 0 C | 0.4641 to 0.4935 V | 7.5 mV | 102 to 121 mV |
+| ff_hot | 0 C | 0.4697 to 0.5005 V | 7.2 mV | 79 to 98 mV |
+| ff_hot | 70 C | 0.5814 to 0.6115 V | 7.1 mV | 89 to 110 mV |
+| ff_highrc | 0 C | 0.4697 to 0.5005 V | 7.1 mV | 79 to 98 mV |
+| ff_highrc | 70 C | 0.5821 to 0.6115 V | 7.0 mV | 89 to 110 mV |
 
-The rows ask for mismatch at tt 0 C and at ff_hot 70 C (both met; the README has the figures). At ff 0 C one sample (19, the lowest at every corner) falls under the window's floor: the trip still drifts 1.5 mV/K, so at 0 C it sits at 0.470 to 0.478 V on every corner with a sigma of 12.5 mV, and ff sits lowest. Lifting the trip further to clear it would push the chain's 0.641 V at tt, 70 C, past 0.65 V; a smaller drift is the fix, and it is listed as `crossing_detector_mismatch_cold` on the pending list.
-
-Before the tenth reference, the same runs gave three of 30 under 0.45 V at 0 C on all four corners (least 0.4323 V at ff_hot), and at ff 0 C one sample (11) read 0.349 V on the 25 V/ms ramp; with the tenth reference that sample reads 0.79 V like the others.
+Every sample holds the window. The first detector had one sample of 30 under 0.45 V at ff, 0 C (0.4375 V); the drawn one keeps 20 mV above the floor there (least 0.4697 V), with a sigma of 7 mV against the 12.5 mV that this page gave for the first detector. The fast-ramp misses at ff_highrc follow those at ff_hot, 25 to 30 mV later, because the larger capacitors of the high-C corner load the same pA nodes; they are on the pending list with `detector_trip_rise_fast`.
 
 ## Not run here
 

@@ -27,122 +27,155 @@ Rows that name 0 and 70 C run both temperatures at each corner's process. Mismat
 
 ## Results at every corner
 
-The figures in the two tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit f49ef68. The drawn ring's own row comes from `signoff run signoff/sbi_ring.toml` in the same CI run. "Extracted sbi_ring" means the drawn ring extracted by Magic with capacitance and the kit's well diodes from the drawn areas beside it, with every other block as its schematic (junction areas, well diodes, MIM bottom plates and estimated wire loads). "Schematic" rows run the detector alone, or the low-input chain, whose ring is not drawn. "Model" rows judge the averaged model, fitted at that corner from block runs with the extracted ring. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
+The figures in the two tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 31be2ba. The drawn ring's and the drawn detector's own rows come from `signoff run signoff/sbi_ring.toml` and `signoff run signoff/detector.toml` in the same CI run. "Extracted" names the drawn blocks that a row's bench holds (the ring, the detector), each extracted by Magic with capacitance and with the kit's well diodes from the drawn areas beside it, every other block as its schematic (junction areas, well diodes, MIM bottom plates and estimated wire loads). "Schematic" rows run the low-input chain, whose ring is not drawn. "Model" rows judge the averaged model, fitted at that corner from block runs with the extracted ring. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
 
 ### Rows of the specification
 
 | Row | Figure | Corner | Limit | Value | Margin | From |
 |---|---|---|---|---|---|---|
-| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 27.51 % | extracted sbi_ring, schematic of the rest |
-| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 77.71 at 0 C, 80.93 at 70 C | 17.71 % | extracted sbi_ring, schematic of the rest |
-| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.98 at 0 C, 71.64 at 70 C | 11.64 % | extracted sbi_ring, schematic of the rest |
-| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 86.78 to 95.78 (60 samples) | 26.78 % | extracted sbi_ring, schematic of the rest |
-| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted sbi_ring, schematic of the rest |
-| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.106 | 0.356 V | extracted sbi_ring, schematic of the rest |
-| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.038 | 0.2884 V | extracted sbi_ring, schematic of the rest |
-| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9918 | 0.2418 V | extracted sbi_ring, schematic of the rest |
-| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 42 | 258 | extracted sbi_ring, schematic of the rest |
-| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 64 | 236 | extracted sbi_ring, schematic of the rest |
-| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 66 | 234 | extracted sbi_ring, schematic of the rest |
-| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.004597 | 9.995 uW | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4785 at 0 C, 0.5873 at 70 C | 0.02849 V | schematic |
-| `detector_trip_rise` | `detector.trip_rise_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4746 at 0 C, 0.5746 at 70 C | 0.0246 V | schematic |
-| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 at 0 C, 0.573 at 70 C | 0.01969 V | schematic |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5477 at 0 C, 0.6446 at 70 C | 0.005371 V | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.518 at 0 C, 0.6115 at 70 C | 0.0385 V | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.563 at 0 C, 0.6422 at 70 C | 0.007821 V | extracted sbi_ring, schematic of the rest |
-| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.3 at 0 C, 134 at 70 C | 76.32 mV | schematic |
-| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 112.9 at 0 C, 146.3 at 70 C | 82.91 mV | schematic |
-| `detector_hysteresis` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 78.39 at 0 C, 85.63 at 70 C | 48.39 mV | schematic |
-| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5006 to 0.5474 (30 samples) | 0.05058 V | schematic |
-| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.2 (30 samples) | 75.27 mV | schematic |
-| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted sbi_ring, schematic of the rest |
-| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted sbi_ring, schematic of the rest |
-| `model_agreement` | `model.rail_error_pct` | tt | ≤ 10 % | 0.3041 | 9.696 % | model, fitted from extracted sbi_ring, schematic of the rest |
+| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 27.51 % | extracted detector, sbi_ring, schematic of the rest |
+| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 77.71 at 0 C, 80.92 at 70 C | 17.71 % | extracted detector, sbi_ring, schematic of the rest |
+| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.98 at 0 C, 71.64 at 70 C | 11.64 % | extracted detector, sbi_ring, schematic of the rest |
+| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 86.79 to 95.77 (60 samples) | 26.79 % | extracted detector, sbi_ring, schematic of the rest |
+| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.106 | 0.3557 V | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.034 | 0.2845 V | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.991 | 0.241 V | extracted detector, sbi_ring, schematic of the rest |
+| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 40 | 260 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 63 | 237 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 60 | 240 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.004633 | 9.995 uW | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4809 at 0 C, 0.59 at 70 C | 0.0309 V | extracted detector, schematic of the rest |
+| `detector_trip_rise` | `detector.trip_rise_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.476 at 0 C, 0.5767 at 70 C | 0.026 V | extracted detector, schematic of the rest |
+| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.482 at 0 C, 0.594 at 70 C | 0.03199 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.503 at 0 C, 0.6112 at 70 C | 0.03876 V | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4959 at 0 C, 0.593 at 70 C | 0.04587 V | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5227 at 0 C, 0.6167 at 70 C | 0.03326 V | extracted detector, sbi_ring, schematic of the rest |
+| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.6 at 0 C, 133.2 at 70 C | 76.63 mV | extracted detector, schematic of the rest |
+| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 111.4 at 0 C, 143.2 at 70 C | 81.43 mV | extracted detector, schematic of the rest |
+| `detector_hysteresis` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 89.45 at 0 C, 103.1 at 70 C | 59.45 mV | extracted detector, schematic of the rest |
+| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5135 to 0.5429 (30 samples) | 0.06348 V | extracted detector, schematic of the rest |
+| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.9 (30 samples) | 75.27 mV | extracted detector, schematic of the rest |
+| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted detector, sbi_ring, schematic of the rest |
+| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted detector, sbi_ring, schematic of the rest |
+| `model_agreement` | `model.rail_error_pct` | tt | ≤ 10 % | 0.1204 | 9.88 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
 
 ### Rows of the project
 
-These rows are the project's own, in `signoff/ticstart.toml` and `signoff/sbi_ring.toml` (the last three lines, the drawn ring alone with its well diodes, buffer and pump).
+These rows are the project's own, in `signoff/ticstart.toml`, `signoff/sbi_ring.toml` (the three `ring_alone_swing_80mv` lines, the drawn ring alone with its well diodes, buffer and pump) and `signoff/detector.toml` (the last six lines, the drawn detector alone on its fast ramps).
 
 | Row | Figure | Corner | Limit | Value | Margin | From |
 |---|---|---|---|---|---|---|
-| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted sbi_ring, schematic of the rest |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 35 | 265 | extracted sbi_ring, schematic of the rest |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 69 | 231 | extracted sbi_ring, schematic of the rest |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 27 | 273 | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6404 | 0.009639 V | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5645 | 0.08547 V | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7529 | -0.1029 V | extracted sbi_ring, schematic of the rest |
-| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.714 | 0.9636 V | extracted sbi_ring, schematic of the rest |
-| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.315 | 0.5652 V | extracted sbi_ring, schematic of the rest |
-| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.67 | 0.9203 V | extracted sbi_ring, schematic of the rest |
-| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 75.29 to 79.76 (30 samples) | 15.29 % | extracted sbi_ring, schematic of the rest |
-| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 68.68 to 73.02 (30 samples) | 8.684 % | extracted sbi_ring, schematic of the rest |
-| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4564 to 0.5041 (30 samples) | 0.006398 V | schematic |
-| `detector_hysteresis_mismatch_cold` | `detector.hyst_mv` | tt | ≥ 30 mV | 98.24 to 117.7 (30 samples) | 68.24 mV | schematic |
-| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.538 to 0.6015 (30 samples) | 0.04854 V | schematic |
-| `detector_hysteresis_mismatch_hot` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 72.34 to 98.91 (30 samples) | 42.34 mV | schematic |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.584 at 0 C, 0.6146 at 70 C | 0.03543 V | schematic |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5756 at 0 C, 0.6172 at 70 C | 0.03284 V | schematic |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5763 at 0 C, 0.5833 at 70 C | 0.06673 V | schematic |
-| `detector_trip_rise_fast` | `detector.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7665 | -0.1165 V | schematic |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted sbi_ring, schematic of the rest |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted sbi_ring, schematic of the rest |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 2 | 0 | extracted sbi_ring, schematic of the rest |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted sbi_ring, schematic of the rest |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 174.9 | 154.9 mV | extracted sbi_ring, schematic of the rest |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 165.5 | 145.5 mV | extracted sbi_ring, schematic of the rest |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 164 | 144 mV | extracted sbi_ring, schematic of the rest |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 58.27 | 48.27 | extracted sbi_ring, schematic of the rest |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 49.51 | 39.51 | extracted sbi_ring, schematic of the rest |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 28.32 | 18.32 | extracted sbi_ring, schematic of the rest |
-| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.7642 | 29.24 | extracted sbi_ring, schematic of the rest |
-| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 0.2979 | 29.7 | extracted sbi_ring, schematic of the rest |
-| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.5597 | 29.44 | extracted sbi_ring, schematic of the rest |
-| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 4.768 | 95.23 nA | extracted sbi_ring, schematic of the rest |
-| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.2771 | 99.72 nA | extracted sbi_ring, schematic of the rest |
-| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 354.1 | -254.1 nA | extracted sbi_ring, schematic of the rest |
-| `pump_settle_200mv_mismatch_ff_hot` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9559 to 0.999 (10 samples) | 0.2059 V | extracted sbi_ring, schematic of the rest |
-| `model_agreement_corners` | `model.rail_error_pct` | ss_cold | ≤ 10 % | 1.783 | 8.217 % | model, fitted from extracted sbi_ring, schematic of the rest |
-| `model_agreement_corners` | `model.rail_error_pct` | ff_hot | ≤ 10 % | 0.7735 | 9.226 % | model, fitted from extracted sbi_ring, schematic of the rest |
-| `model_settle_200mv` | `model.rail_model_settled_v` | tt | ≥ 0.75 V | 1.099 | 0.3487 V | model, fitted from extracted sbi_ring, schematic of the rest |
-| `model_settle_200mv` | `model.rail_model_settled_v` | ss_cold | ≥ 0.75 V | 1.053 | 0.3027 V | model, fitted from extracted sbi_ring, schematic of the rest |
-| `model_settle_200mv` | `model.rail_model_settled_v` | ff_hot | ≥ 0.75 V | 0.9749 | 0.2249 V | model, fitted from extracted sbi_ring, schematic of the rest |
-| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | tt | ≥ 60 % | 69.35 at 0 C, 21.72 at 70 C | -38.28 % | schematic |
-| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 0 at 0 C, 0 at 70 C | -60 % | schematic |
-| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 68.62 at 0 C, 0 at 70 C | -60 % | schematic |
-| `ring_low_swing_80mv` | `ring_low.swing_pct` | tt | ≥ 60 % | 96.84 at 0 C, 90.53 at 70 C | 30.53 % | schematic |
-| `ring_low_swing_80mv` | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 73.46 at 0 C, 82.39 at 70 C | 13.46 % | schematic |
-| `ring_low_swing_80mv` | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 96.88 at 0 C, 79.31 at 70 C | 19.31 % | schematic |
-| `ring_low_startup` | `ready_low.ready` | tt | ≥ 1 | 1 | 0 | schematic |
-| `ring_low_startup` | `ready_low.ready` | ss_cold | ≥ 1 | 1 | 0 | schematic |
-| `ring_low_startup` | `ready_low.ready` | ff_hot | ≥ 1 | 1 | 0 | schematic |
-| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | tt | ≤ 300 | 30 | 270 | schematic |
-| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ss_cold | ≤ 300 | 37 | 263 | schematic |
-| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ff_hot | ≤ 300 | 38 | 262 | schematic |
+| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 29 | 271 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 59 | 241 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 23 | 277 | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5456 at 0 C, 0.6187 at 70 C | 0.0313 V | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4833 at 0 C, 0.5555 at 70 C | 0.03334 V | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5825 at 0 C, 0.6752 at 70 C | -0.02523 V | extracted detector, sbi_ring, schematic of the rest |
+| `ready_share_low_rail` | `ready.ready_share_low_rail` | tt | ≤ 0.5 | 0.1549 at 0 C, 0.2056 at 70 C | 0.2944 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_share_low_rail` | `ready.ready_share_low_rail` | ss_cold | ≤ 0.5 | 0.08428 at 0 C, 0.1199 at 70 C | 0.3801 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_share_low_rail` | `ready.ready_share_low_rail` | ff_hot | ≤ 0.5 | 0.2448 at 0 C, 0.3875 at 70 C | 0.1125 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | tt | ≤ 0.5 | 0.1315 at 0 C, 0.1788 at 70 C | 0.3212 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | ss_cold | ≤ 0.5 | 0.09714 at 0 C, 0.1178 at 70 C | 0.3822 | extracted detector, sbi_ring, schematic of the rest |
+| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | ff_hot | ≤ 0.5 | 0.1855 at 0 C, 0.2689 at 70 C | 0.2311 | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.713 | 0.9629 V | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.299 | 0.5493 V | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.67 | 0.9202 V | extracted detector, sbi_ring, schematic of the rest |
+| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 75.28 to 79.76 (30 samples) | 15.28 % | extracted detector, sbi_ring, schematic of the rest |
+| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 68.7 to 73.03 (30 samples) | 8.7 % | extracted detector, sbi_ring, schematic of the rest |
+| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.4991 (30 samples) | 0.0197 V | extracted detector, schematic of the rest |
+| `detector_hysteresis_mismatch_cold` | `detector.hyst_mv` | tt | ≥ 30 mV | 98.23 to 117.6 (30 samples) | 68.23 mV | extracted detector, schematic of the rest |
+| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5814 to 0.6115 (30 samples) | 0.0385 V | extracted detector, schematic of the rest |
+| `detector_hysteresis_mismatch_hot` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 89.14 to 110.2 (30 samples) | 59.14 mV | extracted detector, schematic of the rest |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4586 at 0 C, 0.6028 at 70 C | 0.008583 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4923 at 0 C, 0.6001 at 70 C | 0.04234 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5371 at 0 C, 0.5875 at 70 C | 0.06254 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast` | `detector.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7087 | -0.05871 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_ss_cold_0c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.543 | 0.09301 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_ss_cold_70c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5566 | 0.09341 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_tt_0c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6094 | 0.04056 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_tt_70c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6421 | 0.007894 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_ff_hot_0c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6424 | 0.007586 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_ff_hot_70c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7096 | -0.05955 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_mismatch_ff_hot_0c` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.5005 (30 samples) | 0.0197 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_fast_mismatch` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6997 to 0.7192 (30 samples) | -0.06919 V | extracted detector, schematic of the rest |
+| `detector_trip_rise_chain_mismatch` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6068 to 0.6247 (10 samples) | 0.02529 V | extracted detector, sbi_ring, schematic of the rest |
+| `rail_load_detector_ss_cold` | `detector.idd_na` | ss_cold | ≤ 0.01 nA | 0.005794 | 0.004206 nA | extracted detector, schematic of the rest |
+| `rail_load_detector_tt` | `detector.idd_na` | tt | ≤ 0.37 nA | 0.08914 | 0.2809 nA | extracted detector, schematic of the rest |
+| `rail_load_detector_ff_hot` | `detector.idd_na` | ff_hot | ≤ 5.6 nA | 2.75 | 2.85 nA | extracted detector, schematic of the rest |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 2 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 150.9 | 130.9 mV | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 142.8 | 122.8 mV | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 155.3 | 135.3 mV | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 51.37 | 41.37 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 45.84 | 35.84 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 24.74 | 14.74 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.194 | 29.81 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 0.782 | 29.22 | extracted detector, sbi_ring, schematic of the rest |
+| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.6563 | 29.34 | extracted detector, sbi_ring, schematic of the rest |
+| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 4.73 | 95.27 nA | extracted detector, sbi_ring, schematic of the rest |
+| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.2377 | 99.76 nA | extracted detector, sbi_ring, schematic of the rest |
+| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 339.8 | -239.8 nA | extracted detector, sbi_ring, schematic of the rest |
+| `pump_settle_200mv_mismatch_ff_hot` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9359 to 0.9957 (10 samples) | 0.1859 V | extracted detector, sbi_ring, schematic of the rest |
+| `model_fit_pump` | `model.fit_pump_error_pct` | tt | ≤ 1 % | 0 | 1 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_fit_pump` | `model.fit_pump_error_pct` | ss_cold | ≤ 1 % | 0 | 1 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_fit_pump` | `model.fit_pump_error_pct` | ff_hot | ≤ 1 % | 0 | 1 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_agreement_corners` | `model.rail_error_pct` | ss_cold | ≤ 10 % | 1.878 | 8.122 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_agreement_corners` | `model.rail_error_pct` | ff_hot | ≤ 10 % | 0.5843 | 9.416 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_rise_5pf` | `model.rise_error_5pf_pct` | tt | ≤ 10 % | 4.35 | 5.65 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_rise_5pf` | `model.rise_error_5pf_pct` | ss_cold | ≤ 10 % | 3.174 | 6.826 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_rise_5pf` | `model.rise_error_5pf_pct` | ff_hot | ≤ 10 % | 5.845 | 4.155 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_rise_50pf` | `model.rise_error_50pf_pct` | tt | ≤ 10 % | 1.776 | 8.224 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_rise_50pf` | `model.rise_error_50pf_pct` | ss_cold | ≤ 10 % | 2.412 | 7.588 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_rise_50pf` | `model.rise_error_50pf_pct` | ff_hot | ≤ 10 % | 2.803 | 7.197 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_settle_200mv` | `model.rail_model_settled_v` | tt | ≥ 0.75 V | 1.106 | 0.3562 V | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_settle_200mv` | `model.rail_model_settled_v` | ss_cold | ≥ 0.75 V | 1.06 | 0.3098 V | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `model_settle_200mv` | `model.rail_model_settled_v` | ff_hot | ≥ 0.75 V | 0.9972 | 0.2472 V | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | tt | ≥ 60 % | 69.35 at 0 C, 21.76 at 70 C | -38.24 % | extracted detector, schematic of the rest |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 0 at 0 C, 0 at 70 C | -60 % | extracted detector, schematic of the rest |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 68.61 at 0 C, 0 at 70 C | -60 % | extracted detector, schematic of the rest |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | tt | ≥ 60 % | 96.84 at 0 C, 90.54 at 70 C | 30.54 % | extracted detector, schematic of the rest |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 73.46 at 0 C, 82.38 at 70 C | 13.46 % | extracted detector, schematic of the rest |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 96.88 at 0 C, 79.31 at 70 C | 19.31 % | extracted detector, schematic of the rest |
+| `ring_low_startup` | `ready_low.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, schematic of the rest |
+| `ring_low_startup` | `ready_low.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, schematic of the rest |
+| `ring_low_startup` | `ready_low.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, schematic of the rest |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | tt | ≤ 300 | 29 | 271 | extracted detector, schematic of the rest |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ss_cold | ≤ 300 | 36 | 264 | extracted detector, schematic of the rest |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ff_hot | ≤ 300 | 34 | 266 | extracted detector, schematic of the rest |
 | `ring_alone_swing_80mv` | `ring_alone.swing_pct` | tt | ≥ 60 % | 95.49 at 0 C, 87.59 at 70 C | 27.59 % | extracted sbi_ring, schematic of the rest |
 | `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ss_cold | ≥ 60 % | 77.78 at 0 C, 80.99 at 70 C | 17.78 % | extracted sbi_ring, schematic of the rest |
 | `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ff_hot | ≥ 60 % | 94.03 at 0 C, 71.85 at 70 C | 11.85 % | extracted sbi_ring, schematic of the rest |
+| `trip_rise_fast_tt_0c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6094 | 0.04056 V | extracted detector, schematic of the rest |
+| `trip_rise_fast_tt_70c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6421 | 0.007894 V | extracted detector, schematic of the rest |
+| `trip_rise_fast_ss_cold_0c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.543 | 0.09301 V | extracted detector, schematic of the rest |
+| `trip_rise_fast_ss_cold_70c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5566 | 0.09341 V | extracted detector, schematic of the rest |
+| `trip_rise_fast_ff_hot_0c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6424 | 0.007586 V | extracted detector, schematic of the rest |
+| `trip_rise_fast_ff_hot_70c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7096 | -0.05955 V | extracted detector, schematic of the rest |
 
-The CI run ended SIGNOFF OPEN for `ticstart`, because its open items are on `signoff/pending`. Among them are the rows with a negative margin above: `detector_trip_rise_chain_300mv` and `detector_trip_rise_fast`, both recorded as out of reach after three attempts (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. The drawn ring passed with zero Magic and KLayout DRC errors and an LVS match.
+The CI run ended SIGNOFF OPEN for `ticstart` and `detector`, because their open items are on `signoff/pending`. Among them are the rows with a negative margin above, all at ff_hot, 70 C: `detector_trip_rise_fast`, `detector_trip_rise_fast_ff_hot_70c`, `detector_trip_rise_fast_mismatch`, `detector_trip_rise_chain_300mv` and the detector's own `trip_rise_fast_ff_hot_70c`, recorded as out of reach after attempts 5 to 7 (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. The drawn ring and the drawn detector passed with zero Magic and KLayout DRC errors and an LVS match.
 
 ## Measured figures outside CI
 
-The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, on commit 88edd2d, whose circuits are those of the CI run above, with the drawn ring extracted as in CI. `make sheet-runs` (with `make plot-runs`) and `make record` make them, into `build/sheet/` and `build/record/`. Each run is named in parentheses and listed with its options under "Runs".
+The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI. The plot runs (`swing_*`, `startup_*`, `detector_*`) and the model record were made again on commit 31be2ba, the CI run's own, with the drawn ring and the drawn detector extracted (`make plots`). The others (`floor_*`, `ready300_*`, `skew_*`, `schematic_*`, `stage_dc`, `stage_mismatch_*`) come from commit 88edd2d, when the detector was its earlier schematic: the ring's and the pump's figures among them do not depend on it, and the lowest input for READY and the input power at 300 mV were not run again. `make sheet-runs` (with `make plot-runs`) and `make record` make them, into `build/sheet/` and `build/record/`. Each run is named in parentheses and listed with its options under "Runs".
 
 ### Lowest input for READY
 
@@ -170,7 +203,7 @@ The power rises steeply with VIN, mostly with the ring's frequency, because it c
 
 ### Start-up at 300 mV
 
-At 300 mV READY rises after 35 (tt, 27 C), 69 (ss_cold, 0 C) and 27 (ff_hot, 70 C) ring periods, at 0.640, 0.565 and 0.753 V of RAIL (`ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot`). The same runs at the other temperatures put RAIL at READY at 0.633 and 0.738 V (tt, 0 and 70 C), 0.574 and 0.706 V (ss, 27 and 70 C) and 0.675 and 0.698 V (ff, 0 and 27 C). The fast cases lie above the trip window, because the pump's slope at 300 mV outruns the detector's reference, as the failures log and the attempt records in `doc/attempts/` describe. The row at ff_hot is recorded as out of reach, and the other cases, which no row runs, are listed on the pending list.
+At 300 mV READY rises after 29 (tt, 27 C), 59 (ss_cold, 0 C) and 23 (ff_hot, 70 C) ring periods (`ready_within_300_periods_300mv`). The rows at 0 and 70 C put RAIL at READY at 0.546 and 0.619 V (tt), 0.483 and 0.556 V (ss) and 0.582 and 0.675 V (ff) (`detector_trip_rise_chain_300mv`, CI run of 31be2ba, drawn detector extracted). Only ff at 70 C lies above the trip window: there the pump raises RAIL at about 13 V/ms, and the detector's decision lags its 0.59 V slow trip by about 0.08 V. That row is recorded as out of reach with the detector's fast-ramp rows (see the detector's error budget below).
 
 ## Averaged model and the 1 nF record
 
@@ -217,7 +250,7 @@ The 50 mV aim is met at 0 C at tt and ff_hot only. At 70 C a stage's peak gain a
 
 ## Area
 
-The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in the CI run of f49ef68. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The ring shows how much that can be: its own devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing. The header and the pump are nearly all MIM plate, which sets their size. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate at 0.0017 of 0.002 mm2.
+The drawn ring is 190.5 by 21.3 um, 4064.5 um2, and the drawn detector 142.3 by 42.4 um, 6028.1 um2, from signoff's area figures in the CI run of 31be2ba. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5 --drawn detector=6028.1`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The two drawn blocks show how much: the ring's devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing, and the detector's at 1600 um2 against 6028.1 um2, because its eight divider units each have a p-well in one deep n-well and its ten leg MIMs (eight and two dummies) sit in one row beside them. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate take 0.0062 of 0.002 mm2. The detector is over its share three times, mostly its legs' 300 fF MIMs and the deep n-well around the divider; smaller legs would leave the taps' gate and well capacitance a larger part of each tap. That figure is on the pending list.
 
 | Block | Cell | Transistors (um2) | MIM (um2) | Area (um2) | Source |
 |---|---|---|---|---|---|
@@ -225,11 +258,13 @@ The drawn ring is 190.5 by 21.3 um, 4064.5 um2, from signoff's area figure in th
 | xring | sbi_ring | 915 | 0 | 4064.5 | drawn |
 | xbuffer | clock_buffer | 354 | 0 | 354 | estimate |
 | xpump | pump | 224 | 9922 | 10146 | estimate |
-| xdetector | detector | 262 | 1277 | 1539 | estimate |
+| xdetector | detector | 260 | 1340 | 6028.1 | drawn |
 | xstop | stop_gate | 27 | 156 | 183 | estimate |
-| total | ticstart |  |  | 26367 | estimate |
+| total | ticstart |  |  | 30856 | estimate |
 
 ## Error budget
+
+### Ring
 
 The ring starts where one stage's gain at its switching point is above 1/cos(pi/11) = 1.042. That gain is the start-up gain, and it falls as the switching point Vm moves away from VIN/2. The `stage_dc` bench sweeps one self-bias inverter stage at VIN = 80 mV, with its feedback inverter and its own well diodes, and prints Vm, its offset from VIN/2 and the gain at Vm (`datasheet/datasheet.toml`). At tt, 0 and 27 C, the wells' feedback makes the transfer step within one 10 uV point of the sweep, so the printed gain (1652 at 0 C, 1433 at 27 C) only says that it is 1000 or more. Each share below is a difference between named runs, taken along the path to the two worst cases, ss_cold at 0 C and ff_hot at 70 C. The ss_cold and ff_hot runs at 27 C keep their corners' R and C.
 
@@ -250,6 +285,24 @@ What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, 
 The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.51 %, CI) loses 6.06 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
 
 Skew takes most of the gain. The first budget (ticstart architecture, Budgets) gave each share a part of a 15 mV window of Vm, but skew alone moves Vm by 13 mV at 27 C, and at ss_cold, 0 C it sits 19.7 mV under VIN/2. The stage still holds a gain of 1.7 or more there, because the feedback inverter biases the weak device's well forward and pulls Vm back toward the middle (fb sits at 6.7 mV at ss_cold, 0 C, and at 70.9 mV at ff_hot, 70 C).
+
+### Detector
+
+The window of 0.45 to 0.65 V is shared out as corners 40 mV, temperature over 0 to 70 C 10 mV, 3-sigma mismatch 90 mV and RAIL slope 20 mV, with 20 mV of margin at each end, out of which extraction is taken (ticstart architecture, Budgets). Each share below is measured on the drawn detector, extracted, except the extraction share itself, which compares the drawn detector with its own schematic (same trims and well diodes).
+
+| Share | Budget | Measured | Case and run |
+|---|---|---|---|
+| Corners | 40 mV | 6 mV at 0 C, 17 mV at 70 C | slow-ramp trip, tt against ss_cold against ff_hot at the same temperature: 0.481, 0.476, 0.482 V at 0 C and 0.590, 0.577, 0.594 V at 70 C (`detector`, commit 64c00c7) |
+| Temperature, 0 to 70 C | 10 mV | 101 to 112 mV | slow-ramp trip at each corner, same runs |
+| Mismatch, 3 sigma | 90 mV | plus and minus 21 to 22 mV (sigma 7.0 to 7.3 mV) | 30 samples, slow ramp (`detector_trip_rise_mismatch_cold`, `detector_trip_rise_mismatch_ff_hot_0c`, `detector_trip_rise_mismatch_hot`, CI run of 31be2ba) |
+| RAIL slope | 20 mV | up to 160 mV | fast ramp against slow ramp at each corner and temperature, worst at ff_hot, 0 C: 0.642 V at 4 V/ms against 0.482 V (`detector_alone` and `detector`, commit 64c00c7) |
+| Extraction | out of the margins | +28 mV | fast trip at ff_hot, 70 C, 25.6 V/ms: 0.710 V extracted against 0.681 V on the schematic (`signoff sim signoff/detector.toml detector_alone --corner ff_hot`, with and without `--schematic`, commit 64c00c7); +20 to +34 mV at the other corners and temperatures |
+
+Corners and mismatch fit their shares. Temperature and slope do not. The trip is set by a sink on the 3/8 tap against four mirrored copies of the leakage of zero-drive nfets, and that leakage grows about 470 times from ss, 0 C to ff, 70 C, far faster than the sink's current at a fixed tap voltage, so the trip rises 1.5 mV/K. That same leakage is what lets the detector follow the fast ramps at 70 C: the fast ramp at each corner is twice the fastest RAIL slope of that corner's 300 mV start-up at the same temperature, up to 25.6 V/ms at ff_hot, 70 C, and the decision needs the sense node to fall a pfet threshold under the sink's excess current. The device pairs that hold the corners and 0 to 70 C within 50 mV (a search of the kit's nfet_01v8_lvt over seven widths and seven lengths at 0, 27 and 70 C) share the sink's temperature dependence, and with the 10 pA allowed at ss_cold they give under 0.5 nA at ff_hot, 70 C, where the decision would lag by more than 0.2 V. The configuration gives the bound at `detector_trip_rise_fast`, and `doc/attempts/` the designs tried. What is left at 70 C is the slow trip (0.59 V) plus the lag: the fast rows miss at ff_hot, 70 C, and the other corners keep 8 mV or more under 0.65 V.
+
+The slope rows read "twice the fastest slope of that corner's 300 mV start-up over 0 and 70 C" for each temperature, since at 0 C no corner's start-up rises as fast as at 70 C. Read as one slope for both temperatures, the cold cases would be 3.2 V/ms at ss, 0 C, 10.9 V/ms at tt, 0 C and 25.6 V/ms at ff, 0 C, where the detector trips at 0.75 to 0.78 V (schematic before the drawing, private bench); that reading is on the pending list.
+
+The detector has no self-biased reference and no loop: the references are nfets at zero gate drive, and the mirror is a plain pfet diode, so there is no start-up state to show. READY stays at most 0.39 of RAIL while RAIL is 0.1 to 0.42 V, before the trip (`ready_share_low_rail`, ff_hot, 70 C, 200 mV, CI run of 31be2ba).
 
 ## Plots
 

@@ -159,3 +159,5 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **Ladder fit ahead of the pump's rise at ff_hot.** The first fit of the ladder left the model 5.8 % early at 0.40 V on 5 pF at ff_hot, before the detector's trip. The bench clock of the pump runs started 9 us after the input step, and at ff_hot the pump, its switches still, had lifted RAIL to 34 mV by then, while the ladder starts from 0 V. The fit then leaned ahead to catch the early lift. Fix: the bench clock starts as the step ends, as the chain's ring does. A private rerun of the loaded pump run at ff_hot with the ladder refitted in Python gave at most 2.8 % early below the trip, and `make record` on c56227e gives at most 2.7 % there.
 
 **A pump fault voided every model row.** With the planted `pump_clock_phase` fault, the chain's rail settles near 0.58 V at ff_hot and never reaches 0.6 V, so the rise figure could not be taken and the bench exited with an error. Then `model_settle_200mv` read "not measured" instead of missing on its own figure (`signoff sim signoff/ticstart.toml model --corner ff_hot` on a patched copy). Fix: a rail that never reaches a level leaves only that rise figure unprinted. The same run then printed `rail_model_settled_v` = 0.643 V, which misses the row, and the two rise rows fail as not measured.
+
+**The pump fault's model run ended in an error at tt and ss_cold.** In the CI run of commit 90e89ad the fault check `pump_clock_phase_model` failed, because two of the three model runs with the planted fault gave no value. At tt the 50 pF store's run stopped at the end of its fourth segment of 50 periods, whose time ngspice's stop condition read through a six-digit substitution, so the last point fell a hair short of the unrounded segment end, the loop took the run as finished, and `run_check` called it aborted. At ss_cold the faulted pump drove the pump fit's `k_drop` to its bound of -0.7, which the compiled model refused as out of its closed range, and before that the fit's 3.55 % error raised an exception. Fix: the segment end is compared within one time step; `k_drop`'s range in the model is (-1, inf), and the pump fit's worst error is printed and judged by the row `model_fit_pump` (at most 1 %) instead of stopping the bench. On a patched copy the model at ss_cold then gives a settled rail of 0.602 V, under the row's 0.75 V, and at tt the store run ends at its stall (the model bench on patched copies: `signoff sim signoff/ticstart.toml model --corner ss_cold --samples 0`, and the fault run of `signoff run --only faults` at tt).
