@@ -208,38 +208,38 @@ The model is then run to its settled rail with 5 pF (`rail_model_settled_v`), wh
 
 The configuration's `[spice] osdi` key puts the compiled model into signoff's start-up file, which every ngspice run of the configuration reads, the model bench's own decks included. A `.spiceinit` in the bench's run folder would hide that file, so the bench stops with an error if it finds one.
 
-The figures below come from `make record` on commit c56227e (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). The level in parentheses is the one that sets the rise figure.
+The figures below come from `make record` on commit 31be2ba, with the drawn detector extracted in every run that holds it (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). The level in parentheses is the one that sets the rise figure.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rail 200 periods after the step, transistors (V) | 1.099 | 0.9437 | 0.9791 |
-| Rail 200 periods after the step, model (V) | 1.098 | 0.9254 | 0.9797 |
-| Model against transistors (`rail_error_pct`, %) | 0.11 | 1.94 | 0.06 |
-| Rise on 5 pF, worst time error (`rise_error_5pf_pct`, %) | 4.5 (0.60 V) | 3.9 (0.45 V) | 6.9 (0.70 V) |
-| Rise on 50 pF, worst time error (`rise_error_50pf_pct`, %) | 1.6 (0.30 V) | 2.6 (0.40 V) | 3.1 (0.65 V) |
-| 50 pF: time to 0.75 V, transistors (ms) | 29.98 | 823.0 | 3.083 |
-| 50 pF: time to 0.75 V, model (ms) | 29.72 | 833.7 | 3.005 |
-| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.107 | 1.060 | 0.994 |
+| Rail 200 periods after the step, transistors (V) | 1.098 | 0.9349 | 0.9781 |
+| Rail 200 periods after the step, model (V) | 1.096 | 0.9174 | 0.9838 |
+| Model against transistors (`rail_error_pct`, %) | 0.12 | 1.88 | 0.58 |
+| Rise on 5 pF, worst time error (`rise_error_5pf_pct`, %) | 4.35 (0.60 V) | 3.17 (0.75 V) | 5.85 (0.65 V) |
+| Rise on 50 pF, worst time error (`rise_error_50pf_pct`, %) | 1.78 (0.30 V) | 2.41 (0.40 V) | 2.80 (0.75 V) |
+| 50 pF: time to 0.75 V, transistors (ms) | 30.15 | 829.1 | 3.004 |
+| 50 pF: time to 0.75 V, model (ms) | 29.83 | 839.3 | 2.92 |
+| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.106 | 1.060 | 0.997 |
 | Model's rail with VIN held at 0 (`rail_model_zero_input_mv`, mV) | 0 | 0 | 0 |
-| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 524.3 | 14643 | 53.3 |
-| 1 nF record: settled rail (`record_rail_v`, V) | 1.107 | 1.060 | 0.994 |
-| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.26 | 0.19 | 0.18 |
-| Transistor CPU, 200 periods on 5 pF (`chain_cpu_s`, s) | 75.1 | 84.0 | 65.1 |
-| Transistor CPU, 50 pF to 0.75 V (`store_cpu_s`, s) | 66.1 | 107.9 | 73.5 |
-| CPU of all the bench's ngspice runs (`bench_cpu_s`, s) | 235.3 | 287.6 | 224.7 |
+| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 523.4 | 14664 | 51.56 |
+| 1 nF record: settled rail (`record_rail_v`, V) | 1.106 | 1.060 | 0.997 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.15 | 0.17 | 0.16 |
+| Transistor CPU, 200 periods on 5 pF (`chain_cpu_s`, s) | 58.1 | 64.4 | 55.3 |
+| Transistor CPU, 50 pF to 0.75 V (`store_cpu_s`, s) | 52.0 | 86.2 | 58.8 |
+| CPU of all the bench's ngspice runs (`bench_cpu_s`, s) | 179.4 | 226.1 | 182.3 |
 | Open-circuit rail, fitted (`model_voc_v`, V) | 1.134 | 1.138 | 1.056 |
 | Output resistance at a small drop, fitted (`model_rout_gohm`, Gohm) | 0.253 | 10.7 | 0.0188 |
 | Growth of the resistance with the drop (`k_drop`, 1/V) | 1.20 | 0.25 | 1.63 |
 | Pump capacitance, each inner node and RAIL (`c_inner`, `c_pump`, pF) | 3.31, 3.41 | 1.91, 4.99 | 3.76, 2.54 |
-| Rail loads' capacitance (`c_load`, pF) | 0.44 | 0.44 | 0.39 |
-| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.53 | 0.662 | 127.2 |
-| Worst ring-fit error over the seven levels (%) | 2.4 | 3.7 | 1.2 |
+| Rail loads' capacitance (`c_load`, pF) | 0.75 | 0.76 | 0.69 |
+| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.53 | 0.662 | 127 |
+| Worst ring-fit error over the seven levels (%) | 2.4 | 3.6 | 1.2 |
 | Worst ladder-fit error, share of the settled rail (%) | 3.4 | 1.4 | 5.6 |
-| Worst rail-load fit error from 0.65 V up (%) | 9.2 | 12.1 | 4.0 |
+| Worst rail-load fit error from 0.65 V up (%) | 13.3 | 11.9 | 25.2 |
 
-The largest error left is at ff_hot on 5 pF, just past the detector's trip. There the chain's RAIL falls 16 mV over two periods when READY rises at about 0.66 V, and it takes two more periods to climb back. The model's rail loads are smooth and carry no such charge, so the model reaches 0.70 V 6.9 % early, against at most 2.7 % early up to 0.65 V. The same dip costs under one period at about 0.58 V at tt (4.5 % at 0.60 V). The ladder fit is worst in the first few clock periods at ff_hot, where the pump's rail jumps faster than the ladder's, and within 1.1 % of the settled rail from the twelfth period on.
+The largest error left is at ff_hot on 5 pF, 5.85 % at 0.65 V, next to the detector's trip (0.62 V there). When READY rises the chain's RAIL dips while the stop gate charges G, and the model's rail loads are smooth and carry no such charge, so the model runs a little ahead from there on. At tt the worst level is 0.60 V (4.35 %), also just past the trip.
 
-With the single Thevenin source of commit 6ca57d1, the same bench read 34.8, 13.6 and 39.8 % on 5 pF and 31.2, 7.2 and 34.7 % on 50 pF (tt, ss_cold and ff_hot, the model early at every level), and its 1 nF store reached 0.75 V after 394 ms, 14.1 s and 39 ms, against 524 ms, 14.6 s and 53 ms now. The 50 pF chain adds about one chain run to the bench. Before it, `signoff sim signoff/ticstart.toml model` on commit 616d845 took 172, 189 and 152 s of CPU (user and system, tt, ss_cold and ff_hot). `make record` on c56227e took 766 s for the three corners together, and 302 s of wall time on three cores.
+With the single Thevenin source of commit 6ca57d1, the same bench read 34.8, 13.6 and 39.8 % on 5 pF and 31.2, 7.2 and 34.7 % on 50 pF (tt, ss_cold and ff_hot, the model early at every level), and its 1 nF store reached 0.75 V after 394 ms, 14.1 s and 39 ms, against 523 ms, 14.7 s and 52 ms now (the record's own runs above). The 50 pF chain adds about one chain run to the bench. Before it, `signoff sim signoff/ticstart.toml model` on commit 616d845 took 172, 189 and 152 s of CPU (user and system, tt, ss_cold and ff_hot). `make record` on c56227e took 766 s for the three corners together, and 302 s of wall time on three cores.
 
 Five rows hold the model: the specification's `model_agreement` (10 % at tt), `model_agreement_corners` (the same limit at ss_cold and ff_hot, which gates, since both meet it with a wide margin), `model_rise_5pf` and `model_rise_50pf` (the two rise figures, at most 10 % at every corner) and `model_settle_200mv` (the model's settled rail at least 0.75 V at every corner). `tests/test_model_fit.py` recovers known parameters from synthetic data for every fit, checks that missing and garbled inputs fail, and checks the error and rise figures' known answers in both orders. It also compiles the Verilog-A source, checks it for event functions, compares its settled rail and its rise after a step with the same equations solved in Python, and checks that RAIL stays at 0 V before a step with the leakage of either sign.
 

@@ -196,8 +196,8 @@ At 80 mV the figure is the mean VIN power over the last five ring periods of `ri
 | VIN | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | Runs |
 |---|---|---|---|---|
 | 80 mV | 0.171 nW | 0.0035 nW | 4.88 nW | `swing_tt`, `swing_ss_cold`, `swing_ff_hot` |
-| 200 mV | 4.60 nW | 0.218 nW | 104 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
-| 300 mV | 88.5 nW | 8.07 nW | 711 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` |
+| 200 mV | 4.63 nW | 0.219 nW | 105 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
+| 300 mV | 88.5 nW | 8.07 nW | 711 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` (commit 88edd2d, the earlier detector) |
 
 The power rises steeply with VIN, mostly with the ring's frequency, because it charges the ring, the buffer and the pump's flying capacitors once a period. At tt the ring runs at 0.56 kHz at 80 mV, 9.9 kHz at 200 mV and 109 kHz at 300 mV (period probes of the same runs).
 
@@ -207,30 +207,30 @@ At 300 mV READY rises after 29 (tt, 27 C), 59 (ss_cold, 0 C) and 23 (ff_hot, 70 
 
 ## Averaged model and the 1 nF record
 
-The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a ladder of five averaged stages, whose lift and resistance follow that frequency, with the flying capacitors' charge on the inner nodes and a resistance that grows with each stage's drop. The `model` bench fits it at each corner from block runs on transistors (the drawn ring extracted, the rest schematic). It then compares it with the stop-open chain on transistors after a 200 mV step, 200 ring periods after the step with 5 pF on RAIL, and along the rise from 0.30 to 0.75 V with 5 pF and with a 50 pF store. The figures below are model figures unless the line says transistors, from `make record` on commit c56227e (the `model` bench of `signoff/ticstart.toml` at each corner).
+The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a ladder of five averaged stages, whose lift and resistance follow that frequency, with the flying capacitors' charge on the inner nodes and a resistance that grows with each stage's drop. The `model` bench fits it at each corner from block runs on transistors (the drawn ring extracted, the rest schematic). It then compares it with the stop-open chain on transistors after a 200 mV step, 200 ring periods after the step with 5 pF on RAIL, and along the rise from 0.30 to 0.75 V with 5 pF and with a 50 pF store. The figures below are model figures unless the line says transistors, from `make record` on commit 31be2ba (the `model` bench of `signoff/ticstart.toml` at each corner, with the drawn ring and detector extracted).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ring period at 200 mV, transistors (us) | 104.9 | 1485 | 7.86 |
-| RAIL 200 periods after the step, transistors (V) | 1.099 | 0.944 | 0.979 |
-| RAIL 200 periods after the step, model (V) | 1.098 | 0.925 | 0.980 |
-| Model against transistors (`rail_error_pct`, %) | 0.11 | 1.94 | 0.06 |
-| Worst time to a level of 0.30 to 0.75 V, model against transistors, 5 pF (`rise_error_5pf_pct`, %) | 4.5 | 3.9 | 6.9 |
-| The same with a 50 pF store (`rise_error_50pf_pct`, %) | 1.6 | 2.6 | 3.1 |
-| 50 pF store: time from the step to 0.75 V, transistors (ms) | 29.98 | 823.0 | 3.083 |
+| Ring period at 200 mV, transistors (us) | 105.1 | 1490 | 7.88 |
+| RAIL 200 periods after the step, transistors (V) | 1.098 | 0.935 | 0.978 |
+| RAIL 200 periods after the step, model (V) | 1.096 | 0.917 | 0.984 |
+| Model against transistors (`rail_error_pct`, %) | 0.12 | 1.88 | 0.58 |
+| Worst time to a level of 0.30 to 0.75 V, model against transistors, 5 pF (`rise_error_5pf_pct`, %) | 4.4 | 3.2 | 5.8 |
+| The same with a 50 pF store (`rise_error_50pf_pct`, %) | 1.8 | 2.4 | 2.8 |
+| 50 pF store: time from the step to 0.75 V, transistors (ms) | 30.15 | 829.1 | 3.004 |
 | Fitted open-circuit rail at 200 mV (V) | 1.134 | 1.138 | 1.056 |
 | Fitted output resistance at 200 mV and a small drop (Gohm) | 0.253 | 10.7 | 0.0188 |
-| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.107 | 1.060 | 0.994 |
-| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 524.3 | 14643 | 53.3 |
-| 1 nF store: the same in ring periods (periods) | 5000 | 9860 | 6780 |
-| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.107 | 1.060 | 0.994 |
-| CPU of the model's 1 nF record (s) | 0.26 | 0.19 | 0.18 |
-| CPU of the 200-period transistor run on 5 pF (s) | 75.1 | 84.0 | 65.1 |
-| CPU of the transistor run on 50 pF to 0.75 V (s) | 66.1 | 107.9 | 73.5 |
+| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.106 | 1.060 | 0.997 |
+| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 523.4 | 14664 | 51.6 |
+| 1 nF store: the same in ring periods (periods) | 4980 | 9840 | 6550 |
+| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.106 | 1.060 | 0.997 |
+| CPU of the model's 1 nF record (s) | 0.15 | 0.17 | 0.16 |
+| CPU of the 200-period transistor run on 5 pF (s) | 58.1 | 64.4 | 55.3 |
+| CPU of the transistor run on 50 pF to 0.75 V (s) | 52.1 | 86.2 | 58.8 |
 
 The locked row `model_agreement` holds the typical corner to 10 %, and the project's `model_agreement_corners` holds ss_cold and ff_hot to the same limit. `model_rise_5pf` and `model_rise_50pf` hold both rise figures to 10 % at every corner. The model's own settled rail (`model_settle_200mv`, at least 0.75 V at every corner) comes from the fitted pump and rail loads alone, so a pump fault moves it (the planted `pump_clock_phase` fault in `signoff/ticstart.toml`).
 
-The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.6 % of the chain's time at every corner. With 1 nF the chain would need 5000 to 9860 ring periods to reach 0.75 V. On transistors that record would cost about 0.36 s of CPU a period at tt (75.1 s for 210 periods), about 30 minutes, against 0.26 s for the model. At ss_cold the store reaches 0.75 V only after 14.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
+The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.8 % of the chain's time at every corner. With 1 nF the chain would need 5000 to 9860 ring periods to reach 0.75 V. On transistors that record would cost about 0.36 s of CPU a period at tt (75.1 s for 210 periods), about 30 minutes, against 0.26 s for the model. At ss_cold the store reaches 0.75 V only after 14.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
 
 With VIN held at 0 the model's rail stays at 0 V at every corner (`rail_model_zero_input_mv`, 0 in each run), since every term of the model vanishes at zero input. The record counts its time from the step.
 
@@ -314,19 +314,23 @@ The swing of the stage that drives the buffer against VIN, at each corner's temp
 
 ![RAIL and READY in the start-up](plots/startup.png)
 
-RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 28 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Early in the ff_hot start-up READY rises to 0.18 V, under the 0.225 V floor (dotted), so it does not count as high.
+RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`, commit 31be2ba, the drawn ring and detector extracted). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 26 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Before the trip READY stays under 0.05 V at every corner (dotted: the 0.225 V floor).
 
 ![Detector trip](plots/detector_trip.png)
 
-The detector's rising trip against temperature on the slow ramp (left), and against RAIL's slope at each corner's temperature (right: the slow ramp's 0.035 V/s, and the 0.1 V/ms and 25 V/ms ramps into 5 pF) (`detector_tt`, `detector_ss_cold`, `detector_ff_hot`). The trip drifts about 1.5 mV/K, and the corners agree within 15 mV. At 25 V/ms the trip lies above the window at every corner, which is the pending `detector_trip_rise_fast` row.
+The detector's rising trip against temperature on the slow ramp (left), and against RAIL's slope at each corner's own temperature (right: the slow ramp's 0.035 V/s, and the 0.1 V/ms and 25 V/ms ramps into 5 pF) (`detector_tt`, `detector_ss_cold`, `detector_ff_hot`, the drawn detector extracted, commit 31be2ba). The trip drifts about 1.5 mV/K, and the corners agree within 17 mV. Only ff_hot's pump reaches 25 V/ms, where the trip is 0.709 V, the out-of-reach row; the other corners' fast rows use their own slopes (at most 10.9 V/ms at tt and 3.2 V/ms at ss, both at 70 C), and the README gives those trips for the drawn detector.
 
 ![Model against transistors](plots/model.png)
 
-RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`, commit c56227e). The time axis is logarithmic, because the corners' rings run three decades apart. The chain's dip at the detector's trip, about 0.66 V at ff_hot, is where the model runs furthest ahead (6.9 % at 0.70 V), and the two rails meet within 2 % at the compared moment.
+RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`, commit 31be2ba). The time axis is logarithmic, because the corners' rings run three decades apart. The model's largest lead on the rise is 5.85 % at 0.65 V at ff_hot, next to the detector's trip there (0.62 V), and the two rails meet within 2 % at the compared moment.
 
 ![1 nF record](plots/record.png)
 
-The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`, commit c56227e). The dashed line is 0.75 V, which the store passes after 53 ms (ff_hot), 0.52 s (tt) and 14.6 s (ss_cold). These are model figures; the nearest transistor run is the 50 pF store above.
+The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`, commit 31be2ba). The dashed line is 0.75 V, which the store passes after 52 ms (ff_hot), 0.52 s (tt) and 14.7 s (ss_cold). These are model figures; the nearest transistor run is the 50 pF store above.
+
+![Drawn detector](detector.png)
+
+The drawn detector (`make picture`, from `layout/detector.py`): the eight divider units at a pitch of 14.35 um in one deep n-well, the leg MIMs in a row with a dummy at each end and the trims above them, and the comparator row with the mirror, its copies and the references. 142.3 by 42.4 um.
 
 ![Drawn ring](sbi_ring.png)
 
