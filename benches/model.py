@@ -249,17 +249,21 @@ wrdata {name}.txt rail idd
         columns = read_waveforms(self.work / f"{name}.txt", ["rail", "idd"])
         return columns["rail"], columns["idd"]
 
-    def chain(self):
-        """Stop-open chain on transistors, 200 mV step, 5 pF, a little over 200 ring periods."""
-        deck = f"""* Stop-open chain: {self.vdd} V step, 5 pF and the detector on RAIL, {CHAIN_PERIODS} ring periods
-{self.includes()}
+    def open_chain(self, cap):
+        """The stop-open chain after a step to the corner's VIN, with cap and the detector on RAIL."""
+        return f"""{self.includes()}
 .include {BENCHES}/open_chain.spice
 vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
 rteg teg vin 10
 xchain vin rail ready en 0 open_chain
-crail rail 0 {CHAIN_CAP:.6g}
+crail rail 0 {cap:.6g}
 ren rail en 100k
-cready ready 0 20f
+cready ready 0 20f"""
+
+    def chain(self):
+        """Stop-open chain on transistors, 200 mV step, 5 pF, a little over 200 ring periods."""
+        deck = f"""* Stop-open chain: {self.vdd} V step, 5 pF and the detector on RAIL, {CHAIN_PERIODS} ring periods
+{self.open_chain(CHAIN_CAP)}
 
 .control
 save v(rail) v(xchain.osc) v(xchain.vddr) v(vin)
@@ -315,14 +319,7 @@ wrdata chain_rail.txt rail osc vddr vin
         top = max(RISE_LEVELS)
         step = period / STORE_STEPS
         deck = f"""* Stop-open chain: {self.vdd} V step, a {STORE_CAP * 1e12:.3g} pF store and the detector on RAIL, until RAIL passes {top} V
-{self.includes()}
-.include {BENCHES}/open_chain.spice
-vteg teg 0 pwl(0 0 10u 0 11u {self.vdd})
-rteg teg vin 10
-xchain vin rail ready en 0 open_chain
-crail rail 0 {STORE_CAP:.6g}
-ren rail en 100k
-cready ready 0 20f
+{self.open_chain(STORE_CAP)}
 
 .control
 save v(rail) v(vin)
@@ -546,8 +543,10 @@ def main():
     write_rails(work / "model_rails_50pf.txt", dict(store, moment=span), store_run)
 
     # Model settled, 5 pF
-    settle_tau = rout * max(1 + params["k_drop"] * voc, 1) * (CHAIN_CAP + params["c_pump"] + params["c_load"]
-                                                              + model_fit.STAGES * params["c_inner"])
+    # The stages' resistance grows with the drop, by this factor at the whole open rail
+    drop_factor = max(1 + params["k_drop"] * voc, 1)
+    settle_tau = rout * drop_factor * (CHAIN_CAP + params["c_pump"] + params["c_load"]
+                                       + model_fit.STAGES * params["c_inner"])
     columns = bench.model_run("model_settled", "Averaged model settling, 5 pF", params, CHAIN_CAP, 30 * settle_tau,
                               settle_tau / 50)
     settled = float(columns["rail"][-1])
@@ -564,7 +563,7 @@ def main():
         raise model_fit.FitError(f"with VIN at zero the model's rail moves to {zero * 1e3:.3g} mV")
 
     # Record: a 1 nF store charged from the step
-    tau = rout * max(1 + params["k_drop"] * voc, 1) * (RECORD_CAP + params["c_pump"] + params["c_load"])
+    tau = rout * drop_factor * (RECORD_CAP + params["c_pump"] + params["c_load"])
     columns = bench.model_run("model_record", "Averaged model, 1 nF store from the step", params, RECORD_CAP,
                               30 * tau, tau / 50)
     time, rail = columns["time"], columns["rail"]
