@@ -173,7 +173,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it, and likewise every bench that holds `detector` simulates it extracted with `detector_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
-On a clean clone of commit 31be2ba with an empty HOME, `.ci/run` took 25 min 21 s of wall time and 9547 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1009 s on its spec check and 426 s on its four planted faults, `signoff run signoff/sbi_ring.toml` 31 s and `signoff run signoff/detector.toml` 8 s on their checks (from the run's log). On a machine with two cores the same run would take about four times as long. The last code commit, a9b29f5 (the layout scripts' shared picture function), was run the same way once more: 26 min 20 s of wall time, 9899 s of user CPU, the same verdicts, and a `values.csv` equal to that of 31be2ba line for line.
+On a clean clone of commit 31be2ba with an empty HOME, `.ci/run` took 25 min 21 s of wall time and 9547 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1009 s on its spec check and 426 s on its four planted faults, `signoff run signoff/sbi_ring.toml` 31 s and `signoff run signoff/detector.toml` 8 s on their checks (from the run's log). On a machine with two cores the same run would take about four times as long. The later code commits, a9b29f5 (the layout scripts' shared picture function) and 07f2649 (one method for the model bench's stop-open chain), were run the same way: 26 min 20 s and 26 min 14 s of wall time, 9899 s and 9678 s of user CPU, the same verdicts, and a `values.csv` equal to that of 31be2ba line for line.
 
 ## Averaged model
 
