@@ -104,6 +104,37 @@ def ring_edges(time, node, supply):
     return crossings(time, node, supply / 2, rising=True)
 
 
+def period_ripple(time, vddr, edges, vin_level):
+    """Largest peak-to-peak of VDDR within one ring period, between consecutive edges, in % of the input."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two ring edges to take the VDDR ripple over")
+    worst = 0.0
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time <= end)
+        if inside.sum() >= 2:
+            worst = max(worst, float(np.ptp(vddr[inside])))
+    return worst / vin_level * 100
+
+
+def edge_durations(time, signal, low, high, rising=True, after=-math.inf):
+    """Time of each whole edge through low and high whose crossing of their middle comes after the
+    given time: from the last crossing of the starting level before that middle to the first crossing
+    of the ending level after it."""
+    middle = (low + high) / 2
+    first, last = (low, high) if rising else (high, low)
+    starts = crossings(time, signal, first, rising)
+    ends = crossings(time, signal, last, rising)
+    durations = []
+    middles = crossings(time, signal, middle, rising)
+    for moment in middles[middles >= after]:
+        before, later = starts[starts <= moment], ends[ends >= moment]
+        if not len(before) or not len(later):
+            word = "rising" if rising else "falling"
+            raise MeasureError(f"a {word} edge at {moment:.4g} s does not pass both {low:.4g} and {high:.4g} V")
+        durations.append(float(later[0] - before[-1]))
+    return np.array(durations)
+
+
 def mean_over(time, values, start, stop):
     inside = (time >= start) & (time <= stop)
     if inside.sum() < 2 or stop <= start:
@@ -113,7 +144,18 @@ def mean_over(time, values, start, stop):
 
 # Benches
 
-def measure_ready(columns, vin_level, settle_periods=3, after=True, low_rail=False):
+def clock_swing(time, columns, edges, vin_level):
+    """The smaller of CLK's and CLKB's median swing over the given ring periods, in % of the input."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two ring edges to take the clock swing over")
+    swings = []
+    for name in ("clk", "clkb"):
+        spans = [np.ptp(columns[name][(time >= begin) & (time <= end)]) for begin, end in zip(edges[:-1], edges[1:])]
+        swings.append(float(np.median(spans)))
+    return min(swings) / vin_level * 100
+
+
+def measure_ready(columns, vin_level, settle_periods=3, after=True, low_rail=False, clock=False):
     """Start-up from an input step: whether and when READY rises, and (after) whether it holds while the ring stops."""
     time, rail, ready, osc, vddr = (columns[name] for name in ("time", "rail", "ready", "osc", "vddr"))
     start = step_time(time, columns["vin"], vin_level)
@@ -129,6 +171,11 @@ def measure_ready(columns, vin_level, settle_periods=3, after=True, low_rail=Fal
     found["g_peak_mv"] = float(np.max(columns["g"][(time >= start) & (time < stop)])) * 1e3
     if low_rail:
         found["ready_share_low_rail"] = low_rail_share(time, ready, rail, start, stop)
+    # VDDR's ripple and the clock's swing from the third period on, once the store has charged
+    pumping = edges[2:][edges[2:] <= stop]
+    found["vddr_ripple_pct"] = period_ripple(time, vddr, pumping, vin_level)
+    if clock:
+        found["clk_swing_pct"] = clock_swing(time, columns, pumping, vin_level)
     if moment is None:
         found["rail_at_ready_v"] = float(rail[-1])
         if after:
@@ -248,11 +295,43 @@ def measure_swing(columns, vin_level, node="osc", last=5, least=30, power=False)
     inside = (time >= start) & (time <= stop)
     found["swing_pct"] = float(np.ptp(signal[inside])) / vin_level * 100
     found["vddr_drop_pct"] = (1 - mean_over(time, vddr, start, stop) / vin_level) * 100
+    window = edges[(edges >= start) & (edges <= stop)]
+    found["vddr_ripple_pct"] = (period_ripple(time, vddr, window, vin_level) if len(window) >= 2
+                                else float(np.ptp(vddr[inside])) / vin_level * 100)
     if power:
         found["pin_nw"] = abs(mean_over(time, columns["vin"] * columns["iteg"], start, stop)) * 1e9
     # A ring that has not run for the least number of periods has no sustained swing to report
     if found["periods"] < least:
         found["swing_pct"] = 0.0
+    return found
+
+
+def measure_buffer(columns, vin_level, last=2, low=0.1, high=0.9):
+    """Edges of CLK and CLKB through 10 and 90 % of VDDR over the last periods of the input, each as a
+    share of the period, and the smaller of their swings, all in %."""
+    time, osc = columns["time"], columns["osc"]
+    edges = ring_edges(time, osc, vin_level)
+    if len(edges) < last + 1:
+        raise MeasureError(f"the input has fewer than {last + 1} rising edges")
+    start, stop = edges[-last - 1], edges[-1]
+    period = float(stop - start) / last
+    # Edges are counted from the input's edge at start on, and read from half a period before it
+    inside = time >= start - period / 2
+    found = {"period_us": period * 1e6}
+    worst = 0.0
+    for name in ("clk", "clkb"):
+        signal = columns[name][inside]
+        counted = signal[time[inside] >= start]
+        found[f"{name}_swing_pct"] = float(np.ptp(counted)) / vin_level * 100
+        found[f"{name}_low_mv"] = float(np.min(counted)) * 1e3
+        for rising, word in ((True, "rise"), (False, "fall")):
+            durations = edge_durations(time[inside], signal, low * vin_level, high * vin_level, rising, start)
+            if not len(durations):
+                raise MeasureError(f"{name.upper()} has no {word} in the last {last} periods")
+            found[f"{name}_{word}_pct"] = float(np.max(durations)) / period * 100
+            worst = max(worst, found[f"{name}_{word}_pct"])
+    found["edge_pct"] = worst
+    found["swing_pct"] = min(found["clk_swing_pct"], found["clkb_swing_pct"])
     return found
 
 
@@ -298,18 +377,20 @@ def measure_minvin(columns, least_periods=3, least_pct=60.0):
 
 
 # The low-input chain's benches share their runs with the first ring's, so they measure alike
-START_UP = (lambda columns, vin: measure_ready(columns, vin), ("vin", "iteg", "rail", "ready", "osc", "vddr", "g"))
+START_UP = (lambda columns, vin: measure_ready(columns, vin, clock=True),
+            ("vin", "iteg", "rail", "ready", "osc", "vddr", "g", "clk", "clkb"))
 SWING = (lambda columns, vin: measure_swing(columns, vin, power=True) | {"g_peak_mv": float(np.max(columns["g"])) * 1e3},
          ("vin", "iteg", "osc", "vddr", "g"))
 
 BENCHES = {
-    "ready": (lambda columns, vin: measure_ready(columns, vin, low_rail=True), START_UP[1]),
+    "ready": (lambda columns, vin: measure_ready(columns, vin, low_rail=True, clock=True), START_UP[1]),
     "ready_low": START_UP,
     "ramp": (lambda columns, vin: measure_ready(columns, vin, after=False),
              ("vin", "iteg", "rail", "ready", "osc", "vddr", "g")),
     "ring80": SWING,
     "ring_low": SWING,
     "settle": (lambda columns, vin: measure_settle(columns), ("rail",)),
+    "buffer": (lambda columns, vin: measure_buffer(columns, vin), ("osc", "clk", "clkb")),
     "quiet": (lambda columns, vin: measure_quiet(columns), ("iteg_ready", "iteg_disabled")),
     "minvin": (lambda columns, vin: measure_minvin(columns), ("vin", "level", "osc", "vddr")),
     "hiccup": (lambda columns, vin: measure_hiccup(columns, vin), ("vin", "rail", "ready", "osc", "vddr", "g")),

@@ -9,7 +9,7 @@ ren rail en 100k
 cready ready 0 20f
 
 .control
-save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g)
+save v(vin) i(vteg) v(rail) v(ready) v(xchip.osc) v(xchip.vddr) v(xchip.g) v(xchip.clk) v(xchip.clkb)
 
 * Control values are made before the first analysis, so that they live in the constant plot
 let stop = 0
@@ -48,11 +48,13 @@ end
 let osc = v(xchip.osc)
 let vddr = v(xchip.vddr)
 let g = v(xchip.g)
+let clk = v(xchip.clk)
+let clkb = v(xchip.clkb)
 let iteg = i(vteg)
 let vin = v(vin)
 let rail = v(rail)
 let ready = v(ready)
 set wr_singlescale
 set wr_vecnames
-wrdata $record vin iteg rail ready osc vddr g
+wrdata $record vin iteg rail ready osc vddr g clk clkb
 .endc

@@ -46,8 +46,10 @@ def start_up(period=10e-6, vin=0.2, step=100e-6, ready_at=600e-6, rail_stall=Non
     ready = np.where(time >= ready_at, rail, rail * ready_share if rail_stall is not None else 0.01 * rail)
     if ready_falls is not None:
         ready = np.where(time >= ready_falls, 0.0, ready)
+    clk = np.where(running & (osc > vin / 2), vin, 0.0)
+    clkb = np.where(running & (osc <= vin / 2), 0.9 * vin, 0.0)
     return {"time": time, "vin": vin_wave, "iteg": current, "rail": rail, "ready": ready,
-            "osc": osc, "vddr": vin_wave, "g": np.where(time >= ready_at, rail, 0.004)}
+            "osc": osc, "vddr": vin_wave, "g": np.where(time >= ready_at, rail, 0.004), "clk": clk, "clkb": clkb}
 
 
 # Reading
@@ -482,3 +484,102 @@ def test_park_without_en_falling_fails():
     columns["park"] = np.zeros_like(columns["time"])
     with pytest.raises(measure.MeasureError, match="never pulled low"):
         measure.measure_park(columns, 0.2)
+
+
+# Clock buffer and VDDR ripple
+
+def trapezoid(time, period, rise, fall, vin=0.2, delay=0.0):
+    """A clock of a given period whose 0-to-100 % edges take rise and fall, starting at delay."""
+    phase = np.mod(time - delay, period)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return vin * np.where(phase < period / 2, up, 1 - down)
+
+
+def buffer_record(period=100e-6, clk=(4e-6, 2e-6), clkb=(2e-6, 4e-6), periods=6, per_period=2000):
+    time = np.linspace(0, periods * period, periods * per_period + 1)
+    osc = trapezoid(time, period, period / 11, period / 11)
+    return {"time": time, "osc": osc, "clk": trapezoid(time, period, *clk, delay=period / 20),
+            "clkb": trapezoid(time, period, *clkb, delay=period / 20 + period / 2)}
+
+
+def test_buffer_edges_known_answer():
+    found = measure.measure_buffer(buffer_record(), 0.2)
+    # 10 to 90 % of a linear edge is 0.8 of it
+    assert found["period_us"] == pytest.approx(100, rel=1e-3)
+    assert found["clk_rise_pct"] == pytest.approx(3.2, rel=0.01)
+    assert found["clk_fall_pct"] == pytest.approx(1.6, rel=0.01)
+    assert found["clkb_rise_pct"] == pytest.approx(1.6, rel=0.01)
+    assert found["clkb_fall_pct"] == pytest.approx(3.2, rel=0.01)
+    assert found["swing_pct"] == pytest.approx(100, rel=1e-3)
+
+
+def test_buffer_takes_the_slowest_edge_in_either_order():
+    slow_clk = measure.measure_buffer(buffer_record(clk=(8e-6, 2e-6), clkb=(2e-6, 4e-6)), 0.2)
+    slow_clkb = measure.measure_buffer(buffer_record(clk=(2e-6, 4e-6), clkb=(2e-6, 8e-6)), 0.2)
+    assert slow_clk["edge_pct"] == pytest.approx(6.4, rel=0.01)
+    assert slow_clkb["edge_pct"] == pytest.approx(6.4, rel=0.01)
+
+
+def test_buffer_edge_survives_a_droop_through_its_top_level():
+    record = buffer_record()
+    time = record["time"]
+    # A dip under 90 % well after each rising edge of CLK must not be taken as the edge's start
+    dip = (np.mod(time - 5e-6, 100e-6) > 30e-6) & (np.mod(time - 5e-6, 100e-6) < 32e-6)
+    record["clk"] = np.where(dip, 0.17, record["clk"])
+    found = measure.measure_buffer(record, 0.2)
+    assert found["clk_fall_pct"] == pytest.approx(1.6, rel=0.01)
+    assert found["clk_rise_pct"] == pytest.approx(3.2, rel=0.01)
+
+
+def test_buffer_that_never_reaches_the_top_level_fails():
+    record = buffer_record()
+    record["clkb"] = 0.85 * record["clkb"]
+    with pytest.raises(measure.MeasureError, match="does not pass both"):
+        measure.measure_buffer(record, 0.2)
+
+
+def test_buffer_swing_and_low_level():
+    record = buffer_record()
+    record["clk"] = 0.02 + 0.9 * record["clk"]
+    found = measure.measure_buffer(record, 0.2)
+    assert found["clk_low_mv"] == pytest.approx(20, rel=0.01)
+    assert found["swing_pct"] == pytest.approx(90, rel=0.01)
+
+
+def test_buffer_record_lacking_clkb_fails(tmp_path):
+    record = buffer_record()
+    del record["clkb"]
+    result = run_measure("buffer", write(tmp_path / "buffer.txt", record))
+    assert result.returncode != 0 and "lacks clkb" in result.stderr
+
+
+def test_vddr_ripple_is_the_largest_period_in_either_order():
+    time = np.linspace(0, 4e-3, 4001)
+    edges = np.array([0.5e-3, 1.5e-3, 2.5e-3, 3.5e-3])
+    small = 0.2 - 0.001 * (np.abs(time - 1e-3) < 0.05e-3)
+    large = 0.2 - 0.004 * (np.abs(time - 3e-3) < 0.05e-3)
+    assert measure.period_ripple(time, np.minimum(small, large), edges, 0.2) == pytest.approx(2.0)
+    swapped = 0.2 - 0.004 * (np.abs(time - 1e-3) < 0.05e-3) - 0.001 * (np.abs(time - 3e-3) < 0.05e-3)
+    assert measure.period_ripple(time, swapped, edges, 0.2) == pytest.approx(2.0)
+
+
+def test_vddr_ripple_needs_two_edges():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(measure.MeasureError, match="two ring edges"):
+        measure.period_ripple(time, np.full_like(time, 0.2), np.array([0.5e-3]), 0.2)
+
+
+def test_ready_reports_the_vddr_ripple():
+    record = start_up()
+    time = record["time"]
+    record["vddr"] = record["vddr"] - 0.003 * ((time > 400e-6) & (np.mod(time, 10e-6) < 1e-6))
+    found = measure.measure_ready(record, 0.2, low_rail=False)
+    assert found["vddr_ripple_pct"] == pytest.approx(1.5, rel=0.01)
+
+
+def test_ready_reports_the_smaller_clock_swing_in_either_order():
+    record = start_up()
+    assert measure.measure_ready(record, 0.2, clock=True)["clk_swing_pct"] == pytest.approx(90, rel=1e-3)
+    record["clk"], record["clkb"] = record["clkb"], record["clk"]
+    assert measure.measure_ready(record, 0.2, clock=True)["clk_swing_pct"] == pytest.approx(90, rel=1e-3)
