@@ -11,8 +11,28 @@
 * where 90 um drops 2.3 % of VIN
 xpass vddr g vin vss sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=2 ad=22.5 as=26.1 pd=91 ps=181.16
 
-* store for the clock edges, bottom plate on VSS so that its 0.14 pF to substrate is shorted
-xstore vddr vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF: run-on after the cut is under two periods at 25 nA
-
-cvddr vddr vss 5f
+* store for the clock edges
+* 20 pF: run-on after the cut is under two periods at 25 nA. Identical units of 1.0 pF, bottom plates
+* on VSS so that their capacitance to substrate is shorted. layout/header.py draws one unit for each
+* xstore line, so the store is resized here alone.
+xstore1 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore2 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore3 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore4 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore5 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore6 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore7 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore8 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore9 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore10 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore11 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore12 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore13 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore14 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore15 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore16 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore17 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore18 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore19 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xstore20 vddr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 .ends
