@@ -10,7 +10,7 @@ from pathlib import Path
 
 import gdstk
 
-from detector import CAPM, MET3, MET4, PLATE_SPACE, Layout
+from detector import CAPM, MET3, MET4, PLATE_ENCLOSURE, PLATE_SPACE, STRIP, Layout
 from sbi_ring import (CUT, LI, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, NWELL, NWELL_ENCLOSURE, PSDM,
                       RAIL, TAP_WIDTH, TRACK, Transistor, picture, snap)
 
@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # MIM array, in um
 CAP_GAP = 1.0         # between top plates on one bottom plate
-STRIP = 0.75          # bottom plate left of the array, where VSS lands
 MIM_TO_METAL3 = 1.34  # top plate to a met3 piece that is not its own plate
 
 
@@ -94,7 +93,7 @@ class Header:
         # VDDR island between the well and the plate, then the plate with its VSS strip
         self.island = snap(self.well[2] + 0.8)
         self.plate_x0 = snap(self.island + 0.6 + PLATE_SPACE)
-        x0 = snap(self.plate_x0 + STRIP + 0.14)
+        x0 = snap(self.plate_x0 + STRIP + PLATE_ENCLOSURE)
         if x0 - (self.island + 0.6) < MIM_TO_METAL3:
             raise SystemExit("header.py: the VDDR island sits too near the store")
         y0 = snap(device.y0 - 0.6)
@@ -102,13 +101,11 @@ class Header:
         for n in range(self.count):
             row, column = divmod(n, self.columns)
             d.mim(x0 + column * pitch_x, y0 + row * pitch_y, width, length)
-        right = snap(x0 + (self.columns - 1) * pitch_x + width + 0.14)
-        top = snap(y0 + (self.rows - 1) * pitch_y + length + 0.14)
-        d.box(MET3, self.plate_x0, y0 - 0.14, right, top)
-        d.box(MET4, self.island, y0, right - 0.14, top - 0.14)
-        self.plate = (self.plate_x0, y0 - 0.14, right, top)
+        right = snap(x0 + (self.columns - 1) * pitch_x + width + PLATE_ENCLOSURE)
+        top = snap(y0 + (self.rows - 1) * pitch_y + length + PLATE_ENCLOSURE)
+        d.box(MET3, self.plate_x0, y0 - PLATE_ENCLOSURE, right, top)
 
-        # VDDR: drain to the island and up through it to the top plates
+        # VDDR: drain to the island, and up through it to one met4 sheet over every top plate
         y_vddr = snap((device.y0 + device.y1) / 2)
         x_island = self.island + 0.3
         d.via(device.drains[0], y_vddr)
@@ -116,10 +113,11 @@ class Header:
         d.box(MET3, self.island, y_vddr - 0.3, self.island + 0.6, y_vddr + 1.3)
         d.via2(x_island, y_vddr)
         d.via3(x_island, y_vddr + 1.0)
-        d.box(MET4, self.island, y_vddr + 0.7, self.plate_x0, y_vddr + 1.3)
+        d.box(MET4, self.island, min(y0, y_vddr + 0.7), right - PLATE_ENCLOSURE,
+              max(top - PLATE_ENCLOSURE, y_vddr + 1.3))
         d.label(MET2_LABEL, "vddr", x_island, y_vddr)
 
-        # VSS: taps to the plate's strip, under the island's row
+        # VSS: taps to the plate's strip, below the VDDR track
         y_vss = snap(device.y0 + 0.25 * (device.y1 - device.y0))
         strip_x = self.plate_x0 + STRIP / 2
         for x in (self.ptap_x, self.ntap_x):
@@ -159,11 +157,10 @@ def main():
         library.add(cell)
         library.write_gds(args.gds)
     if args.png:
-        picture(cell, args.png, "layout/header.py", 5.0, (0.05, 0.08, 0.82, 0.9),
+        picture(cell, args.png, "layout/header.py", 4.4, (0.05, 0.1, 0.82, 0.86),
                 {MET3: ("met3", "#8c564b"), CAPM: ("capm", "#17becf"), MET4: ("met4", "#9edae5")})
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"header: {x1 - x0:.2f} x {y1 - y0:.2f} um, {header.count} store units in {header.rows} rows "
-          f"of {header.columns}")
+    print(f"header: {x1 - x0:.2f} x {y1 - y0:.2f} um, {header.count} store units, {header.rows} by {header.columns}")
 
 
 if __name__ == "__main__":
