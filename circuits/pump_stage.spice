@@ -1,4 +1,6 @@
 * Cross-coupled charge-pump stage
+* Devices only: the drawn stage's wires and plates come from extraction, and its well diodes
+* from pump_wells beside the pump
 .subckt pump_stage in out clk clkb vss
 
 * switches to in, in their own p-well on in
@@ -15,22 +17,14 @@ xpa a b out out sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 
 xpb b a out out sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * flying capacitors, bottom plate on the clock
-* 2 pF each, the most that the area and the buffer allow, since the output resistance goes as 1/C
-xca a clk sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xcb b clkb sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-cplate_a clk vss 17.4f
-cplate_b clkb vss 17.4f
-
-* wells
-* The deep n-well sits on in with the p-well, so their junction is never biased. On out it was
-* forward biased by nearly VDDR at start-up, when out still lags in, and at 300 mV ss_cold the
-* transient stopped on the kit card's sidewall charge past about 0.27 V of forward bias.
-* p-well 24 x 5 um around both NMOS, deep n-well 30 x 11 um under it only
-xdn vss in sky130_fd_pr__model__parasitic__diode_ps2dn_card area=330 perim=82
-* n-well of both PMOS on out, 8 x 5 um, 4.5 um clear of the deep n-well
-xnw vss out sky130_fd_pr__model__parasitic__diode_ps2nw_card area=40 perim=26
-
-* local wires, 30 um from each plate to its four gates and drains
-cwire_a a vss 3f
-cwire_b b vss 3f
+* 2 pF each, the most that the area and the buffer allow, since the output resistance goes as 1/C.
+* Each is four 15.65 um units in parallel: 2.001 pF at tt against 2.005 pF of one 31.5 um plate.
+xca1 a clk sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xca2 a clk sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xca3 a clk sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xca4 a clk sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcb1 b clkb sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcb2 b clkb sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcb3 b clkb sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
+xcb4 b clkb sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 .ends pump_stage

@@ -140,6 +140,10 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 
 **Well cards with no area.** The first well cell gave the deep n-well and n-well cards `area=0`, since Magic's 120 aF/um2 is more than their junctions' area term. A lone card with no area passes no current at all in ngspice, because the card divides its 900 ohm series resistance by the area, so those wells' sidewalls would have been lost. Fix: those cards keep 1 um2. A lone-card transient at ff_hot.
 
+**Pump: met4.5a on the straps between MIM units.** The first drawing joined the top plates of a capacitor's four units by 2 um met4 straps across the 0.9 um gaps. Magic takes the part of such a strap within 0.4 um of each unit as a feature of its own, and the two parts in one gap were 0.1 um apart, so it reported 64 errors. Fix: 3.2 um straps, which Magic counts as part of the large metal4. `signoff run signoff/pump.toml --only drc`.
+
+**Pump: the ff_hot bench stopped on a timestep too small.** `pump_alone` on the extracted pump stopped at ff_hot after 1.61 ms (204 periods) with trouble at the branch of the ideal CLKB source, while tt and ss_cold ran. Any small change of tolerances let it through, with rails within 0.5 mV of each other. Fix: Gear integration in the bench, which gives 1.1351 V at ff_hot. `signoff run signoff/pump.toml --only spec`.
+
 ## Averaged model
 
 **Ring fit 217 % off at ff_hot.** The model bench sizes each ring level's first probe window from the 200 mV period, and at 300 mV, ff_hot, that window (9.9 us) ended before the 10 us input step. Both ring nodes then sat at a few aV, where rounding crosses half of VDDR, so the probe took the noise as four edges and the level read 0.45 us instead of 1.95 us. The ring fit bent to follow it, and the model's rail missed the transistors' by 11.1 %. Fix: each level's first window starts 20 us after zero, and the level counts only edges at which VDDR is above half the input level. `model` at ff_hot: 1.3 % worst ring fit, 0.7 % rail error.
