@@ -12,7 +12,7 @@ vclkb clkb 0 pulse({vdd} 0 0 {edge} {edge} {ring_period / 2 - edge} {ring_period
 
 * pump, its wells and the open rail
 xpump in rail clk clkb n1 n2 n3 n4 0 pump
-xwells in n1 n2 n3 n4 rail 0 pump_wells
+xpump_wells in n1 n2 n3 n4 rail 0 pump_wells
 crail rail 0 0.5p
 
 * Gear integration: with trapezoidal steps the ideal clock sources on pure capacitance stopped the
