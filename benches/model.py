@@ -79,9 +79,10 @@ class Bench:
         self.cpu = {}
 
     def includes(self, chain=True):
-        lines = [f".include {self.header}", f".include {self.netlist}", f".include {ROOT}/circuits/detector_wells.spice"]
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT}/circuits/{cell}_wells.spice" for cell in ("detector", "pump", "stop_gate")]
         if chain:
-            lines += [f".include {ROOT}/circuits/pump.spice", f".include {ROOT}/circuits/sbi_ring_wells.spice"]
+            lines += [f".include {ROOT}/circuits/sbi_ring_wells.spice"]
         return "\n".join(lines)
 
     def run(self, name, deck):
@@ -115,7 +116,8 @@ vg g 0 0
 xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring
 xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring_wells
 xbuffer osc oscb clk clkb vddr 0 clock_buffer
-xpump vddr rail clk clkb 0 pump
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 crail rail 0 1p
 cw_vddr vddr 0 20f
 
@@ -170,7 +172,8 @@ cosc osc 0 10f
 coscb oscb 0 10f
 
 xbuffer osc oscb clk clkb vddr 0 clock_buffer
-xpump vddr rail clk clkb 0 pump
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 crail rail 0 {cap:.6g}
 {load_line}
 cw_vddr vddr 0 20f
@@ -226,6 +229,7 @@ xwells tap1 tap2 tap3 tap4 tap5 tap6 tap7 rail 0 detector_wells
 cready ready 0 20f
 vvin vin 0 {self.vdd}
 xstop rail rail en vin g 0 stop_gate
+xstop_wells rail 0 stop_gate_wells
 ren rail en 100k
 cg g 0 3f
 

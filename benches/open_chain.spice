@@ -6,10 +6,12 @@ xheader vin g vddr vss header
 xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr vss sbi_ring
 xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr vss sbi_ring_wells
 xbuffer osc oscb clk clkb vddr vss clock_buffer
-xpump vddr rail clk clkb vss pump
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 vss pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail vss pump_wells
 xdetector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss detector
 xdetector_wells tap1 tap2 tap3 tap4 tap5 tap6 tap7 rail vss detector_wells
 xstop rail rail en vin g vss stop_gate
+xstop_wells rail vss stop_gate_wells
 
 cw_vddr vddr vss 20f
 cw_g g vss 3f

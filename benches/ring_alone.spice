@@ -6,6 +6,7 @@
 .include ../circuits/clock_buffer.spice
 .include ../circuits/pump.spice
 .include ../circuits/pump_stage.spice
+.include ../circuits/pump_wells.spice
 
 * TEG and header, whose gate is pulled to VSS as the stop gate holds it before READY
 vteg teg 0 pwl(0 0 10u 0 11u {vdd})
@@ -17,7 +18,8 @@ rhold g 0 10k
 xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring
 xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring_wells
 xbuffer osc oscb clk clkb vddr 0 clock_buffer
-xpump vddr rail clk clkb 0 pump
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 crail rail 0 5p
 
 .control

@@ -4,19 +4,23 @@
 .include pump.spice
 .include clock_buffer.spice
 .include pump_stage.spice
+.include pump_wells.spice
 .include detector.spice
 .include detector_wells.spice
 .include header.spice
 .include stop_gate.spice
+.include stop_gate_wells.spice
 
 .subckt ticstart_low vin rail ready en vss
 xheader vin g vddr vss header
 xring osc oscb vddr vss sbi_ring_low
 xbuffer osc oscb clk clkb vddr vss clock_buffer
-xpump vddr rail clk clkb vss pump
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 vss pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail vss pump_wells
 xdetector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss detector
 xdetector_wells tap1 tap2 tap3 tap4 tap5 tap6 tap7 rail vss detector_wells
 xstop rail readyb en vin g vss stop_gate
+xstop_wells rail vss stop_gate_wells
 
 * Wire loads between the blocks
 cw_vddr vddr vss 20f
