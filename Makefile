@@ -26,8 +26,8 @@ tables-check: setup
 # Drawn blocks. layout/BLOCK.py writes the GDS into build/layout, the picture doc/BLOCK.png and, for
 # the blocks in DRAWN_WELLS, the well-diode cell circuits/BLOCK_wells.spice. The picture and the well
 # cell are committed, and layout-check draws every block afresh and fails on any that differs
-DRAWN := sbi_ring detector header stop_gate
-DRAWN_WELLS := sbi_ring detector stop_gate
+DRAWN := sbi_ring detector header stop_gate clock_buffer
+DRAWN_WELLS := sbi_ring detector stop_gate clock_buffer
 
 layout: setup
 	@for block in $(DRAWN); do \

@@ -1,5 +1,6 @@
 Clock buffer alone: CLK and CLKB edges into the pump, from two ring-like inputs at the ring's period
 .include ../circuits/clock_buffer.spice
+.include ../circuits/clock_buffer_wells.spice
 .include ../circuits/pump.spice
 .include ../circuits/pump_stage.spice
 
@@ -21,7 +22,10 @@ rosc source_osc osc 1meg
 roscb source_oscb oscb 1meg
 cosc osc 0 10f
 coscb oscb 0 10f
-xbuffer osc oscb clk clkb vddr 0 clock_buffer
+
+* Buffer with its well diodes
+xbuffer osc oscb clk clkb a1 a2 a3 b1 b2 b3 vddr 0 clock_buffer
+xwells a1 a2 a3 b1 b2 b3 clk clkb vddr 0 clock_buffer_wells
 
 * 30 periods; the edges are read over the last two, once the pump's inner nodes have settled. The
 * period also sits on a node, so that the control block can check that the run reached its end.

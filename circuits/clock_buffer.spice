@@ -1,5 +1,8 @@
 * Clock buffer from the ring to the pump
-.subckt clock_buffer osc oscb clk clkb vddr vss
+.subckt clock_buffer osc oscb clk clkb a1 a2 a3 b1 b2 b3 vddr vss
+
+* Devices only. The well diodes come from the drawing in clock_buffer_wells, which hangs on the
+* stage nodes since each PMOS n-well sits on one of them.
 
 * Every NMOS sits in one isolated p-well tied to VDDR. The forward body bias of VDDR raises its
 * current about four times at 200 mV (0.40 against 0.10 nA/um, tt), so the chain needs a quarter
@@ -59,26 +62,4 @@ xn4 clk a3 vss vddr sky130_fd_pr__nfet_01v8_lvt w=256 l=0.35 ad=74.24 as=74.24 p
 xp4 clk a3 vddr clkb sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xm4 clkb b3 vss vddr sky130_fd_pr__nfet_01v8_lvt w=256 l=0.35 ad=74.24 as=74.24 pd=512.58 ps=512.58
 xq4 clkb b3 vddr clk sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* wells, estimated until drawn
-* p-well 100 x 12 um for both chains, deep n-well 3 um beyond it with its n-well ring
-xpw vddr vddr sky130_fd_pr__model__parasitic__diode_pw2dn_card area=1200 perim=224
-xdn vss vddr sky130_fd_pr__model__parasitic__diode_ps2dn_card area=1908 perim=248
-* eight PMOS n-wells, 4 x 4 um for the stacks and 5 x 6 um for the output devices
-xnw1a vss b1 sky130_fd_pr__model__parasitic__diode_ps2nw_card area=16 perim=16
-xnw1b vss a1 sky130_fd_pr__model__parasitic__diode_ps2nw_card area=16 perim=16
-xnw2a vss b2 sky130_fd_pr__model__parasitic__diode_ps2nw_card area=16 perim=16
-xnw2b vss a2 sky130_fd_pr__model__parasitic__diode_ps2nw_card area=16 perim=16
-xnw3a vss b3 sky130_fd_pr__model__parasitic__diode_ps2nw_card area=16 perim=16
-xnw3b vss a3 sky130_fd_pr__model__parasitic__diode_ps2nw_card area=16 perim=16
-xnw4a vss clkb sky130_fd_pr__model__parasitic__diode_ps2nw_card area=30 perim=22
-xnw4b vss clk sky130_fd_pr__model__parasitic__diode_ps2nw_card area=30 perim=22
-
-* local wires
-cwire_a1 a1 vss 1f
-cwire_b1 b1 vss 1f
-cwire_a2 a2 vss 2f
-cwire_b2 b2 vss 2f
-cwire_a3 a3 vss 6f
-cwire_b3 b3 vss 6f
 .ends clock_buffer
