@@ -3,12 +3,14 @@ Clock buffer alone: CLK and CLKB edges into the pump, from two ring-like inputs 
 .include ../circuits/clock_buffer_wells.spice
 .include ../circuits/pump.spice
 .include ../circuits/pump_stage.spice
+.include ../circuits/pump_wells.spice
 
 * Supply and load
 * VDDR from a source at the input level. The pump's rail is held at 0.5 V, inside the detector's
 * window, where each stage passes its most charge a period.
 vddr vddr 0 {vdd}
-xpump vddr rail clk clkb 0 pump
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 vrail rail 0 0.5
 
 * Ring inputs

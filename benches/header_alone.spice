@@ -1,6 +1,7 @@
 * header_alone: drop across the drawn header at 80 mV, loaded by the ring's and the buffer's leakage
 .include ../circuits/header.spice
 .include ../circuits/clock_buffer.spice
+.include ../circuits/clock_buffer_wells.spice
 .include ../circuits/sbi_stage.spice
 .include ../circuits/sbi_ring_wells.spice
 
@@ -11,7 +12,8 @@ vg g 0 0
 xheader vin g vddr 0 header
 
 * Loads at rest: the buffer with its inputs held, the ring opened into a chain driven from 0
-xbuffer 0 vddr clk clkb vddr 0 clock_buffer
+xbuffer 0 vddr clk clkb a1 a2 a3 b1 b2 b3 vddr 0 clock_buffer
+xbuffer_wells a1 a2 a3 b1 b2 b3 clk clkb vddr 0 clock_buffer_wells
 x1 0 n1 fb1 vddr 0 sbi_stage
 x2 n1 n2 fb2 vddr 0 sbi_stage
 x3 n2 n3 fb3 vddr 0 sbi_stage

@@ -80,7 +80,7 @@ class Bench:
 
     def includes(self, chain=True):
         lines = [f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {ROOT}/circuits/{cell}_wells.spice" for cell in ("detector", "pump", "stop_gate")]
+        lines += [f".include {ROOT}/circuits/{cell}_wells.spice" for cell in ("detector", "pump", "clock_buffer", "stop_gate")]
         if chain:
             lines += [f".include {ROOT}/circuits/sbi_ring_wells.spice"]
         return "\n".join(lines)
@@ -115,7 +115,8 @@ xheader vin g vddr 0 header
 vg g 0 0
 xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring
 xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring_wells
-xbuffer osc oscb clk clkb vddr 0 clock_buffer
+xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr 0 clock_buffer
+xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr 0 clock_buffer_wells
 xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
 xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 crail rail 0 1p
@@ -171,7 +172,8 @@ roscb source_oscb oscb 1meg
 cosc osc 0 10f
 coscb oscb 0 10f
 
-xbuffer osc oscb clk clkb vddr 0 clock_buffer
+xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr 0 clock_buffer
+xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr 0 clock_buffer_wells
 xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
 xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 crail rail 0 {cap:.6g}

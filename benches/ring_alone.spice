@@ -4,6 +4,7 @@
 .include ../circuits/sbi_ring_wells.spice
 .include ../circuits/header.spice
 .include ../circuits/clock_buffer.spice
+.include ../circuits/clock_buffer_wells.spice
 .include ../circuits/pump.spice
 .include ../circuits/pump_stage.spice
 .include ../circuits/pump_wells.spice
@@ -17,7 +18,8 @@ rhold g 0 10k
 * ring and its load
 xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring
 xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring_wells
-xbuffer osc oscb clk clkb vddr 0 clock_buffer
+xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr 0 clock_buffer
+xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr 0 clock_buffer_wells
 xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
 xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
 crail rail 0 5p

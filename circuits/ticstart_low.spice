@@ -3,6 +3,7 @@
 .include sbi_stage_low.spice
 .include pump.spice
 .include clock_buffer.spice
+.include clock_buffer_wells.spice
 .include pump_stage.spice
 .include pump_wells.spice
 .include detector.spice
@@ -14,7 +15,8 @@
 .subckt ticstart_low vin rail ready en vss
 xheader vin g vddr vss header
 xring osc oscb vddr vss sbi_ring_low
-xbuffer osc oscb clk clkb vddr vss clock_buffer
+xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr vss clock_buffer
+xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr vss clock_buffer_wells
 xpump vddr rail clk clkb pn1 pn2 pn3 pn4 vss pump
 xpump_wells vddr pn1 pn2 pn3 pn4 rail vss pump_wells
 xdetector rail ready readyb tap1 tap2 tap3 tap4 tap5 tap6 tap7 vss detector
