@@ -7,7 +7,8 @@ simulations found in the plan itself, and what became of each. A case marked *op
 named, unless the entry says otherwise. Since the ring was drawn, every bench that holds the ring
 simulates it extracted from ``build/layout/sbi_ring.gds`` with its well diodes from the drawn
 areas, and since the detector was drawn (R1) every bench that holds it simulates it extracted the
-same way; the other blocks are schematics. Figures in the
+same way. Since R4 every block of the first chain is drawn and simulated extracted; the low-input
+ring is a schematic. Figures in the
 first two tables that predate the drawn ring say so.
 
 Plan review
@@ -390,6 +391,20 @@ Review of the drawn ring, the model and the datasheet
        on 50 pF at tt / ss_cold / ff_hot; 0 V with VIN at 0.
      - ``model_rise_5pf``, ``model_rise_50pf`` at every corner; ``tests/test_model_fit.py``
        (the compiled model at zero input).
+   * - R4
+     - READY rose from 190 mV at ff_hot, 10 mV under the specification's 200 mV, because the pump
+       gave little under 180 mV there (RAIL 0.246 V at 170 mV after 330 periods).
+     - moderate
+     - The cause was the clock's swing, not the switches' leakage or the rail loads. At 180 mV,
+       ff_hot, CLK's low level was 32 mV (80.8 % swing), because an off buffer PMOS leaked as much
+       as its NMOS passed. With ideal clocks the stop-open chain settled at 0.936 V against
+       0.596 V, and without the detector and stop gate at 0.800 V. Each buffer PMOS now sits in an
+       n-well on the other chain's node of the same stage, so it has forward body bias only while
+       it pulls up, and every stage's NMOS is about a hundred times its PMOS in current at ff 70 C.
+       READY rises from 170 mV at ff_hot, 70 C, and from 180 mV at every corner, 0 and 70 C
+       (three attempts in the failures log).
+     - ``startup_180mv`` at every corner, 0 and 70 C; ``ready`` prints ``clk_swing_pct``;
+       ``signoff/clock_buffer.toml`` (edges at 200 mV).
    * - R5
      - The committed picture of the ring showed the first cut, and nothing compared it with the
        script.

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Area estimate of each block of a top-level cell, from the device and MIM sizes in its netlists.
+"""Area of each block of a top-level cell: drawn where signoff gives it, else estimated from the netlists.
 
 A transistor counts its gate (W x L) and the drain and source areas that the netlist gives it, and a
-MIM capacitor its plate (W x L). Wells, spacing and wiring are not counted, so a drawn block is larger."""
+MIM capacitor its plate (W x L). Wells, spacing and wiring are not counted, so a drawn block is larger.
+Budgets group cells against a share of the architecture's area budget."""
 
 import argparse
+import json
 import re
 import sys
 from pathlib import Path
@@ -105,13 +107,48 @@ def table(cells, top, drawn):
         if mos == 0 and mim == 0:
             continue
         if cell in drawn:
-            area, source = f"{drawn[cell]:g}", "drawn"
+            area, source = f"{drawn[cell]:.1f}", "drawn"
             total += drawn[cell]
         else:
             area, source = f"{mos + mim:.0f}", "estimate"
             total += mos + mim
         lines.append(f"| {instance} | {cell} | {mos:.0f} | {mim:.0f} | {area} | {source} |")
-    lines.append(f"| total | {top} |  |  | {total:.0f} | estimate |")
+    every_drawn = all(cell in drawn for _, cell, mos, mim in blocks(cells, top) if mos or mim)
+    lines.append(f"| total | {top} |  |  | {total:.0f} | {'drawn' if every_drawn else 'estimate'} |")
+    return "\n".join(lines) + "\n"
+
+
+def report_area(cell, path):
+    """A drawn cell's area in um2, from the figures of a signoff report."""
+    path = Path(path)
+    if not path.is_file():
+        raise AreaError(f"{path} is missing")
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (ValueError, KeyError, TypeError):
+        raise AreaError(f"{path} holds no figures") from None
+    value = figures.get(f"{cell}.area_um2") if isinstance(figures, dict) else None
+    if not isinstance(value, (int, float)) or value <= 0:
+        raise AreaError(f"{path} gives no area for {cell}")
+    return float(value)
+
+
+def budget_table(cells, top, drawn, budgets):
+    """Markdown table of each budget's cells against its share, in mm2; budgets is a list of
+    (name, cells, mm2). Every cell of the top level must fall in exactly one budget."""
+    used = {cell for _, group, _ in budgets for cell in group}
+    present = {cell for _, cell, mos, mim in blocks(cells, top) if mos or mim}
+    loose = sorted(present - used)
+    if loose:
+        raise AreaError(f"no budget holds {', '.join(loose)}")
+    lines = ["| Budget | Cells | Area (mm2) | Share (mm2) | Of the share |", "|---|---|---|---|---|"]
+    estimates = {cell: mos + mim for _, cell, mos, mim in blocks(cells, top)}
+    for name, group, share in budgets:
+        missing = [cell for cell in group if cell not in present]
+        if missing:
+            raise AreaError(f"budget {name}: {', '.join(missing)} is not a block of {top}")
+        area = sum(drawn.get(cell, estimates[cell]) for cell in group) / 1e6
+        lines.append(f"| {name} | {', '.join(group)} | {area:.4f} | {share:g} | {100 * area / share:.0f} % |")
     return "\n".join(lines) + "\n"
 
 
@@ -121,6 +158,10 @@ def main(argv=None):
     parser.add_argument("--top", default="ticstart")
     parser.add_argument("--drawn", action="append", default=[], metavar="CELL=UM2",
                         help="a drawn cell's area, used in place of its estimate")
+    parser.add_argument("--report", action="append", default=[], metavar="CELL=REPORT",
+                        help="a drawn cell's area from a signoff report.json")
+    parser.add_argument("--budget", action="append", default=[], metavar="NAME=CELL+CELL:MM2",
+                        help="a share of the area budget and the cells that it holds")
     args = parser.parse_args(argv)
     drawn = {}
     for item in args.drawn:
@@ -129,7 +170,21 @@ def main(argv=None):
             drawn[cell] = float(value)
         except ValueError:
             raise AreaError(f"--drawn {item}: no area") from None
-    sys.stdout.write(table(read_cells(args.netlists), args.top, drawn))
+    for item in args.report:
+        cell, _, path = item.partition("=")
+        drawn[cell] = report_area(cell, path)
+    budgets = []
+    for item in args.budget:
+        name, _, rest = item.partition("=")
+        group, _, share = rest.partition(":")
+        try:
+            budgets.append((name, group.split("+"), float(share)))
+        except ValueError:
+            raise AreaError(f"--budget {item}: no share") from None
+    cells = read_cells(args.netlists)
+    sys.stdout.write(table(cells, args.top, drawn))
+    if budgets:
+        sys.stdout.write("\n" + budget_table(cells, args.top, drawn, budgets))
 
 
 if __name__ == "__main__":

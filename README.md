@@ -33,16 +33,19 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `sbi_stage` | `circuits/sbi_stage.spice` | Main inverter 42/0.35 and 15/2, feedback inverter 6/0.35 and 1.26/2 on both wells, each device in three fingers; port `fb` is the well net |
 | `sbi_ring` | `circuits/sbi_ring.spice`, `layout/sbi_ring.py` | Eleven stages; OSC and OSCB are adjacent nodes, `fb1` to `fb11` the stages' well nets. Drawn: one pitch of 17.6 um, each stage in its own deep n-well with an n-well ring, the main pfet in its own n-well, a tap in every well, the return wire past every stage (`doc/sbi_ring.png`) |
 | `sbi_ring_wells` | `circuits/sbi_ring_wells.spice` | The ring's well diodes from the drawn areas and perimeters, written by `layout/sbi_ring.py` |
-| `clock_buffer` | `circuits/clock_buffer.spice` | Two chains of four inverters, nfets in a p-well on VDDR for forward body bias |
-| `pump_stage`, `pump` | `circuits/pump_stage.spice`, `circuits/pump.spice` | Cross-coupled doubler with 2 pF flying capacitors; five stages |
+| `clock_buffer` | `circuits/clock_buffer.spice`, `layout/clock_buffer.py` | Two chains of four inverters at a fanout of about four, nfets in one p-well on VDDR for forward body bias, each stage's PMOS in an n-well on the other chain's node of the same stage, so that it has forward body bias only while it pulls up. The stage nodes are ports for the well diodes. Drawn: the CLK and CLKB chains as mirror images over one isolated p-well, the eight PMOS n-wells above the deep n-well, each pair of stage nodes routed between VDDR shields (`doc/clock_buffer.png`) |
+| `clock_buffer_wells` | `circuits/clock_buffer_wells.spice` | The buffer's well diodes from the drawn areas and perimeters, written by `layout/clock_buffer.py` |
+| `pump_stage`, `pump` | `circuits/pump_stage.spice`, `circuits/pump.spice`, `layout/pump.py` | Cross-coupled doubler whose 2 pF flying capacitors are four MIM units each; five stages, with the inner nodes `n1` to `n4` as ports for the well diodes. Drawn: the five stages at one pitch of 33.1 um, the CLK capacitors in a row above the switches and the CLKB ones below, each stage's p-well and deep n-well on its input and its PMOS n-well on its output (`doc/pump.png`) |
+| `pump_wells` | `circuits/pump_wells.spice` | The pump's well diodes from the drawn areas and perimeters, written by `layout/pump.py` |
 | `detector` | `circuits/detector.spice`, `layout/detector.py` | Eight 1/8 diode nfets, each in its own p-well, with 300 fF across every leg, set taps at k/8 of RAIL at any slope; a 2/4 sink on the 3/8 tap pulls against four mirrored copies of the leakage of ten zero-drive nfets, three of them switched off at their sources once READY is high, and 100 fF hold the mirror gate to RAIL on fast ramps. `tap1` to `tap7` are ports for the well diodes. Drawn: the eight units at one pitch of 14.35 um in one deep n-well, the legs in a row of MIM units with a dummy at each end and the trims above them, the mirror row with the hysteresis copies on both sides of the sensing one (`doc/detector.png`) |
 | `detector_wells` | `circuits/detector_wells.spice` | The detector's well diodes from the drawn areas and perimeters, less the area capacitance that Magic already extracts, written by `layout/detector.py` |
-| `header` | `circuits/header.spice` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 20 pF store |
-| `stop_gate` | `circuits/stop_gate.spice` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp |
+| `header` | `circuits/header.spice`, `layout/header.py` | pfet 90/0.35 in two fingers from VIN to VDDR, its n-well on VSS, and a 1 pF store on VDDR. Drawn: the two fingers in one n-well beside the store's MIM unit (`doc/header.png`) |
+| `stop_gate` | `circuits/stop_gate.spice`, `layout/stop_gate.py` | NAND of READYB and EN from RAIL, a VIN-gated hold on G and a 320 fF clamp beside G (`doc/stop_gate.png`) |
+| `stop_gate_wells` | `circuits/stop_gate_wells.spice` | The stop gate's n-well diode on RAIL from the drawn area, written by `layout/stop_gate.py` |
 | `ticstart` | `circuits/ticstart.spice` | Top level |
 | `sbi_stage_low` | `circuits/sbi_stage_low.spice` | Low-input stage: main inverter 40/1.25 in four fingers and 18/3.5 in three, feedback inverter 6/1.25 and 1.26/3.5 in three each, with its well diodes and wires estimated for a 17 um stage |
 | `sbi_ring_low` | `circuits/sbi_ring_low.spice` | Eleven low-input stages with estimated wire loads; OSC and OSCB are adjacent nodes as in `sbi_ring`. Not drawn |
-| `ticstart_low` | `circuits/ticstart_low.spice` | Top level with `sbi_ring_low` in place of the drawn ring, and the same buffer, pump, detector, header and stop gate |
+| `ticstart_low` | `circuits/ticstart_low.spice` | Top level with `sbi_ring_low` in place of the drawn ring, and the same drawn buffer, pump, detector, header and stop gate |
 
 The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/datasheet.md` is the datasheet: pins, operating conditions, every row's figure and margin at each corner, the lowest input for READY, input power, area, the error budget and plots. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
 
@@ -155,9 +158,9 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
-| `ring80` | Whole chain, VIN step to 80 mV; the record is sized by the edges counted after the ring starts, 36 periods, extended at most four times | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `pin_nw` (mean input power over the same periods), `g_peak_mv` |
+| `ring80` | Whole chain, VIN step to 80 mV; the record is sized by the edges counted after the ring starts, 36 periods, extended at most four times | `swing_pct` over the last 5 periods, `vddr_drop_pct`, `vddr_ripple_pct` (largest peak-to-peak VDDR within one of those periods, in % of VIN), `pin_nw` (mean input power over the same periods), `g_peak_mv` |
 | `settle` | Stop-open chain (`benches/open_chain.spice`), 200 or 300 mV, 300 periods | `rail_v`, `rail_drift_mv` |
-| `ready` | Whole chain, 200 or 300 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held` |
+| `ready` | Whole chain, 180, 200 or 300 mV step, EN on RAIL through 100 kohm, 5 pF | `ready`, `ready_periods`, `pin_uw`, `rail_at_ready_v`, `g_peak_mv`, `ready_held`, `vddr_ripple_pct` (largest peak-to-peak VDDR within a ring period from the third period to READY), `clk_swing_pct` (the smaller median swing of CLK and CLKB over the same periods) |
 | `ramp` | Whole chain, VIN ramp over 1000 periods of the 200 mV ring, seeded noise current at OSC | `ready` |
 | `detector` | Detector alone: RAIL ramped 0 to 0.8 V and back through 100 kohm over 25 s, and two more copies ramped at 0.1 V/ms and 25 V/ms into 5 pF, with a breakpoint every 10 mV of those ramps | `trip_rise_v`, `hyst_mv`, `idd_na`, `trip_rise_pump_v`, `trip_rise_fast_v` |
 | `detector_alone` | The detector alone with its well diodes, RAIL ramped to 0.8 V at the slope `slope_fast` that each row sets, into 5 pF (`signoff/detector.toml`, and the fast rows of `signoff/ticstart.toml`) | `trip_rise_fast_v`, and `tap1_error_pct` to `tap7_error_pct`, each tap against k/8 of RAIL as RAIL passes 0.55 V |
@@ -166,6 +169,10 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
 | `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
+| `pump_alone` | The drawn pump alone with its well diodes, clocked by two ideal anti-phase sources of 200 mV at the corner's 200 mV ring period, input from 200 mV, RAIL open on 0.5 pF, 400 periods (`signoff/pump.toml`) | `rail_open_v` |
+| `buffer_alone` | The drawn clock buffer with its well diodes from an ideal 200 mV VDDR, its inputs two ring-like sources through 1 Mohm at the corner's 200 mV ring period, into the pump with RAIL held at 0.5 V, 30 periods (`signoff/clock_buffer.toml`) | `edge_pct` (slowest 10 to 90 % edge of CLK and CLKB over the last two periods, in % of the period), `swing_pct`, `clk_low_mv` |
+| `header_alone` | The drawn header at 80 mV through 10 ohm with its gate at VSS, loaded by the buffer with its inputs held and the ring opened into a chain of eleven stages, operating point (`signoff/header.toml`) | `drop_pct` |
+| `stop_gate_alone` | The drawn stop gate with RAIL held at 0, VIN stepped to 200 mV in 1 us, the header's gate as its load (`signoff/stop_gate.toml`) | `g_peak_mv` |
 | `model` | Command bench (`benches/model.py`): block runs, the averaged model's fit, the model against the stop-open chain on 5 pF and on 50 pF, the 1 nF record (see below) | `rail_error_pct`, `rise_error_5pf_pct`, `rise_error_50pf_pct`, `rail_model_settled_v`, fitted parameters, record figures |
 | `ring_low` | As `ring80`, on `ticstart_low`, at 50 and 80 mV | As `ring80` |
 | `ready_low` | As `ready`, on `ticstart_low`, 200 mV | As `ready` |
@@ -260,19 +267,19 @@ make plots      # the plot runs into build/sheet, the record into build/record, 
 make sheet-runs # the datasheet's other runs into build/sheet (floor, 300 mV, skew, extraction, stage sweeps)
 ```
 
-The layout needs Magic, netgen and KLayout on the machine for `signoff run signoff/sbi_ring.toml` and `signoff/detector.toml`, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models), on `signoff/sbi_ring.toml` (the drawn ring: DRC, LVS, extraction and its own row, kind analog) and on `signoff/detector.toml` (the drawn detector: DRC, LVS, extraction and its trip on the fast ramp at each corner, kind analog). The drawn blocks are listed in the Makefile (`DRAWN`: `sbi_ring` and `detector`). Their pictures and well-diode cells are committed, and the layout check (`make layout-check`, part of `make test`) draws every block afresh and fails when a committed picture or well cell is missing or differs from the drawing in a single byte. All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
+The layout needs Magic, netgen and KLayout on the machine for the drawn blocks' configurations, and gdstk from PyPI, which `requirements.txt` lists. `make test` runs `signoff run` on `signoff/ticstart.toml` (every row of the specification, kind models) and on one configuration of kind analog for each drawn block (DRC, LVS, extraction and the block's own rows on a bench of its own): `signoff/sbi_ring.toml`, `signoff/detector.toml`, `signoff/pump.toml`, `signoff/clock_buffer.toml`, `signoff/header.toml` and `signoff/stop_gate.toml`. The drawn blocks are listed in the Makefile (`DRAWN`: all six blocks of the first chain). Their pictures and well-diode cells are committed, and the layout check (`make layout-check`, part of `make test`) draws every block afresh and fails when a committed picture or well cell is missing or differs from the drawing in a single byte. All `make` targets install the Python packages of `requirements.txt` first. `.ci/run` installs what the project uses and then runs `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | One hand-written subcircuit a file, and the well-diode cells `sbi_ring_wells.spice` and `detector_wells.spice`, which the layout scripts write |
+| `circuits/` | One hand-written subcircuit a file, and the well-diode cells `BLOCK_wells.spice`, which the layout scripts write |
 | `benches/` | Bench decks, the stop-open chain fixture and `measure.py` |
-| `models/` | `ticstart_avg.va`, the averaged Verilog-A model, `wells.spice`, the kit's well-diode cards with their corner multipliers, and `spice.toml`, the simulator settings that both configurations include |
+| `models/` | `ticstart_avg.va`, the averaged Verilog-A model, `wells.spice`, the kit's well-diode cards with their corner multipliers, `one_thread.spice`, which holds ngspice to one thread, and `spice.toml`, the simulator settings that every configuration includes |
 | `signoff/` | The configurations, the project's copy of the locked limits and the pending list |
-| `layout/` | `sbi_ring.py` and `detector.py`, the layout scripts (gdstk), which also draw each block's picture and write its well-diode cell |
+| `layout/` | One layout script (gdstk) for each drawn block, which also draws the block's picture and writes its well-diode cell |
 | `crossings/` | The configuration for the crossings of the ranges |
 | `datasheet/` | The configuration of the datasheet's runs, outside CI |
-| `tools/` | Device tables (`tables.py`, `kit.py`), the layout check (`layout_check.py`), the results table, the model's record table, the area estimate and the datasheet's plots |
+| `tools/` | Device tables (`tables.py`, `kit.py`), the layout check (`layout_check.py`), the results table, the model's record table, the area table and the datasheet's plots |
 | `tests/` | Unit tests of the measurements, the tools and the layout check, their cases and the planted faults |
-| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, and the picture of each drawn block (`sbi_ring.png`, `detector.png`), which `make picture` draws |
+| `doc/` | Datasheet and its plots, device tables, design review, design failures, crossings, and the picture of each drawn block (`BLOCK.png`), which `make picture` draws |

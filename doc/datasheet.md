@@ -250,17 +250,36 @@ The 50 mV aim is met at 0 C at tt and ff_hot only. At 70 C a stage's peak gain a
 
 ## Area
 
-The drawn ring is 190.5 by 21.3 um, 4064.5 um2, and the drawn detector 142.3 by 42.4 um, 6028.1 um2, from signoff's area figures in the CI run of 31be2ba. The other blocks are not drawn. Their figures are estimates from the netlists, printed by `python3 tools/area.py circuits/*.spice --drawn sbi_ring=4064.5 --drawn detector=6028.1`: each transistor counts its gate and the drain and source areas that the netlist gives, and each MIM capacitor its plate. Wells, spacing and wiring are left out, so a drawn block will be larger. The two drawn blocks show how much: the ring's devices estimate at 915 um2 against 4064.5 um2 drawn, because every stage has its own deep n-well and the wells keep their spacing, and the detector's at 1600 um2 against 6028.1 um2, because its eight divider units each have a p-well in one deep n-well and its ten leg MIMs (eight and two dummies) sit in one row beside them. Against the area budget of the architecture (ticstart architecture, Budgets) the ring takes 0.0041 of its 0.007 mm2 and the pump 0.0101 of 0.01 mm2, the header and buffer together estimate at 0.0104 of 0.01 mm2, and the detector and stop gate take 0.0062 of 0.002 mm2. The detector is over its share three times, mostly its legs' 300 fF MIMs and the deep n-well around the divider; smaller legs would leave the taps' gate and well capacitance a larger part of each tap. That figure is on the pending list.
+Every block of the first chain is drawn. The areas below are signoff's area figures of each block's own configuration (`signoff run signoff/BLOCK.toml`), which give the drawn cell's bounding box, and `tools/area.py` prints both tables from the reports:
+
+```
+python3 tools/area.py circuits/*.spice --report BLOCK=build/signoff/BLOCK/report.json ... \
+  --budget ring=sbi_ring:0.007 --budget pump=pump:0.01 \
+  --budget "buffer and header=clock_buffer+header:0.01" --budget "rest of the chain=detector+stop_gate:0.002"
+```
+
+The transistor and MIM columns are the devices' own areas from the netlists (gates with their drain and source areas, and MIM plates), so the difference to the drawn area is wells, taps, spacing and wiring.
 
 | Block | Cell | Transistors (um2) | MIM (um2) | Area (um2) | Source |
 |---|---|---|---|---|---|
-| xheader | header | 80 | 10000 | 10080 | estimate |
+| xheader | header | 80 | 493 | 1359.6 | drawn |
 | xring | sbi_ring | 915 | 0 | 4064.5 | drawn |
-| xbuffer | clock_buffer | 354 | 0 | 354 | estimate |
-| xpump | pump | 224 | 9922 | 10146 | estimate |
+| xbuffer | clock_buffer | 651 | 0 | 1780.3 | drawn |
+| xpump | pump | 224 | 9797 | 12252.2 | drawn |
 | xdetector | detector | 260 | 1340 | 6028.1 | drawn |
-| xstop | stop_gate | 27 | 156 | 183 | estimate |
-| total | ticstart |  |  | 30856 | estimate |
+| xstop | stop_gate | 27 | 156 | 414.9 | drawn |
+| total | ticstart |  |  | 25900 | drawn |
+
+Against the area budget of the architecture (ticstart architecture, Budgets):
+
+| Budget | Cells | Area (mm2) | Share (mm2) | Of the share |
+|---|---|---|---|---|
+| ring | sbi_ring | 0.0041 | 0.007 | 58 % |
+| pump | pump | 0.0123 | 0.01 | 123 % |
+| buffer and header | clock_buffer, header | 0.0031 | 0.01 | 31 % |
+| rest of the chain | detector, stop_gate | 0.0064 | 0.002 | 322 % |
+
+Before the drawing, the netlists estimated the header at 10080 um2, the buffer at 354 um2 (its first design), the pump at 10146 um2 and the stop gate at 183 um2, 30856 um2 in all with the drawn ring and detector. The header shrank most, because its store went from 20 pF to one 1 pF unit once the VDDR ripple showed that the store does not set it (see the header below). The pump's MIM, 9797 um2 for ten 2 pF capacitors of four units each, is within the budget's 0.01 mm2 of MIM, but the drawn block with its switches, wells and the spacing between the units is 23 % over it. The detector and stop gate are over their share three times, mostly the detector's 300 fF leg MIMs and the deep n-well around its divider. Both are on the pending list.
 
 ## Error budget
 
