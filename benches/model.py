@@ -18,7 +18,8 @@ from measure import MeasureError, read_waveforms, ring_edges, step_time  # noqa:
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 
-# Block runs go to a fixed pool of three ngspice processes, one thread each
+# Block runs go to a fixed pool of three ngspice processes, one thread each. The pump and chain runs
+# take 50 points a period, as `settle` does
 WORKERS = 3
 
 LEVELS = [0.08, 0.1, 0.13, 0.16, 0.2, 0.25, 0.3]
@@ -184,7 +185,7 @@ cw_vddr vddr 0 20f
 save v(rail) v(vin) i(vteg){" i(vhold)" if held is not None else ""}
 let goal = {stop:.6g}
 let fired = 0
-tran {period / 100:.6g} {stop:.6g} 0 {period / 100:.6g}
+tran {period / 50:.6g} {stop:.6g} 0 {period / 50:.6g}
 .endc
 .include {BENCHES}/run_check.spice
 .control
@@ -286,7 +287,7 @@ set probe_vddr = xchain.vddr
 
 * a few periods past the 200th, since the probe's period is a coarse one
 let stop = 10e-6 + {CHAIN_PERIODS + 10} * period
-let step = period / 100
+let step = period / 50
 tran $&step $&stop 0 $&step
 let goal = stop
 .endc

@@ -3,7 +3,7 @@
 * and reads `period` after it. The probe's vectors are made before its first analysis, so that
 * they live in the constant plot. A run that holds too few edges is lengthened fourfold, at most
 * ten times, until its second half holds four rising edges of the ring node through half the ring
-* supply. A run that ends short of its window was aborted by an analysis error, and the bench
+* supply, which leaves at least 125 points a period. A run that ends short of its window was aborted by an analysis error, and the bench
 * ends there with an error rather than retrying it as a slow ring.
 .control
 let span = 0
@@ -15,7 +15,7 @@ while edges < 4
   if tries > 10
     break
   end
-  let probe_step = window / 2000
+  let probe_step = window / 1000
   tran $&probe_step $&window
   let reached = time[length(time) - 1]
   if reached < window * 0.9999

@@ -25,12 +25,13 @@ rhold_disabled hold_disabled rail_disabled 10k
 .control
 save i(vteg_ready) i(vteg_disabled) v(xready.vddr) v(xdisabled.vddr) v(xready.g) v(xdisabled.g)
 
-* A chain that is still powered after 1 ms would oscillate for the rest of the run, so the run
-* ends there with its current on record. Otherwise leakage settles through the supply store,
-* and the run goes on for long against that time constant.
-let goal = 1m
+* A chain that is still powered after 0.25 ms (about a hundred ring periods at 300 mV, ff_hot)
+* would oscillate for the rest of the run, so the run ends there with its current on record.
+* Otherwise leakage settles through the supply store, and the run goes on for long against that
+* time constant.
+let goal = 0.25m
 let fired = 0
-stop when time > 1m
+stop when time > 0.25m
 tran 10u 0.5 0 10m
 .endc
 .include run_check.spice

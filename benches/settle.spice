@@ -27,7 +27,8 @@ set probe_vddr = xchain.vddr
 
 * Main run: 300 ring periods, several times the pump's settling time
 let stop = 10e-6 + 300 * period
-let step = period / 100
+* 50 points a period move the settled rail by 0.5 mV against 100 (ff_hot) at a third less CPU
+let step = period / 50
 tran $&step $&stop 0 $&step
 let goal = stop
 .endc

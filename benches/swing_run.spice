@@ -27,11 +27,12 @@ set probe_vddr = xchip.vddr
 .include period_probe.spice
 .control
 
-* Main run: 36 rising edges of OSC after the step, 200 points a period at most
+* Main run: 36 rising edges of OSC after the step, 100 points a period at most
 * A slow start would leave fewer edges in a fixed record, so the run is paused at each reach, its
 * edges are counted, and it resumes for the edges still missing, at most four times. The stop time
 * bounds the whole run at 200 periods.
-let step = period / 200
+* 100 points a period move the swing by under 0.02 points against 200 (ff_hot, 70 C) at 30 % less CPU
+let step = period / 100
 let stop = 10e-6 + 200 * period
 let reach = 10e-6 + wanted * period
 stop when time > $&reach

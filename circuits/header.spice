@@ -7,8 +7,9 @@
 * 50 um with the well on VIN). At 300 mV, ff 70 C, with G at 0.8 V, VIN then feeds 2.2 nA, most of
 * it through the source junction into the well. The vertical pnp of that junction is not in the
 * schematic, and the kit's pnp_05v5 scaled to the source area gives about 3.5 nA more there. The
-* well needs no diode card, since it is on the substrate's potential. The load is the clock buffer's leakage, 32 of 45 pA at 80 mV, ss 0 C,
-* where 90 um drops 2.3 % of VIN
+* well needs no diode card, since it is on the substrate's potential. Loaded by the buffer's and the
+* ring's leakage at 80 mV, 90 um drops 2.50 % of VIN at ss 0 C (49 pA) and 2.67 % at ss 70 C
+* (5.6 nA) in header_alone
 xpass vddr g vin vss sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 nf=2 ad=22.5 as=26.1 pd=91 ps=181.16
 
 * store for the clock edges

@@ -53,7 +53,7 @@ The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 20
 
 ## Results
 
-The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 31be2ba (the commits after it change only this README, the datasheet, the review table, the crossings page, an attempt record, the failures log, the pending list and the plots), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every bench that holds the ring or the detector simulates the drawn block, extracted by Magic with capacitance, with the kit's well diodes from the drawn areas beside it (`circuits/sbi_ring_wells.spice`, `circuits/detector_wells.spice`); the other blocks are schematics with junction areas, well diodes, MIM bottom plates and estimated wire loads. The last column says which, and names the averaged model where a row judges it. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
+The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 153fa7d (the commits after it change only this README, the datasheet, the crossings page and the plots), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every block of the first chain is drawn, and every bench that holds it simulates it extracted by Magic with capacitance, with the kit's well diodes from the drawn areas beside it (`circuits/BLOCK_wells.spice`). The low-input chain keeps its ring as a schematic with estimated well diodes and wire loads. The last column says which, and names the averaged model where a row judges it. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|

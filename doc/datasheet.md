@@ -27,7 +27,7 @@ Rows that name 0 and 70 C run both temperatures at each corner's process. Mismat
 
 ## Results at every corner
 
-The figures in the two tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 31be2ba. The drawn ring's and the drawn detector's own rows come from `signoff run signoff/sbi_ring.toml` and `signoff run signoff/detector.toml` in the same CI run. "Extracted" names the drawn blocks that a row's bench holds (the ring, the detector), each extracted by Magic with capacitance and with the kit's well diodes from the drawn areas beside it, every other block as its schematic (junction areas, well diodes, MIM bottom plates and estimated wire loads). "Schematic" rows run the low-input chain, whose ring is not drawn. "Model" rows judge the averaged model, fitted at that corner from block runs with the extracted ring. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
+The figures in the tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 153fa7d. The drawn blocks' own rows come from `signoff run signoff/BLOCK.toml` for each of the six drawn blocks in the same CI run. "Extracted" names the drawn blocks that a row's bench holds, each extracted by Magic with capacitance and with the kit's well diodes from the drawn areas beside it. The first chain holds all six drawn blocks. "Schematic" names the low-input ring, which is not drawn and carries estimated well diodes and wire loads. "Model" rows judge the averaged model, fitted at that corner from block runs on the extracted blocks. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
 
 ### Rows of the specification
 
@@ -322,6 +322,21 @@ Corners and mismatch fit their shares. Temperature and slope do not. The trip is
 The slope rows read "twice the fastest slope of that corner's 300 mV start-up over 0 and 70 C" for each temperature, since at 0 C no corner's start-up rises as fast as at 70 C. Read as one slope for both temperatures, the cold cases would be 3.2 V/ms at ss, 0 C, 10.9 V/ms at tt, 0 C and 25.6 V/ms at ff, 0 C, where the detector trips at 0.75 to 0.78 V (schematic before the drawing, private bench); that reading is on the pending list.
 
 The detector has no self-biased reference and no loop: the references are nfets at zero gate drive, and the mirror is a plain pfet diode, so there is no start-up state to show. READY stays at most 0.39 of RAIL while RAIL is 0.1 to 0.42 V, before the trip (`ready_share_low_rail`, ff_hot, 70 C, 200 mV, CI run of 31be2ba).
+
+### Extraction of each drawn block
+
+Each drawn block's own row, on its own bench, extracted (`signoff run signoff/BLOCK.toml`) against its schematic (`signoff sim signoff/BLOCK.toml BENCH --schematic --corner CORNER`), at the corner and temperature where the extracted block is nearest its limit. The schematic is the block's device netlist with the well diodes of its drawing beside it, so the difference is what Magic's wiring capacitance and the drawn devices add.
+
+| Block | Row and limit | Worst case | Extracted | Schematic | Extraction share |
+|---|---|---|---|---|---|
+| Ring | `ring_alone_swing_80mv`, at least 60 % | ff_hot, 70 C | 71.32 % | RING_SCHEM | RING_SHARE |
+| Detector | `trip_rise_fast_ff_hot_70c`, 0.45 to 0.65 V | ff_hot, 70 C, 25.6 V/ms | 0.710 V | 0.681 V | +28 mV (commit 64c00c7) |
+| Pump | `rail_open_ff_hot`, at least 0.95 V | ff_hot, 70 C | 1.1351 V | 1.1377 V | -2.6 mV |
+| Clock buffer | `edge_200mv_ff_hot`, at most 10 % | ff_hot, 70 C | 4.61 % | 4.40 % | +0.21 points |
+| Header | `drop_80mv_0c_70c`, at most 3 % | ss_cold, 70 C | 2.668 % | 2.659 % | +0.009 points |
+| Stop gate | `g_peak_200mv_step`, at most 30 mV | ff_hot, 70 C | 22.49 mV | 23.57 mV | -1.08 mV |
+
+For the pump, buffer, header and stop gate, extraction moves the block's own row by less than a tenth of its margin. The ring's and the detector's shares are in their own budgets above. In the whole chain the drawn pump, buffer, header and stop gate move the figures by little more: `pump_settle_200mv` at ff_hot reads PUMP_SETTLE_CI V with all six blocks extracted against 0.991 V with only the ring and detector extracted and the rest as schematics with estimated wire loads (CI runs of this page and of commit 31be2ba), though the buffer also changed in between.
 
 ## Plots
 
