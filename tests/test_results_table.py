@@ -30,14 +30,15 @@ def test_corners_and_temperatures_in_their_columns():
 
 
 def test_extracted_only_where_the_deck_includes_the_drawn_cell():
-    assert next(line for line in lines() if "`swing`" in line).endswith("| extracted ring, schematic of the rest |")
+    assert next(line for line in lines() if "`swing`" in line).endswith("| extracted ring, schematic of pump |")
+    assert next(line for line in lines() if "`bare_swing`" in line).endswith("| extracted ring |")
     assert next(line for line in lines() if "`trip`" in line).endswith("| schematic |")
     assert next(line for line in lines() if "`unrun`" in line).endswith("| not measured |")
 
 
 def test_command_bench_is_the_model():
     assert next(line for line in lines() if "`agreement`" in line).endswith(
-        "| model, fitted from extracted ring, schematic of the rest |")
+        "| model, fitted from extracted ring, schematic of pump |")
 
 
 def test_missing_values_file_fails():
@@ -101,10 +102,11 @@ def test_margins_of_a_row_not_run():
 
 def test_library_layout_draws_every_listed_cell(tmp_path):
     config = tmp_path / "config.toml"
-    text = (ROOT / CASE / "config.toml").read_text().replace('[[cell]]\nname = "ring"\nlayout = "build/ring.gds"\n',
-                                                            '[library]\ncells = ["ring"]\nlayout = "build/{cell}.gds"\n')
-    assert "[library]" in text
+    text = (ROOT / CASE / "config.toml").read_text().replace(
+        '[library]\ncells = ["ring", "pump"]\n\n[[cell]]\nname = "ring"\nlayout = "build/ring.gds"\n',
+        '[library]\ncells = ["ring"]\nlayout = "build/{cell}.gds"\n')
+    assert 'layout = "build/{cell}.gds"' in text
     config.write_text(text)
     table = results_table.table(str(config), f"{CASE}/values.csv", ("tt", "ss_cold")).splitlines()
-    assert next(line for line in table if "`swing`" in line).endswith("| extracted ring, schematic of the rest |")
+    assert next(line for line in table if "`swing`" in line).endswith("| extracted ring |")
     assert next(line for line in table if "`trip`" in line).endswith("| schematic |")

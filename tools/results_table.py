@@ -47,21 +47,25 @@ def included_files(deck, seen=None):
     return seen
 
 
-def netlist_of(bench, decks, drawn, commands=None):
-    """'extracted CELL' when the bench's deck includes a drawn cell's schematic, else 'schematic'.
-    drawn holds the names of the cells that the configuration simulates from their layout. A command
-    bench (commands maps it to the cells that it lists) is the averaged model, fitted from block runs."""
+def netlist_of(bench, decks, drawn, commands=None, listed=()):
+    """'extracted CELL' for the drawn cells whose schematic the bench's deck includes, and 'schematic of
+    CELL' for the other listed cells that it includes; 'schematic' when it includes no drawn cell.
+    drawn holds the names of the cells that the configuration simulates from their layout, listed those
+    of every cell that it names. A command bench (commands maps it to the cells that it lists) is the
+    averaged model, fitted from block runs."""
     commands = commands or {}
     if bench in commands:
-        found = sorted(cell for cell in drawn if cell in commands[bench])
-        return f"model, fitted from extracted {', '.join(found)}, schematic of the rest" if found else \
-            "model, fitted from schematics"
-    deck = decks.get(bench)
-    if not deck:
-        return "schematic"
-    names = {path.stem for path in included_files(deck)}
+        names = set(commands[bench])
+        prefix = "model, fitted from "
+    else:
+        deck = decks.get(bench)
+        names = {path.stem for path in included_files(deck)} if deck else set()
+        prefix = ""
     found = sorted(cell for cell in drawn if cell in names)
-    return f"extracted {', '.join(found)}, schematic of the rest" if found else "schematic"
+    if not found:
+        return "model, fitted from schematics" if prefix else "schematic"
+    rest = sorted(cell for cell in set(listed) - set(drawn) if cell in names)
+    return f"{prefix}extracted {', '.join(found)}" + (f", schematic of {', '.join(rest)}" if rest else "")
 
 
 def limit_text(row):
@@ -112,7 +116,10 @@ def table(config, values_csv, corners=CORNERS, margins=False):
     commands = {bench["name"]: [bench["cell"]] if isinstance(bench.get("cell"), str) else bench.get("cell", [])
                 for bench in entries(files, "bench") if "command" in bench}
     # Rows share benches, and each bench's include tree is read once
-    source_of = functools.cache(lambda bench: netlist_of(bench, decks, drawn, commands))
+    listed = {cell["name"] for cell in entries(files, "cell")}
+    for data in files:
+        listed |= set(data.get("library", {}).get("cells", []))
+    source_of = functools.cache(lambda bench: netlist_of(bench, decks, drawn, commands, listed))
     seen = collections.defaultdict(list)
     with open(values_csv, newline="") as handle:
         for line in csv.DictReader(handle):

@@ -1,5 +1,9 @@
-# Case for tests/test_results_table.py: one drawn cell, one bench that includes it, one that doesn't,
-# and a command bench that lists it
+# Case for tests/test_results_table.py: one drawn cell, a listed cell that is not drawn, a bench that
+# includes both, one that includes the drawn cell alone, one that includes neither, and a command
+# bench that lists both
+[library]
+cells = ["ring", "pump"]
+
 [[cell]]
 name = "ring"
 layout = "build/ring.gds"
@@ -7,6 +11,10 @@ layout = "build/ring.gds"
 [[bench]]
 name = "chain"
 deck = "tests/cases/results/chain.spice"
+
+[[bench]]
+name = "bare"
+deck = "tests/cases/results/ring.spice"
 
 [[bench]]
 name = "alone"
@@ -28,6 +36,13 @@ unit = "%"
 name = "swing"
 about = "Swing"
 figure = "chain.swing_pct"
+min = 60
+unit = "%"
+
+[[spec]]
+name = "bare_swing"
+about = "Swing of the drawn ring alone"
+figure = "bare.swing_pct"
 min = 60
 unit = "%"
 

@@ -1,2 +1,3 @@
 * top case
 .include ring.spice
+.include pump.spice

@@ -1,0 +1,1 @@
+* pump case, a listed cell that is not drawn

@@ -47,80 +47,96 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 | `sbi_ring_low` | `circuits/sbi_ring_low.spice` | Eleven low-input stages with estimated wire loads; OSC and OSCB are adjacent nodes as in `sbi_ring`. Not drawn |
 | `ticstart_low` | `circuits/ticstart_low.spice` | Top level with `sbi_ring_low` in place of the drawn ring, and the same drawn buffer, pump, detector, header and stop gate |
 
-The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.9 kHz at tt, 0.62 kHz at ss 0 C and 129 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/datasheet.md` is the datasheet: pins, operating conditions, every row's figure and margin at each corner, the lowest input for READY, input power, area, the error budget and plots. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
+The ring is a kHz oscillator. nfet_01v8_lvt gives only about 0.1 nA per um at 200 mV at any length (see `doc/device_tables.md`), so the extracted ring runs at about 9.2 kHz at tt, 0.61 kHz at ss 0 C and 119 kHz at ff 70 C at 200 mV (period probe of `ready` at each corner, CI run of 303cd1f). Every load on RAIL is therefore kept at a few pA at ss 0 C, where the pump's output resistance is about 10 Gohm. `doc/datasheet.md` is the datasheet: pins, operating conditions, every row's figure and margin at each corner, the lowest input for READY, input power, area, the error budget and plots. `doc/design_review.rst` has the reviews of the plan and of the chain and what each finding became, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the benches run at the crossings of the ranges.
 
-**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.24 nA at ss_cold, 4.7 nA at tt and 340 nA at ff_hot (`park_current` in the table below, CI run of 31be2ba), where RAIL had fallen to 0.27 to 0.31 V in earlier `signoff sim` runs of the same bench. No limit of the specification covers it, and it is printed as a stretch row.
+**EN.** EN low parks the chain only while RAIL is held at 0.45 V or more, as the main converter holds it once it runs: then the header stays off and VIN draws 2.24 nA at ff_hot, 300 mV (`quiet_current_disabled`), mostly the header's source junction into its well. Below that, with no rail held, EN low does not park the chain: the stopped pump leaks RAIL back into VDDR, the stop gate can lift G only to RAIL, the header conducts again and the chain hiccups. The `park` bench prints that current (EN pulled low through 10 kohm at 0.35 V of RAIL, no main converter, VIN current 50 ring periods later): 0.31 nA at ss_cold, 4.9 nA at tt and 252 nA at ff_hot (`park_current` in the table below, CI run of 303cd1f), where RAIL has fallen to 0.29 to 0.32 V. No limit of the specification covers it, and it is printed as a stretch row.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 153fa7d (the commits after it change only this README, the datasheet, the crossings page and the plots), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every block of the first chain is drawn, and every bench that holds it simulates it extracted by Magic with capacitance, with the kit's well diodes from the drawn areas beside it (`circuits/BLOCK_wells.spice`). The low-input chain keeps its ring as a schematic with estimated well diodes and wire loads. The last column says which, and names the averaged model where a row judges it. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
+The figures below come from one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 303cd1f (the commits after it change only this README, the datasheet, the crossings page, the plots and the results table's naming of the netlists), and the table was printed from its `values.csv` by `python3 tools/results_table.py`. Every block of the first chain is drawn, and every bench that holds it simulates it extracted by Magic with capacitance, with the kit's well diodes from the drawn areas beside it (`circuits/BLOCK_wells.spice`). The low-input chain keeps its ring as a schematic with estimated well diodes and wire loads. The last column says which, and names the averaged model where a row judges it. Corners are tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C); rows that name 0 and 70 C run both at each corner's process, and the mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 77.71 at 0 C, 80.92 at 70 C | 93.98 at 0 C, 71.64 at 70 C | extracted detector, sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 86.79 to 95.77 (60 samples) |  |  | extracted detector, sbi_ring, schematic of the rest |
-| Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 55 |  |  | extracted detector, sbi_ring, schematic of the rest |
-| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.034 | 0.991 | extracted detector, sbi_ring, schematic of the rest |
-| READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | extracted detector, sbi_ring, schematic of the rest |
-| READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
-| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 40 | 63 | 60 | extracted detector, sbi_ring, schematic of the rest |
-| READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
-| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.004633 |  |  | extracted detector, sbi_ring, schematic of the rest |
-| Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4809 at 0 C, 0.59 at 70 C | 0.476 at 0 C, 0.5767 at 70 C | 0.482 at 0 C, 0.594 at 70 C | extracted detector, schematic of the rest |
-| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, untrimmed, 0 and 70 C (`detector_trip_rise_chain`) | ≥ 0.45 and ≤ 0.65 V | 0.503 at 0 C, 0.6112 at 70 C | 0.4959 at 0 C, 0.593 at 70 C | 0.5227 at 0 C, 0.6167 at 70 C | extracted detector, sbi_ring, schematic of the rest |
-| Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 106.6 at 0 C, 133.2 at 70 C | 111.4 at 0 C, 143.2 at 70 C | 89.45 at 0 C, 103.1 at 70 C | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.5135 to 0.5429 (30 samples) |  |  | extracted detector, schematic of the rest |
-| Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 105.3 to 124.9 (30 samples) |  |  | extracted detector, schematic of the rest |
-| Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 2.24 | extracted detector, sbi_ring, schematic of the rest |
-| Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 2.24 | extracted detector, sbi_ring, schematic of the rest |
-| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % | 0.1204 |  |  | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
-| READY rises after a 300 mV input step, 5 pF on the rail (`startup_300mv`) | ≥ 1 | 1 | 1 | 1 | extracted detector, sbi_ring, schematic of the rest |
-| Time from the 300 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods_300mv`) | ≤ 300 | 29 | 59 | 23 | extracted detector, sbi_ring, schematic of the rest |
-| Rail at which READY rises in the 300 mV start-up, 5 pF on the rail, 0 and 70 C (`detector_trip_rise_chain_300mv`) | ≥ 0.45 and ≤ 0.65 V | 0.5456 at 0 C, 0.6187 at 70 C | 0.4833 at 0 C, 0.5555 at 70 C | 0.5825 at 0 C, 0.6752 at 70 C | extracted detector, sbi_ring, schematic of the rest |
-| Largest READY/RAIL for RAIL from 0.1 to 0.42 V before READY rises, 200 mV start-up, 0 and 70 C (`ready_share_low_rail`) | ≤ 0.5 | 0.1549 at 0 C, 0.2056 at 70 C | 0.08428 at 0 C, 0.1199 at 70 C | 0.2448 at 0 C, 0.3875 at 70 C | extracted detector, sbi_ring, schematic of the rest |
-| Largest READY/RAIL for RAIL from 0.1 to 0.42 V before READY rises, 300 mV start-up, 0 and 70 C (`ready_share_low_rail_300mv`) | ≤ 0.5 | 0.1315 at 0 C, 0.1788 at 70 C | 0.09714 at 0 C, 0.1178 at 70 C | 0.1855 at 0 C, 0.2689 at 70 C | extracted detector, sbi_ring, schematic of the rest |
-| Settled rail, VIN = 300 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_300mv`) | ≥ 0.75 V | 1.713 | 1.299 | 1.67 | extracted detector, sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the slow corner, 0 C (`ring_swing_80mv_mismatch_ss_cold`) | ≥ 60 % |  | 75.28 to 79.76 (30 samples) |  | extracted detector, sbi_ring, schematic of the rest |
-| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the fast corner, 70 C (`ring_swing_80mv_mismatch_ff_hot`) | ≥ 60 % |  |  | 68.7 to 73.03 (30 samples) | extracted detector, sbi_ring, schematic of the rest |
-| Rising trip of the rail detector, mismatch at typical, 0 C (`detector_trip_rise_mismatch_cold`) | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.4991 (30 samples) |  |  | extracted detector, schematic of the rest |
-| Detector hysteresis, mismatch at typical, 0 C (`detector_hysteresis_mismatch_cold`) | ≥ 30 mV | 98.23 to 117.6 (30 samples) |  |  | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, mismatch at ff_hot, 70 C (`detector_trip_rise_mismatch_hot`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.5814 to 0.6115 (30 samples) | extracted detector, schematic of the rest |
-| Detector hysteresis, mismatch at ff_hot, 70 C (`detector_hysteresis_mismatch_hot`) | ≥ 30 mV |  |  | 89.14 to 110.2 (30 samples) | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 0.1 V/ms into 5 pF, 0 and 70 C (`detector_trip_rise_pump_slope`) | ≥ 0.45 and ≤ 0.65 V | 0.4586 at 0 C, 0.6028 at 70 C | 0.4923 at 0 C, 0.6001 at 70 C | 0.5371 at 0 C, 0.5875 at 70 C | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 25 V/ms into 5 pF, fast corner (`detector_trip_rise_fast`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7087 | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 0.19 V/ms into 5 pF, slow corner, 0 C (`detector_trip_rise_fast_ss_cold_0c`) | ≥ 0.45 and ≤ 0.65 V |  | 0.543 |  | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 3.2 V/ms into 5 pF, slow corner, 70 C (`detector_trip_rise_fast_ss_cold_70c`) | ≥ 0.45 and ≤ 0.65 V |  | 0.5566 |  | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 1.2 V/ms into 5 pF, typical, 0 C (`detector_trip_rise_fast_tt_0c`) | ≥ 0.45 and ≤ 0.65 V | 0.6094 |  |  | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 10.9 V/ms into 5 pF, typical, 70 C (`detector_trip_rise_fast_tt_70c`) | ≥ 0.45 and ≤ 0.65 V | 0.6421 |  |  | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 4 V/ms into 5 pF, fast corner, 0 C (`detector_trip_rise_fast_ff_hot_0c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6424 | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 25.6 V/ms into 5 pF, fast corner, 70 C (`detector_trip_rise_fast_ff_hot_70c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7096 | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, mismatch at ff_hot, 0 C (`detector_trip_rise_mismatch_ff_hot_0c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.4697 to 0.5005 (30 samples) | extracted detector, schematic of the rest |
-| Rising trip of the rail detector, RAIL at 25.6 V/ms into 5 pF, mismatch at ff_hot, 70 C (`detector_trip_rise_fast_mismatch`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6997 to 0.7192 (30 samples) | extracted detector, schematic of the rest |
-| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, mismatch at ff_hot, 70 C (`detector_trip_rise_chain_mismatch`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6068 to 0.6247 (10 samples) | extracted detector, sbi_ring, schematic of the rest |
-| Detector supply current at 0.75 V of RAIL, slow corner, 0 C (`rail_load_detector_ss_cold`) | ≤ 0.01 nA |  | 0.005794 |  | extracted detector, schematic of the rest |
-| Detector supply current at 0.75 V of RAIL, typical, 27 C (`rail_load_detector_tt`) | ≤ 0.37 nA | 0.08914 |  |  | extracted detector, schematic of the rest |
-| Detector supply current at 0.75 V of RAIL, fast corner, 70 C (`rail_load_detector_ff_hot`) | ≤ 5.6 nA |  |  | 2.75 | extracted detector, schematic of the rest |
-| READY rises a second time after RAIL has sagged with no main converter, 5 pF (`hiccup_second_cycle`) | ≥ 2 | 2 | 2 | 2 | extracted detector, sbi_ring, schematic of the rest |
-| READY never counts as high while RAIL is under 0.30 V, no main converter (`hiccup_ready_low_rail`) | ≤ 0 | 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| Rail hysteresis on the chain's own decay less the dip from charging G, no main converter (`hiccup_dip_margin`) | ≥ 20 mV | 150.9 | 142.8 | 155.3 | extracted detector, sbi_ring, schematic of the rest |
-| READY holds from its first rise, in ring periods, no main converter (`hiccup_ready_hold`) | ≥ 10 | 51.37 | 45.84 | 24.74 | extracted detector, sbi_ring, schematic of the rest |
-| Ring periods from READY's fall to the ring's restart, no main converter (`hiccup_restart`) | ≤ 30 | 0.194 | 0.782 | 0.6563 | extracted detector, sbi_ring, schematic of the rest |
-| Input current 50 ring periods after EN is pulled low at 0.35 V of RAIL, no main converter (`park_current`, stretch) | ≤ 100 nA | 4.73 | 0.2377 | 339.8 | extracted detector, sbi_ring, schematic of the rest |
-| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running, mismatch at the fast corner (`pump_settle_200mv_mismatch_ff_hot`) | ≥ 0.75 V |  |  | 0.9359 to 0.9957 (10 samples) | extracted detector, sbi_ring, schematic of the rest |
-| Worst error of the model's pump fit over its block runs, as a share of the highest rail (`model_fit_pump`) | ≤ 1 % | 0 | 0 | 0 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| Model against transistors: rail 200 periods after a 200 mV step, 5 pF, slow and fast corners (`model_agreement_corners`) | ≤ 10 % |  | 1.878 | 0.5843 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| Model against transistors: worst time to a RAIL level of 0.30 to 0.75 V after a 200 mV step, 5 pF (`model_rise_5pf`) | ≤ 10 % | 4.35 | 3.174 | 5.845 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| Model against transistors: worst time to a RAIL level of 0.30 to 0.75 V after a 200 mV step, 50 pF (`model_rise_50pf`) | ≤ 10 % | 1.776 | 2.412 | 2.803 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| Settled rail of the averaged model, VIN = 200 mV, detector and 5 pF on the rail (`model_settle_200mv`) | ≥ 0.75 V | 1.106 | 1.06 | 0.9972 | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| Swing of the low-input ring's stage that drives the buffer, VIN = 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 69.35 at 0 C, 21.76 at 70 C | 0 at 0 C, 0 at 70 C | 68.61 at 0 C, 0 at 70 C | extracted detector, schematic of the rest |
-| Swing of the low-input ring's stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.84 at 0 C, 90.54 at 70 C | 73.46 at 0 C, 82.38 at 70 C | 96.88 at 0 C, 79.31 at 70 C | extracted detector, schematic of the rest |
-| READY rises after a 200 mV input step, low-input ring, 5 pF on the rail (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 | extracted detector, schematic of the rest |
-| Time from the 200 mV input step to READY in oscillator periods, low-input ring, 5 pF on the rail (`ring_low_ready_within_300_periods`) | ≤ 300 | 29 | 36 | 34 | extracted detector, schematic of the rest |
+| Swing of the stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_swing_80mv`) | ≥ 60 % | 95.36 at 0 C, 87.2 at 70 C | 75.83 at 0 C, 80.23 at 70 C | 93.74 at 0 C, 71.06 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at typical (`ring_swing_80mv_mismatch`) | ≥ 60 % | 85.16 to 95.64 (60 samples) |  |  | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Lowest VIN at which the extracted ring keeps oscillating, typical, 27 C (`ring_vin_min`, stretch) | ≤ 60 mV | 55 |  |  | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_200mv`) | ≥ 0.75 V | 1.121 | 1.081 | 1.032 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY rises after a 200 mV input step, typical (`startup_typical`) | ≥ 1 | 1 |  |  | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY rises after a 200 mV input step (`startup_corners`) | ≥ 1 | 1 | 1 | 1 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Time from the 200 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods`) | ≤ 300 | 36 | 48 | 50 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY rises while VIN ramps slowly from 0 to 200 mV (`startup_slow_ramp`) | ≥ 1 | 1 | 1 | 1 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Running input power from the input step to READY, VIN = 200 mV (`input_power_200mv`) | ≤ 10 uW | 0.00519 |  |  | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Rising trip of the rail detector, untrimmed, 0 and 70 C (`detector_trip_rise`) | ≥ 0.45 and ≤ 0.65 V | 0.4809 at 0 C, 0.59 at 70 C | 0.476 at 0 C, 0.5767 at 70 C | 0.482 at 0 C, 0.594 at 70 C | extracted detector |
+| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, untrimmed, 0 and 70 C (`detector_trip_rise_chain`) | ≥ 0.45 and ≤ 0.65 V | 0.4954 at 0 C, 0.6118 at 70 C | 0.4978 at 0 C, 0.5941 at 70 C | 0.5216 at 0 C, 0.6204 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Detector hysteresis, untrimmed, 0 and 70 C (`detector_hysteresis`) | ≥ 30 mV | 106.6 at 0 C, 133.2 at 70 C | 111.4 at 0 C, 143.2 at 70 C | 89.45 at 0 C, 103.1 at 70 C | extracted detector |
+| Rising trip of the rail detector, mismatch at typical (`detector_trip_rise_mismatch`) | ≥ 0.45 and ≤ 0.65 V | 0.5135 to 0.5429 (30 samples) |  |  | extracted detector |
+| Detector hysteresis, mismatch at typical (`detector_hysteresis_mismatch`) | ≥ 30 mV | 105.3 to 124.9 (30 samples) |  |  | extracted detector |
+| Input current with READY high, rail held at 0.8 V, VIN = 300 mV (`quiet_current_ready`) | ≤ 100 nA |  |  | 2.25 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Input current with EN low, rail held at 0.8 V, VIN = 300 mV (`quiet_current_disabled`) | ≤ 100 nA |  |  | 2.25 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF (`model_agreement`) | ≤ 10 % | 0.04731 |  |  | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY stays high from its rise until the ring has stopped, 200 mV step, 5 pF (`ready_holds`) | ≥ 1 | 1 | 1 | 1 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY rises after a 300 mV input step, 5 pF on the rail (`startup_300mv`) | ≥ 1 | 1 | 1 | 1 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Time from the 300 mV input step to READY, in oscillator periods, 5 pF on the rail (`ready_within_300_periods_300mv`) | ≤ 300 | 25 | 40 | 24 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Rail at which READY rises in the 300 mV start-up, 5 pF on the rail, 0 and 70 C (`detector_trip_rise_chain_300mv`) | ≥ 0.45 and ≤ 0.65 V | 0.5553 at 0 C, 0.6142 at 70 C | 0.5125 at 0 C, 0.5318 at 70 C | 0.5847 at 0 C, 0.6746 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Largest READY/RAIL for RAIL from 0.1 to 0.42 V before READY rises, 200 mV start-up, 0 and 70 C (`ready_share_low_rail`) | ≤ 0.5 | 0.1522 at 0 C, 0.2137 at 70 C | 0.08401 at 0 C, 0.1246 at 70 C | 0.2466 at 0 C, 0.3841 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Largest READY/RAIL for RAIL from 0.1 to 0.42 V before READY rises, 300 mV start-up, 0 and 70 C (`ready_share_low_rail_300mv`) | ≤ 0.5 | 0.1329 at 0 C, 0.178 at 70 C | 0.09611 at 0 C, 0.1166 at 70 C | 0.1854 at 0 C, 0.2646 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY rises after a 180 mV input step, 5 pF on the rail, 0 and 70 C (`startup_180mv`) | ≥ 1 | 1 at 0 C, 1 at 70 C | 1 at 0 C, 1 at 70 C | 1 at 0 C, 1 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Largest peak-to-peak VDDR within a ring period, 200 mV start-up, in % of VIN (`vddr_ripple_200mv`) | ≤ 3 % | 0.5799 | 0.8051 | 0.482 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Largest peak-to-peak VDDR within a ring period, VIN = 80 mV, 0 and 70 C, in % of VIN (`vddr_ripple_80mv`) | ≤ 3 % | 0.6084 at 0 C, 0.2726 at 70 C | 1.714 at 0 C, 0.7761 at 70 C | 0.003125 at 0 C, 0.002149 at 70 C | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Largest peak-to-peak VDDR within a ring period, VIN = 80 mV, mismatch at the slow corner, 0 C (`vddr_ripple_80mv_mismatch_ss_cold`) | ≤ 3 % |  | 0.9425 to 2.301 (30 samples) |  | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Largest peak-to-peak VDDR within a ring period, VIN = 80 mV, mismatch at the fast corner, 70 C (`vddr_ripple_80mv_mismatch_ff_hot`) | ≤ 3 % |  |  | 0.003811 to 0.02102 (30 samples) | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Settled rail, VIN = 300 mV, detector and 5 pF on the rail, ring kept running (`pump_settle_300mv`) | ≥ 0.75 V | 1.728 | 1.573 | 1.678 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the slow corner, 0 C (`ring_swing_80mv_mismatch_ss_cold`) | ≥ 60 % |  | 71.83 to 79.47 (30 samples) |  | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Swing of the stage that drives the buffer, VIN = 80 mV, mismatch at the fast corner, 70 C (`ring_swing_80mv_mismatch_ff_hot`) | ≥ 60 % |  |  | 65.9 to 73.56 (30 samples) | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Rising trip of the rail detector, mismatch at typical, 0 C (`detector_trip_rise_mismatch_cold`) | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.4991 (30 samples) |  |  | extracted detector |
+| Detector hysteresis, mismatch at typical, 0 C (`detector_hysteresis_mismatch_cold`) | ≥ 30 mV | 98.23 to 117.6 (30 samples) |  |  | extracted detector |
+| Rising trip of the rail detector, mismatch at ff_hot, 70 C (`detector_trip_rise_mismatch_hot`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.5814 to 0.6115 (30 samples) | extracted detector |
+| Detector hysteresis, mismatch at ff_hot, 70 C (`detector_hysteresis_mismatch_hot`) | ≥ 30 mV |  |  | 89.14 to 110.2 (30 samples) | extracted detector |
+| Rising trip of the rail detector, RAIL at 0.1 V/ms into 5 pF, 0 and 70 C (`detector_trip_rise_pump_slope`) | ≥ 0.45 and ≤ 0.65 V | 0.4586 at 0 C, 0.6028 at 70 C | 0.4923 at 0 C, 0.6001 at 70 C | 0.5371 at 0 C, 0.5875 at 70 C | extracted detector |
+| Rising trip of the rail detector, RAIL at 25 V/ms into 5 pF, fast corner (`detector_trip_rise_fast`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7087 | extracted detector |
+| Rising trip of the rail detector, RAIL at 0.19 V/ms into 5 pF, slow corner, 0 C (`detector_trip_rise_fast_ss_cold_0c`) | ≥ 0.45 and ≤ 0.65 V |  | 0.543 |  | extracted detector |
+| Rising trip of the rail detector, RAIL at 3.2 V/ms into 5 pF, slow corner, 70 C (`detector_trip_rise_fast_ss_cold_70c`) | ≥ 0.45 and ≤ 0.65 V |  | 0.5566 |  | extracted detector |
+| Rising trip of the rail detector, RAIL at 1.2 V/ms into 5 pF, typical, 0 C (`detector_trip_rise_fast_tt_0c`) | ≥ 0.45 and ≤ 0.65 V | 0.6094 |  |  | extracted detector |
+| Rising trip of the rail detector, RAIL at 10.9 V/ms into 5 pF, typical, 70 C (`detector_trip_rise_fast_tt_70c`) | ≥ 0.45 and ≤ 0.65 V | 0.6421 |  |  | extracted detector |
+| Rising trip of the rail detector, RAIL at 4 V/ms into 5 pF, fast corner, 0 C (`detector_trip_rise_fast_ff_hot_0c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6424 | extracted detector |
+| Rising trip of the rail detector, RAIL at 25.6 V/ms into 5 pF, fast corner, 70 C (`detector_trip_rise_fast_ff_hot_70c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.7096 | extracted detector |
+| Rising trip of the rail detector, mismatch at ff_hot, 0 C (`detector_trip_rise_mismatch_ff_hot_0c`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.4697 to 0.5005 (30 samples) | extracted detector |
+| Rising trip of the rail detector, RAIL at 25.6 V/ms into 5 pF, mismatch at ff_hot, 70 C (`detector_trip_rise_fast_mismatch`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6997 to 0.7192 (30 samples) | extracted detector |
+| Rail at which READY rises in the 200 mV start-up, 5 pF on the rail, mismatch at ff_hot, 70 C (`detector_trip_rise_chain_mismatch`) | ≥ 0.45 and ≤ 0.65 V |  |  | 0.6044 to 0.6255 (10 samples) | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Detector supply current at 0.75 V of RAIL, slow corner, 0 C (`rail_load_detector_ss_cold`) | ≤ 0.01 nA |  | 0.005794 |  | extracted detector |
+| Detector supply current at 0.75 V of RAIL, typical, 27 C (`rail_load_detector_tt`) | ≤ 0.37 nA | 0.08914 |  |  | extracted detector |
+| Detector supply current at 0.75 V of RAIL, fast corner, 70 C (`rail_load_detector_ff_hot`) | ≤ 5.6 nA |  |  | 2.75 | extracted detector |
+| READY rises a second time after RAIL has sagged with no main converter, 5 pF (`hiccup_second_cycle`) | ≥ 2 | 2 | 2 | 2 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY never counts as high while RAIL is under 0.30 V, no main converter (`hiccup_ready_low_rail`) | ≤ 0 | 0 | 0 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Rail hysteresis on the chain's own decay less the dip from charging G, no main converter (`hiccup_dip_margin`) | ≥ 20 mV | 147.3 | 144.3 | 152 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| READY holds from its first rise, in ring periods, no main converter (`hiccup_ready_hold`) | ≥ 10 | 48.53 | 40.68 | 23.91 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Ring periods from READY's fall to the ring's restart, no main converter (`hiccup_restart`) | ≤ 30 | 0.08232 | 1.286 | 0.5845 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Input current 50 ring periods after EN is pulled low at 0.35 V of RAIL, no main converter (`park_current`, stretch) | ≤ 100 nA | 4.884 | 0.3108 | 251.8 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Settled rail, VIN = 200 mV, detector and 5 pF on the rail, ring kept running, mismatch at the fast corner (`pump_settle_200mv_mismatch_ff_hot`) | ≥ 0.75 V |  |  | 1.012 to 1.043 (10 samples) | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Worst error of the model's pump fit over its block runs, as a share of the highest rail (`model_fit_pump`) | ≤ 1 % | 0 | 0 | 0 | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Model against transistors: rail 200 periods after a 200 mV step, 5 pF, slow and fast corners (`model_agreement_corners`) | ≤ 10 % |  | 2.2 | 0.2352 | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Model against transistors: worst time to a RAIL level of 0.30 to 0.75 V after a 200 mV step, 5 pF (`model_rise_5pf`) | ≤ 10 % | 6.102 | 3.064 | 6.075 | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Model against transistors: worst time to a RAIL level of 0.30 to 0.75 V after a 200 mV step, 50 pF (`model_rise_50pf`) | ≤ 10 % | 3.449 | 3.106 | 2.762 | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Settled rail of the averaged model, VIN = 200 mV, detector and 5 pF on the rail (`model_settle_200mv`) | ≥ 0.75 V | 1.122 | 1.087 | 1.034 | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| Swing of the low-input ring's stage that drives the buffer, VIN = 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 67.78 at 0 C, 15.21 at 70 C | 0 at 0 C, 0 at 70 C | 68.15 at 0 C, 0 at 70 C | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| Swing of the low-input ring's stage that drives the buffer, VIN = 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.7 at 0 C, 90.27 at 70 C | 71.52 at 0 C, 81.92 at 70 C | 96.59 at 0 C, 78.78 at 70 C | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| READY rises after a 200 mV input step, low-input ring, 5 pF on the rail (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| Time from the 200 mV input step to READY in oscillator periods, low-input ring, 5 pF on the rail (`ring_low_ready_within_300_periods`) | ≤ 300 | 27 | 29 | 31 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
 
-An empty cell is a corner at which the row is not asked for. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss are the detector's at ff_hot, 70 C, on its fastest ramps: `detector_trip_rise_fast`, `detector_trip_rise_fast_ff_hot_70c`, `detector_trip_rise_fast_mismatch` and `detector_trip_rise_chain_300mv`, all recorded as out of reach after three more attempts (`doc/attempts/`, 5 to 7, with the bound in `signoff/ticstart.toml`), and the stretch rows `park_current` and `ring_low_swing_50mv`. They and the cases that no row runs are listed in `signoff/pending`, which CI prints. `doc/crossings.md` has the figures at the crossings of the ranges, and `doc/datasheet.md` every row's margin at each corner.
+An empty cell is a corner at which the row is not asked for. The stretch row's "keeps oscillating" is read as at least three periods with a swing of 60 % of VIN at each 5 mV step. The rows that miss are the detector's at ff_hot, 70 C, on its fastest ramps: `detector_trip_rise_fast`, `detector_trip_rise_fast_ff_hot_70c`, `detector_trip_rise_fast_mismatch` and `detector_trip_rise_chain_300mv`, all recorded as out of reach after three more attempts (`doc/attempts/`, 5 to 7, with the bound in `signoff/ticstart.toml`), and the stretch rows `park_current` and `ring_low_swing_50mv`. Two of the four planted faults of this configuration, `pump_clock_phase_settle` and `pump_clock_phase_model`, are no longer caught: they plant a capacitor on the wrong clock phase in the pump's schematic, and the chain now simulates the drawn pump, so the same patch is caught by the pump's LVS instead. They and the cases that no row runs are listed in `signoff/pending`, which CI prints. `doc/crossings.md` has the figures at the crossings of the ranges, and `doc/datasheet.md` every row's margin at each corner.
 
-The drawn ring alone (`signoff run signoff/sbi_ring.toml`, in the same CI run): SIGNOFF PASS: zero Magic and KLayout DRC errors, LVS match, 4064.5 um2 (190.5 by 21.3 um), and the ring alone with its well diodes, buffer and pump at 80 mV (`ring_alone_swing_80mv`, at least 60 %) swings 95.49 and 87.59 % (tt, 0 and 70 C), 77.78 and 80.99 % (ss_cold) and 94.03 and 71.85 % (ff_hot); its planted fault (`tests/faults/ring_tap_missing.patch`, one p-well tap left out) fails LVS as it must. The other planted faults fail their rows in the ticstart run: `stop_gate_no_en_pmos` fails `quiet_current_disabled`; `sbi_feedback_from_input` (feedback inverter fed from the stage input, in the schematic and the layout script, rebuilt with `make layout`) fails `ring_swing_80mv`; and `pump_clock_phase` (the third pump stage with both flying capacitors on CLK) fails `pump_settle_200mv` and, through the model fitted from the patched pump, `model_settle_200mv`.
+Each drawn block also has a configuration of kind analog that judges it alone, with zero Magic and KLayout DRC errors, an LVS match and rows on a bench of its own (same CI run):
+
+| Block | Verdict | Drawn area | Own rows, extracted |
+|---|---|---|---|
+| `sbi_ring` | SIGNOFF PASS | 4064.5 um2 (190.5 by 21.3 um) | ring with its well diodes, buffer and pump at 80 mV (`ring_alone_swing_80mv`, at least 60 %): 95.40 and 87.26 % (tt, 0 and 70 C), 75.87 and 80.05 % (ss_cold), 93.84 and 71.32 % (ff_hot) |
+| `detector` | SIGNOFF OPEN | 6028.1 um2 (142.3 by 42.4 um) | rising trip on each corner's fast ramp, table below; the row at ff_hot, 70 C is out of reach |
+| `pump` | SIGNOFF PASS | 12252.2 um2 (164.9 by 74.3 um) | open rail with ideal 200 mV clocks at the corner's 200 mV ring period (at least 0.95 V): 1.156 V (tt), 1.164 V (ss_cold), 1.135 V (ff_hot) |
+| `clock_buffer` | SIGNOFF PASS | 1780.3 um2 (85.8 by 20.7 um) | slowest CLK or CLKB edge at 200 mV into the pump (at most 10 % of the period): 2.22 % (tt), 3.06 % (ss_cold), 4.61 % (ff_hot) |
+| `header` | SIGNOFF PASS | 1359.6 um2 (29.3 by 46.4 um) | drop at 80 mV with the ring's and buffer's leakage (at most 3 %): 0.82 to 1.28 % (tt), 2.51 and 2.67 % (ss_cold, 0 and 70 C), 0.37 to 0.82 % (ff_hot) |
+| `stop_gate` | SIGNOFF PASS | 414.9 um2 (24.8 by 16.7 um) | G through a 200 mV VIN step with RAIL at 0 (at most 30 mV): 4.1 to 11.4 mV (tt), 2.7 to 5.9 mV (ss_cold), 7.5 to 22.5 mV (ff_hot) |
+
+The planted faults of the drawn blocks fail LVS as they must: one p-well tap left out of a ring stage (`ring_tap_missing`), the fourth detector unit's p-well on VSS (`detector_well_to_vss`), one MIM unit of a flying capacitor left unconnected (`pump_mim_unit_open`), and the wrong-phase capacitor in the pump's schematic alone (`pump_clock_phase_lvs`). In the ticstart run `stop_gate_no_en_pmos` (the PMOS that EN drives wired to READYB, in the schematic and the drawing) fails `quiet_current_disabled`, and `sbi_feedback_from_input` (the feedback inverter fed from the stage input, in the schematic and the layout script) fails `ring_swing_80mv`.
 
 The drawn detector alone (`signoff run signoff/detector.toml`, in the same CI run) ends SIGNOFF OPEN: zero Magic and KLayout DRC errors, LVS match, 6028.1 um2 (142.3 by 42.4 um), and its planted fault (`tests/faults/detector_well_to_vss.patch`, the fourth unit's p-well on VSS) fails LVS as it must. Its rows judge the rising trip on a ramp at twice the fastest RAIL slope of each corner's 300 mV start-up at the same temperature (`detector_alone`, at least 0.45 V and at most 0.65 V). The schematic column is `signoff sim signoff/detector.toml detector_alone --schematic` at each corner on commit 64c00c7 (the same schematic, trims and well diodes), so the difference is what extraction adds.
 
@@ -166,7 +182,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `detector_alone` | The detector alone with its well diodes, RAIL ramped to 0.8 V at the slope `slope_fast` that each row sets, into 5 pF (`signoff/detector.toml`, and the fast rows of `signoff/ticstart.toml`) | `trip_rise_fast_v`, and `tap1_error_pct` to `tap7_error_pct`, each tap against k/8 of RAIL as RAIL passes 0.55 V |
 | `hiccup` | Whole chain, 200 mV step, 5 pF, no main converter, two READY cycles | `ready_cycles`, `dip_mv`, `ready_hold_periods`, `rail_at_fall_v`, `ready_low_rail`, `hyst_margin_mv`, `restart_periods` |
 | `park` | Whole chain, 200 mV step, 5 pF, no main converter; EN pulled low through 10 kohm from a copy of RAIL once RAIL passes 0.35 V | `iin_park_na` 50 periods later, `rail_parked_v` |
-| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 1 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
+| `quiet` | Whole chain with EN high, and stop-open chain with EN low, RAIL held at 0.8 V through 10 kohm; 0.25 ms, run on to 0.5 s only once both rings are unpowered | `iin_ready_na`, `iin_disabled_na` |
 | `minvin` | Whole chain, VIN stepped down from 80 mV in 5 mV steps | `vin_min_mv` |
 | `ring_alone` | The drawn ring alone with its well diodes, buffer and pump, 80 mV (`signoff/sbi_ring.toml`) | `swing_pct` |
 | `pump_alone` | The drawn pump alone with its well diodes, clocked by two ideal anti-phase sources of 200 mV at the corner's 200 mV ring period, input from 200 mV, RAIL open on 0.5 pF, 400 periods (`signoff/pump.toml`) | `rail_open_v` |
@@ -178,9 +194,9 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 | `ready_low` | As `ready`, on `ticstart_low`, 200 mV | As `ready` |
 | `stage_dc` | One ring stage with its well diodes, its input swept from 0 to VIN in 10 uV steps (`datasheet/datasheet.toml`, outside CI) | `vm_mv`, `vm_offset_mv`, `gain` at the switching point, `fb_at_vm_mv` |
 
-The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds `sbi_ring` simulates it extracted from the drawn layout (`build/layout/sbi_ring.gds`, built by `make layout`) with `sbi_ring_wells` beside it, and likewise every bench that holds `detector` simulates it extracted with `detector_wells` beside it. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
+The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds a drawn block simulates it extracted from its layout (`build/layout/BLOCK.gds`, built by `make layout`) with its well-diode cell `BLOCK_wells` beside it (the header has no well of its own nets). Each run takes at most 100 points a ring period (`ring80`, `ready` and their low-input twins) or 50 (`settle` and the model's pump and chain runs), and the period probe 1000 points a window; against 200 and 100 points these move RAIL at READY by 1.4 mV, the swing by 0.02 points and the settled rail by 0.5 mV, at about 30 % less CPU. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
-On a clean clone of commit 31be2ba with an empty HOME, `.ci/run` took 25 min 21 s of wall time and 9547 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1009 s on its spec check and 426 s on its four planted faults, `signoff run signoff/sbi_ring.toml` 31 s and `signoff run signoff/detector.toml` 8 s on their checks (from the run's log). On a machine with two cores the same run would take about four times as long. The later code commits, a9b29f5 (the layout scripts' shared picture function) and 07f2649 (one method for the model bench's stop-open chain), were run the same way: 26 min 20 s and 26 min 14 s of wall time, 9899 s and 9678 s of user CPU, the same verdicts, and a `values.csv` equal to that of 31be2ba line for line.
+On a clean clone of commit 303cd1f with an empty HOME, `.ci/run` took 25 min 9 s of wall time and 10833 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, `pump`, `clock_buffer`, `header` and `stop_gate`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1128 s on its spec check and 262 s on its four planted faults, and the six blocks' own configurations 81 s on their checks together (from the run's log). Every ngspice run holds one thread (`models/one_thread.spice`), since the kit's OpenMP build otherwise ran two, which cost half as much CPU again for a job a core. On a machine with two cores the same run would take about four times as long. The CI run of commit 153fa7d, with 200 points a period and the quiet bench's 1 ms window, took 40 min 19 s and 15660 s of user CPU, and two of its planted faults failed for the reason given under Results; the steps and window were then set as above.
 
 ## Averaged model
 

@@ -27,149 +27,178 @@ Rows that name 0 and 70 C run both temperatures at each corner's process. Mismat
 
 ## Results at every corner
 
-The figures in the tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 153fa7d. The drawn blocks' own rows come from `signoff run signoff/BLOCK.toml` for each of the six drawn blocks in the same CI run. "Extracted" names the drawn blocks that a row's bench holds, each extracted by Magic with capacitance and with the kit's well diodes from the drawn areas beside it. The first chain holds all six drawn blocks. "Schematic" names the low-input ring, which is not drawn and carries estimated well diodes and wire loads. "Model" rows judge the averaged model, fitted at that corner from block runs on the extracted blocks. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
+The figures in the tables below are those of the README's results table, which `tools/results_table.py` printed from the `values.csv` of one `signoff run signoff/ticstart.toml`, the one inside `.ci/run` on a clean clone of commit 303cd1f. The drawn blocks' own rows come from `signoff run signoff/BLOCK.toml` for each of the six drawn blocks in the same CI run. "Extracted" names the drawn blocks that a row's bench holds, each extracted by Magic with capacitance and with the kit's well diodes from the drawn areas beside it. The first chain holds all six drawn blocks. "Schematic" names the low-input ring, which is not drawn and carries estimated well diodes and wire loads. "Model" rows judge the averaged model, fitted at that corner from block runs on the extracted blocks. The margin is the least distance to the limit over the values of that corner, in the row's unit, and is negative where the row is missed. A row whose figure is a flag (READY rises, 1 against at least 1) is met at a margin of 0. `python3 tools/results_table.py --margins` prints these lines from a run's `values.csv`, with the netlist spelled out in the last column.
 
 ### Rows of the specification
 
 | Row | Figure | Corner | Limit | Value | Margin | From |
 |---|---|---|---|---|---|---|
-| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.47 at 0 C, 87.51 at 70 C | 27.51 % | extracted detector, sbi_ring, schematic of the rest |
-| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 77.71 at 0 C, 80.92 at 70 C | 17.71 % | extracted detector, sbi_ring, schematic of the rest |
-| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.98 at 0 C, 71.64 at 70 C | 11.64 % | extracted detector, sbi_ring, schematic of the rest |
-| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 86.79 to 95.77 (60 samples) | 26.79 % | extracted detector, sbi_ring, schematic of the rest |
-| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.106 | 0.3557 V | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.034 | 0.2845 V | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.991 | 0.241 V | extracted detector, sbi_ring, schematic of the rest |
-| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 40 | 260 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 63 | 237 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 60 | 240 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.004633 | 9.995 uW | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4809 at 0 C, 0.59 at 70 C | 0.0309 V | extracted detector, schematic of the rest |
-| `detector_trip_rise` | `detector.trip_rise_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.476 at 0 C, 0.5767 at 70 C | 0.026 V | extracted detector, schematic of the rest |
-| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.482 at 0 C, 0.594 at 70 C | 0.03199 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.503 at 0 C, 0.6112 at 70 C | 0.03876 V | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4959 at 0 C, 0.593 at 70 C | 0.04587 V | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5227 at 0 C, 0.6167 at 70 C | 0.03326 V | extracted detector, sbi_ring, schematic of the rest |
-| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.6 at 0 C, 133.2 at 70 C | 76.63 mV | extracted detector, schematic of the rest |
-| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 111.4 at 0 C, 143.2 at 70 C | 81.43 mV | extracted detector, schematic of the rest |
-| `detector_hysteresis` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 89.45 at 0 C, 103.1 at 70 C | 59.45 mV | extracted detector, schematic of the rest |
-| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5135 to 0.5429 (30 samples) | 0.06348 V | extracted detector, schematic of the rest |
-| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.9 (30 samples) | 75.27 mV | extracted detector, schematic of the rest |
-| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted detector, sbi_ring, schematic of the rest |
-| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.24 | 97.76 nA | extracted detector, sbi_ring, schematic of the rest |
-| `model_agreement` | `model.rail_error_pct` | tt | ≤ 10 % | 0.1204 | 9.88 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
+| `ring_swing_80mv` | `ring80.swing_pct` | tt | ≥ 60 % | 95.36 at 0 C, 87.2 at 70 C | 27.2 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_swing_80mv` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 75.83 at 0 C, 80.23 at 70 C | 15.83 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_swing_80mv` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 93.74 at 0 C, 71.06 at 70 C | 11.06 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_swing_80mv_mismatch` | `ring80.swing_pct` | tt | ≥ 60 % | 85.16 to 95.64 (60 samples) | 25.16 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_vin_min` (stretch) | `minvin.vin_min_mv` | tt | ≤ 60 mV | 55 | 5 mV | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_200mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.121 | 0.3708 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_200mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.081 | 0.3307 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_200mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.032 | 0.2817 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_typical` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_corners` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_corners` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_corners` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_within_300_periods` | `ready.ready_periods` | tt | ≤ 300 | 36 | 264 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_within_300_periods` | `ready.ready_periods` | ss_cold | ≤ 300 | 48 | 252 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_within_300_periods` | `ready.ready_periods` | ff_hot | ≤ 300 | 50 | 250 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_slow_ramp` | `ramp.ready` | tt | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_slow_ramp` | `ramp.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_slow_ramp` | `ramp.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `input_power_200mv` | `ready.pin_uw` | tt | ≤ 10 uW | 0.00519 | 9.995 uW | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4809 at 0 C, 0.59 at 70 C | 0.0309 V | extracted detector |
+| `detector_trip_rise` | `detector.trip_rise_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.476 at 0 C, 0.5767 at 70 C | 0.026 V | extracted detector |
+| `detector_trip_rise` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.482 at 0 C, 0.594 at 70 C | 0.03199 V | extracted detector |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4954 at 0 C, 0.6118 at 70 C | 0.03823 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4978 at 0 C, 0.5941 at 70 C | 0.04784 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise_chain` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5216 at 0 C, 0.6204 at 70 C | 0.0296 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_hysteresis` | `detector.hyst_mv` | tt | ≥ 30 mV | 106.6 at 0 C, 133.2 at 70 C | 76.63 mV | extracted detector |
+| `detector_hysteresis` | `detector.hyst_mv` | ss_cold | ≥ 30 mV | 111.4 at 0 C, 143.2 at 70 C | 81.43 mV | extracted detector |
+| `detector_hysteresis` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 89.45 at 0 C, 103.1 at 70 C | 59.45 mV | extracted detector |
+| `detector_trip_rise_mismatch` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5135 to 0.5429 (30 samples) | 0.06348 V | extracted detector |
+| `detector_hysteresis_mismatch` | `detector.hyst_mv` | tt | ≥ 30 mV | 105.3 to 124.9 (30 samples) | 75.27 mV | extracted detector |
+| `quiet_current_ready` | `quiet.iin_ready_na` | ff_hot | ≤ 100 nA | 2.25 | 97.75 nA | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `quiet_current_disabled` | `quiet.iin_disabled_na` | ff_hot | ≤ 100 nA | 2.25 | 97.75 nA | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_agreement` | `model.rail_error_pct` | tt | ≤ 10 % | 0.04731 | 9.953 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
 
 ### Rows of the project
 
-These rows are the project's own, in `signoff/ticstart.toml`, `signoff/sbi_ring.toml` (the three `ring_alone_swing_80mv` lines, the drawn ring alone with its well diodes, buffer and pump) and `signoff/detector.toml` (the last six lines, the drawn detector alone on its fast ramps).
+These rows are the project's own, in `signoff/ticstart.toml`, and after them those of each drawn block's configuration: `signoff/sbi_ring.toml` (`ring_alone_swing_80mv`, the drawn ring alone with its well diodes, buffer and pump), `signoff/detector.toml` (the six `trip_rise_fast_*` lines, the drawn detector alone on its fast ramps), `signoff/pump.toml` (`rail_open_*`), `signoff/clock_buffer.toml` (`edge_200mv_*`), `signoff/header.toml` (`drop_80mv*`) and `signoff/stop_gate.toml` (`g_peak_200mv_step*`).
 
 | Row | Figure | Corner | Limit | Value | Margin | From |
 |---|---|---|---|---|---|---|
-| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 29 | 271 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 59 | 241 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 23 | 277 | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5456 at 0 C, 0.6187 at 70 C | 0.0313 V | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4833 at 0 C, 0.5555 at 70 C | 0.03334 V | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5825 at 0 C, 0.6752 at 70 C | -0.02523 V | extracted detector, sbi_ring, schematic of the rest |
-| `ready_share_low_rail` | `ready.ready_share_low_rail` | tt | ≤ 0.5 | 0.1549 at 0 C, 0.2056 at 70 C | 0.2944 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_share_low_rail` | `ready.ready_share_low_rail` | ss_cold | ≤ 0.5 | 0.08428 at 0 C, 0.1199 at 70 C | 0.3801 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_share_low_rail` | `ready.ready_share_low_rail` | ff_hot | ≤ 0.5 | 0.2448 at 0 C, 0.3875 at 70 C | 0.1125 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | tt | ≤ 0.5 | 0.1315 at 0 C, 0.1788 at 70 C | 0.3212 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | ss_cold | ≤ 0.5 | 0.09714 at 0 C, 0.1178 at 70 C | 0.3822 | extracted detector, sbi_ring, schematic of the rest |
-| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | ff_hot | ≤ 0.5 | 0.1855 at 0 C, 0.2689 at 70 C | 0.2311 | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.713 | 0.9629 V | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.299 | 0.5493 V | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.67 | 0.9202 V | extracted detector, sbi_ring, schematic of the rest |
-| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 75.28 to 79.76 (30 samples) | 15.28 % | extracted detector, sbi_ring, schematic of the rest |
-| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 68.7 to 73.03 (30 samples) | 8.7 % | extracted detector, sbi_ring, schematic of the rest |
-| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.4991 (30 samples) | 0.0197 V | extracted detector, schematic of the rest |
-| `detector_hysteresis_mismatch_cold` | `detector.hyst_mv` | tt | ≥ 30 mV | 98.23 to 117.6 (30 samples) | 68.23 mV | extracted detector, schematic of the rest |
-| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5814 to 0.6115 (30 samples) | 0.0385 V | extracted detector, schematic of the rest |
-| `detector_hysteresis_mismatch_hot` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 89.14 to 110.2 (30 samples) | 59.14 mV | extracted detector, schematic of the rest |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4586 at 0 C, 0.6028 at 70 C | 0.008583 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4923 at 0 C, 0.6001 at 70 C | 0.04234 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5371 at 0 C, 0.5875 at 70 C | 0.06254 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast` | `detector.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7087 | -0.05871 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_ss_cold_0c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.543 | 0.09301 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_ss_cold_70c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5566 | 0.09341 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_tt_0c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6094 | 0.04056 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_tt_70c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6421 | 0.007894 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_ff_hot_0c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6424 | 0.007586 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_ff_hot_70c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7096 | -0.05955 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_mismatch_ff_hot_0c` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.5005 (30 samples) | 0.0197 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_fast_mismatch` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6997 to 0.7192 (30 samples) | -0.06919 V | extracted detector, schematic of the rest |
-| `detector_trip_rise_chain_mismatch` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6068 to 0.6247 (10 samples) | 0.02529 V | extracted detector, sbi_ring, schematic of the rest |
-| `rail_load_detector_ss_cold` | `detector.idd_na` | ss_cold | ≤ 0.01 nA | 0.005794 | 0.004206 nA | extracted detector, schematic of the rest |
-| `rail_load_detector_tt` | `detector.idd_na` | tt | ≤ 0.37 nA | 0.08914 | 0.2809 nA | extracted detector, schematic of the rest |
-| `rail_load_detector_ff_hot` | `detector.idd_na` | ff_hot | ≤ 5.6 nA | 2.75 | 2.85 nA | extracted detector, schematic of the rest |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 2 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 150.9 | 130.9 mV | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 142.8 | 122.8 mV | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 155.3 | 135.3 mV | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 51.37 | 41.37 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 45.84 | 35.84 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 24.74 | 14.74 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.194 | 29.81 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 0.782 | 29.22 | extracted detector, sbi_ring, schematic of the rest |
-| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.6563 | 29.34 | extracted detector, sbi_ring, schematic of the rest |
-| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 4.73 | 95.27 nA | extracted detector, sbi_ring, schematic of the rest |
-| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.2377 | 99.76 nA | extracted detector, sbi_ring, schematic of the rest |
-| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 339.8 | -239.8 nA | extracted detector, sbi_ring, schematic of the rest |
-| `pump_settle_200mv_mismatch_ff_hot` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 0.9359 to 0.9957 (10 samples) | 0.1859 V | extracted detector, sbi_ring, schematic of the rest |
-| `model_fit_pump` | `model.fit_pump_error_pct` | tt | ≤ 1 % | 0 | 1 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_fit_pump` | `model.fit_pump_error_pct` | ss_cold | ≤ 1 % | 0 | 1 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_fit_pump` | `model.fit_pump_error_pct` | ff_hot | ≤ 1 % | 0 | 1 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_agreement_corners` | `model.rail_error_pct` | ss_cold | ≤ 10 % | 1.878 | 8.122 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_agreement_corners` | `model.rail_error_pct` | ff_hot | ≤ 10 % | 0.5843 | 9.416 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_rise_5pf` | `model.rise_error_5pf_pct` | tt | ≤ 10 % | 4.35 | 5.65 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_rise_5pf` | `model.rise_error_5pf_pct` | ss_cold | ≤ 10 % | 3.174 | 6.826 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_rise_5pf` | `model.rise_error_5pf_pct` | ff_hot | ≤ 10 % | 5.845 | 4.155 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_rise_50pf` | `model.rise_error_50pf_pct` | tt | ≤ 10 % | 1.776 | 8.224 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_rise_50pf` | `model.rise_error_50pf_pct` | ss_cold | ≤ 10 % | 2.412 | 7.588 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_rise_50pf` | `model.rise_error_50pf_pct` | ff_hot | ≤ 10 % | 2.803 | 7.197 % | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_settle_200mv` | `model.rail_model_settled_v` | tt | ≥ 0.75 V | 1.106 | 0.3562 V | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_settle_200mv` | `model.rail_model_settled_v` | ss_cold | ≥ 0.75 V | 1.06 | 0.3098 V | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `model_settle_200mv` | `model.rail_model_settled_v` | ff_hot | ≥ 0.75 V | 0.9972 | 0.2472 V | model, fitted from extracted detector, sbi_ring, schematic of the rest |
-| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | tt | ≥ 60 % | 69.35 at 0 C, 21.76 at 70 C | -38.24 % | extracted detector, schematic of the rest |
-| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 0 at 0 C, 0 at 70 C | -60 % | extracted detector, schematic of the rest |
-| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 68.61 at 0 C, 0 at 70 C | -60 % | extracted detector, schematic of the rest |
-| `ring_low_swing_80mv` | `ring_low.swing_pct` | tt | ≥ 60 % | 96.84 at 0 C, 90.54 at 70 C | 30.54 % | extracted detector, schematic of the rest |
-| `ring_low_swing_80mv` | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 73.46 at 0 C, 82.38 at 70 C | 13.46 % | extracted detector, schematic of the rest |
-| `ring_low_swing_80mv` | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 96.88 at 0 C, 79.31 at 70 C | 19.31 % | extracted detector, schematic of the rest |
-| `ring_low_startup` | `ready_low.ready` | tt | ≥ 1 | 1 | 0 | extracted detector, schematic of the rest |
-| `ring_low_startup` | `ready_low.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted detector, schematic of the rest |
-| `ring_low_startup` | `ready_low.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted detector, schematic of the rest |
-| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | tt | ≤ 300 | 29 | 271 | extracted detector, schematic of the rest |
-| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ss_cold | ≤ 300 | 36 | 264 | extracted detector, schematic of the rest |
-| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ff_hot | ≤ 300 | 34 | 266 | extracted detector, schematic of the rest |
-| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | tt | ≥ 60 % | 95.49 at 0 C, 87.59 at 70 C | 27.59 % | extracted sbi_ring, schematic of the rest |
-| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ss_cold | ≥ 60 % | 77.78 at 0 C, 80.99 at 70 C | 17.78 % | extracted sbi_ring, schematic of the rest |
-| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ff_hot | ≥ 60 % | 94.03 at 0 C, 71.85 at 70 C | 11.85 % | extracted sbi_ring, schematic of the rest |
-| `trip_rise_fast_tt_0c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6094 | 0.04056 V | extracted detector, schematic of the rest |
-| `trip_rise_fast_tt_70c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6421 | 0.007894 V | extracted detector, schematic of the rest |
-| `trip_rise_fast_ss_cold_0c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.543 | 0.09301 V | extracted detector, schematic of the rest |
-| `trip_rise_fast_ss_cold_70c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5566 | 0.09341 V | extracted detector, schematic of the rest |
-| `trip_rise_fast_ff_hot_0c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6424 | 0.007586 V | extracted detector, schematic of the rest |
-| `trip_rise_fast_ff_hot_70c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7096 | -0.05955 V | extracted detector, schematic of the rest |
+| `ready_holds` | `ready.ready_held` | tt | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_holds` | `ready.ready_held` | ss_cold | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_holds` | `ready.ready_held` | ff_hot | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_300mv` | `ready.ready` | tt | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_300mv` | `ready.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_300mv` | `ready.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | tt | ≤ 300 | 25 | 275 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ss_cold | ≤ 300 | 40 | 260 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_within_300_periods_300mv` | `ready.ready_periods` | ff_hot | ≤ 300 | 24 | 276 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.5553 at 0 C, 0.6142 at 70 C | 0.03577 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5125 at 0 C, 0.5318 at 70 C | 0.06252 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise_chain_300mv` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5847 at 0 C, 0.6746 at 70 C | -0.02462 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_share_low_rail` | `ready.ready_share_low_rail` | tt | ≤ 0.5 | 0.1522 at 0 C, 0.2137 at 70 C | 0.2863 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_share_low_rail` | `ready.ready_share_low_rail` | ss_cold | ≤ 0.5 | 0.08401 at 0 C, 0.1246 at 70 C | 0.3754 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_share_low_rail` | `ready.ready_share_low_rail` | ff_hot | ≤ 0.5 | 0.2466 at 0 C, 0.3841 at 70 C | 0.1159 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | tt | ≤ 0.5 | 0.1329 at 0 C, 0.178 at 70 C | 0.322 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | ss_cold | ≤ 0.5 | 0.09611 at 0 C, 0.1166 at 70 C | 0.3834 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ready_share_low_rail_300mv` | `ready.ready_share_low_rail` | ff_hot | ≤ 0.5 | 0.1854 at 0 C, 0.2646 at 70 C | 0.2354 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_180mv` | `ready.ready` | tt | ≥ 1 | 1 at 0 C, 1 at 70 C | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_180mv` | `ready.ready` | ss_cold | ≥ 1 | 1 at 0 C, 1 at 70 C | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `startup_180mv` | `ready.ready` | ff_hot | ≥ 1 | 1 at 0 C, 1 at 70 C | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_200mv` | `ready.vddr_ripple_pct` | tt | ≤ 3 % | 0.5799 | 2.42 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_200mv` | `ready.vddr_ripple_pct` | ss_cold | ≤ 3 % | 0.8051 | 2.195 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_200mv` | `ready.vddr_ripple_pct` | ff_hot | ≤ 3 % | 0.482 | 2.518 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_80mv` | `ring80.vddr_ripple_pct` | tt | ≤ 3 % | 0.6084 at 0 C, 0.2726 at 70 C | 2.392 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_80mv` | `ring80.vddr_ripple_pct` | ss_cold | ≤ 3 % | 1.714 at 0 C, 0.7761 at 70 C | 1.286 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_80mv` | `ring80.vddr_ripple_pct` | ff_hot | ≤ 3 % | 0.003125 at 0 C, 0.002149 at 70 C | 2.997 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_80mv_mismatch_ss_cold` | `ring80.vddr_ripple_pct` | ss_cold | ≤ 3 % | 0.9425 to 2.301 (30 samples) | 0.6989 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `vddr_ripple_80mv_mismatch_ff_hot` | `ring80.vddr_ripple_pct` | ff_hot | ≤ 3 % | 0.003811 to 0.02102 (30 samples) | 2.979 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_300mv` | `settle.rail_v` | tt | ≥ 0.75 V | 1.728 | 0.978 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_300mv` | `settle.rail_v` | ss_cold | ≥ 0.75 V | 1.573 | 0.8226 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_300mv` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.678 | 0.9284 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_swing_80mv_mismatch_ss_cold` | `ring80.swing_pct` | ss_cold | ≥ 60 % | 71.83 to 79.47 (30 samples) | 11.83 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_swing_80mv_mismatch_ff_hot` | `ring80.swing_pct` | ff_hot | ≥ 60 % | 65.9 to 73.56 (30 samples) | 5.901 % | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `detector_trip_rise_mismatch_cold` | `detector.trip_rise_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.4991 (30 samples) | 0.0197 V | extracted detector |
+| `detector_hysteresis_mismatch_cold` | `detector.hyst_mv` | tt | ≥ 30 mV | 98.23 to 117.6 (30 samples) | 68.23 mV | extracted detector |
+| `detector_trip_rise_mismatch_hot` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5814 to 0.6115 (30 samples) | 0.0385 V | extracted detector |
+| `detector_hysteresis_mismatch_hot` | `detector.hyst_mv` | ff_hot | ≥ 30 mV | 89.14 to 110.2 (30 samples) | 59.14 mV | extracted detector |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.4586 at 0 C, 0.6028 at 70 C | 0.008583 V | extracted detector |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.4923 at 0 C, 0.6001 at 70 C | 0.04234 V | extracted detector |
+| `detector_trip_rise_pump_slope` | `detector.trip_rise_pump_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.5371 at 0 C, 0.5875 at 70 C | 0.06254 V | extracted detector |
+| `detector_trip_rise_fast` | `detector.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7087 | -0.05871 V | extracted detector |
+| `detector_trip_rise_fast_ss_cold_0c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.543 | 0.09301 V | extracted detector |
+| `detector_trip_rise_fast_ss_cold_70c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5566 | 0.09341 V | extracted detector |
+| `detector_trip_rise_fast_tt_0c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6094 | 0.04056 V | extracted detector |
+| `detector_trip_rise_fast_tt_70c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6421 | 0.007894 V | extracted detector |
+| `detector_trip_rise_fast_ff_hot_0c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6424 | 0.007586 V | extracted detector |
+| `detector_trip_rise_fast_ff_hot_70c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7096 | -0.05955 V | extracted detector |
+| `detector_trip_rise_mismatch_ff_hot_0c` | `detector.trip_rise_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.4697 to 0.5005 (30 samples) | 0.0197 V | extracted detector |
+| `detector_trip_rise_fast_mismatch` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6997 to 0.7192 (30 samples) | -0.06919 V | extracted detector |
+| `detector_trip_rise_chain_mismatch` | `ready.rail_at_ready_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6044 to 0.6255 (10 samples) | 0.02451 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `rail_load_detector_ss_cold` | `detector.idd_na` | ss_cold | ≤ 0.01 nA | 0.005794 | 0.004206 nA | extracted detector |
+| `rail_load_detector_tt` | `detector.idd_na` | tt | ≤ 0.37 nA | 0.08914 | 0.2809 nA | extracted detector |
+| `rail_load_detector_ff_hot` | `detector.idd_na` | ff_hot | ≤ 5.6 nA | 2.75 | 2.85 nA | extracted detector |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | tt | ≥ 2 | 2 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ss_cold | ≥ 2 | 2 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_second_cycle` | `hiccup.ready_cycles` | ff_hot | ≥ 2 | 2 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | tt | ≤ 0 | 0 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ss_cold | ≤ 0 | 0 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_ready_low_rail` | `hiccup.ready_low_rail` | ff_hot | ≤ 0 | 0 | 0 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | tt | ≥ 20 mV | 147.3 | 127.3 mV | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ss_cold | ≥ 20 mV | 144.3 | 124.3 mV | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_dip_margin` | `hiccup.hyst_margin_mv` | ff_hot | ≥ 20 mV | 152 | 132 mV | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | tt | ≥ 10 | 48.53 | 38.53 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ss_cold | ≥ 10 | 40.68 | 30.68 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_ready_hold` | `hiccup.ready_hold_periods` | ff_hot | ≥ 10 | 23.91 | 13.91 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_restart` | `hiccup.restart_periods` | tt | ≤ 30 | 0.08232 | 29.92 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_restart` | `hiccup.restart_periods` | ss_cold | ≤ 30 | 1.286 | 28.71 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `hiccup_restart` | `hiccup.restart_periods` | ff_hot | ≤ 30 | 0.5845 | 29.42 | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `park_current` (stretch) | `park.iin_park_na` | tt | ≤ 100 nA | 4.884 | 95.12 nA | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `park_current` (stretch) | `park.iin_park_na` | ss_cold | ≤ 100 nA | 0.3108 | 99.69 nA | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `park_current` (stretch) | `park.iin_park_na` | ff_hot | ≤ 100 nA | 251.8 | -151.8 nA | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `pump_settle_200mv_mismatch_ff_hot` | `settle.rail_v` | ff_hot | ≥ 0.75 V | 1.012 to 1.043 (10 samples) | 0.2616 V | extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_fit_pump` | `model.fit_pump_error_pct` | tt | ≤ 1 % | 0 | 1 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_fit_pump` | `model.fit_pump_error_pct` | ss_cold | ≤ 1 % | 0 | 1 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_fit_pump` | `model.fit_pump_error_pct` | ff_hot | ≤ 1 % | 0 | 1 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_agreement_corners` | `model.rail_error_pct` | ss_cold | ≤ 10 % | 2.2 | 7.8 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_agreement_corners` | `model.rail_error_pct` | ff_hot | ≤ 10 % | 0.2352 | 9.765 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_rise_5pf` | `model.rise_error_5pf_pct` | tt | ≤ 10 % | 6.102 | 3.898 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_rise_5pf` | `model.rise_error_5pf_pct` | ss_cold | ≤ 10 % | 3.064 | 6.936 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_rise_5pf` | `model.rise_error_5pf_pct` | ff_hot | ≤ 10 % | 6.075 | 3.925 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_rise_50pf` | `model.rise_error_50pf_pct` | tt | ≤ 10 % | 3.449 | 6.551 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_rise_50pf` | `model.rise_error_50pf_pct` | ss_cold | ≤ 10 % | 3.106 | 6.894 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_rise_50pf` | `model.rise_error_50pf_pct` | ff_hot | ≤ 10 % | 2.762 | 7.238 % | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_settle_200mv` | `model.rail_model_settled_v` | tt | ≥ 0.75 V | 1.122 | 0.372 V | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_settle_200mv` | `model.rail_model_settled_v` | ss_cold | ≥ 0.75 V | 1.087 | 0.3367 V | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `model_settle_200mv` | `model.rail_model_settled_v` | ff_hot | ≥ 0.75 V | 1.034 | 0.2841 V | model, fitted from extracted clock_buffer, detector, header, pump, sbi_ring, stop_gate |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | tt | ≥ 60 % | 67.78 at 0 C, 15.21 at 70 C | -44.79 % | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 0 at 0 C, 0 at 70 C | -60 % | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_swing_50mv` (stretch) | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 68.15 at 0 C, 0 at 70 C | -60 % | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | tt | ≥ 60 % | 96.7 at 0 C, 90.27 at 70 C | 30.27 % | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | ss_cold | ≥ 60 % | 71.52 at 0 C, 81.92 at 70 C | 11.52 % | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_swing_80mv` | `ring_low.swing_pct` | ff_hot | ≥ 60 % | 96.59 at 0 C, 78.78 at 70 C | 18.78 % | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_startup` | `ready_low.ready` | tt | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_startup` | `ready_low.ready` | ss_cold | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_startup` | `ready_low.ready` | ff_hot | ≥ 1 | 1 | 0 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | tt | ≤ 300 | 27 | 273 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ss_cold | ≤ 300 | 29 | 271 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_low_ready_within_300_periods` | `ready_low.ready_periods` | ff_hot | ≤ 300 | 31 | 269 | extracted clock_buffer, detector, header, pump, stop_gate, schematic of sbi_ring_low |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | tt | ≥ 60 % | 95.4 at 0 C, 87.26 at 70 C | 27.26 % | extracted sbi_ring |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ss_cold | ≥ 60 % | 75.87 at 0 C, 80.05 at 70 C | 15.87 % | extracted sbi_ring |
+| `ring_alone_swing_80mv` | `ring_alone.swing_pct` | ff_hot | ≥ 60 % | 93.84 at 0 C, 71.32 at 70 C | 11.32 % | extracted sbi_ring |
+| `trip_rise_fast_tt_0c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6094 | 0.04056 V | extracted detector |
+| `trip_rise_fast_tt_70c` | `detector_alone.trip_rise_fast_v` | tt | ≥ 0.45 and ≤ 0.65 V | 0.6421 | 0.007894 V | extracted detector |
+| `trip_rise_fast_ss_cold_0c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.543 | 0.09301 V | extracted detector |
+| `trip_rise_fast_ss_cold_70c` | `detector_alone.trip_rise_fast_v` | ss_cold | ≥ 0.45 and ≤ 0.65 V | 0.5566 | 0.09341 V | extracted detector |
+| `trip_rise_fast_ff_hot_0c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.6424 | 0.007586 V | extracted detector |
+| `trip_rise_fast_ff_hot_70c` | `detector_alone.trip_rise_fast_v` | ff_hot | ≥ 0.45 and ≤ 0.65 V | 0.7096 | -0.05955 V | extracted detector |
+| `rail_open_tt` | `pump_alone.rail_open_v` | tt | ≥ 0.95 V | 1.156 | 0.2065 V | extracted pump |
+| `rail_open_ss_cold` | `pump_alone.rail_open_v` | ss_cold | ≥ 0.95 V | 1.164 | 0.2138 V | extracted pump |
+| `rail_open_ff_hot` | `pump_alone.rail_open_v` | ff_hot | ≥ 0.95 V | 1.135 | 0.1851 V | extracted pump |
+| `edge_200mv_tt` | `buffer_alone.edge_pct` | tt | ≤ 10 % | 2.224 | 7.776 % | extracted clock_buffer |
+| `edge_200mv_ss_cold` | `buffer_alone.edge_pct` | ss_cold | ≤ 10 % | 3.062 | 6.938 % | extracted clock_buffer |
+| `edge_200mv_ff_hot` | `buffer_alone.edge_pct` | ff_hot | ≤ 10 % | 4.614 | 5.386 % | extracted clock_buffer |
+| `drop_80mv` | `header_alone.drop_pct` | tt | ≤ 3 % | 0.9298 | 2.07 % | extracted header |
+| `drop_80mv` | `header_alone.drop_pct` | ss_cold | ≤ 3 % | 2.515 | 0.4854 % | extracted header |
+| `drop_80mv` | `header_alone.drop_pct` | ff_hot | ≤ 3 % | 0.8213 | 2.179 % | extracted header |
+| `drop_80mv_0c_70c` | `header_alone.drop_pct` | tt | ≤ 3 % | 0.8206 at 0 C, 1.284 at 70 C | 1.716 % | extracted header |
+| `drop_80mv_0c_70c` | `header_alone.drop_pct` | ss_cold | ≤ 3 % | 2.515 at 0 C, 2.668 at 70 C | 0.3317 % | extracted header |
+| `drop_80mv_0c_70c` | `header_alone.drop_pct` | ff_hot | ≤ 3 % | 0.3663 at 0 C, 0.8213 at 70 C | 2.179 % | extracted header |
+| `g_peak_200mv_step` | `stop_gate_alone.g_peak_mv` | tt | ≤ 30 mV | 5.899 | 24.1 mV | extracted stop_gate |
+| `g_peak_200mv_step` | `stop_gate_alone.g_peak_mv` | ss_cold | ≤ 30 mV | 2.666 | 27.33 mV | extracted stop_gate |
+| `g_peak_200mv_step` | `stop_gate_alone.g_peak_mv` | ff_hot | ≤ 30 mV | 22.49 | 7.512 mV | extracted stop_gate |
+| `g_peak_200mv_step_0c_70c` | `stop_gate_alone.g_peak_mv` | tt | ≤ 30 mV | 4.089 at 0 C, 11.43 at 70 C | 18.57 mV | extracted stop_gate |
+| `g_peak_200mv_step_0c_70c` | `stop_gate_alone.g_peak_mv` | ss_cold | ≤ 30 mV | 2.666 at 0 C, 5.906 at 70 C | 24.09 mV | extracted stop_gate |
+| `g_peak_200mv_step_0c_70c` | `stop_gate_alone.g_peak_mv` | ff_hot | ≤ 30 mV | 7.467 at 0 C, 22.49 at 70 C | 7.512 mV | extracted stop_gate |
 
 The CI run ended SIGNOFF OPEN for `ticstart` and `detector`, because their open items are on `signoff/pending`. Among them are the rows with a negative margin above, all at ff_hot, 70 C: `detector_trip_rise_fast`, `detector_trip_rise_fast_ff_hot_70c`, `detector_trip_rise_fast_mismatch`, `detector_trip_rise_chain_300mv` and the detector's own `trip_rise_fast_ff_hot_70c`, recorded as out of reach after attempts 5 to 7 (`doc/attempts/`), and the stretch rows `park_current` and `ring_low_swing_50mv`. The drawn ring and the drawn detector passed with zero Magic and KLayout DRC errors and an LVS match.
 
@@ -325,18 +354,18 @@ The detector has no self-biased reference and no loop: the references are nfets 
 
 ### Extraction of each drawn block
 
-Each drawn block's own row, on its own bench, extracted (`signoff run signoff/BLOCK.toml`) against its schematic (`signoff sim signoff/BLOCK.toml BENCH --schematic --corner CORNER`), at the corner and temperature where the extracted block is nearest its limit. The schematic is the block's device netlist with the well diodes of its drawing beside it, so the difference is what Magic's wiring capacitance and the drawn devices add.
+Each drawn block's own row, on its own bench, extracted (`signoff run signoff/BLOCK.toml`, CI run of 303cd1f) against its schematic (`signoff sim signoff/BLOCK.toml BENCH --schematic --corner CORNER`, run on the same circuits outside CI), at the corner and temperature where the extracted block is nearest its limit. The schematic is the block's device netlist with the well diodes of its drawing beside it, so the difference is what Magic's wiring capacitance and the drawn devices add.
 
 | Block | Row and limit | Worst case | Extracted | Schematic | Extraction share |
 |---|---|---|---|---|---|
-| Ring | `ring_alone_swing_80mv`, at least 60 % | ff_hot, 70 C | 71.32 % | RING_SCHEM | RING_SHARE |
+| Ring | `ring_alone_swing_80mv`, at least 60 % | ff_hot, 70 C | 71.32 % | 72.21 % | -0.89 points |
 | Detector | `trip_rise_fast_ff_hot_70c`, 0.45 to 0.65 V | ff_hot, 70 C, 25.6 V/ms | 0.710 V | 0.681 V | +28 mV (commit 64c00c7) |
 | Pump | `rail_open_ff_hot`, at least 0.95 V | ff_hot, 70 C | 1.1351 V | 1.1377 V | -2.6 mV |
 | Clock buffer | `edge_200mv_ff_hot`, at most 10 % | ff_hot, 70 C | 4.61 % | 4.40 % | +0.21 points |
 | Header | `drop_80mv_0c_70c`, at most 3 % | ss_cold, 70 C | 2.668 % | 2.659 % | +0.009 points |
 | Stop gate | `g_peak_200mv_step`, at most 30 mV | ff_hot, 70 C | 22.49 mV | 23.57 mV | -1.08 mV |
 
-For the pump, buffer, header and stop gate, extraction moves the block's own row by less than a tenth of its margin. The ring's and the detector's shares are in their own budgets above. In the whole chain the drawn pump, buffer, header and stop gate move the figures by little more: `pump_settle_200mv` at ff_hot reads PUMP_SETTLE_CI V with all six blocks extracted against 0.991 V with only the ring and detector extracted and the rest as schematics with estimated wire loads (CI runs of this page and of commit 31be2ba), though the buffer also changed in between.
+For the pump, buffer, header and stop gate, extraction moves the block's own row by less than a tenth of its margin. The ring's and the detector's shares are in their own budgets above. In the whole chain the figures moved more between the two CI runs, but mostly through the buffer's redesign: `pump_settle_200mv` at ff_hot reads 1.032 V with all six blocks extracted and the new buffer (CI run of 303cd1f) against 0.991 V with only the ring and detector extracted and the first buffer (CI run of 31be2ba), and the buffer alone gives the chain's clock 95.7 % of VDDR at ff_hot, 200 mV, in `ready`.
 
 ## Plots
 
