@@ -155,18 +155,18 @@ The row at ff_hot, 70 C misses for the reason of `detector_trip_rise_fast` and i
 
 `ticstart_low` is the same chain with a second ring, `sbi_ring_low`, tuned for inputs under 80 mV. At 50 mV and 70 C a plain inverter's peak gain is near one, and the first ring stops there at tt. The low-input stage uses longer channels (nfet 40/1.25, pfet 18/3.5), which cut DIBL and strengthen the body's pull that the self-bias wells feed back, so the stage's gain at its switching point at tt 70 C, 50 mV, is 1.25 against 1.07. Length costs speed at 200 mV, and at ff 70 C READY only rises and holds while the ring's period stays under about 21 us, because the pump must feed the detector's own current near its trip and then the charge of G. The lengths are set by that limit: the ring runs at 18.5 us there, against about 8 us for the drawn ring. `doc/failures.md` has the longer stages that were tried. The ring is not drawn, so its schematic carries well diodes and wire loads estimated from a 17 um stage.
 
-The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0`, one run per bench and corner, on the schematic of every block, on commit 88edd2d (with the clock buffer's series-pair PMOS).
+The figures come from the CI run of 303cd1f, with the low-input ring as its schematic and every other block extracted from its drawing.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 69.35, 21.72 % | stopped, stopped | 68.62 %, stopped |
-| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.84, 90.53 % | 73.46, 82.39 % | 96.88, 79.31 % |
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch, aim 60 %) | 67.78, 15.21 % | stopped, stopped | 68.15 %, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`, at least 60 %) | 96.70, 90.27 % | 71.52, 81.92 % | 96.59, 78.78 % |
 | READY after a 200 mV step (`ring_low_startup`) | 1 | 1 | 1 |
-| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 30 | 37 | 38 |
-| RAIL at READY, READY held until the ring stops (printed, no row) | 0.579 V, 1 | 0.515 V, 1 | 0.623 V, 1 |
-| Ring period at 200 mV (period probe of `ready_low`) | 180 us | 2.87 ms | 20.1 us |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`, at most 300) | 27 | 29 | 31 |
+| RAIL at READY, READY held until the ring stops (printed, no row) | 0.546 V, 1 | 0.494 V, 1 | 0.614 V, 1 |
+| Ring period at 200 mV (period probe of `ready_low`) | 163 us | 2.91 ms | 16.9 us |
 
-For comparison, the first ring in `ring80` at 50 mV swings 52 % at tt, 27 C and stops at ss_cold, 0 C and ff_hot, 70 C (`make plot-runs`). At 50 mV the low-input ring does not run at ss_cold, nor at ff_hot 70 C, and swings only 21.7 % at tt 70 C, so the 50 mV row misses its aim there. Under mismatch at 80 mV, ten fixed-seed samples held 69.8 to 75.5 % at ss_cold, 0 C and 77.6 to 80.0 % at ff_hot, 70 C (a private configuration under `build/`, before the buffer change). The ring is not drawn, and its swing at 80 mV is judged on its schematic only.
+For comparison, the first ring in `ring80` at 50 mV swings 52 % at tt, 27 C and stops at ss_cold, 0 C and ff_hot, 70 C (`make plot-runs`). At 50 mV the low-input ring does not run at ss_cold, nor at ff_hot 70 C, and swings only 15.2 % at tt 70 C (21.7 % before the buffer change, whose first stage loads the ring a little more), so the 50 mV row misses its aim there. Under mismatch at 80 mV, ten fixed-seed samples held 69.8 to 75.5 % at ss_cold, 0 C and 77.6 to 80.0 % at ff_hot, 70 C (a private configuration under `build/`, before the buffer change). The ring is not drawn, and its swing at 80 mV is judged on its schematic only.
 
 ## Benches
 
@@ -213,7 +213,7 @@ On a clean clone of commit 303cd1f with an empty HOME, `.ci/run` took 25 min 9 s
 
 k_drop is where the old single Thevenin source went wrong. At tt the pump passes 1.64 nA into RAIL held at 0.3 V, half of what its resistance at a small drop would give, because each stage's switches pass less per volt as their drop grows. The inner nodes hold the other part: on 5 pF the flying capacitors take up a charge comparable to the rail's own before RAIL gets far. Three more candidates were looked at and left out. The ring starts at once: in the 5 pF chain of the record runs its first edge comes 0.06, 0.6 and 0 periods after the step (tt, ss_cold, ff_hot), its first two periods are 25 % short to 7 % long, and from the third on it runs within 1 % of its settled period. The clock's swing and its overlap are already inside gain and the stage resistance, since the pump runs are clocked through the real buffer. The header drops less than 1 mV from the second period on while RAIL rises, which moves the ring's frequency by under 3 %.
 
-Every parameter is a module parameter, and the `model` bench fits them afresh at each corner from block runs on transistors at that corner (the drawn ring extracted, the rest schematic), in a pool of three ngspice processes:
+Every parameter is a module parameter, and the `model` bench fits them afresh at each corner from block runs on transistors at that corner (every drawn block extracted), in a pool of three ngspice processes:
 
 | Run | Circuit and stimulus | Gives |
 |---|---|---|
@@ -231,36 +231,36 @@ The model is then run to its settled rail with 5 pF (`rail_model_settled_v`), wh
 
 The configuration's `[spice] osdi` key puts the compiled model into signoff's start-up file, which every ngspice run of the configuration reads, the model bench's own decks included. A `.spiceinit` in the bench's run folder would hide that file, so the bench stops with an error if it finds one.
 
-The figures below come from `make record` on commit 31be2ba, with the drawn detector extracted in every run that holds it (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV; the ring extracted, the rest schematic, the model fitted at that corner). The level in parentheses is the one that sets the rise figure.
+The figures below come from `make record` on commit 303cd1f, with every block of the chain extracted (`signoff sim signoff/ticstart.toml model` at each corner, 200 mV, the model fitted at that corner). The level in parentheses is the one that sets the rise figure.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Rail 200 periods after the step, transistors (V) | 1.098 | 0.9349 | 0.9781 |
-| Rail 200 periods after the step, model (V) | 1.096 | 0.9174 | 0.9838 |
-| Model against transistors (`rail_error_pct`, %) | 0.12 | 1.88 | 0.58 |
-| Rise on 5 pF, worst time error (`rise_error_5pf_pct`, %) | 4.35 (0.60 V) | 3.17 (0.75 V) | 5.85 (0.65 V) |
-| Rise on 50 pF, worst time error (`rise_error_50pf_pct`, %) | 1.78 (0.30 V) | 2.41 (0.40 V) | 2.80 (0.75 V) |
-| 50 pF: time to 0.75 V, transistors (ms) | 30.15 | 829.1 | 3.004 |
-| 50 pF: time to 0.75 V, model (ms) | 29.83 | 839.3 | 2.92 |
-| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.106 | 1.060 | 0.997 |
+| Rail 200 periods after the step, transistors (V) | 1.115 | 1.014 | 1.024 |
+| Rail 200 periods after the step, model (V) | 1.115 | 0.9921 | 1.026 |
+| Model against transistors (`rail_error_pct`, %) | 0.05 | 2.20 | 0.24 |
+| Rise on 5 pF, worst time error (`rise_error_5pf_pct`, %) | 6.10 (0.60 V) | 3.06 (0.75 V) | 6.08 (0.65 V) |
+| Rise on 50 pF, worst time error (`rise_error_50pf_pct`, %) | 3.45 (0.30 V) | 3.11 (0.30 V) | 2.76 (0.75 V) |
+| 50 pF: time to 0.75 V, transistors (ms) | 27.39 | 618.1 | 2.526 |
+| 50 pF: time to 0.75 V, model (ms) | 26.75 | 612.6 | 2.457 |
+| Model's settled rail, 5 pF (`rail_model_settled_v`, V) | 1.122 | 1.087 | 1.034 |
 | Model's rail with VIN held at 0 (`rail_model_zero_input_mv`, mV) | 0 | 0 | 0 |
-| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 523.4 | 14664 | 51.56 |
-| 1 nF record: settled rail (`record_rail_v`, V) | 1.106 | 1.060 | 0.997 |
-| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.15 | 0.17 | 0.16 |
-| Transistor CPU, 200 periods on 5 pF (`chain_cpu_s`, s) | 58.1 | 64.4 | 55.3 |
-| Transistor CPU, 50 pF to 0.75 V (`store_cpu_s`, s) | 52.0 | 86.2 | 58.8 |
-| CPU of all the bench's ngspice runs (`bench_cpu_s`, s) | 179.4 | 226.1 | 182.3 |
-| Open-circuit rail, fitted (`model_voc_v`, V) | 1.134 | 1.138 | 1.056 |
-| Output resistance at a small drop, fitted (`model_rout_gohm`, Gohm) | 0.253 | 10.7 | 0.0188 |
-| Growth of the resistance with the drop (`k_drop`, 1/V) | 1.20 | 0.25 | 1.63 |
-| Pump capacitance, each inner node and RAIL (`c_inner`, `c_pump`, pF) | 3.31, 3.41 | 1.91, 4.99 | 3.76, 2.54 |
-| Rail loads' capacitance (`c_load`, pF) | 0.75 | 0.76 | 0.69 |
-| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.53 | 0.662 | 127 |
-| Worst ring-fit error over the seven levels (%) | 2.4 | 3.6 | 1.2 |
-| Worst ladder-fit error, share of the settled rail (%) | 3.4 | 1.4 | 5.6 |
+| 1 nF record: time to 0.75 V (`record_t075_ms`, ms) | 467.2 | 10552 | 43.21 |
+| 1 nF record: settled rail (`record_rail_v`, V) | 1.122 | 1.087 | 1.034 |
+| Model CPU, 1 nF record (`record_cpu_s`, s) | 0.17 | 0.19 | 0.20 |
+| Transistor CPU, 200 periods on 5 pF (`chain_cpu_s`, s) | 72.0 | 62.9 | 52.8 |
+| Transistor CPU, 50 pF to 0.75 V (`store_cpu_s`, s) | 70.9 | 101.9 | 74.5 |
+| CPU of all the bench's ngspice runs (`bench_cpu_s`, s) | 320.3 | 320.7 | 263.7 |
+| Open-circuit rail, fitted (`model_voc_v`, V) | 1.148 | 1.154 | 1.089 |
+| Output resistance at a small drop, fitted (`model_rout_gohm`, Gohm) | 0.235 | 9.21 | 0.0171 |
+| Growth of the resistance with the drop (`k_drop`, 1/V) | 1.14 | 0.04 | 1.53 |
+| Pump capacitance, each inner node and RAIL (`c_inner`, `c_pump`, pF) | 3.70, 3.32 | 2.47, 5.29 | 4.01, 2.57 |
+| Rail loads' capacitance (`c_load`, pF) | 0.77 | 0.78 | 0.71 |
+| Ring frequency at 200 mV, fitted (`f_ref`, kHz) | 9.52 | 0.662 | 126 |
+| Worst ring-fit error over the seven levels (%) | 3.5 | 3.5 | 0.8 |
+| Worst ladder-fit error, share of the settled rail (%) | 3.5 | 0.9 | 5.3 |
 | Worst rail-load fit error from 0.65 V up (%) | 13.3 | 11.9 | 25.2 |
 
-The largest error left is at ff_hot on 5 pF, 5.85 % at 0.65 V, next to the detector's trip (0.62 V there). When READY rises the chain's RAIL dips while the stop gate charges G, and the model's rail loads are smooth and carry no such charge, so the model runs a little ahead from there on. At tt the worst level is 0.60 V (4.35 %), also just past the trip.
+The largest errors left are on 5 pF at tt and ff_hot, 6.10 % at 0.60 V and 6.08 % at 0.65 V, just past the detector's trip (0.55 and 0.62 V there). When READY rises the chain's RAIL dips while the stop gate charges G, and the model's rail loads are smooth and carry no such charge, so the model runs a little ahead from there on. With the first buffer and only the ring and detector extracted (`make record` on commit 31be2ba) the same figures were 4.35 and 5.85 %, and the 1 nF store reached 0.75 V after 523 ms, 14.7 s and 52 ms; the new buffer's fuller clock at ss_cold and ff_hot pumps faster.
 
 With the single Thevenin source of commit 6ca57d1, the same bench read 34.8, 13.6 and 39.8 % on 5 pF and 31.2, 7.2 and 34.7 % on 50 pF (tt, ss_cold and ff_hot, the model early at every level), and its 1 nF store reached 0.75 V after 394 ms, 14.1 s and 39 ms, against 523 ms, 14.7 s and 52 ms now (the record's own runs above). The 50 pF chain adds about one chain run to the bench. Before it, `signoff sim signoff/ticstart.toml model` on commit 616d845 took 172, 189 and 152 s of CPU (user and system, tt, ss_cold and ff_hot). `make record` on c56227e took 766 s for the three corners together, and 302 s of wall time on three cores.
 

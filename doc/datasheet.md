@@ -232,48 +232,48 @@ The power rises steeply with VIN, mostly with the ring's frequency, because it c
 
 ### Start-up at 300 mV
 
-At 300 mV READY rises after 29 (tt, 27 C), 59 (ss_cold, 0 C) and 23 (ff_hot, 70 C) ring periods (`ready_within_300_periods_300mv`). The rows at 0 and 70 C put RAIL at READY at 0.546 and 0.619 V (tt), 0.483 and 0.556 V (ss) and 0.582 and 0.675 V (ff) (`detector_trip_rise_chain_300mv`, CI run of 31be2ba, drawn detector extracted). Only ff at 70 C lies above the trip window: there the pump raises RAIL at about 13 V/ms, and the detector's decision lags its 0.59 V slow trip by about 0.08 V. That row is recorded as out of reach with the detector's fast-ramp rows (see the detector's error budget below).
+At 300 mV READY rises after 25 (tt, 27 C), 40 (ss_cold, 0 C) and 24 (ff_hot, 70 C) ring periods (`ready_within_300_periods_300mv`). The rows at 0 and 70 C put RAIL at READY at 0.555 and 0.614 V (tt), 0.513 and 0.532 V (ss) and 0.585 and 0.675 V (ff) (`detector_trip_rise_chain_300mv`, CI run of 303cd1f, every block extracted). Only ff at 70 C lies above the trip window: there the pump raises RAIL at about 13 V/ms, and the detector's decision lags its 0.59 V slow trip by about 0.08 V. That row is recorded as out of reach with the detector's fast-ramp rows (see the detector's error budget below).
 
 ## Averaged model and the 1 nF record
 
-The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a ladder of five averaged stages, whose lift and resistance follow that frequency, with the flying capacitors' charge on the inner nodes and a resistance that grows with each stage's drop. The `model` bench fits it at each corner from block runs on transistors (the drawn ring extracted, the rest schematic). It then compares it with the stop-open chain on transistors after a 200 mV step, 200 ring periods after the step with 5 pF on RAIL, and along the rise from 0.30 to 0.75 V with 5 pF and with a 50 pF store. The figures below are model figures unless the line says transistors, from `make record` on commit 31be2ba (the `model` bench of `signoff/ticstart.toml` at each corner, with the drawn ring and detector extracted).
+The averaged model (`models/ticstart_avg.va`, described in the README) replaces the ring by its frequency f(VIN, T) and the pump by a ladder of five averaged stages, whose lift and resistance follow that frequency, with the flying capacitors' charge on the inner nodes and a resistance that grows with each stage's drop. The `model` bench fits it at each corner from block runs on transistors (every drawn block extracted). It then compares it with the stop-open chain on transistors after a 200 mV step, 200 ring periods after the step with 5 pF on RAIL, and along the rise from 0.30 to 0.75 V with 5 pF and with a 50 pF store. The figures below are model figures unless the line says transistors, from `make record` on commit 303cd1f (the `model` bench of `signoff/ticstart.toml` at each corner, with every block of the chain extracted).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Ring period at 200 mV, transistors (us) | 105.1 | 1490 | 7.88 |
-| RAIL 200 periods after the step, transistors (V) | 1.098 | 0.935 | 0.978 |
-| RAIL 200 periods after the step, model (V) | 1.096 | 0.917 | 0.984 |
-| Model against transistors (`rail_error_pct`, %) | 0.12 | 1.88 | 0.58 |
-| Worst time to a level of 0.30 to 0.75 V, model against transistors, 5 pF (`rise_error_5pf_pct`, %) | 4.4 | 3.2 | 5.8 |
-| The same with a 50 pF store (`rise_error_50pf_pct`, %) | 1.8 | 2.4 | 2.8 |
-| 50 pF store: time from the step to 0.75 V, transistors (ms) | 30.15 | 829.1 | 3.004 |
-| Fitted open-circuit rail at 200 mV (V) | 1.134 | 1.138 | 1.056 |
-| Fitted output resistance at 200 mV and a small drop (Gohm) | 0.253 | 10.7 | 0.0188 |
-| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.106 | 1.060 | 0.997 |
-| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 523.4 | 14664 | 51.6 |
-| 1 nF store: the same in ring periods (periods) | 4980 | 9840 | 6550 |
-| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.106 | 1.060 | 0.997 |
-| CPU of the model's 1 nF record (s) | 0.15 | 0.17 | 0.16 |
-| CPU of the 200-period transistor run on 5 pF (s) | 58.1 | 64.4 | 55.3 |
-| CPU of the transistor run on 50 pF to 0.75 V (s) | 52.1 | 86.2 | 58.8 |
+| Ring period at 200 mV, transistors (us, period probe of `ready`, CI) | 108.1 | 1630 | 8.40 |
+| RAIL 200 periods after the step, transistors (V) | 1.115 | 1.014 | 1.024 |
+| RAIL 200 periods after the step, model (V) | 1.115 | 0.992 | 1.026 |
+| Model against transistors (`rail_error_pct`, %) | 0.05 | 2.20 | 0.24 |
+| Worst time to a level of 0.30 to 0.75 V, model against transistors, 5 pF (`rise_error_5pf_pct`, %) | 6.1 | 3.1 | 6.1 |
+| The same with a 50 pF store (`rise_error_50pf_pct`, %) | 3.4 | 3.1 | 2.8 |
+| 50 pF store: time from the step to 0.75 V, transistors (ms) | 27.39 | 618.1 | 2.526 |
+| Fitted open-circuit rail at 200 mV (V) | 1.148 | 1.154 | 1.089 |
+| Fitted output resistance at 200 mV and a small drop (Gohm) | 0.235 | 9.21 | 0.0171 |
+| Settled RAIL with the detector and 5 pF (`rail_model_settled_v`, V) | 1.122 | 1.087 | 1.034 |
+| 1 nF store: time from the 200 mV step to 0.75 V (`record_t075_ms`, ms) | 467.2 | 10552 | 43.2 |
+| 1 nF store: the same in ring periods (periods) | 4320 | 6470 | 5140 |
+| 1 nF store: settled RAIL (`record_rail_v`, V) | 1.122 | 1.087 | 1.034 |
+| CPU of the model's 1 nF record (s) | 0.17 | 0.19 | 0.20 |
+| CPU of the 200-period transistor run on 5 pF (s) | 72.0 | 62.9 | 52.8 |
+| CPU of the transistor run on 50 pF to 0.75 V (s) | 70.9 | 101.9 | 74.5 |
 
 The locked row `model_agreement` holds the typical corner to 10 %, and the project's `model_agreement_corners` holds ss_cold and ff_hot to the same limit. `model_rise_5pf` and `model_rise_50pf` hold both rise figures to 10 % at every corner. The model's own settled rail (`model_settle_200mv`, at least 0.75 V at every corner) comes from the fitted pump and rail loads alone, so a pump fault moves it (the planted `pump_clock_phase` fault in `signoff/ticstart.toml`).
 
-The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.8 % of the chain's time at every corner. With 1 nF the chain would need 5000 to 9860 ring periods to reach 0.75 V. On transistors that record would cost about 0.36 s of CPU a period at tt (75.1 s for 210 periods), about 30 minutes, against 0.26 s for the model. At ss_cold the store reaches 0.75 V only after 14.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
+The 50 pF store is the closest transistor check of the 1 nF record. There the pump's resistance sets the rise, as it does with 1 nF, and the model reaches 0.75 V within 2.8 % of the chain's time at every corner (2.3, 0.9 and 2.8 % at tt, ss_cold and ff_hot). With 1 nF the chain would need 4300 to 6500 ring periods to reach 0.75 V. On transistors that record would cost about 0.34 s of CPU a period at tt (72.0 s for 210 periods, one thread), about 25 minutes, against 0.17 s for the model. At ss_cold the store reaches 0.75 V only after 10.6 s, which is the start-up time that the chip sees at 0 C on the slow corner with a 200 mV input. The settled rail is the same as with 5 pF, because the store adds no load.
 
 With VIN held at 0 the model's rail stays at 0 V at every corner (`rail_model_zero_input_mv`, 0 in each run), since every term of the model vanishes at zero input. The record counts its time from the step.
 
 ## Low-input ring variant
 
-`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, whose stages use longer channels (nfet 40/1.25, pfet 18/3.5) for more gain at 50 mV. It clocks the same buffer and pump and uses the same detector, header and stop gate. It is not drawn, so its figures are schematic, with well diodes and wire loads estimated from a 17 um stage. The figures come from `signoff sim signoff/ticstart.toml BENCH --corner CORNER --samples 0` on commit 88edd2d.
+`ticstart_low` is the same chain with a second ring, `sbi_ring_low`, whose stages use longer channels (nfet 40/1.25, pfet 18/3.5) for more gain at 50 mV. It clocks the same buffer and pump and uses the same detector, header and stop gate. It is not drawn, so its ring is a schematic, with well diodes and wire loads estimated from a 17 um stage, and every other block is extracted from its drawing. The figures come from the CI run of 303cd1f.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 69.35, 21.72 | stopped, stopped | 68.62, stopped |
-| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.84, 90.53 | 73.46, 82.39 | 96.88, 79.31 |
+| Swing at 50 mV, 0 and 70 C (`ring_low_swing_50mv`, stretch) | ≥ 60 % | 67.78, 15.21 | stopped, stopped | 68.15, stopped |
+| Swing at 80 mV, 0 and 70 C (`ring_low_swing_80mv`) | ≥ 60 % | 96.70, 90.27 | 71.52, 81.92 | 96.59, 78.78 |
 | READY after a 200 mV step (`ring_low_startup`) | ≥ 1 | 1 | 1 | 1 |
-| Periods from the step to READY (`ring_low_ready_within_300_periods`) | ≤ 300 | 30 | 37 | 38 |
-| RAIL at READY (V, printed) | | 0.579 | 0.515 | 0.623 |
+| Periods from the step to READY (`ring_low_ready_within_300_periods`) | ≤ 300 | 27 | 29 | 31 |
+| RAIL at READY (V, printed) | | 0.546 | 0.494 | 0.614 |
 
 The 50 mV aim is met at 0 C at tt and ff_hot only. At 70 C a stage's peak gain at 50 mV is near one, and the longer channels that would raise it slow the ring at 200 mV beyond the period (about 21 us at ff_hot, 70 C) at which the pump still feeds the detector's current near its trip. That row is a stretch row, gates nothing, and stays on the pending list with these figures.
 
@@ -350,7 +350,7 @@ Corners and mismatch fit their shares. Temperature and slope do not. The trip is
 
 The slope rows read "twice the fastest slope of that corner's 300 mV start-up over 0 and 70 C" for each temperature, since at 0 C no corner's start-up rises as fast as at 70 C. Read as one slope for both temperatures, the cold cases would be 3.2 V/ms at ss, 0 C, 10.9 V/ms at tt, 0 C and 25.6 V/ms at ff, 0 C, where the detector trips at 0.75 to 0.78 V (schematic before the drawing, private bench); that reading is on the pending list.
 
-The detector has no self-biased reference and no loop: the references are nfets at zero gate drive, and the mirror is a plain pfet diode, so there is no start-up state to show. READY stays at most 0.39 of RAIL while RAIL is 0.1 to 0.42 V, before the trip (`ready_share_low_rail`, ff_hot, 70 C, 200 mV, CI run of 31be2ba).
+The detector has no self-biased reference and no loop: the references are nfets at zero gate drive, and the mirror is a plain pfet diode, so there is no start-up state to show. READY stays at most 0.38 of RAIL while RAIL is 0.1 to 0.42 V, before the trip (`ready_share_low_rail`, ff_hot, 70 C, 200 mV, CI run of 303cd1f).
 
 ### Extraction of each drawn block
 
@@ -373,23 +373,23 @@ For the pump, buffer, header and stop gate, extraction moves the block's own row
 
 ![Swing against VIN](plots/ring_swing.png)
 
-The swing of the stage that drives the buffer against VIN, at each corner's temperature (`swing_tt`, `swing_ss_cold`, `swing_ff_hot`). At 50 and 60 mV the ring does not start at ss_cold, 0 C or at ff_hot, 70 C. At tt, 27 C it swings 79 % at 60 mV and 52 % at 50 mV. From about 120 mV the node swings a little beyond its supply, so the swing reads over 100 %.
+The swing of the stage that drives the buffer against VIN, at each corner's temperature (`swing_tt`, `swing_ss_cold`, `swing_ff_hot`). At 50 and 60 mV the ring does not start at ss_cold, 0 C or at ff_hot, 70 C. At tt, 27 C it swings 78 % at 60 mV and 50 % at 50 mV, and at 70 mV it swings 88 % at tt and 41 % at ff_hot, 70 C, and does not run at ss_cold, 0 C (`swing_*`, commit 303cd1f, every block extracted). From about 120 mV the node swings a little beyond its supply, so the swing reads over 100 %.
 
 ![RAIL and READY in the start-up](plots/startup.png)
 
-RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`, commit 31be2ba, the drawn ring and detector extracted). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 26 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Before the trip READY stays under 0.05 V at every corner (dotted: the 0.225 V floor).
+RAIL and READY after the 200 mV input step, in ring periods from the period probe, at each corner's temperature (`startup_tt`, `startup_ss_cold`, `startup_ff_hot`, commit 303cd1f, every block extracted). The shaded band is the trip window. There is no main converter on this bench, so RAIL sags after READY once the ring has stopped. At ff_hot it passes the falling trip about 22 periods after READY rose, READY falls and the ring restarts, which is the hiccup that the `hiccup` rows judge. Before the trip READY stays under 0.05 V at every corner (dotted: the 0.225 V floor).
 
 ![Detector trip](plots/detector_trip.png)
 
-The detector's rising trip against temperature on the slow ramp (left), and against RAIL's slope at each corner's own temperature (right: the slow ramp's 0.035 V/s, and the 0.1 V/ms and 25 V/ms ramps into 5 pF) (`detector_tt`, `detector_ss_cold`, `detector_ff_hot`, the drawn detector extracted, commit 31be2ba). The trip drifts about 1.5 mV/K, and the corners agree within 17 mV. Only ff_hot's pump reaches 25 V/ms, where the trip is 0.709 V, the out-of-reach row; the other corners' fast rows use their own slopes (at most 10.9 V/ms at tt and 3.2 V/ms at ss, both at 70 C), and the README gives those trips for the drawn detector.
+The detector's rising trip against temperature on the slow ramp (left), and against RAIL's slope at each corner's own temperature (right: the slow ramp's 0.035 V/s, and the 0.1 V/ms and 25 V/ms ramps into 5 pF) (`detector_tt`, `detector_ss_cold`, `detector_ff_hot`, the drawn detector extracted, commit 303cd1f). The trip drifts about 1.5 mV/K, and the corners agree within 17 mV. Only ff_hot's pump reaches 25 V/ms, where the trip is 0.709 V, the out-of-reach row; the other corners' fast rows use their own slopes (at most 10.9 V/ms at tt and 3.2 V/ms at ss, both at 70 C), and the README gives those trips for the drawn detector.
 
 ![Model against transistors](plots/model.png)
 
-RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`, commit 31be2ba). The time axis is logarithmic, because the corners' rings run three decades apart. The model's largest lead on the rise is 5.85 % at 0.65 V at ff_hot, next to the detector's trip there (0.62 V), and the two rails meet within 2 % at the compared moment.
+RAIL of the averaged model (dashed) against the stop-open chain on transistors (solid) after the 200 mV step with 5 pF, up to 200 ring periods, at each corner (`build/record/CORNER`, commit 303cd1f). The time axis is logarithmic, because the corners' rings run three decades apart. The model's largest leads on the rise are 6.10 % at 0.60 V at tt and 6.08 % at 0.65 V at ff_hot, just past the detector's trip, and the two rails meet within 2.2 % at the compared moment.
 
 ![1 nF record](plots/record.png)
 
-The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`, commit 31be2ba). The dashed line is 0.75 V, which the store passes after 52 ms (ff_hot), 0.52 s (tt) and 14.7 s (ss_cold). These are model figures; the nearest transistor run is the 50 pF store above.
+The model charging a 1 nF store from the 200 mV step at each corner (`build/record/CORNER`, commit 303cd1f). The dashed line is 0.75 V, which the store passes after 43 ms (ff_hot), 0.47 s (tt) and 10.6 s (ss_cold). These are model figures; the nearest transistor run is the 50 pF store above.
 
 ![Drawn detector](detector.png)
 
