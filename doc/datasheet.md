@@ -204,19 +204,19 @@ The CI run ended SIGNOFF OPEN for `ticstart` and `detector`, because their open 
 
 ## Measured figures outside CI
 
-The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI. The plot runs (`swing_*`, `startup_*`, `detector_*`) and the model record were made again on commit 31be2ba, the CI run's own, with the drawn ring and the drawn detector extracted (`make plots`). The others (`floor_*`, `ready300_*`, `skew_*`, `schematic_*`, `stage_dc`, `stage_mismatch_*`) come from commit 88edd2d, when the detector was its earlier schematic: the ring's and the pump's figures among them do not depend on it, and the lowest input for READY and the input power at 300 mV were not run again. `make sheet-runs` (with `make plot-runs`) and `make record` make them, into `build/sheet/` and `build/record/`. Each run is named in parentheses and listed with its options under "Runs".
+The figures in the rest of this page come from `signoff sim` runs of the same benches, outside CI, unless a figure names the CI run. Every run was made again on commit 303cd1f, the CI run's own, with every block of the first chain extracted: the plot runs (`swing_*`, `startup_*`, `detector_*`) and the model record by `make plots`, and the others (`floor_*`, `ready300_*`, `skew_*`, `schematic_*`, `stage_dc`, `stage_mismatch_*`) by `make sheet-runs`, into `build/sheet/` and `build/record/`. Each run is named in parentheses and listed with its options under "Runs".
 
 ### Lowest input for READY
 
-The `ready` bench was run with `--at vdd=...` from 120 to 200 mV in 10 mV steps at each corner's own temperature (`floor_CORNER`), so each floor below is known to 10 mV. A level counts when READY rises within the bench's record, which ends 330 probe periods after the input step.
+The `ready` bench was run with `--at vdd=...` from 120 to 200 mV in 10 mV steps at each corner's own temperature (`floor_CORNER`, commit 303cd1f, every block extracted), so each floor below is known to 10 mV. A level counts when READY rises within the bench's record, which ends 330 probe periods after the input step. The project's row `startup_180mv` holds READY from 180 mV at every corner, at 0 and 70 C, in CI.
 
 | Corner | READY rises from | Not at | Periods to READY at the floor | RAIL at the end of the record one step lower |
 |---|---|---|---|---|
-| tt, 27 C | 140 mV | 130 mV | 254 | 0.488 V |
-| ss_cold, 0 C | 160 mV | 150 mV | 87 | 0.472 V |
-| ff_hot, 70 C | 190 mV | 180 mV | 92 | 0.581 V |
+| tt, 27 C | 140 mV | 130 mV | 81 | 0.512 V |
+| ss_cold, 0 C | 150 mV | 140 mV | 82 | 0.463 V |
+| ff_hot, 70 C | 170 mV | 160 mV | 95 | 0.594 V |
 
-Below the floor at tt and ss_cold RAIL is still rising at the end of the record, so a longer wait would start the chain a little lower. At ff_hot the pump gives little under 180 mV (RAIL at the end of the record is 0.030 V at 140 mV, 0.085 V at 160 mV and 0.246 V at 170 mV), and the floor sits only 10 mV under the specification's 200 mV. From 190 mV READY rises and holds at ff_hot, and from 200 mV at every corner (CI run).
+Below the floor at tt and ss_cold RAIL is still rising at the end of the record, so a longer wait would start the chain a little lower. At ff_hot the floor is set by the clock's swing, which the bench prints as `clk_swing_pct`: 66.9 % of VIN at 130 mV, 80.4 % at 140 mV, 90.2 % at 160 mV, 92.0 % at 170 mV and 95.7 % at 200 mV. At 160 mV RAIL settles at 0.594 V, just under the detector's slow trip there, and at 120 mV it never reaches 0.1 V, so that run prints no figures. With the first buffer the floor at ff_hot was 190 mV (CLK's low level 32 mV at 180 mV); the failures log and the design review (R4) give the cause and the three buffer designs tried.
 
 ### Input power
 
@@ -224,11 +224,11 @@ At 80 mV the figure is the mean VIN power over the last five ring periods of `ri
 
 | VIN | tt, 27 C | ss_cold, 0 C | ff_hot, 70 C | Runs |
 |---|---|---|---|---|
-| 80 mV | 0.171 nW | 0.0035 nW | 4.88 nW | `swing_tt`, `swing_ss_cold`, `swing_ff_hot` |
-| 200 mV | 4.63 nW | 0.219 nW | 105 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
-| 300 mV | 88.5 nW | 8.07 nW | 711 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` (commit 88edd2d, the earlier detector) |
+| 80 mV | 0.201 nW | 0.0049 nW | 6.93 nW | `swing_tt`, `swing_ss_cold`, `swing_ff_hot` |
+| 200 mV | 5.19 nW | 0.273 nW | 106 nW | `startup_tt`, `startup_ss_cold`, `startup_ff_hot` |
+| 300 mV | 102 nW | 10.2 nW | 756 nW | `ready300_tt`, `ready300_ss_cold`, `ready300_ff_hot` |
 
-The power rises steeply with VIN, mostly with the ring's frequency, because it charges the ring, the buffer and the pump's flying capacitors once a period. At tt the ring runs at 0.56 kHz at 80 mV, 9.9 kHz at 200 mV and 109 kHz at 300 mV (period probes of the same runs).
+The power rises steeply with VIN, mostly with the ring's frequency, because it charges the ring, the buffer and the pump's flying capacitors once a period. At tt the ring runs at 0.55 kHz at 80 mV, 9.2 kHz at 200 mV and 109 kHz at 300 mV (period probes of the same runs, commit 303cd1f, every block extracted).
 
 ### Start-up at 300 mV
 
@@ -318,19 +318,19 @@ The ring starts where one stage's gain at its switching point is above 1/cos(pi/
 
 | Share | Runs | Vm (mV) | Gain at Vm | Gain lost (dB) | Swing at 80 mV (%) |
 |---|---|---|---|---|---|
-| Nominal, tt, 27 C | `stage_dc`, `swing_tt` | 37.46 | 1000 or more | | 93.57 |
-| Skew, ss against tt, 27 C | `stage_dc`, `skew_ss_cold` | 24.39 (-13.08) | 2.30 | 52.8 or more | 81.58 (-11.99) |
-| Skew, ff against tt, 27 C | `stage_dc`, `skew_ff_hot` | 50.15 (+12.68) | 2.74 | 51.2 or more | 88.30 (-5.27) |
-| Temperature, ss, 27 to 0 C | `stage_dc`, `swing_ss_cold` | 20.27 (-4.12) | 1.99 | 1.23 | 77.71 (-3.87) |
-| Temperature, ff, 27 to 70 C | `stage_dc`, `swing_ff_hot` | 54.39 (+4.24) | 1.69 | 4.18 | 71.64 (-16.66) |
-| Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 75.29 least (-2.42) |
-| Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 68.68 least (-2.96) |
-| Extraction, ss_cold, 0 C | `schematic_ss_cold`, `swing_ss_cold` | not run on one stage | | | 77.71 against 76.47 on the schematic (+1.24) |
-| Extraction, ff_hot, 70 C | `schematic_ff_hot`, `swing_ff_hot` | not run on one stage | | | 71.64 against 72.52 on the schematic (-0.88) |
+| Nominal, tt, 27 C | `stage_dc`, `swing_tt` | 37.46 | 1000 or more | | 93.46 |
+| Skew, ss against tt, 27 C | `stage_dc`, `skew_ss_cold` | 24.39 (-13.08) | 2.30 | 52.8 or more | 80.46 (-13.00) |
+| Skew, ff against tt, 27 C | `stage_dc`, `skew_ff_hot` | 50.15 (+12.68) | 2.74 | 51.2 or more | 87.99 (-5.47) |
+| Temperature, ss, 27 to 0 C | `stage_dc`, `swing_ss_cold` | 20.27 (-4.12) | 1.99 | 1.23 | 75.83 (-4.63) |
+| Temperature, ff, 27 to 70 C | `stage_dc`, `swing_ff_hot` | 54.39 (+4.24) | 1.69 | 4.18 | 71.06 (-16.93) |
+| Mismatch, ss_cold, 0 C, 30 samples | `stage_mismatch_ss_cold`, CI `ring_swing_80mv_mismatch_ss_cold` | sigma 0.84 | 1.73 least | 1.23 | 71.83 least (-4.00) |
+| Mismatch, ff_hot, 70 C, 30 samples | `stage_mismatch_ff_hot`, CI `ring_swing_80mv_mismatch_ff_hot` | sigma 0.73 | 1.59 least | 0.54 | 65.90 least (-5.16) |
+| Extraction, ss_cold, 0 C | `schematic_ss_cold`, `swing_ss_cold` | not run on one stage | | | 75.83 against 74.34 on the schematic (+1.49) |
+| Extraction, ff_hot, 70 C | `schematic_ff_hot`, `swing_ff_hot` | not run on one stage | | | 71.06 against 71.94 on the schematic (-0.88) |
 
-What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 8.7 points of swing above the 60 % limit at ff_hot, 70 C (68.68 %, CI). The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. Every swing in the table is of the extracted ring, so extraction is already inside the other shares, and its own rows compare the schematic ring with the extracted one at the same case. Of the nine cases of `schematic_CORNER` (three corners at 0, 27 and 70 C), extraction costs swing only at ff_hot, 70 C. At the others the extracted ring swings 0 to 2.3 points more, and its period is longer (59.9 ms in `swing_ss_cold` against 50.8 ms on the schematic at ss_cold, 0 C). Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin.
+What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, and 3.7 dB at ff_hot, 70 C, and 5.9 points of swing above the 60 % limit at ff_hot, 70 C (65.90 %, CI run of 303cd1f). The swing shares along one path add up to the CI run's least sample, since each share is taken from the end of the one before. The swings are from `swing_*`, `skew_*` and `schematic_*` on commit 303cd1f, with every block of the chain extracted (the schematic runs with every block as its schematic), and the least mismatch samples from the CI run. Extraction is already inside the other shares, and its own rows compare the schematic chain with the extracted one at the same case: at ss_cold, 0 C the extracted chain swings 1.5 points more, at ff_hot, 70 C 0.9 points less. Note that the drawn ring splits each main nfet into twelve fingers of 3.5 um where the schematic has three of 14 um, so extraction also moves those devices into another model bin. Against the first buffer (CI run of 31be2ba) the ring's swing at 80 mV fell by up to 2.8 points under mismatch at ff_hot, 70 C, because the new buffer's first stage is a little larger.
 
-The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.51 %, CI) loses 6.06 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
+The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.20 %, CI run of 303cd1f) loses 6.26 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
 
 Skew takes most of the gain. The first budget (ticstart architecture, Budgets) gave each share a part of a 15 mV window of Vm, but skew alone moves Vm by 13 mV at 27 C, and at ss_cold, 0 C it sits 19.7 mV under VIN/2. The stage still holds a gain of 1.7 or more there, because the feedback inverter biases the weak device's well forward and pulls Vm back toward the middle (fb sits at 6.7 mV at ss_cold, 0 C, and at 70.9 mV at ff_hot, 70 C).
 
@@ -369,7 +369,7 @@ For the pump, buffer, header and stop gate, extraction moves the block's own row
 
 ## Plots
 
-`make plots` runs the benches below into `build/sheet/` and `build/record/` and then `tools/plots.py`, which draws the PNGs in `doc/plots/` from the run folders. The drawn ring is `doc/sbi_ring.png` (`make picture`).
+`make plots` runs the benches below into `build/sheet/` and `build/record/` and then `tools/plots.py`, which draws the PNGs in `doc/plots/` from the run folders. The drawn blocks' pictures are `doc/BLOCK.png` (`make picture`).
 
 ![Swing against VIN](plots/ring_swing.png)
 
@@ -395,13 +395,29 @@ The model charging a 1 nF store from the 200 mV step at each corner (`build/reco
 
 The drawn detector (`make picture`, from `layout/detector.py`): the eight divider units at a pitch of 14.35 um in one deep n-well, the leg MIMs in a row with a dummy at each end and the trims above them, and the comparator row with the mirror, its copies and the references. 142.3 by 42.4 um.
 
+![Drawn pump](pump.png)
+
+The drawn pump (`layout/pump.py`): the five stages at a pitch of 33.1 um, each flying capacitor as four MIM units, the CLK capacitors in a row above the switch strip and the CLKB ones below it, each row on one bottom plate. Each stage's nfets sit in a p-well over a deep n-well on the stage's input, and its pfets in an n-well on its output. 164.9 by 74.3 um.
+
+![Drawn clock buffer](clock_buffer.png)
+
+The drawn clock buffer (`layout/clock_buffer.py`): the CLKB chain right of the centre line and the CLK chain its mirror image, every nfet in one isolated p-well on VDDR, and the eight pfet n-wells above it, each on the other chain's node of its stage. 85.8 by 20.7 um.
+
+![Drawn header](header.png)
+
+The drawn header (`layout/header.py`): the pass pfet's two 45 um fingers in an n-well on VSS beside the 1 pF store unit. 29.3 by 46.4 um.
+
+![Drawn stop gate](stop_gate.png)
+
+The drawn stop gate (`layout/stop_gate.py`): the two long pfets in one n-well on RAIL with a tap at each end, the NAND's nfets and the hold nfet below them, and the clamp MIM beside G. 24.8 by 16.7 um.
+
 ![Drawn ring](sbi_ring.png)
 
 The drawn ring (`make picture`, from `layout/sbi_ring.py`): eleven stages at a pitch of 17.6 um, each in its own deep n-well with its n-well ring, and the return wire past every stage. 190.5 by 21.3 um.
 
 ## Runs
 
-Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root, with the drawn ring built by `make layout` and the model by `make models`. `make plot-runs` and `make sheet-runs` make the runs in `build/sheet/`, and `make record` the model runs in `build/record/CORNER`. A name with CORNER stands for one run a corner with `--corner CORNER`, and T for that corner's own temperature (27, 0 or 70 C). `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
+Every run is `signoff sim CONFIG BENCH ... --out build/sheet/NAME` from the project's root, with the drawn blocks built by `make layout` and the model by `make models`. `make plot-runs` and `make sheet-runs` make the runs in `build/sheet/`, and `make record` the model runs in `build/record/CORNER`. A name with CORNER stands for one run a corner with `--corner CORNER`, and T for that corner's own temperature (27, 0 or 70 C). `datasheet/datasheet.toml` includes `signoff/ticstart.toml` and adds the `stage_dc` bench with two stretch rows that only print. Each run's deck, log and records stay in its folder.
 
 | Name | Configuration | Bench | Corners | Options |
 |---|---|---|---|---|
