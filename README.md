@@ -9,7 +9,7 @@ Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um
 ## Block diagram
 
 ```
- TEG 10 ohm       VIN                 VDDR (gated, 20 pF store)
+ TEG 10 ohm       VIN                 VDDR (gated, 1 pF store)
  ---/\/\/---+-------[ header ]---+-----------------+-------------------+
             |           | G      |                 |                   |
             |     [ stop_gate ]  [ sbi_ring ]-OSC->[ clock_buffer ]    |

@@ -7,7 +7,7 @@ ticstart is a cold-start IP on SKY130 for a body-heat wearable sensor chip. It s
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | VIN | in | 80 to 300 mV, from a 10 ohm source | TEG output. Feeds the header and the gate of the stop gate's hold device, nothing else |
-| RAIL | out | 0 V up to the pump's settled level (0.99 to 1.71 V with the ring kept running, see `pump_settle_200mv` and `pump_settle_300mv`), 0.8 V once the main converter holds it | Start-up rail, 5 pF on every bench. The detector and the stop gate run from it |
+| RAIL | out | 0 V up to the pump's settled level (1.03 to 1.73 V with the ring kept running, see `pump_settle_200mv` and `pump_settle_300mv`), 0.8 V once the main converter holds it | Start-up rail, 5 pF on every bench. The detector and the stop gate run from it |
 | READY | out | 0 V to RAIL | High once RAIL has passed the rising trip (0.45 to 0.65 V). It counts as high only above both 0.225 V and RAIL/2. Loaded with 20 fF on the benches |
 | EN | in | 0 V to RAIL | High enables start-up. Tie it to RAIL (through 100 kohm on the benches) for an autonomous start. Low parks the chain only while RAIL is held at 0.45 V or more |
 | VSS | | 0 V | Ground and substrate |
