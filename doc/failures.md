@@ -49,7 +49,7 @@ Each entry is a failure that a simulation showed on the way, with its cause and 
 **No READY under 190 mV at ff_hot: the clock's swing.** At 180 mV, ff_hot, the stop-open chain settled at 0.596 V, under the detector's 0.59 to 0.61 V trip there, and `ready` ran out its 330 periods. Three runs of the same chain split the loss: with the detector and stop gate taken off RAIL it settled at 0.800 V, with the buffer replaced by ideal clocks of VDDR's swing at 0.936 V, and with both at 1.001 V. The clock was the cause. CLK's low level sat at 32 mV and its swing at 80.8 % of VDDR, and inside the buffer a1 held 85 mV and a2 122 mV when low. At 180 mV an off pfet_01v8_lvt at ff 70 C leaks 58 nA/um at L = 0.35, while an nfet on its p-well at VDDR gives 2.2 nA/um, so stages ratioed 10 to 30 for the rise at ss_cold lose their low level there. The same pfet gives only 0.57 nA/um when on at ss 0 C, a hundredth of its ff_hot leakage at any length from 0.35 to 4 um, so no ratio serves both ends (private DC sweeps and `benches/buffer_alone.spice` runs, dev decks under build/).
 - Attempt 1, longer PMOS (L 0.5 to 0.75) with the output nfet doubled to 256 um: CLK swung 93.5 % at ff_hot, 180 mV, but at ss_cold, 200 mV, a3 rose to only 0.07 V in half a period and CLK swung 2 to 32 %.
 - Attempt 2, a taper of fanout about four with every stage's NMOS about a hundred times its PMOS in current at ff 70 C: 93.4 % swing at ff_hot, 180 mV, and edges of 9.9 % of the period at ss_cold, 200 mV, too close to the 10 % budget.
-- Attempt 3, kept: the same taper with each stage's PMOS in an n-well on the other chain's node of that stage. That node is low while the PMOS pulls up, which gives it forward body bias, and at VDDR while it is off. Buffer alone: 94.0 % swing and 6.5 % edges at ff_hot, 180 mV; edges of 3.3 % at ss_cold and 2.3 % at tt, 200 mV. The stop-open chain settles at 0.871 V at 180 mV, ff_hot, and `ready` there rises after 68 periods at 180 mV and 88 at 170 mV, but not at 160 mV (0.595 V after 325 periods). `ready` prints the clock's swing as `clk_swing_pct` (93.6 % at 180 mV, ff_hot).
+- Attempt 3, kept: the same taper with each stage's PMOS in an n-well on the other chain's node of that stage. That node is low while the PMOS pulls up, which gives it forward body bias, and at VDDR while it is off. Buffer alone: 94.0 % swing and 6.5 % edges at ff_hot, 180 mV; edges of 3.3 % at ss_cold and 2.3 % at tt, 200 mV. The stop-open chain settles at 0.871 V at 180 mV, ff_hot, and `ready` there rises after 68 periods at 180 mV and 88 at 170 mV, but not at 160 mV (0.595 V after 325 periods), with the ring and detector extracted and the rest as schematics. With every block drawn and extracted, the CI run of 303cd1f gives 72 periods at 180 mV, and the floor sweep READY from 170 mV (95 periods). `ready` prints the clock's swing as `clk_swing_pct` (93.6 % at 180 mV, ff_hot).
 
 **The period probe retried an aborted run.** The probe took a transient that had stopped on an error as a short record and lengthened it fourfold, ten times over. Fix: the probe and every main run check that the transient reached its stop time, or met its own stop condition, and the bench ends with an error otherwise (`tests/test_benches.py`).
 
