@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """Layout of the rail detector, its well-diode cell and a picture of it."""
 
-import argparse
 import re
 from pathlib import Path
 
 import gdstk
 
-from sbi_ring import (CUT, DIFF, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, ENDCAP, IMPLANT_ENCLOSURE, LI, LICON,
-                      LVT_ENCLOSURE, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, NDIFF_TO_NWELL, NPC, NSDM, NWELL, PAD, POLY,
-                      PSDM, PTAP_TO_NWELL, RAIL, SOURCE_DRAIN, TAP, TAP_WIDTH, TRACK, Drawing, Transistor, picture, snap)
+from sbi_ring import (CUT, DIFF, DNWELL, DNWELL_INSIDE, DNWELL_OUTSIDE, Drawing, ENDCAP, IMPLANT_ENCLOSURE, LI,
+                      LICON, LVTN, LVT_ENCLOSURE, MET1, MET1_LABEL, MET2, MET2_LABEL, NDIFF_TO_NWELL, NPC, NSDM,
+                      NWELL, PAD, POLY, PSDM, PTAP_TO_NWELL, RAIL, SOURCE_DRAIN, TAP, TAP_WIDTH, TRACK, Transistor,
+                      layout_arguments, snap, write_outputs)
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = 8
@@ -26,9 +26,11 @@ PLATE_SPACE = 1.21       # between bottom plates
 STRIP = 0.75             # met3 left of each capm, where the neighbour's top plate lands
 CONTACT_INSET = 0.3      # via3 on capm, from its edge
 
-# Area capacitance in aF/um2: what Magic gives every well, and the kit's p-well junction at tt
+# Area capacitance in aF/um2: what Magic gives every well, the kit's p-well junction at tt, and the
+# kit's deep n-well and n-well junctions (the ps2dn and ps2nw cards' cj)
 MAGIC_WELL_CAP = 120.0
 PWELL_JUNCTION_CAP = 382.4
+JUNCTION_CAP = {"ps2dn": 78.544, "ps2nw": 91.55}
 
 
 def detector_sizes(path=ROOT / "circuits" / "detector.spice"):
@@ -47,6 +49,12 @@ def detector_sizes(path=ROOT / "circuits" / "detector.spice"):
     if missing:
         raise SystemExit(f"detector.py: {path} lacks {', '.join(sorted(missing))}")
     return sizes
+
+
+def card_area(drawn, junction):
+    """Area of a ps2dn or ps2nw well card: the drawn area less the share that Magic already extracts as
+    capacitance, and 1 um2 at least, because the card divides its 900 ohm series resistance by it."""
+    return max(1.0, drawn * (1 - MAGIC_WELL_CAP / JUNCTION_CAP[junction]))
 
 
 def area(box):
@@ -508,28 +516,13 @@ class Detector:
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, help="GDS to write")
-    parser.add_argument("--wells", type=Path, help="well-diode netlist to write")
-    parser.add_argument("--png", type=Path, help="picture to write")
-    args = parser.parse_args()
-
+    args = layout_arguments(__doc__)
     detector = Detector(detector_sizes())
     detector.draw()
-    cell = detector.cell()
-    if args.gds:
-        args.gds.parent.mkdir(parents=True, exist_ok=True)
-        library = gdstk.Library("detector", unit=1e-6, precision=1e-9)
-        library.add(cell)
-        library.write_gds(args.gds)
-    if args.wells:
-        args.wells.parent.mkdir(parents=True, exist_ok=True)
-        args.wells.write_text(detector.wells_netlist("layout/detector.py"))
-    if args.png:
-        picture(cell, args.png, "layout/detector.py", 3.6, (0.05, 0.14, 0.82, 0.84),
-                {MET3: ("met3", "#8c564b"), CAPM: ("capm", "#17becf")})
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"detector: {x1 - x0:.2f} x {y1 - y0:.2f} um, divider pitch {detector.pitch:.2f} um")
+    width, height = write_outputs(detector.cell(), args, "layout/detector.py", detector.wells_netlist,
+                                  height=3.6, frame=(0.05, 0.14, 0.82, 0.84),
+                                  layers={MET3: ("met3", "#8c564b"), CAPM: ("capm", "#17becf")})
+    print(f"detector: {width:.2f} x {height:.2f} um, divider pitch {detector.pitch:.2f} um")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 
 # The header has no well-diode cell: the pass device's n-well is on VSS, the substrate's own potential.
 
-import argparse
 import math
 import re
 from pathlib import Path
@@ -12,7 +11,7 @@ import gdstk
 
 from detector import CAPM, MET3, MET4, PLATE_ENCLOSURE, PLATE_SPACE, STRIP, Layout
 from sbi_ring import (CUT, LI, LVTN, MET1, MET1_LABEL, MET2, MET2_LABEL, NPC, NSDM, NWELL, NWELL_ENCLOSURE, PSDM,
-                      RAIL, TAP_WIDTH, TRACK, Transistor, picture, snap)
+                      RAIL, TAP_WIDTH, TRACK, Transistor, layout_arguments, snap, write_outputs)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -143,24 +142,13 @@ class Header:
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gds", type=Path, help="GDS to write")
-    parser.add_argument("--png", type=Path, help="picture to write")
-    args = parser.parse_args()
-
+    args = layout_arguments(__doc__, wells=False)
     header = Header(*header_sizes())
     header.draw()
-    cell = header.cell()
-    if args.gds:
-        args.gds.parent.mkdir(parents=True, exist_ok=True)
-        library = gdstk.Library("header", unit=1e-6, precision=1e-9)
-        library.add(cell)
-        library.write_gds(args.gds)
-    if args.png:
-        picture(cell, args.png, "layout/header.py", 4.4, (0.05, 0.1, 0.82, 0.86),
-                {MET3: ("met3", "#8c564b"), CAPM: ("capm", "#17becf"), MET4: ("met4", "#9edae5")})
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"header: {x1 - x0:.2f} x {y1 - y0:.2f} um, {header.count} store units, {header.rows} by {header.columns}")
+    width, height = write_outputs(header.cell(), args, "layout/header.py", height=4.4, frame=(0.05, 0.1, 0.82, 0.86),
+                                  layers={MET3: ("met3", "#8c564b"), CAPM: ("capm", "#17becf"),
+                                          MET4: ("met4", "#9edae5")})
+    print(f"header: {width:.2f} x {height:.2f} um, {header.count} store units, {header.rows} by {header.columns}")
 
 
 if __name__ == "__main__":

@@ -441,28 +441,39 @@ def picture(cell, path, script="layout/sbi_ring.py", height=1.8, frame=(0.05, 0.
     plt.close(figure)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def layout_arguments(description, wells=True):
+    """Command line of every layout script: the GDS, the well-diode netlist (for a block with wells of
+    its own nets) and the picture to write."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--gds", type=Path, help="GDS to write")
-    parser.add_argument("--wells", type=Path, help="well-diode netlist to write")
+    if wells:
+        parser.add_argument("--wells", type=Path, help="well-diode netlist to write")
     parser.add_argument("--png", type=Path, help="picture to write")
-    args = parser.parse_args()
+    return parser.parse_args()
 
-    ring = Ring(stage_sizes())
-    ring.draw()
-    cell = ring.cell()
+
+def write_outputs(cell, args, script, wells_netlist=None, **drawing):
+    """Writes what the command line asks for, and returns the cell's width and height in um."""
     if args.gds:
         args.gds.parent.mkdir(parents=True, exist_ok=True)
-        library = gdstk.Library("sbi_ring", unit=1e-6, precision=1e-9)
+        library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
         library.add(cell)
         library.write_gds(args.gds)
-    if args.wells:
+    if getattr(args, "wells", None):
         args.wells.parent.mkdir(parents=True, exist_ok=True)
-        args.wells.write_text(ring.wells_netlist("layout/sbi_ring.py"))
+        args.wells.write_text(wells_netlist(script))
     if args.png:
-        picture(cell, args.png)
+        picture(cell, args.png, script, **drawing)
     (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"sbi_ring: {x1 - x0:.2f} x {y1 - y0:.2f} um, stage pitch {ring.pitch:.2f} um")
+    return x1 - x0, y1 - y0
+
+
+def main():
+    args = layout_arguments(__doc__)
+    ring = Ring(stage_sizes())
+    ring.draw()
+    width, height = write_outputs(ring.cell(), args, "layout/sbi_ring.py", ring.wells_netlist)
+    print(f"sbi_ring: {width:.2f} x {height:.2f} um, stage pitch {ring.pitch:.2f} um")
 
 
 if __name__ == "__main__":
