@@ -104,16 +104,22 @@ def ring_edges(time, node, supply):
     return crossings(time, node, supply / 2, rising=True)
 
 
-def period_ripple(time, vddr, edges, vin_level):
-    """Largest peak-to-peak of VDDR within one ring period, between consecutive edges, in % of the input."""
+def period_swings(time, signal, edges, what):
+    """Peak-to-peak of a signal within each ring period between consecutive edges that holds two samples
+    or more; what names the figure in the error for too few edges."""
     if len(edges) < 2:
-        raise MeasureError("fewer than two ring edges to take the VDDR ripple over")
-    worst = 0.0
+        raise MeasureError(f"fewer than two ring edges to take the {what} over")
+    swings = []
     for begin, end in zip(edges[:-1], edges[1:]):
         inside = (time >= begin) & (time <= end)
         if inside.sum() >= 2:
-            worst = max(worst, float(np.ptp(vddr[inside])))
-    return worst / vin_level * 100
+            swings.append(float(np.ptp(signal[inside])))
+    return swings
+
+
+def period_ripple(time, vddr, edges, vin_level):
+    """Largest peak-to-peak of VDDR within one ring period, between consecutive edges, in % of the input."""
+    return max(period_swings(time, vddr, edges, "VDDR ripple"), default=0.0) / vin_level * 100
 
 
 def edge_durations(time, signal, low, high, rising=True, after=-math.inf):
@@ -146,12 +152,7 @@ def mean_over(time, values, start, stop):
 
 def clock_swing(time, columns, edges, vin_level):
     """The smaller of CLK's and CLKB's median swing over the given ring periods, in % of the input."""
-    if len(edges) < 2:
-        raise MeasureError("fewer than two ring edges to take the clock swing over")
-    swings = []
-    for name in ("clk", "clkb"):
-        spans = [np.ptp(columns[name][(time >= begin) & (time <= end)]) for begin, end in zip(edges[:-1], edges[1:])]
-        swings.append(float(np.median(spans)))
+    swings = [float(np.median(period_swings(time, columns[name], edges, "clock swing"))) for name in ("clk", "clkb")]
     return min(swings) / vin_level * 100
 
 
