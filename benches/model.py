@@ -57,6 +57,13 @@ FAST_RAMP_RATE = 100.0
 # With VIN held at zero the model's rail must stay within this of zero
 ZERO_INPUT_RAIL = 1e-3
 
+# The buffer and the pump from OSC and OSCB to RAIL, with their well diodes, as every block run holds them
+BUFFER_AND_PUMP = """xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr 0 clock_buffer
+xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr 0 clock_buffer_wells
+xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
+xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
+"""
+
 # Lines in an ngspice log that void a run
 FATAL = ("error", "timestep too small", "aborted", "singular matrix", "no such vector")
 
@@ -116,11 +123,7 @@ xheader vin g vddr 0 header
 vg g 0 0
 xring osc oscb fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring
 xwells fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10 fb11 vddr 0 sbi_ring_wells
-xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr 0 clock_buffer
-xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr 0 clock_buffer_wells
-xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
-xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
-crail rail 0 1p
+{BUFFER_AND_PUMP}crail rail 0 1p
 cw_vddr vddr 0 20f
 
 .control
@@ -173,11 +176,7 @@ roscb source_oscb oscb 1meg
 cosc osc 0 10f
 coscb oscb 0 10f
 
-xbuffer osc oscb clk clkb ba1 ba2 ba3 bb1 bb2 bb3 vddr 0 clock_buffer
-xbuffer_wells ba1 ba2 ba3 bb1 bb2 bb3 clk clkb vddr 0 clock_buffer_wells
-xpump vddr rail clk clkb pn1 pn2 pn3 pn4 0 pump
-xpump_wells vddr pn1 pn2 pn3 pn4 rail 0 pump_wells
-crail rail 0 {cap:.6g}
+{BUFFER_AND_PUMP}crail rail 0 {cap:.6g}
 {load_line}
 cw_vddr vddr 0 20f
 

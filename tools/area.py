@@ -103,7 +103,8 @@ def table(cells, top, drawn):
     """Markdown table of the blocks; drawn maps a cell to its drawn area in um2, which is used in its place."""
     lines = ["| Block | Cell | Transistors (um2) | MIM (um2) | Area (um2) | Source |", "|---|---|---|---|---|---|"]
     total = 0.0
-    for instance, cell, mos, mim in blocks(cells, top):
+    rows = blocks(cells, top)
+    for instance, cell, mos, mim in rows:
         if mos == 0 and mim == 0:
             continue
         if cell in drawn:
@@ -113,7 +114,7 @@ def table(cells, top, drawn):
             area, source = f"{mos + mim:.0f}", "estimate"
             total += mos + mim
         lines.append(f"| {instance} | {cell} | {mos:.0f} | {mim:.0f} | {area} | {source} |")
-    every_drawn = all(cell in drawn for _, cell, mos, mim in blocks(cells, top) if mos or mim)
+    every_drawn = all(cell in drawn for _, cell, mos, mim in rows if mos or mim)
     lines.append(f"| total | {top} |  |  | {total:.0f} | {'drawn' if every_drawn else 'estimate'} |")
     return "\n".join(lines) + "\n"
 
@@ -135,14 +136,14 @@ def report_area(cell, path):
 
 def budget_table(cells, top, drawn, budgets):
     """Markdown table of each budget's cells against its share, in mm2; budgets is a list of
-    (name, cells, mm2). Every cell of the top level must fall in exactly one budget."""
+    (name, cells, mm2). Every cell of the top level must fall in a budget."""
+    estimates = {cell: mos + mim for _, cell, mos, mim in blocks(cells, top)}
     used = {cell for _, group, _ in budgets for cell in group}
-    present = {cell for _, cell, mos, mim in blocks(cells, top) if mos or mim}
+    present = {cell for cell, estimate in estimates.items() if estimate}
     loose = sorted(present - used)
     if loose:
         raise AreaError(f"no budget holds {', '.join(loose)}")
     lines = ["| Budget | Cells | Area (mm2) | Share (mm2) | Of the share |", "|---|---|---|---|---|"]
-    estimates = {cell: mos + mim for _, cell, mos, mim in blocks(cells, top)}
     for name, group, share in budgets:
         missing = [cell for cell in group if cell not in present]
         if missing:
