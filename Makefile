@@ -57,8 +57,8 @@ $(MODEL_OSDI): models/ticstart_avg.va
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# Main job: start-up from a 200 mV step at the typical corner
-sim: setup models
+# Main job: start-up from a 200 mV step at the typical corner, on the drawn blocks that `layout` builds
+sim: setup layout models
 	signoff sim signoff/ticstart.toml ready --corner tt
 
 signoff: setup layout-check models
