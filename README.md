@@ -196,7 +196,7 @@ Each bench is a plain ngspice deck in `benches/`. The ring benches first run a s
 
 The run itself of `ring80` and `ring_low` is `benches/swing_run.spice`, and that of `ready` and `ready_low` is `benches/ready_run.spice`; each deck only includes its top level, places it and names its record. Every bench that holds a drawn block simulates it extracted from its layout (`build/layout/BLOCK.gds`, built by `make layout`) with its well-diode cell `BLOCK_wells` beside it (the header has no well of its own nets). Each run takes at most 100 points a ring period (`ring80`, `ready` and their low-input twins) or 50 (`settle` and the model's pump and chain runs), and the period probe 1000 points a window; against 200 and 100 points these move RAIL at READY by 1.4 mV, the swing by 0.02 points and the settled rail by 0.5 mV, at about 30 % less CPU. A transient that stops short of its end, in the period probe too, ends the bench with an error (`benches/run_check.spice`, `tests/test_benches.py`).
 
-On a clean clone of commit 303cd1f with an empty HOME, `.ci/run` took 25 min 9 s of wall time and 10833 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, `pump`, `clock_buffer`, `header` and `stop_gate`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1128 s on its spec check and 262 s on its four planted faults, and the six blocks' own configurations 81 s on their checks together (from the run's log). Extraction costs time: one `ready` run at tt, 200 mV, took 42.3 s of CPU with every block extracted against 26.0 s on the schematic chain (one thread each, the run folders of `signoff sim` replayed by hand). Every ngspice run holds one thread (`models/one_thread.spice`), since the kit's OpenMP build otherwise ran two, which cost half as much CPU again for a job a core. On a machine with two cores the same run would take about four times as long. The last code commit, 2294f57 (the results table's naming of the netlists, a header comment and documents), ran `.ci/run` the same way in 24 min 14 s and 10431 s of user CPU, with the same verdicts and a results table equal to that of 303cd1f line for line. The CI run of commit 153fa7d, with 200 points a period and the quiet bench's 1 ms window, took 40 min 19 s and 15660 s of user CPU, and two of its planted faults failed for the reason given under Results; the steps and window were then set as above.
+On a clean clone of commit 303cd1f with an empty HOME, `.ci/run` took 25 min 9 s of wall time and 10833 s of user CPU on 8 cores and ended green: SIGNOFF PASS for `sbi_ring`, `pump`, `clock_buffer`, `header` and `stop_gate`, and SIGNOFF OPEN for `ticstart` and `detector`, whose open items are all on the pending list. In it, `signoff run signoff/ticstart.toml` spent 1128 s on its spec check and 262 s on its four planted faults, and the six blocks' own configurations 81 s on their checks together (from the run's log). Extraction costs time: one `ready` run at tt, 200 mV, took 42.3 s of CPU with every block extracted against 26.0 s on the schematic chain (one thread each, the run folders of `signoff sim` replayed by hand). Every ngspice run holds one thread (`models/one_thread.spice`), since the kit's OpenMP build otherwise ran two, which cost half as much CPU again for a job a core. On a machine with two cores the same run would take about four times as long. Commit 2294f57 (the results table's naming of the netlists, a header comment and documents) ran `.ci/run` the same way in 24 min 14 s and 10431 s of user CPU, and commit fea4e5c (the layout scripts' shared command line, one well-card rule, shared lines in `measure.py` and `model.py`) in 24 min 24 s and 10503 s, in a folder with no shared lock beside it, so its lock check did not run (`signoff lock` passes in the working tree). Both gave the same verdicts and a results table equal to that of 303cd1f line for line. After them, `make sim` builds the drawn blocks first; on a clean clone with an empty HOME it took 102 s of wall time and 615 s of user CPU. The CI run of commit 153fa7d, with 200 points a period and the quiet bench's 1 ms window, took 40 min 19 s and 15660 s of user CPU, and two of its planted faults failed for the reason given under Results; the steps and window were then set as above.
 
 ## Averaged model
 
