@@ -430,3 +430,9 @@ Review of the drawn ring, the model and the datasheet
        70 C, 200 mV) in ``signoff sim signoff/ticstart.toml ready`` with the drawn detector.
      - ``ready_share_low_rail`` (at most 0.5) at every corner, 0 and 70 C, 200 and 300 mV;
        ``tests/test_measure.py``.
+   * - R9
+     - The documents claimed every process corner and RAIL above 0.75 V at READY; the chain fails
+       at sf and fs, and RAIL stays near the trip.
+     - minor
+     - Documents corrected; the specification's corners are typical, slow and fast.
+     - None.

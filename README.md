@@ -2,7 +2,7 @@
 
 ticstart is a cold-start IP on SKY130 for a body-heat sensor chip. A ring of gain-enhanced self-bias inverters runs from a thermoelectric generator (TEG) at 80 mV. From 200 mV an inverter buffer clocks a five-stage cross-coupled charge pump, which lifts the start-up rail RAIL past a MOS-only detector. The detector flags READY, and READY (or EN low) turns off the header that feeds the ring, so that the chip's main boost converter can take over.
 
-The technique is in the ring stage. In each stage a small feedback inverter drives the wells of the main inverter, whose nfet sits in an isolated p-well over deep n-well and whose pfet sits in its own n-well. The stage's threshold difference therefore swings with its output, which lifts the subthreshold gain above a plain inverter's by the factor (1 - 0.5 d(dVth)/dVin) of equation (2) in "A 42-mV Startup Ring Oscillator Using Self-Bias Inverters for Extremely Low Voltage Energy Harvesting" (Section 2). At 80 mV and tt the stage's gain at its switching point is 150 against 2.4 for the same stage with plain wells (first-cut stage, `doc/device_tables.md`), and at the corners the wells pull the switching point back toward the middle.
+The technique is in the ring stage. In each stage a small feedback inverter drives the wells of the main inverter, whose nfet sits in an isolated p-well over deep n-well and whose pfet sits in its own n-well. The stage's threshold difference therefore swings with its output, which lifts the subthreshold gain above a plain inverter's by the factor (1 - 0.5 d(dVth)/dVin) of equation (2) in "A 42-mV Startup Ring Oscillator Using Self-Bias Inverters for Extremely Low Voltage Energy Harvesting" (Section 2). At 80 mV and tt the stage's gain at its switching point is 150 against 2.4 for the same stage with plain wells (first-cut stage, `doc/device_tables.md`), and at the ss and ff corners the wells pull the switching point back toward the middle.
 
 Every block is SKY130 transistors (nfet_01v8_lvt and pfet_01v8_lvt, L of 0.35 um or more), kit MIM capacitors and the kit's well diodes. There is no synthesised logic.
 

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The specification's ranges are VIN of 80 to 300 mV, 0 to 70 C, and the kit's process, resistor and capacitor corners. The rows of `signoff/ticstart.toml` run three corners: tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C), most rows at 0 and 70 C, and mismatch at tt, at ss_cold 0 C and at ff_hot 70 C. This page records each block's shortest bench at the crossings that those corners leave out, run once outside CI.
+The specification's ranges are VIN of 80 to 300 mV, 0 to 70 C, and the tt, ss and ff process corners with the kit's resistor and capacitor corners. The chain does not work at the kit's skewed corners sf and fs. There the ring does not start at 80 mV and READY does not rise after a 200 mV step, and at fs the detector has no hysteresis. The rows of `signoff/ticstart.toml` run three corners: tt (27 C), ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C), most rows at 0 and 70 C, and mismatch at tt, at ss_cold 0 C and at ff_hot 70 C. This page records each block's shortest bench at the crossings that those corners leave out, run once outside CI.
 
 ## How it was run
 

@@ -1,6 +1,6 @@
 # ticstart datasheet
 
-ticstart is a cold-start IP on SKY130 for a body-heat wearable sensor chip. It starts from a thermoelectric generator (TEG) at 80 mV, and once the TEG gives 200 mV it lifts a start-up rail RAIL above 0.75 V and raises READY, so that the chip's main boost converter can take over. An eleven-stage ring of gain-enhanced self-bias inverters runs from VIN through a power-down header. In each stage a small feedback inverter drives the wells of the main inverter, which keeps the stage's gain above one at 80 mV across the process corners. An inverter buffer clocks a five-stage cross-coupled charge pump on MIM capacitors, a MOS-only detector with Schmitt hysteresis watches RAIL, and READY (or EN low) turns the header off, which stops the ring. Every block is SKY130 LVT transistors at L of 0.35 um or more, kit MIM capacitors and the kit's well diodes. The README has the block diagram and the cells.
+ticstart is a cold-start IP on SKY130 for a body-heat wearable sensor chip. It starts from a thermoelectric generator (TEG) at 80 mV, and once the TEG gives 200 mV it lifts a start-up rail RAIL past the detector's rising trip (0.45 to 0.65 V) and raises READY, which stops the ring. RAIL stays near the trip until the chip's main boost converter takes it over. With the ring kept running, the pump settles above 0.75 V (`pump_settle_200mv`). An eleven-stage ring of gain-enhanced self-bias inverters runs from VIN through a power-down header. In each stage a small feedback inverter drives the wells of the main inverter, which keeps the stage's gain above one at 80 mV at the tt, ss and ff corners. An inverter buffer clocks a five-stage cross-coupled charge pump on MIM capacitors, a MOS-only detector with Schmitt hysteresis watches RAIL, and READY (or EN low) turns the header off, which stops the ring. Every block is SKY130 LVT transistors at L of 0.35 um or more, kit MIM capacitors and the kit's well diodes. The README has the block diagram and the cells.
 
 ## Pins
 
@@ -21,7 +21,7 @@ ticstart is a cold-start IP on SKY130 for a body-heat wearable sensor chip. It s
 | Temperature | 0 | 27 | 70 | C | |
 | Capacitance on RAIL | | 5 | | pF | The chip charges a 1 nF store instead |
 | RAIL held by the main converter | | 0.8 | | V | Through 10 kohm on the `quiet` bench |
-| Process | | | | | tt at 27 C, ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C) |
+| Process | | | | | tt at 27 C, ss_cold (ss, 0 C, high R and C) and ff_hot (ff, 70 C, low R and C). The chain does not work at the kit's skewed corners sf and fs. There the ring does not start at 80 mV and READY does not rise after a 200 mV step, and at fs the detector has no hysteresis. |
 
 Rows that name 0 and 70 C run both temperatures at each corner's process. Mismatch rows draw 30 fixed-seed samples at the corner and temperature that they name.
 
@@ -332,7 +332,7 @@ What is left at the worst sample is 4.4 dB of gain above 1.042 at ss_cold, 0 C, 
 
 The other temperatures move Vm as well. At tt it sits at 35.09 mV at 0 C and 41.45 mV at 70 C, where the gain falls to 7.6 and the swing (87.20 %, CI run of 303cd1f) loses 6.26 points against 27 C. At ss 70 C Vm is 30.41 mV and the gain 2.25, and at ff 0 C 46.56 mV and 3.92. Mismatch at tt, 27 C spreads Vm by a sigma of 1.95 mV (33.07 to 40.83 mV over 30 samples, `stage_dc`), and every sample keeps a gain of 1000 or more.
 
-Skew takes most of the gain. The first budget (ticstart architecture, Budgets) gave each share a part of a 15 mV window of Vm, but skew alone moves Vm by 13 mV at 27 C, and at ss_cold, 0 C it sits 19.7 mV under VIN/2. The stage still holds a gain of 1.7 or more there, because the feedback inverter biases the weak device's well forward and pulls Vm back toward the middle (fb sits at 6.7 mV at ss_cold, 0 C, and at 70.9 mV at ff_hot, 70 C).
+Skew takes most of the gain. The first budget (ticstart architecture, Budgets) gave each share a part of a 15 mV window of Vm, but skew alone moves Vm by 13 mV at 27 C, and at ss_cold, 0 C it sits 19.7 mV under VIN/2. The stage still holds a gain of 1.7 or more there, because the feedback inverter biases the weak device's well forward and pulls Vm back toward the middle (fb sits at 6.7 mV at ss_cold, 0 C, and at 70.9 mV at ff_hot, 70 C). The skew shares are ss and ff against tt. At sf and fs the stage's gain at its switching point at 80 mV is under 1.042, so the ring does not start there.
 
 ### Detector
 
